@@ -1,0 +1,500 @@
+import math
+from dataclasses import dataclass
+
+from . import devices, placer, router
+from . import technology as tech
+from . import template as tp
+from .technology import RULES, snap
+
+RAIL_NETS = {"n": "VSS", "p": "VDDV"}
+BODY_NETS = {"n": "VSS", "p": "VDD"}
+SUPPLIES = ("VDD", "VDDV", "VSS")
+
+CONTACT_TO_GATE = RULES["Cnt.a"] / 2 + RULES["Cnt.f"] + tech.GATE_LENGTH / 2   # 0.255
+# a gate contact beside a diffusion column that carries a channel wire must keep M1.b
+# from that wire, so the column moves out to this pitch
+CONTACT_TO_GATE_WIRED = 0.41
+EDGE_TO_CONTACT = tp.KEEPOUT_ACTIV + RULES["Cnt.c"] + RULES["Cnt.a"] / 2     # 0.255
+CONTACT_PITCH = RULES["Cnt.a"] + RULES["Cnt.b"]                              # 0.34
+ISLAND_GAP = RULES["Cnt.a"] + 2 * RULES["Cnt.c"] + RULES["Act.b"]            # 0.51
+
+
+class CellError(RuntimeError):
+    pass
+
+
+@dataclass
+class Column:
+    kind: str        # "D" or "G"
+    x: float
+    nmos: object     # D: net or None; G: placer.Side or None
+    pmos: object
+
+
+# GEOMETRY OF ONE ROW PAIR
+
+def _row_columns(placement):
+    columns = []
+    for index, diffusion in enumerate(placement.diffusions):
+        breaks = max(len(diffusion.nmos), len(diffusion.pmos))
+        if breaks == 2:
+            nets = [(_pick(diffusion.nmos, 0), _pick(diffusion.pmos, 0)),
+                    (_pick(diffusion.nmos, 1), _pick(diffusion.pmos, 1))]
+        else:
+            nets = [(_pick(diffusion.nmos, 0), _pick(diffusion.pmos, 0))]
+        for nmos, pmos in nets:
+            columns.append(Column("D", 0.0, nmos, pmos))
+        if index < len(placement.gates):
+            gate = placement.gates[index]
+            columns.append(Column("G", 0.0, gate.nmos, gate.pmos))
+    return columns
+
+
+def _pick(nets, index):
+    if not nets:
+        return None
+    if len(nets) == 1:
+        return nets[0]
+    return nets[index]
+
+
+def _wired(column):
+    return column.kind == "D" and any(
+        net is not None and net not in SUPPLIES for net in (column.nmos, column.pmos))
+
+
+def _place_x(columns):
+    x = EDGE_TO_CONTACT
+    previous = None
+    for column in columns:
+        if previous is not None:
+            if previous.kind == "D" and column.kind == "D":
+                step = ISLAND_GAP
+            elif _wired(previous) or _wired(column):
+                step = CONTACT_TO_GATE_WIRED
+            else:
+                step = CONTACT_TO_GATE
+            x += step
+        column.x = snap(x)
+        previous = column
+    return x + EDGE_TO_CONTACT
+
+
+def _device_span(kind, width):
+    if kind == "n":
+        span = (tp.NMOS_BAND[0], tp.NMOS_BAND[0] + width)
+        if span[1] > tp.NMOS_BAND[1] + 1e-9:
+            raise CellError(f"NMOS width {width} does not fit the band")
+    else:
+        span = (tp.PMOS_BAND[1] - width, tp.PMOS_BAND[1])
+        if span[0] < tp.PMOS_BAND[0] - 1e-9:
+            raise CellError(f"PMOS width {width} does not fit the band")
+    return tuple(snap(v) for v in span)
+
+
+def _contact_ys(kind, span, rail):
+    """Contact centres in a diffusion column, nearest the channel first.
+
+    A strap on a signal net keeps M1.b from its rail, so its contacts stop short of it."""
+    margin = RULES["Cnt.a"] / 2 + RULES["Cnt.c"]
+    cover = RULES["Cnt.a"] / 2 + RULES["M1.c1"]
+    limit = tp.RAIL_WIDTH / 2 + RULES["M1.b"] + cover
+    ys = []
+    if kind == "n":
+        y = min(tp.track_y(2), span[1] - margin)
+        while y >= span[0] + margin - 1e-9 and (rail or y >= limit - 1e-9):
+            ys.append(snap(y))
+            y -= CONTACT_PITCH
+    else:
+        y = max(tp.track_y(6), span[0] + margin)
+        while y <= span[1] - margin + 1e-9 and (rail or y <= tp.ROW_HEIGHT - limit + 1e-9):
+            ys.append(snap(y))
+            y += CONTACT_PITCH
+    if not ys:
+        raise CellError(f"no room for a contact on a {kind.upper()}MOS diffusion {span}")
+    return ys
+
+
+# CELL FRAME
+
+def frame(drawing):
+    width, height = drawing.width, drawing.height
+    half = tp.RAIL_WIDTH / 2
+    drawing.rect(tech.METAL1, 0, -half, width, half, "VSS")
+    drawing.rect(tech.METAL1, 0, height - half, width, height + half, "VDDV")
+    half = tp.VDD_RAIL_WIDTH / 2
+    drawing.rect(tech.METAL3, 0, height - half, width, height + half, "VDD")
+    drawing.rect(tech.NWELL, -tp.NWELL_SIDE, tp.NWELL_BOTTOM, width + tp.NWELL_SIDE,
+                 height + tp.NWELL_OVERHANG, "VDD")
+    for name, shape in (("VSS", drawing.on(tech.METAL1, "VSS")[0]),
+                        ("VDDV", drawing.on(tech.METAL1, "VDDV")[0])):
+        drawing.rect(tech.METAL1_PIN, shape.x0, shape.y0, shape.x1, shape.y1, name)
+        drawing.label("Metal1", name, width / 2, (shape.y0 + shape.y1) / 2)
+    shape = drawing.on(tech.METAL3, "VDD")[0]
+    drawing.rect(tech.METAL3_PIN, shape.x0, shape.y0, shape.x1, shape.y1, "VDD")
+    drawing.label("Metal3", "VDD", width / 2, height)
+    drawing.rect(tech.NWELL_PIN, 0, tp.NWELL_BOTTOM, width, height, "VDD")
+    drawing.label("NWell", "VDD", width / 2, (tp.NWELL_BOTTOM + height) / 2)
+
+
+def psd_band(drawing, holes=()):
+    """pSD over the PMOS half, opened around NWell ties."""
+    x0, x1 = -tp.PSD_SIDE, drawing.width + tp.PSD_SIDE
+    y0, y1 = tp.PSD_BOTTOM, drawing.height + tp.PSD_OVERHANG
+    cuts = sorted(holes)
+    edges_x = sorted({x0, x1, *[c[0] for c in cuts], *[c[2] for c in cuts]})
+    edges_y = sorted({y0, y1, *[c[1] for c in cuts], *[c[3] for c in cuts]})
+    # tile the band and drop tiles inside a hole, then merge tiles row by row
+    for row in range(len(edges_y) - 1):
+        start = None
+        for column in range(len(edges_x) - 1):
+            cx = (edges_x[column] + edges_x[column + 1]) / 2
+            cy = (edges_y[row] + edges_y[row + 1]) / 2
+            inside = any(h[0] < cx < h[2] and h[1] < cy < h[3] for h in cuts)
+            if not inside and start is None:
+                start = edges_x[column]
+            if inside and start is not None:
+                drawing.rect(tech.PSD, start, edges_y[row], edges_x[column], edges_y[row + 1])
+                start = None
+        if start is not None:
+            drawing.rect(tech.PSD, start, edges_y[row], edges_x[-1], edges_y[row + 1])
+
+
+def sites_for(extent):
+    return max(1, math.ceil(round(extent / tp.SITE_WIDTH, 6)))
+
+
+# LOGIC CELLS
+
+def build_logic(name, subckt, sites=None):
+    for device in subckt.devices:
+        if device.body != BODY_NETS[device.kind]:
+            raise CellError(f"{name}: {device.name} body is {device.body}, "
+                            f"expected {BODY_NETS[device.kind]}")
+        if abs(device.length - tech.GATE_LENGTH) > 1e-6:
+            raise CellError(f"{name}: {device.name} length {device.length} is not drawn")
+    placement = placer.place(subckt.devices, rails=SUPPLIES)
+    columns = _row_columns(placement)
+    extent = _place_x(columns)
+    needed = sites_for(extent)
+    if sites is None:
+        sites = needed
+    if sites < needed:
+        raise CellError(f"{name}: needs {needed} sites, recipe gives {sites}")
+    width = round(sites * tp.SITE_WIDTH, 4)
+    shift = snap((width - extent) / 2)
+    for column in columns:
+        column.x = snap(column.x + shift)
+
+    drawing = devices.Drawing(name, width, tp.ROW_HEIGHT)
+    drawing.subckt = subckt
+    frame(drawing)
+    psd_band(drawing)
+    rows = _draw_devices(drawing, columns)
+    bottom_y, top_y = _channel_edges(rows)
+    _draw_diffusion_contacts(drawing, columns, rows, bottom_y, top_y)
+    route = _route(drawing, columns, rows, subckt, bottom_y, top_y)
+    _pin_access(drawing, subckt)
+    drawing.route = route
+    drawing.placement = placement
+    return drawing
+
+
+def _draw_devices(drawing, columns):
+    """Diffusion and gates; returns the diffusion span of each contact column."""
+    margin = RULES["Cnt.a"] / 2 + RULES["Cnt.c"]
+    neighbours = {"n": {}, "p": {}}
+    for index, column in enumerate(columns):
+        if column.kind != "G":
+            continue
+        left, right = columns[index - 1], columns[index + 1]
+        spans = {}
+        for kind, side in (("n", column.nmos), ("p", column.pmos)):
+            if side is None:
+                continue
+            span = _device_span(kind, side.device.width)
+            reach = RULES["Cnt.a"] / 2
+            drawing.rect(tech.ACTIV, left.x - reach, span[0], right.x + reach, span[1])
+            for neighbour in (left, right):
+                neighbours[kind].setdefault(neighbour.x, []).append(span)
+            spans[kind] = span
+        _draw_gate(drawing, column, spans)
+
+    # a contact column takes the narrowest of its devices, so a step in width sits at
+    # the contact edge, keeping Gat.d to the narrower gate and Act.c past the wider one
+    rows = {"n": {}, "p": {}}
+    for kind in ("n", "p"):
+        for x, spans in neighbours[kind].items():
+            span = min(spans, key=lambda s: s[1] - s[0])
+            drawing.rect(tech.ACTIV, x - margin, span[0], x + margin, span[1])
+            rows[kind][x] = span
+    return rows
+
+
+def _draw_gate(drawing, column, spans):
+    cap = RULES["Gat.c"]
+    nets = {kind: side.device.gate for kind, side in (("n", column.nmos), ("p", column.pmos))
+            if side is not None}
+    if "n" in spans and "p" in spans:
+        devices.gate(drawing, column.x, spans["n"][0] - cap, spans["p"][1] + cap, nets["n"])
+        column.poly_span = (spans["n"][1] + cap, spans["p"][0] - cap)
+    elif "n" in spans:
+        devices.gate(drawing, column.x, spans["n"][0] - cap, spans["n"][1] + cap, nets["n"])
+        column.poly_span = (spans["n"][1] + cap, None)
+    else:
+        devices.gate(drawing, column.x, spans["p"][0] - cap, spans["p"][1] + cap, nets["p"])
+        column.poly_span = (None, spans["p"][0] - cap)
+
+
+def _draw_diffusion_contacts(drawing, columns, rows, bottom_y, top_y):
+    for column in columns:
+        if column.kind != "D":
+            continue
+        for kind, net in (("n", column.nmos), ("p", column.pmos)):
+            if net is None:
+                continue
+            span = rows[kind][column.x]
+            if net == RAIL_NETS[kind]:
+                # rail columns keep their contacts out of the channel, so pins can reach
+                # the vertical tracks beside them
+                ys = _contact_ys(kind, span, rail=True)
+                keep = ys[1:] if len(ys) > 1 else ys
+                reach = 0.0 if kind == "n" else drawing.height
+                devices.diffusion_contacts(drawing, column.x, keep, net, reach=reach)
+            elif net in SUPPLIES:
+                raise CellError(f"{drawing.name}: {net} on an {kind.upper()}MOS diffusion")
+            else:
+                ys = _contact_ys(kind, span, rail=False)
+                reach = bottom_y if kind == "n" else top_y
+                devices.diffusion_contacts(drawing, column.x, ys, net, reach=reach)
+
+
+def _channel_edges(rows):
+    bottom = max((_contact_ys("n", span, False)[0] for span in rows["n"].values()),
+                 default=tp.track_y(2))
+    top = min((_contact_ys("p", span, False)[0] for span in rows["p"].values()),
+              default=tp.track_y(6))
+    return bottom, top
+
+
+def _route(drawing, columns, rows, subckt, bottom_y, top_y):
+    tracks = [tp.track_y(k) for k in tp.CHANNEL_TRACKS]
+    route_columns = []
+    for column in columns:
+        if column.kind == "D":
+            top = column.pmos if column.pmos not in SUPPLIES else None
+            bottom = column.nmos if column.nmos not in SUPPLIES else None
+            if top or bottom:
+                route_columns.append(router.Column(column.x, top=top, bottom=bottom))
+        else:
+            top = column.pmos.device.gate if column.pmos else None
+            bottom = column.nmos.device.gate if column.nmos else None
+            route_columns.append(router.Column(column.x, top=top, bottom=bottom, poly=True))
+    route = router.route_channel(route_columns, tracks, bottom_y=bottom_y, top_y=top_y,
+                                 contact_tracks=_contact_tracks(columns, rows))
+    gates = {column.x: column for column in columns if column.kind == "G"}
+    trunk_ys = {}
+    for trunk in route.trunks:
+        drawing.rect(tech.METAL1, trunk.left, trunk.y - tp.TRUNK_WIDTH / 2, trunk.right,
+                     trunk.y + tp.TRUNK_WIDTH / 2, trunk.net)
+        trunk_ys.setdefault(trunk.net, []).append(trunk.y)
+    for branch in route.branches:
+        if branch.layer == "poly":
+            column = gates[branch.x]
+            ends = [y for y in (branch.low, branch.high) if y in trunk_ys.get(branch.net, [])]
+            for y in ends:
+                _poly_to(drawing, column, y, branch.net)
+        elif branch.layer == "metal1":
+            half = tp.BRANCH_WIDTH / 2
+            drawing.rect(tech.METAL1, branch.x - half, branch.low, branch.x + half, branch.high,
+                         branch.net)
+        else:
+            half = tp.METAL2_WIDTH / 2
+            drawing.rect(tech.METAL2, branch.x - half, branch.low, branch.x + half, branch.high,
+                         branch.net)
+            devices.via1(drawing, branch.x, branch.low, branch.net)
+            devices.via1(drawing, branch.x, branch.high, branch.net)
+
+    # single-column gate nets have no trunk yet and get one contact on a free track
+    routed = set(trunk_ys)
+    for column in columns:
+        if column.kind != "G":
+            continue
+        for side in (column.nmos, column.pmos):
+            if side is None or side.device.gate in routed:
+                continue
+            net = side.device.gate
+            y = _free_gate_track(drawing, column, net, _contact_tracks(columns, rows))
+            _poly_to(drawing, column, y, net)
+            routed.add(net)
+    return route
+
+
+def _contact_tracks(columns, rows):
+    nmos_top = max((span[1] for span in rows["n"].values()), default=0)
+    pmos_bottom = min((span[0] for span in rows["p"].values()), default=tp.ROW_HEIGHT)
+    reach = RULES["Cnt.a"] / 2 + RULES["Cnt.e"]
+    allowed = set()
+    for index, track in enumerate(tp.CHANNEL_TRACKS):
+        y = tp.track_y(track)
+        if y - reach >= nmos_top - 1e-9 and y + reach <= pmos_bottom + 1e-9:
+            allowed.add(index)
+    return allowed
+
+
+def _poly_to(drawing, column, y, net):
+    low, high = column.poly_span
+    pad = RULES["Cnt.a"] / 2 + RULES["Cnt.d"]
+    if low is not None and y + pad > low:
+        devices.gate(drawing, column.x, low - 0.01, y + pad, net)
+    if high is not None and y - pad < high:
+        devices.gate(drawing, column.x, y - pad, high + 0.01, net)
+    devices.poly_contact(drawing, column.x, y, net)
+
+
+def _free_gate_track(drawing, column, net, allowed):
+    order = sorted(allowed, key=lambda i: abs(tp.CHANNEL_TRACKS[i] - 4))
+    for index in order:
+        y = tp.track_y(tp.CHANNEL_TRACKS[index])
+        half = RULES["Cnt.a"] / 2 + RULES["M1.c1"]
+        box = (column.x - half, y - RULES["Cnt.a"] / 2, column.x + half, y + RULES["Cnt.a"] / 2)
+        if _clear(drawing, box, net, tech.METAL1):
+            return y
+    raise CellError(f"{drawing.name}: no free track for a contact on gate {net}")
+
+
+# PIN ACCESS
+
+def _clear(drawing, box, net, layer, space=None):
+    space = RULES["M1.b"] if space is None else space
+    for shape in drawing.on(layer):
+        if shape.net == net:
+            continue
+        wide = min(shape.x1 - shape.x0, shape.y1 - shape.y0) > 0.3
+        gap = RULES["M1.e"] if wide and layer == tech.METAL1 else space
+        if (box[0] < shape.x1 + gap - 1e-9 and shape.x0 < box[2] + gap - 1e-9 and
+                box[1] < shape.y1 + gap - 1e-9 and shape.y0 < box[3] + gap - 1e-9):
+            return False
+    return True
+
+
+def _covers(drawing, net, box):
+    return any(s.x0 <= box[0] + 1e-9 and s.y0 <= box[1] + 1e-9 and s.x1 >= box[2] - 1e-9 and
+               s.y1 >= box[3] - 1e-9 for s in drawing.on(tech.METAL1, net))
+
+
+def _via_boxes(x, y):
+    half = RULES["V1.a"] / 2
+    side, end = half + RULES["V1.c"], half + RULES["V1.c1"]
+    return [(x - end, y - side, x + end, y + side), (x - side, y - end, x + side, y + end)]
+
+
+def _inside(drawing, box):
+    keep = tp.KEEPOUT_METAL1
+    return box[0] >= keep - 1e-9 and box[2] <= drawing.width - keep + 1e-9
+
+
+def _pin_access(drawing, subckt, needed=2):
+    drawing.access = {}
+    for net in subckt.ports:
+        if net in SUPPLIES:
+            continue
+        if not drawing.on(tech.METAL1, net):
+            raise CellError(f"{drawing.name}: pin {net} has no Metal1")
+        points = _covered_points(drawing, net)
+        while len(points) < needed:
+            added = _add_access(drawing, net, points)
+            if added is None:
+                raise CellError(f"{drawing.name}: pin {net} has {len(points)} access points")
+            points.append(added)
+        for shape in drawing.on(tech.METAL1, net):
+            drawing.rect(tech.METAL1_PIN, shape.x0, shape.y0, shape.x1, shape.y1, net)
+        x, y = points[0]
+        drawing.label("Metal1", net, x, y)
+        drawing.access[net] = points
+
+
+def _crossings(drawing):
+    for x in tp.vertical_tracks(drawing.width):
+        for track in tp.SIGNAL_TRACKS:
+            y = tp.track_y(track)
+            yield x, y, [b for b in _via_boxes(x, y) if _inside(drawing, b)]
+
+
+def _covered_points(drawing, net):
+    return [(x, y) for x, y, boxes in _crossings(drawing)
+            if any(_covers(drawing, net, box) for box in boxes)]
+
+
+def _add_access(drawing, net, points):
+    own = drawing.on(tech.METAL1, net)
+    candidates = []
+    for x, y, boxes in _crossings(drawing):
+        if (x, y) in points:
+            continue
+        for box in boxes:
+            link = _connector(own, box)
+            if link is not None:
+                length = (link[2] - link[0]) + (link[3] - link[1])
+                candidates.append((length, x, y, box, link))
+    for _, x, y, box, link in sorted(candidates):
+        if _clear(drawing, box, net, tech.METAL1) and _clear(drawing, link, net, tech.METAL1) \
+                and _inside(drawing, link):
+            drawing.rect(tech.METAL1, *box, net)
+            drawing.rect(tech.METAL1, *link, net)
+            return (x, y)
+    return None
+
+
+def _connector(own, box):
+    """A straight Metal1 link from the net's nearest shape to a via pad, or None."""
+    best = None
+    for shape in own:
+        if min(box[3], shape.y1) - max(box[1], shape.y0) >= RULES["M1.a"] - 1e-9:
+            link = (min(box[0], shape.x1), max(box[1], shape.y0),
+                    max(box[2], shape.x0), min(box[3], shape.y1))
+        elif min(box[2], shape.x1) - max(box[0], shape.x0) >= RULES["M1.a"] - 1e-9:
+            link = (max(box[0], shape.x0), min(box[1], shape.y1),
+                    min(box[2], shape.x1), max(box[3], shape.y0))
+        else:
+            continue
+        size = (link[2] - link[0]) + (link[3] - link[1])
+        if best is None or size < best[0]:
+            best = (size, link)
+    return None if best is None else best[1]
+
+
+# TAP AND FILL
+
+def build_fill(name, sites):
+    drawing = devices.Drawing(name, round(sites * tp.SITE_WIDTH, 4), tp.ROW_HEIGHT)
+    frame(drawing)
+    psd_band(drawing)
+    return drawing
+
+
+def build_tap(name, sites):
+    drawing = devices.Drawing(name, round(sites * tp.SITE_WIDTH, 4), tp.ROW_HEIGHT)
+    frame(drawing)
+    x = round(drawing.width / 2, 4)
+    half = 0.18
+
+    # NWELL TIE TO VDD
+    well = (x - half, 2.25, x + half, 3.35)
+    margin = RULES["pSD.d1"]
+    psd_band(drawing, holes=[(well[0] - margin, well[1] - margin,
+                              well[2] + margin, well[3] + margin)])
+    devices.tie(drawing, *well, "VDD", x, [2.46, 2.80, 3.14])
+    devices.via1(drawing, x, 2.80, "VDD")
+    drawing.rect(tech.METAL2, x - tp.METAL2_WIDTH / 2, 2.80, x + tp.METAL2_WIDTH / 2,
+                 drawing.height, "VDD")
+    devices.via2(drawing, x, drawing.height, "VDD")
+
+    # SUBSTRATE TIE TO VSS
+    substrate = (x - half, 0.35, x + half, 1.10)
+    margin = RULES["pSD.c1"]
+    drawing.rect(tech.PSD, substrate[0] - margin, substrate[1] - margin,
+                 substrate[2] + margin, substrate[3] + margin)
+    strap = devices.tie(drawing, *substrate, "VSS", x, [0.50, 0.84])
+    drawing.rect(tech.METAL1, strap.x0, 0.0, strap.x1, strap.y1, "VSS")
+    return drawing

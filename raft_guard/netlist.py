@@ -1,0 +1,107 @@
+import re
+from dataclasses import dataclass
+from pathlib import Path
+
+from .technology import NMOS, PMOS
+
+SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
+
+
+class SchematicError(ValueError):
+    pass
+
+
+@dataclass(frozen=True)
+class Device:
+    name: str
+    kind: str        # "n" or "p"
+    drain: str
+    gate: str
+    source: str
+    body: str
+    width: float     # um
+    length: float    # um
+
+
+@dataclass(frozen=True)
+class Subckt:
+    name: str
+    ports: tuple
+    devices: tuple
+
+    def nets(self):
+        names = set(self.ports)
+        for device in self.devices:
+            names.update((device.drain, device.gate, device.source, device.body))
+        return names
+
+
+def _value_um(text, where):
+    match = re.fullmatch(r"([0-9]*\.?[0-9]+(?:e[-+]?[0-9]+)?)([fpnum]?)", text.strip().lower())
+    if not match:
+        raise SchematicError(f"{where}: cannot read value {text!r}")
+    number = float(match.group(1)) * SCALE.get(match.group(2), 1.0)
+    return round(number * 1e6, 6)
+
+
+def _lines(text):
+    joined = []
+    for raw in text.splitlines():
+        line = raw.split("$")[0].rstrip()
+        if not line.strip() or line.lstrip().startswith("*"):
+            continue
+        if line.lstrip().startswith("+"):
+            if not joined:
+                raise SchematicError("continuation line before any statement")
+            joined[-1] += " " + line.lstrip()[1:]
+        else:
+            joined.append(line.strip())
+    return joined
+
+
+def read_subckt(path, name=None):
+    path = Path(path)
+    if not path.is_file():
+        raise SchematicError(f"schematic {path} not found")
+    lines = _lines(path.read_text())
+    start = None
+    for index, line in enumerate(lines):
+        words = line.split()
+        if words[0].lower() == ".subckt" and len(words) >= 2 and (name is None or words[1] == name):
+            start = index
+            break
+    if start is None:
+        raise SchematicError(f"{path}: no .subckt {name or ''}".rstrip())
+    header = lines[start].split()
+    cell, ports = header[1], tuple(header[2:])
+    if not ports:
+        raise SchematicError(f"{path}: .subckt {cell} has no ports")
+
+    devices = []
+    for line in lines[start + 1:]:
+        words = line.split()
+        keyword = words[0].lower()
+        if keyword == ".ends":
+            return Subckt(cell, ports, tuple(devices))
+        if keyword[0] not in "xm":
+            raise SchematicError(f"{path}: unexpected line in {cell}: {line!r}")
+        devices.append(_device(words, f"{path}: {words[0]}"))
+    raise SchematicError(f"{path}: .subckt {cell} has no .ends")
+
+
+def _device(words, where):
+    positional = [w for w in words[1:] if "=" not in w]
+    params = dict(w.lower().split("=", 1) for w in words[1:] if "=" in w)
+    if len(positional) != 5:
+        raise SchematicError(f"{where}: expected four nodes and a model")
+    drain, gate, source, body, model = positional
+    kinds = {NMOS: "n", PMOS: "p"}
+    if model not in kinds:
+        raise SchematicError(f"{where}: unknown model {model}")
+    for key in ("w", "l"):
+        if key not in params:
+            raise SchematicError(f"{where}: missing {key}")
+    if params.get("ng", "1") != "1" or params.get("m", "1") != "1":
+        raise SchematicError(f"{where}: only single-finger devices are drawn")
+    return Device(words[0], kinds[model], drain, gate, source, body,
+                  _value_um(params["w"], where), _value_um(params["l"], where))

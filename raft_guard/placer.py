@@ -1,0 +1,148 @@
+from dataclasses import dataclass
+from itertools import product
+
+SEARCH_LIMIT = 200_000  # nodes visited before the best order so far is taken
+
+
+class PlacementError(ValueError):
+    pass
+
+
+@dataclass(frozen=True)
+class Side:
+    """One device as placed: its left and right diffusion nets."""
+    device: object
+    left: str
+    right: str
+
+
+@dataclass(frozen=True)
+class GateColumn:
+    nmos: Side | None
+    pmos: Side | None
+
+
+@dataclass(frozen=True)
+class DiffusionColumn:
+    nmos: tuple      # () nothing, (net,) shared or island end, (left, right) a break
+    pmos: tuple
+
+
+@dataclass(frozen=True)
+class Placement:
+    gates: tuple
+    diffusions: tuple
+    islands: int
+
+    def breaks(self):
+        return sum(len(column.nmos) == 2 for column in self.diffusions) + \
+            sum(len(column.pmos) == 2 for column in self.diffusions)
+
+
+def pair_devices(devices):
+    """Pairs each NMOS with a PMOS on the same gate net; the rest stand alone."""
+    nmos = [d for d in devices if d.kind == "n"]
+    pmos = [d for d in devices if d.kind == "p"]
+    units = []
+    free = list(pmos)
+    for device in nmos:
+        match = next((p for p in free if p.gate == device.gate), None)
+        if match is not None:
+            free.remove(match)
+        units.append((device, match))
+    units.extend((None, device) for device in free)
+    return units
+
+
+def _orientations(device):
+    if device is None:
+        return [None]
+    if device.drain == device.source:
+        return [Side(device, device.source, device.drain)]
+    return [Side(device, device.source, device.drain), Side(device, device.drain, device.source)]
+
+
+def _row_islands(sides):
+    islands = 0
+    previous = None
+    for side in sides:
+        if side is not None and (previous is None or previous.right != side.left):
+            islands += 1
+        previous = side
+    return islands
+
+
+def _wired_sides(order, rails):
+    """Gate sides that face a diffusion carrying a signal; each one widens the cell."""
+    count = 0
+    for index in range(len(order)):
+        for neighbour in (index - 1, index + 1):
+            if not 0 <= neighbour < len(order) + 1:
+                continue
+            for row in (0, 1):
+                side = order[index][row]
+                if side is None:
+                    continue
+                net = side.left if neighbour < index else side.right
+                if net not in rails:
+                    count += 1
+                    break
+    return count
+
+
+def place(devices, rails=()):
+    if not devices:
+        raise PlacementError("no devices to place")
+    units = pair_devices(devices)
+    choices = [list(product(_orientations(n), _orientations(p))) for n, p in units]
+
+    best = {"cost": None, "order": None}
+    visited = 0
+
+    def cost_of(order):
+        islands = _row_islands([n for n, _ in order]) + _row_islands([p for _, p in order])
+        return (islands, _wired_sides(order, rails))
+
+    def search(order, remaining):
+        nonlocal visited
+        visited += 1
+        if visited > SEARCH_LIMIT and best["order"] is not None:
+            return
+        partial = cost_of(order)
+        if best["cost"] is not None and partial >= best["cost"] and remaining:
+            return
+        if not remaining:
+            if best["cost"] is None or partial < best["cost"]:
+                best["cost"], best["order"] = partial, list(order)
+            return
+        for index in sorted(remaining):
+            for choice in choices[index]:
+                order.append(choice)
+                search(order, remaining - {index})
+                order.pop()
+
+    search([], frozenset(range(len(units))))
+    return _placement(best["order"], best["cost"][0])
+
+
+def _placement(order, islands):
+    gates = tuple(GateColumn(n, p) for n, p in order)
+    diffusions = []
+    for index in range(len(order) + 1):
+        left = order[index - 1] if index > 0 else (None, None)
+        right = order[index] if index < len(order) else (None, None)
+        rows = []
+        for row in (0, 1):
+            a, b = left[row], right[row]
+            if a is None and b is None:
+                rows.append(())
+            elif a is None:
+                rows.append((b.left,))
+            elif b is None:
+                rows.append((a.right,))
+            elif a.right == b.left:
+                rows.append((a.right,))
+            else:
+                rows.append((a.right, b.left))
+        diffusions.append(DiffusionColumn(rows[0], rows[1]))
+    return Placement(gates, tuple(diffusions), islands)

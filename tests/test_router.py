@@ -1,0 +1,137 @@
+import pytest
+
+from raft_guard.router import Column, RoutingError, route_channel
+
+
+def route(columns, tracks=(1.0, 2.0), **options):
+    return route_channel(columns, tracks, bottom_y=0.0, top_y=3.0, **options)
+
+
+def assert_constraints_hold(columns, result):
+    for column in columns:
+        if column.top is None or column.bottom is None or column.top == column.bottom:
+            continue
+        upper = [branch.low for branch in result.branches
+                 if branch.net == column.top and branch.x == column.x]
+        lower = [branch.high for branch in result.branches
+                 if branch.net == column.bottom and branch.x == column.x]
+        assert min(upper) > max(lower), column
+
+
+def branch_at(result, net, x):
+    (found,) = [branch for branch in result.branches if branch.net == net and branch.x == x]
+    return found
+
+
+def trunk_y(result, net):
+    (found,) = [trunk.y for trunk in result.trunks if trunk.net == net]
+    return found
+
+
+# CONSTRAINT CYCLES
+
+def test_dogleg_breaks_constraint_cycle():
+    columns = [Column(0.0, top="A", bottom="B"),
+               Column(0.6, top="A"),
+               Column(1.2, top="B", bottom="A")]
+    result = route(columns, tracks=(1.0, 1.5, 2.0))
+
+    assert len({trunk.track for trunk in result.trunks if trunk.net == "A"}) == 2
+    assert_constraints_hold(columns, result)
+    at_split = {(branch.low, branch.high, branch.layer) for branch in result.branches
+                if branch.net == "A" and branch.x == 0.6}
+    assert at_split == {(2.0, 3.0, "metal1"), (1.0, 2.0, "metal2")}
+    assert route(columns, tracks=(1.0, 1.5, 2.0)) == result
+
+
+def test_two_pin_cycle_has_no_dogleg_column():
+    columns = [Column(0.0, top="A", bottom="B"), Column(0.6, top="B", bottom="A")]
+    with pytest.raises(RoutingError, match="cannot be broken"):
+        route(columns, tracks=(1.0, 1.5, 2.0))
+
+
+@pytest.mark.parametrize("upper, lower", [("A", "B"), ("B", "A")])
+def test_top_net_trunk_sits_above_bottom_net(upper, lower):
+    columns = [Column(0.0, top=upper, bottom=lower), Column(0.6, top=upper, bottom=lower)]
+    result = route(columns)
+
+    assert trunk_y(result, upper) > trunk_y(result, lower)
+    assert_constraints_hold(columns, result)
+
+
+# CAPACITY AND SPACING
+
+def overlapping_nets(count):
+    names = [f"N{index}" for index in range(count)]
+    starts = [Column(0.6 * index, top=name) for index, name in enumerate(names)]
+    ends = [Column(0.6 * (count + index), bottom=name) for index, name in enumerate(names)]
+    return starts + ends
+
+
+def test_channel_capacity():
+    tracks = (0.8, 1.4, 2.0)
+    assert route(overlapping_nets(3), tracks=tracks).tracks_used == 3
+    with pytest.raises(RoutingError, match="needs 4 tracks, has 3"):
+        route(overlapping_nets(4), tracks=tracks)
+
+
+@pytest.mark.parametrize("start, tracks_used", [(1.07, 1), (1.06, 2)])
+def test_track_sharing_at_spacing(start, tracks_used):
+    # A ends at 0.745 after extension, so B starting at 1.07 leaves exactly 0.18
+    columns = [Column(0.0, top="A"), Column(0.6, top="A"),
+               Column(start, top="B"), Column(start + 0.6, top="B")]
+    assert route(columns).tracks_used == tracks_used
+
+
+# BRANCH LAYERS
+
+def test_branch_crossing_a_trunk_is_a_jumper():
+    crossed = route([Column(0.0, top="A"), Column(0.6, top="B"),
+                     Column(1.2, top="A", bottom="B")])
+    clear = route([Column(0.6, top="B"), Column(1.2, top="A", bottom="B"),
+                   Column(1.8, top="A")])
+
+    assert branch_at(crossed, "B", 0.6).layer == "metal2"
+    assert branch_at(clear, "B", 0.6).layer == "metal1"
+
+
+def test_straight_net_crossing_a_trunk_is_a_jumper():
+    result = route([Column(0.0, top="A"), Column(0.6, top="S", bottom="S"),
+                    Column(1.2, top="A"), Column(1.8, top="G", bottom="G", poly=True)])
+
+    assert branch_at(result, "S", 0.6).layer == "metal2"
+    assert branch_at(result, "G", 1.8).layer == "poly"
+    assert [trunk.net for trunk in result.trunks] == ["A"]
+
+
+def test_poly_branch_needs_contact_track():
+    columns = [Column(0.0, top="A"), Column(0.6, top="G", poly=True),
+               Column(1.2, top="A", bottom="G")]
+    result = route(columns, contact_tracks={0})
+
+    gate = branch_at(result, "G", 0.6)
+    assert gate.layer == "poly"
+    assert gate.low == trunk_y(result, "G") == 1.0
+    with pytest.raises(RoutingError, match="contact"):
+        route(columns, contact_tracks={1})
+
+
+def test_metal2_area():
+    result = route([Column(0.0, top="A"), Column(0.6, top="B"),
+                    Column(1.2, top="A", bottom="B")])
+
+    # B drops from the top edge at 3.0 to its trunk at 1.0 across A
+    assert result.metal2_area(0.2) == pytest.approx(2.0 * 0.2)
+
+
+# INPUT CHECKS
+
+@pytest.mark.parametrize("columns, tracks, extents", [
+    ([Column(0.6, top="A"), Column(0.0, top="A")], (1.0,), None),
+    ([Column(0.0, top=""), Column(0.6, top="A")], (1.0,), None),
+    ([Column(0.0, top="A"), Column(0.6, top="A")], (), None),
+    ([Column(0.0, top="A"), Column(0.6, top="A")], (1.0,), {"Z": (0.0, 0.6)}),
+], ids=["unsorted", "empty-name", "no-tracks", "unknown-extent"])
+def test_garbled_input(columns, tracks, extents):
+    with pytest.raises(ValueError):
+        route(columns, tracks=tracks, extents=extents)
