@@ -5,26 +5,27 @@ from pathlib import Path
 
 import gdstk
 
-from . import cellgen, lef, netlist, technology
+from . import cellgen, lef, netlist, placer, router, technology
 
-CELLS_DIR = Path("cells")
+ERRORS = (cellgen.CellError, netlist.SchematicError, technology.KitError, router.RoutingError,
+          placer.PlacementError)
 
 
-def recipe(name):
-    path = CELLS_DIR / f"{name}.toml"
+def recipe(name, cells_dir=Path("cells")):
+    path = Path(cells_dir) / f"{name}.toml"
     if not path.is_file():
         raise cellgen.CellError(f"no recipe {path}")
     with path.open("rb") as handle:
         return tomllib.load(handle)
 
 
-def cell_names():
-    return sorted(p.stem for p in CELLS_DIR.glob("rg_*.toml"))
+def cell_names(cells_dir=Path("cells")):
+    return sorted(p.stem for p in Path(cells_dir).glob("*.toml"))
 
 
-def draw(name):
-    settings = recipe(name)
-    subckt = netlist.read_subckt(CELLS_DIR / f"{name}.spice", name)
+def draw(name, cells_dir=Path("cells")):
+    settings = recipe(name, cells_dir)
+    subckt = netlist.read_subckt(Path(cells_dir) / f"{name}.spice", name)
     kind = settings.get("kind")
     if kind == "logic":
         return cellgen.build_logic(name, subckt, settings.get("sites"))
@@ -47,14 +48,17 @@ def main(argv=None):
     parser.add_argument("cells", nargs="*")
     parser.add_argument("--kit", default=technology.KIT)
     parser.add_argument("--out", default="build")
+    parser.add_argument("--cells-dir", default="cells")
     args = parser.parse_args(argv)
     technology.pdk_root(args.kit)
 
     out = Path(args.out)
-    names = args.cells or cell_names()
+    names = args.cells or cell_names(args.cells_dir)
+    if not names:
+        raise cellgen.CellError(f"no cell recipes in {args.cells_dir}")
     drawings = []
     for name in names:
-        drawing = draw(name)
+        drawing = draw(name, args.cells_dir)
         write_gds(drawing, out / "gds" / f"{name}.gds")
         lef.write_cell(drawing, out / "lef" / f"{name}.lef")
         drawings.append(drawing)
@@ -68,6 +72,6 @@ def main(argv=None):
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (cellgen.CellError, netlist.SchematicError, technology.KitError) as error:
+    except ERRORS as error:
         print(f"error: {error}", file=sys.stderr)
         sys.exit(1)

@@ -266,7 +266,9 @@ def _draw_diffusion_contacts(drawing, columns, rows, bottom_y, top_y):
             else:
                 ys = _contact_ys(kind, span, rail=False)
                 reach = bottom_y if kind == "n" else top_y
-                devices.diffusion_contacts(drawing, column.x, ys, net, reach=reach)
+                limit = tp.RAIL_WIDTH / 2 + RULES["M1.b"]
+                grow = limit if kind == "n" else drawing.height - limit
+                devices.diffusion_contacts(drawing, column.x, ys, net, reach=reach, grow=grow)
 
 
 def _channel_edges(rows):
@@ -312,8 +314,11 @@ def _route(drawing, columns, rows, subckt, bottom_y, top_y):
             half = tp.METAL2_WIDTH / 2
             drawing.rect(tech.METAL2, branch.x - half, branch.low, branch.x + half, branch.high,
                          branch.net)
-            devices.via1(drawing, branch.x, branch.low, branch.net)
-            devices.via1(drawing, branch.x, branch.high, branch.net)
+            # the via on a trunk keeps its Metal1 end caps along the trunk
+            for y in (branch.low, branch.high):
+                on_trunk = y in trunk_ys.get(branch.net, [])
+                devices.via1(drawing, branch.x, y, branch.net, vertical=not on_trunk,
+                             metal2_vertical=True)
 
     # single-column gate nets have no trunk yet and get one contact on a free track
     routed = set(trunk_ys)

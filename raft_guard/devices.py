@@ -1,3 +1,4 @@
+import math
 from dataclasses import dataclass, field
 
 import gdstk
@@ -68,14 +69,16 @@ def contact(drawing, x, y, net):
     return drawing.rect(tech.CONT, x - half, y - half, x + half, y + half, net)
 
 
-def via1(drawing, x, y, net, vertical=True):
+def via1(drawing, x, y, net, vertical=True, metal2_vertical=None):
+    """Via1 with its end caps along the wire each metal continues in."""
+    metal2_vertical = vertical if metal2_vertical is None else metal2_vertical
     half = VIA / 2
     drawing.rect(tech.VIA1, x - half, y - half, x + half, y + half, net)
     side, end = RULES["V1.c"], RULES["V1.c1"]
     metal1 = (half + side, half + end) if vertical else (half + end, half + side)
     drawing.rect(tech.METAL1, x - metal1[0], y - metal1[1], x + metal1[0], y + metal1[1], net)
     side, end = RULES["M2.c"], RULES["M2.c1"]
-    metal2 = (max(half + side, tech_metal2_half()), half + end) if vertical \
+    metal2 = (max(half + side, tech_metal2_half()), half + end) if metal2_vertical \
         else (half + end, max(half + side, tech_metal2_half()))
     drawing.rect(tech.METAL2, x - metal2[0], y - metal2[1], x + metal2[0], y + metal2[1], net)
 
@@ -101,10 +104,11 @@ def tech_metal2_half():
 
 # DIFFUSION AND GATES
 
-def diffusion_contacts(drawing, x, ys, net, reach=None):
+def diffusion_contacts(drawing, x, ys, net, reach=None, grow=None):
     """Contacts in a column on diffusion, with a Metal1 strap over them.
 
-    reach stretches the strap to a rail or trunk y."""
+    reach stretches the strap to a rail or trunk y. grow is a y the strap may be
+    lengthened towards when it would be short of M1.d."""
     for y in ys:
         contact(drawing, x, y, net)
     half = CONTACT / 2
@@ -112,6 +116,12 @@ def diffusion_contacts(drawing, x, ys, net, reach=None):
     high = max(ys) + half + RULES["M1.c1"]
     if reach is not None:
         low, high = min(low, reach), max(high, reach)
+    length = math.ceil(RULES["M1.d"] / CONTACT / tech.GRID) * tech.GRID
+    if grow is not None and high - low < length:
+        if grow < low:
+            low = max(grow, high - length)
+        else:
+            high = min(grow, low + length)
     return drawing.rect(tech.METAL1, x - half, low, x + half, high, net)
 
 

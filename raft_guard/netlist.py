@@ -19,8 +19,9 @@ class Device:
     gate: str
     source: str
     body: str
-    width: float     # um
+    width: float     # um, all fingers together
     length: float    # um
+    fingers: int = 1
 
 
 @dataclass(frozen=True)
@@ -101,7 +102,13 @@ def _device(words, where):
     for key in ("w", "l"):
         if key not in params:
             raise SchematicError(f"{where}: missing {key}")
-    if params.get("ng", "1") != "1" or params.get("m", "1") != "1":
-        raise SchematicError(f"{where}: only single-finger devices are drawn")
+    if params.get("m", "1") != "1":
+        raise SchematicError(f"{where}: m is not drawn, use ng for fingers")
+    try:
+        fingers = int(params.get("ng", "1"))
+    except ValueError:
+        raise SchematicError(f"{where}: cannot read ng={params['ng']}") from None
+    if fingers < 1:
+        raise SchematicError(f"{where}: ng must be 1 or more")
     return Device(words[0], kinds[model], drain, gate, source, body,
-                  _value_um(params["w"], where), _value_um(params["l"], where))
+                  _value_um(params["w"], where), _value_um(params["l"], where), fingers)

@@ -1,4 +1,4 @@
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from itertools import product
 
 SEARCH_LIMIT = 200_000  # nodes visited before the best order so far is taken
@@ -39,8 +39,26 @@ class Placement:
             sum(len(column.pmos) == 2 for column in self.diffusions)
 
 
+def split_fingers(devices):
+    """One device a finger; the fingers alternate drain and source so they chain."""
+    result = []
+    for device in devices:
+        fingers = getattr(device, "fingers", 1)
+        if fingers == 1:
+            result.append(device)
+            continue
+        width = round(device.width / fingers, 4)
+        for index in range(fingers):
+            drain, source = (device.drain, device.source) if index % 2 == 0 \
+                else (device.source, device.drain)
+            result.append(replace(device, name=f"{device.name}.{index}", drain=drain,
+                                  source=source, width=width, fingers=1))
+    return result
+
+
 def pair_devices(devices):
     """Pairs each NMOS with a PMOS on the same gate net; the rest stand alone."""
+    devices = split_fingers(devices)
     nmos = [d for d in devices if d.kind == "n"]
     pmos = [d for d in devices if d.kind == "p"]
     units = []
