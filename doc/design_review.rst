@@ -25,22 +25,22 @@ Rows S1 to S4 are the four cases of the second review (Cases from a second revie
      - A Q-to-D path through zero to two inverters has a CLK-to-Q delay of 190 ps (tt) and 293 ps (ss), so D moves inside a post-edge window of 250 to 450 ps. STA sees only setup and hold against CLK, so a block that is clean in timing flags an error on every toggle.
      - high
      - Liberty has a hold check of D against CW falling and Verilog the matching $hold. CW is a clock pin, rg_cwdly_1 has a CLK-to-CW arc, and the block flow repairs hold with CW propagated (raft-guard architecture, section Error-detecting flip-flops).
-     - signoff arcs on rg_xedff_1, pending as raft_guard_own:cell:rg_xedff_1. Block check raft_guard_own:block:cw_hold_slack.
+     - signoff arcs on rg_xedff_1, pending as plan:cell:rg_xedff_1. Block check plan:block:cw_hold_slack.
    * - 3
      - With CLK stopped low after wake, CW stays high, so DYN is never precharged and comes up near 0 V. ER clears ERR only while it is high, so ERR is set again when ER falls. The last SLEEPOUT marks the end of the chain (about 1 ns for 20 headers), not a settled rail (about 20 ns).
      - high
      - ER is released only while CW is low, with a recovery check of ER against CW rising. RET falls only after the slow-corner wake time has passed since the last SLEEPOUT (raft-guard architecture, section Power gating and retention).
-     - wake_clean and wake_clean_q, pending as raft_guard:spec:wake_clean and raft_guard:spec:wake_clean_q. signoff arcs on the recovery check, pending as raft_guard_own:cell:rg_xedff_1.
+     - wake_clean and wake_clean_q, pending as raft_guard:spec:wake_clean and raft_guard:spec:wake_clean_q. signoff arcs on the recovery check, pending as plan:cell:rg_xedff_1.
    * - 4
      - Played through the behaviour model of signoff, the first statetable set ERR on a clean capture with CW high, because it compared D with the old stored value. ER released with DYN low left ERR at 0 where the transistors give 1.
      - high
      - The statetable and the Verilog keep the dynamic node as a state of its own. It is precharged while CW is low and discharged by a D edge with CLK low, or by D differing from the master's held value with CLK high.
-     - signoff logic on rg_xedff_1 and rg_pedff_1 at both corners, pending as raft_guard_own:cell:rg_xedff_1 and raft_guard_own:cell:rg_pedff_1.
+     - signoff logic on rg_xedff_1 and rg_pedff_1 at both corners, pending as plan:cell:rg_xedff_1 and plan:cell:rg_pedff_1.
    * - 5
      - With the header off, the gated PMOS diffusions in the NWell at VDD leak into VDDV. 100 latch pairs behind an 8 um header parked VDDV at 0.70 V (0.65 of VDD) at ss, still there after 1 ms, so gated state survives and a retention test proves nothing.
      - high
      - rg_hdr_1 has a clamp NMOS from VDDV to VSS. It is driven from the VDD-side SLEEP buffer, is on while SLEEP is high and turns off before the switch turns on.
-     - rdff_retain_1_off and rdff_retain_0_off (VDDV below 0.1 of VDD within 100 ns) and the fault hdr_no_clamp, pending as raft_guard:spec:rdff_retain_1_off, raft_guard:spec:rdff_retain_0_off and raft_guard_own:fault:hdr_no_clamp.
+     - rdff_retain_1_off and rdff_retain_0_off (VDDV below 0.1 of VDD within 100 ns) and the fault hdr_no_clamp, pending as raft_guard:spec:rdff_retain_1_off, raft_guard:spec:rdff_retain_0_off and plan:fault:hdr_no_clamp.
    * - 6
      - One 8 um header feeding eight flops and their clock buffer at 200 MHz let VDDV fall to 0.82 (ss) and 0.81 (tt) of VDD, with an average drop of 33 mV. Four flops gave 0.89.
      - high
@@ -55,17 +55,17 @@ Rows S1 to S4 are the four cases of the second review (Cases from a second revie
      - Parallel copies of a cell in one deck save only the 0.36 s model load, and 64 copies took 26 to 59 s against about 32 s as separate runs. About 600 decks per flop and corner, 3,600 for three flops at two corners, take about 15 minutes on two cores before the combinational cells.
      - medium
      - Each table point is its own deck, spread over every core. Constraint tables are three by three at most, with six bisection steps started from a neighbouring point. Characterisation gets 15 minutes, counted from the number of decks and the measured time of one deck (raft-guard architecture, section Build, test and CI).
-     - Step times printed by every CI run. Pending as raft_guard_own:budget:characterisation until the flops are characterised.
+     - Step times printed by every CI run. Pending as plan:budget:characterisation until the flops are characterised.
    * - 9
      - pdngen draws straps before placement, so a cell placed under a VDDV Metal2 strap (tap and retention stacks, router jumpers, nets crossing the rail) shorts to VDDV. A VDDV strap group also stops pdngen from inserting any header.
      - high
      - pdngen draws no VDDV strap. rg_hdr_1 carries a full-height Metal2 VDDV strip, so headers stacked under each strap join the row pairs (raft-guard architecture, section Supplies).
-     - signoff routed (DRC and LVS of the block). The block with headers waits for raft_guard_own:cell:rg_hdr_1.
+     - signoff routed (DRC and LVS of the block). The block with headers waits for plan:cell:rg_hdr_1.
    * - 10
      - With fillers placed after routing, a gap of three sites or more lets the router use the Metal3 track over a VDDV rail, and the filler's VDD rail then shorts to that wire. Drawing the rails with pdngen instead leaves only one header per row pair, at the left end of the core.
      - medium
      - Fill before global routing. The VDD Metal4 straps are the lowest strap group, so the headers go under them.
-     - signoff routed, and the block check raft_guard_own:block:header_under_strap.
+     - signoff routed, and the block check plan:block:header_under_strap.
    * - 11
      - With the added delay between ND and the transfer gate, a D slew of 1.6 ns at tt left DYN at 0.55 V and the error was missed (from 2.5 ns at ss). The kit's tables run to 2.5 ns.
      - medium
@@ -75,19 +75,19 @@ Rows S1 to S4 are the four cases of the second review (Cases from a second revie
      - RET and SLEEP must stay valid while VDDV is off, but rg_buf_1 and rg_buf_4 run from VDDV and the library has no always-on buffer. An rg_buf_4 on RET lets RET fall as VDDV collapses, and the slaves are then open to clock glitches at wake. An rg_buf_4 on SLEEP loses its output with VDDV, so the headers turn back on and the domain cannot stay off. DRC, LVS, STA and logic simulation accept both netlists, and the cell benches drive these pins directly.
      - high
      - Not fixed yet, because rg_rdff_1, rg_hdr_1 and the block are not built. RET and SLEEP are to be marked as not to be buffered, with an always-on buffer added if the RET fan-out needs one.
-     - raft_guard_own:review:ret_sleep_drivers, a block check that only ports or VDD-powered outputs drive RET and SLEEP.
+     - plan:review:ret_sleep_drivers, a block check that only ports or VDD-powered outputs drive RET and SLEEP.
    * - S2
      - An rg_rdff_1 whose slave clock ignores RET passes rdff_retain_1, rdff_retain_0 and wake_clean, because the sequence holds CLK low while RET is high and a low CLK already closes the slave. In a block, CLK comes from a buffer on VDDV that can pulse high as VDDV ramps. That pulse opens the slave and loads the master's power-up value, and blocking it is the only purpose of RET.
      - high
      - Not fixed yet, because rg_rdff_1 is not built. Both retention rows are to drive D opposite to the stored value and pulse CLK at the flop while RET is high, once with VDDV up and once during its ramp.
-     - raft_guard_own:review:retain_clk_pulse and the fault raft_guard_own:fault:rdff_ret_ignored, which disconnects RET.
+     - plan:review:retain_clk_pulse and the fault plan:fault:rdff_ret_ignored, which disconnects RET.
    * - S3
      - cwdly_tau holds the margin only at the full CW load of eight flops, where tau is longest. At ss rg_pedff_1 settles in about 420 ps, so tau = 470 ps passes with 50 ps. A group of four may give a tau 15% shorter, about 400 ps, so CW opens 20 ps before the M1 to M3 chain has settled, or 70 ps before with the 50 ps skew budget, and a clean cycle can raise ERR. OpenSTA times only the upper bound of tau.
      - high
      - Not fixed yet, because rg_cwdly_1 is not built. cwdly_tau and the clean rows are to run at the lightest allowed CW load as well, and the block is to check at each flop that CW rises later than CLK falls by the settle time plus margin.
-     - raft_guard_own:review:tau_light_load.
+     - plan:review:tau_light_load.
    * - S4
      - After wake CLK is low, CW is high and DYN may be low. A controller flop releases ER at the first rising CLK edge and ER falls about 250 ps later, while at ss CW falls at least 470 ps after that edge. DYN is still low, so ERR is set again. Liberty has only a recovery check of ER against CW rising, which OpenSTA times against the next CW rise more than half a cycle later, so the block passes timing and wakes with a false error.
      - high
      - Not fixed yet, because rg_xedff_1 is not built. A removal check of ER against CW falling that includes the DYN precharge time is to be characterised and checked in the block at both corners.
-     - raft_guard_own:review:er_removal.
+     - plan:review:er_removal.

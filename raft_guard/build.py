@@ -5,7 +5,7 @@ from pathlib import Path
 
 import gdstk
 
-from . import cellgen, lef, netlist, placer, router, technology
+from . import cellgen, lef, netlist, placer, router, technology, template
 
 ERRORS = (cellgen.CellError, netlist.SchematicError, technology.KitError, router.RoutingError,
           placer.PlacementError)
@@ -62,9 +62,9 @@ def main(argv=None):
         write_gds(drawing, out / "gds" / f"{name}.gds")
         lef.write_cell(drawing, out / "lef" / f"{name}.lef")
         drawings.append(drawing)
-        metal2 = sum((s.x1 - s.x0) * (s.y1 - s.y0) for s in drawing.on(technology.METAL2))
+        metal2 = drawing.area(technology.METAL2)
         print(f"{name}: {drawing.width:.2f} x {drawing.height:.2f} um, "
-              f"{round(drawing.width / 0.48)} sites, Metal2 {metal2:.3f} um2")
+              f"{template.sites(drawing.width)} sites, Metal2 {metal2:.3f} um2")
     lef.write_sites(out / "lef" / "raft_guard_sites.lef")
     return 0
 

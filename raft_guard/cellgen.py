@@ -11,9 +11,10 @@ BODY_NETS = {"n": "VSS", "p": "VDD"}
 SUPPLIES = ("VDD", "VDDV", "VSS")
 
 CONTACT_TO_GATE = RULES["Cnt.a"] / 2 + RULES["Cnt.f"] + tech.GATE_LENGTH / 2   # 0.255
-# a gate contact beside a diffusion column that carries a channel wire must keep M1.b
-# from that wire, so the column moves out to this pitch
-CONTACT_TO_GATE_WIRED = 0.41
+TRUNK_END = RULES["V1.a"] / 2 + RULES["V1.c1"]                                 # 0.145
+# a trunk ending on a gate contact must keep M1.b from the strap of the contact column
+# beside it, so that column moves out to this pitch
+CONTACT_TO_GATE_WIRED = TRUNK_END + RULES["M1.b"] + RULES["Cnt.a"] / 2         # 0.405
 EDGE_TO_CONTACT = tp.KEEPOUT_ACTIV + RULES["Cnt.c"] + RULES["Cnt.a"] / 2     # 0.255
 CONTACT_PITCH = RULES["Cnt.a"] + RULES["Cnt.b"]                              # 0.34
 ISLAND_GAP = RULES["Cnt.a"] + 2 * RULES["Cnt.c"] + RULES["Act.b"]            # 0.51
@@ -195,6 +196,8 @@ def build_logic(name, subckt, sites=None):
     _draw_diffusion_contacts(drawing, columns, rows, bottom_y, top_y)
     route = _route(drawing, columns, rows, subckt, bottom_y, top_y)
     _pin_access(drawing, subckt)
+    _close_notches(drawing)
+    _label_pins(drawing, subckt)
     drawing.route = route
     drawing.placement = placement
     return drawing
@@ -293,7 +296,9 @@ def _route(drawing, columns, rows, subckt, bottom_y, top_y):
             bottom = column.nmos.device.gate if column.nmos else None
             route_columns.append(router.Column(column.x, top=top, bottom=bottom, poly=True))
     route = router.route_channel(route_columns, tracks, bottom_y=bottom_y, top_y=top_y,
-                                 contact_tracks=_contact_tracks(columns, rows))
+                                 contact_tracks=_contact_tracks(columns, rows),
+                                 end_extension=TRUNK_END, branch_width=tp.BRANCH_WIDTH,
+                                 spacing=RULES["M1.b"])
     gates = {column.x: column for column in columns if column.kind == "G"}
     trunk_ys = {}
     for trunk in route.trunks:
@@ -412,11 +417,54 @@ def _pin_access(drawing, subckt, needed=2):
             if added is None:
                 raise CellError(f"{drawing.name}: pin {net} has {len(points)} access points")
             points.append(added)
+        drawing.access[net] = points
+
+
+def _label_pins(drawing, subckt):
+    for net in subckt.ports:
+        if net in SUPPLIES:
+            continue
         for shape in drawing.on(tech.METAL1, net):
             drawing.rect(tech.METAL1_PIN, shape.x0, shape.y0, shape.x1, shape.y1, net)
-        x, y = points[0]
+        x, y = drawing.access[net][0]
         drawing.label("Metal1", net, x, y)
-        drawing.access[net] = points
+
+
+def _close_notches(drawing, limit=100):
+    """Bridges gaps under M1.b between shapes of one net, which the deck reads as notches."""
+    space = RULES["M1.b"]
+    for _ in range(limit):
+        bridges = []
+        nets = {s.net for s in drawing.on(tech.METAL1) if s.net is not None}
+        for net in sorted(nets):
+            shapes = drawing.on(tech.METAL1, net)
+            for first in range(len(shapes)):
+                for second in range(first + 1, len(shapes)):
+                    bridge = _gap(shapes[first], shapes[second], space)
+                    if bridge is not None and not _covers(drawing, net, bridge):
+                        bridges.append((net, bridge))
+        if not bridges:
+            return
+        for net, bridge in bridges:
+            if not _clear(drawing, bridge, net, tech.METAL1):
+                raise CellError(f"{drawing.name}: a notch in {net} cannot be closed at {bridge}")
+            drawing.rect(tech.METAL1, *bridge, net)
+    raise CellError(f"{drawing.name}: notches still open after {limit} passes")
+
+
+def _gap(a, b, space):
+    """The rectangle between two shapes facing each other closer than space, or None."""
+    low_y, high_y = max(a.y0, b.y0), min(a.y1, b.y1)
+    low_x, high_x = max(a.x0, b.x0), min(a.x1, b.x1)
+    if high_y - low_y > 1e-9:
+        gap = low_x - high_x
+        if 1e-9 < gap < space - 1e-9:
+            return (high_x, low_y, low_x, high_y)
+    if high_x - low_x > 1e-9:
+        gap = low_y - high_y
+        if 1e-9 < gap < space - 1e-9:
+            return (low_x, high_y, high_x, low_y)
+    return None
 
 
 def _crossings(drawing):

@@ -46,6 +46,14 @@ class Drawing:
     def on(self, layer, net=None):
         return [s for s in self.shapes if s.layer == layer and (net is None or s.net == net)]
 
+    def area(self, layer):
+        """Area of the union of the shapes on one layer, um2."""
+        polygons = [gdstk.rectangle((s.x0, s.y0), (s.x1, s.y1)) for s in self.on(layer)]
+        if not polygons:
+            return 0.0
+        merged = gdstk.boolean(polygons, [], "or")
+        return round(sum(polygon.area() for polygon in merged), 6)
+
     def gds_cell(self):
         cell = gdstk.Cell(self.name)
         for shape in self.shapes:

@@ -18,12 +18,14 @@ def _rect(shape):
 
 
 def pin_shapes(drawing):
-    """Metal of each pin: the shapes drawn on the pin purpose, mapped back to their metal."""
+    """Metal of each port: every shape drawn on its net, on Metal1 to Metal3."""
+    ports = set(getattr(drawing, "subckt", None).ports if getattr(drawing, "subckt", None)
+                else ()) | {"VDD", "VDDV", "VSS"}
     pins = {}
-    for purpose, metal in ((tech.METAL1_PIN, tech.METAL1), (tech.METAL2_PIN, tech.METAL2),
-                           (tech.METAL3_PIN, tech.METAL3)):
-        for shape in drawing.on(purpose):
-            pins.setdefault(shape.net, []).append((metal, shape))
+    for metal in (tech.METAL1, tech.METAL2, tech.METAL3):
+        for shape in drawing.on(metal):
+            if shape.net in ports:
+                pins.setdefault(shape.net, []).append((metal, shape))
     return pins
 
 
@@ -67,9 +69,7 @@ def cell_text(drawing):
 
     obstructions = []
     for metal in (tech.METAL1, tech.METAL2, tech.METAL3):
-        covered = {(s.x0, s.y0, s.x1, s.y1) for layer, group in
-                   [(m, s) for n in pins for m, s in pins[n]] for s in [group] if layer == metal}
-        shapes = [s for s in drawing.on(metal) if (s.x0, s.y0, s.x1, s.y1) not in covered]
+        shapes = [s for s in drawing.on(metal) if s.net not in pins]
         if shapes:
             obstructions.append(f"    LAYER {LAYER_NAMES[metal]} ;")
             obstructions += [f"      {_rect(shape)}" for shape in _unique(shapes)]

@@ -90,21 +90,31 @@ def _row_islands(sides):
     return islands
 
 
+def _facing(order, index, step):
+    """Nets, one a row, of the contact column beside a gate on one side."""
+    nets = []
+    for row in (0, 1):
+        side = order[index][row]
+        if side is not None:
+            nets.append(side.left if step < 0 else side.right)
+            continue
+        neighbour = index + step
+        if 0 <= neighbour < len(order) and order[neighbour][row] is not None:
+            other = order[neighbour][row]
+            nets.append(other.right if step < 0 else other.left)
+    return nets
+
+
 def _wired_sides(order, rails):
-    """Gate sides that face a diffusion carrying a signal; each one widens the cell."""
+    """Gate sides that face a contact column carrying a signal in either row.
+
+    Each one moves that column out by the wider gate-contact pitch, so the count ranks
+    orders of equal islands by width."""
     count = 0
     for index in range(len(order)):
-        for neighbour in (index - 1, index + 1):
-            if not 0 <= neighbour < len(order) + 1:
-                continue
-            for row in (0, 1):
-                side = order[index][row]
-                if side is None:
-                    continue
-                net = side.left if neighbour < index else side.right
-                if net not in rails:
-                    count += 1
-                    break
+        for step in (-1, 1):
+            if any(net not in rails for net in _facing(order, index, step)):
+                count += 1
     return count
 
 

@@ -1,0 +1,4 @@
+.subckt inv A Y VDD VDDV VSS
+XN0 Y A VSS VSS sg13_lv_nmos w=abc l=0.13u
+XP0 Y A VDDV VDD sg13_lv_pmos w=1.12u l=0.13u
+.ends inv

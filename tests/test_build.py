@@ -1,0 +1,90 @@
+import math
+
+import gdstk
+import pytest
+
+from raft_guard import build, cellgen, lef, netlist, router, technology
+from raft_guard import template as tp
+from raft_guard.technology import RULES
+
+CASES = "tests/cases/build"
+
+
+def run(out, folder, *options):
+    return build.main(["--out", str(out), "--cells-dir", f"{CASES}/{folder}", *options])
+
+
+# FAILURES
+
+def test_unknown_kit_writes_nothing(repo_root, tmp_path):
+    out = tmp_path / "out"
+    with pytest.raises(technology.KitError, match="nokit"):
+        run(out, "good", "--kit", "nokit")
+    assert not out.exists()
+
+
+def test_congested_channel(repo_root, tmp_path):
+    with pytest.raises(router.RoutingError, match="needs 4 tracks, has 3"):
+        run(tmp_path, "congested")
+    assert not (tmp_path / "gds" / "rg_latch_pair.gds").exists()
+    assert not (tmp_path / "lef" / "rg_latch_pair.lef").exists()
+
+
+def test_missing_schematic(repo_root, tmp_path):
+    with pytest.raises(netlist.SchematicError, match="not found"):
+        run(tmp_path, "no_schematic")
+
+
+def test_too_few_sites(repo_root, tmp_path):
+    with pytest.raises(cellgen.CellError, match="needs 3 sites, recipe gives 2"):
+        run(tmp_path, "few_sites")
+
+
+def test_errors_are_listed():
+    assert {technology.KitError, router.RoutingError, netlist.SchematicError,
+            cellgen.CellError} <= set(build.ERRORS)
+
+
+# GOOD CELL
+
+def test_good_cell(repo_root, tmp_path):
+    assert run(tmp_path, "good") == 0
+
+    library = gdstk.read_gds(tmp_path / "gds" / "rg_inv_1.gds")
+    assert [cell.name for cell in library.cells] == ["rg_inv_1"]
+    text = (tmp_path / "lef" / "rg_inv_1.lef").read_text()
+    assert text == lef.cell_text(build.draw("rg_inv_1", f"{CASES}/good"))
+
+
+def test_committed_lef_is_current(repo_root, tmp_path):
+    assert build.main(["--out", str(tmp_path)]) == 0
+
+    committed = sorted(path.name for path in (repo_root / "lef").glob("*.lef"))
+    assert committed == sorted(path.name for path in (tmp_path / "lef").glob("*.lef"))
+    for name in committed:
+        assert (repo_root / "lef" / name).read_text() == (tmp_path / "lef" / name).read_text(), name
+
+
+# INVERTER WIDTH
+
+def test_inverter_sites(repo_root):
+    drawing = build.draw("rg_inv_1", "cells")
+
+    edge = RULES["Act.b"] / 2 + RULES["Cnt.c"] + RULES["Cnt.a"] / 2
+    rail_gate = RULES["Cnt.a"] / 2 + RULES["Cnt.f"] + technology.GATE_LENGTH / 2
+    signal_gate = RULES["V1.a"] / 2 + RULES["V1.c1"] + RULES["M1.b"] + RULES["Cnt.a"] / 2
+    assert signal_gate == pytest.approx(0.405)
+    assert edge == pytest.approx(0.255)
+    assert rail_gate == pytest.approx(0.255)
+
+    output = edge
+    gate = output + signal_gate
+    supply = gate + rail_gate
+    extent = supply + edge
+    sites = math.ceil(round(extent / tp.SITE_WIDTH, 6))
+    assert extent == pytest.approx(1.17)
+    assert sites == 3
+
+    assert drawing.width == 1.44 == round(sites * tp.SITE_WIDTH, 4)
+    assert cellgen.build_logic("rg_inv_1", drawing.subckt).width == 1.44
+    assert drawing.width * drawing.height == pytest.approx(5.4432)
