@@ -102,12 +102,12 @@ def _contact_ys(kind, span, rail):
     limit = tp.RAIL_WIDTH / 2 + RULES["M1.b"] + cover
     ys = []
     if kind == "n":
-        y = min(tp.track_y(2), span[1] - margin)
+        y = min(tp.track_y(tp.CONTACT_ROWS[0]), span[1] - margin)
         while y >= span[0] + margin - 1e-9 and (rail or y >= limit - 1e-9):
             ys.append(snap(y))
             y -= CONTACT_PITCH
     else:
-        y = max(tp.track_y(6), span[0] + margin)
+        y = max(tp.track_y(tp.CONTACT_ROWS[1]), span[0] + margin)
         while y <= span[1] - margin + 1e-9 and (rail or y <= tp.ROW_HEIGHT - limit + 1e-9):
             ys.append(snap(y))
             y += CONTACT_PITCH
@@ -276,9 +276,9 @@ def _draw_diffusion_contacts(drawing, columns, rows, bottom_y, top_y):
 
 def _channel_edges(rows):
     bottom = max((_contact_ys("n", span, False)[0] for span in rows["n"].values()),
-                 default=tp.track_y(2))
+                 default=tp.track_y(tp.CONTACT_ROWS[0]))
     top = min((_contact_ys("p", span, False)[0] for span in rows["p"].values()),
-              default=tp.track_y(6))
+              default=tp.track_y(tp.CONTACT_ROWS[1]))
     return bottom, top
 
 
@@ -530,24 +530,30 @@ def build_tap(name, sites):
     drawing = devices.Drawing(name, round(sites * tp.SITE_WIDTH, 4), tp.ROW_HEIGHT)
     frame(drawing)
     x = round(drawing.width / 2, 4)
-    half = 0.18
 
     # NWELL TIE TO VDD
-    well = (x - half, 2.25, x + half, 3.35)
+    # the Metal2 up to the VDD rail stands on a vertical track, so it blocks one track only
+    box = tp.TAP_NWELL_TIE
+    well = (x + box[0], box[1], x + box[2], box[3])
     margin = RULES["pSD.d1"]
     psd_band(drawing, holes=[(well[0] - margin, well[1] - margin,
                               well[2] + margin, well[3] + margin)])
-    devices.tie(drawing, *well, "VDD", x, [2.46, 2.80, 3.14])
-    devices.via1(drawing, x, 2.80, "VDD")
-    drawing.rect(tech.METAL2, x - tp.METAL2_WIDTH / 2, 2.80, x + tp.METAL2_WIDTH / 2,
+    devices.tie(drawing, *well, "VDD", x, tp.TAP_NWELL_CONTACTS)
+    track = min(tp.vertical_tracks(drawing.width), key=lambda v: (abs(v - x), -v))
+    y = tp.TAP_NWELL_CONTACTS[1]
+    devices.via1(drawing, track, y, "VDD", vertical=False, metal2_vertical=True)
+    half = RULES["V1.a"] / 2 + RULES["V1.c"]
+    drawing.rect(tech.METAL1, min(x, track), y - half, max(x, track), y + half, "VDD")
+    drawing.rect(tech.METAL2, track - tp.METAL2_WIDTH / 2, y, track + tp.METAL2_WIDTH / 2,
                  drawing.height, "VDD")
-    devices.via2(drawing, x, drawing.height, "VDD")
+    devices.via2(drawing, track, drawing.height, "VDD")
 
     # SUBSTRATE TIE TO VSS
-    substrate = (x - half, 0.35, x + half, 1.10)
+    box = tp.TAP_SUBSTRATE_TIE
+    substrate = (x + box[0], box[1], x + box[2], box[3])
     margin = RULES["pSD.c1"]
     drawing.rect(tech.PSD, substrate[0] - margin, substrate[1] - margin,
                  substrate[2] + margin, substrate[3] + margin)
-    strap = devices.tie(drawing, *substrate, "VSS", x, [0.50, 0.84])
+    strap = devices.tie(drawing, *substrate, "VSS", x, tp.TAP_SUBSTRATE_CONTACTS)
     drawing.rect(tech.METAL1, strap.x0, 0.0, strap.x1, strap.y1, "VSS")
     return drawing

@@ -15,35 +15,33 @@ VERTICAL_OFFSET = 0.24
 RAIL_WIDTH = 0.44            # VSS and VDDV on Metal1
 VDD_RAIL_WIDTH = 0.20        # always-on VDD on Metal3, over the VDDV rail
 
-# WELLS AND IMPLANTS (y in each half, measured from its VSS edge)
-NWELL_BOTTOM = 1.75
-NWELL_OVERHANG = 0.39        # past the VDDV edge
-NWELL_SIDE = 0.24            # past the left and right edges
-PSD_BOTTOM = 1.76
-PSD_OVERHANG = 0.39
-PSD_SIDE = 0.09
-
-# DIFFUSION BANDS
-NMOS_BAND = (0.27, 1.44)     # under a gate
-PMOS_BAND = (2.06, 3.51)
-NMOS_FREE_BOTTOM = 0.11      # away from any gate
-PMOS_FREE_TOP = 3.67
-
 # SIDE KEEP-OUTS, half the spacing rule from the left and right edges
 KEEPOUT_ACTIV = RULES["Act.b"] / 2
 KEEPOUT_POLY = RULES["Gat.b"] / 2
 KEEPOUT_METAL1 = RULES["M1.b"] / 2
-KEEPOUT_CONT = RULES["Cnt.b"] / 2
+
+# WELLS AND IMPLANTS (y in each half, measured from its VSS edge)
+NWELL_BOTTOM = 1.75
+NWELL_OVERHANG = 0.39        # past the VDDV edge
+NWELL_SIDE = round(RULES["NW.c"] - KEEPOUT_ACTIV, 4)     # 0.205, past the left and right edges
+PSD_BOTTOM = 1.76
+PSD_OVERHANG = 0.39
+PSD_SIDE = round(RULES["pSD.c"] - KEEPOUT_ACTIV, 4)      # 0.075
+
+# DIFFUSION BANDS, under a gate
+NMOS_BAND = (0.27, 1.44)
+PMOS_BAND = (2.06, 3.51)
 
 # SIGNAL TRACKS
 SIGNAL_TRACKS = (2, 3, 4, 5, 6, 7)
-CHANNEL_TRACKS = (3, 4, 5)   # between the contact rows of an x1 cell
+CHANNEL_TRACKS = (3, 4, 5)   # trunks and gate contacts, between the contact rows
+CONTACT_ROWS = (2, 6)        # track of the contact nearest the channel, NMOS and PMOS
 
-# X1 DEVICE ROWS
-NMOS_X1 = (0.27, 1.01)       # w = 0.74
-PMOS_X1 = (2.39, 3.51)       # w = 1.12
-NMOS_CONTACTS = (0.50, 0.84)
-PMOS_CONTACTS = (2.60, 2.94)
+# TAP TIES, x from the tap centre
+TAP_NWELL_TIE = (-0.18, 2.25, 0.18, 3.35)
+TAP_NWELL_CONTACTS = (2.46, 2.80, 3.14)
+TAP_SUBSTRATE_TIE = (-0.18, 0.35, 0.18, 1.10)
+TAP_SUBSTRATE_CONTACTS = (0.50, 0.84)
 
 # WIRES
 TRUNK_WIDTH = 0.21           # room for a Via1 with side enclosure
