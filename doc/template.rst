@@ -1,0 +1,181 @@
+Row template
+============
+
+Our rows are 3.78 um tall, nine Metal1 tracks of 0.42 um, on a site 0.48 um wide. Each row has VSS on its bottom edge and VDDV on its top edge, and alternate rows are flipped so that neighbouring rows share a rail. VDD runs on Metal3 over every VDDV rail and is also the NWell. The values below are those the generator draws in this release. Every rule is cited by name from SG13G2 Layout Rules, and all y values are measured from the VSS edge of the cell.
+
+Sites and tracks
+----------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 22 60
+
+   * - Item
+     - Value
+     - Set by
+   * - rg_site
+     - 0.48 x 3.78 um, CLASS CORE, SYMMETRY Y
+     - The vertical track pitch and nine horizontal tracks, the same size as the kit's CoreSite. The cell macros carry SYMMETRY X Y so that they can flip in alternate rows.
+   * - rg_site_dh
+     - 0.48 x 7.56 um, CLASS CORE, SYMMETRY Y
+     - Two rows sharing a VDDV edge, for double-height cells in rows that the block floorplan adds.
+   * - Vertical tracks (Metal2, Metal4)
+     - x = 0.24 + 0.48k, one per site
+     - A 0.20 um wire (M2.a) and M2.b (0.21 um) need 0.41 um.
+   * - Horizontal tracks (Metal1, Metal3)
+     - y = 0.42k, k = 0 to 9
+     - A Via1 pad is 0.21 um wide (V1.a plus twice V1.c), and with M1.b (0.18 um) two pads on neighbouring tracks need 0.39 um. The rails sit on tracks 0 and 9.
+   * - Signal tracks
+     - 2 to 7 (y = 0.84 to 2.94)
+     - A 0.21 um wire on track 1 or 8 would stand 0.095 um from a rail, where M1.b asks 0.18 um and M1.e 0.22 um along a long run.
+
+Rails, wells and implants
+-------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 30 56
+
+   * - Shape
+     - Drawn (um)
+     - Set by
+   * - VSS rail
+     - Metal1, 0.44 wide, y = -0.22 to 0.22, full cell width
+     - Width from the starting template. It blocks track 1 (M1.b, M1.e).
+   * - VDDV rail
+     - Metal1, 0.44 wide, y = 3.56 to 4.00, full cell width
+     - As VSS. It blocks track 8.
+   * - VDD rail
+     - Metal3, 0.20 wide, y = 3.68 to 3.88, full cell width
+     - M3.a. A Via2 (V2.a 0.19 um) fits with M3.c on both sides, so the tap lands on the rail without widening it.
+   * - NWell
+     - y = 1.75 to 4.17 (0.39 past the VDDV edge), 0.205 past the left and right edges
+     - The bottom edge is NW.d (0.31 um) above the NMOS band and NW.c (0.31 um) below the PMOS band, which fixes the 0.62 um gap between the bands. The side overhang is NW.c less the 0.105 um Activ keep-out, so P+ diffusion at the keep-out of a cell at the end of a row is enclosed.
+   * - pSD
+     - y = 1.76 to 4.17 (0.39 past the VDDV edge), 0.075 past the left and right edges
+     - The bottom edge is pSD.i (0.30 um) below the PFET gates at y = 2.06, and it keeps pSD.j (0.30 um) from the NFET gates at 1.44. The side overhang is pSD.c (0.18 um) less the Activ keep-out.
+
+The NWell is labelled VDD on its pin layer. Every cell, fillers and taps included, carries both bands, so no gap narrower than NW.b or pSD.b can open between two cells.
+
+Diffusion and devices
+---------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 22 54
+
+   * - Item
+     - y (um)
+     - Set by
+   * - NMOS band under a gate
+     - 0.27 to 1.44
+     - The 0.18 um end cap (Gat.c) ends at 0.09, so the poly of the flipped row below is Gat.b (0.18 um) away. The top is NW.d from the NWell.
+   * - PMOS band under a gate
+     - 2.06 to 3.51
+     - The mirror of the NMOS band, with NW.c at the bottom.
+   * - Diffusion with no gate
+     - down to 0.11, up to 3.67
+     - Act.b (0.21 um) to the flipped row. No cell of this release draws it.
+   * - x1 NMOS
+     - 0.27 to 1.01 (w = 0.74)
+     - Drawn up from the band's bottom edge.
+   * - x1 PMOS
+     - 2.39 to 3.51 (w = 1.12)
+     - Drawn down from the band's top edge.
+   * - NMOS contact rows
+     - 0.50 and 0.84
+     - The first on track 2, where the diffusion allows Cnt.c. Pitch Cnt.a plus Cnt.b (0.34 um).
+   * - PMOS contact rows
+     - 2.54, 2.88 and 3.22
+     - The first at 2.39 plus Cnt.c plus Cnt.a/2. Pitch 0.34 um.
+
+A contact column on a signal net keeps its Metal1 M1.b clear of the rail, so its NMOS contacts stop at 0.84 and its PMOS contacts run from 2.54 to 3.22. A column on a rail drops the contact nearest the channel, which leaves room for pin pads on the vertical tracks beside it. Its remaining contacts (0.50 on NMOS, 2.88 and 3.22 on PMOS) reach the rail through a Metal1 strap.
+
+Channel tracks
+--------------
+
+Three Metal1 tracks lie between the x1 contact rows. Trunks are 0.21 um wide, the width of a Via1 pad, and clear the contact straps by M1.b (1.155 - 0.97 = 0.185 um and 2.41 - 2.205 = 0.205 um).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 14 74
+
+   * - Track
+     - y (um)
+     - Use
+   * - 3
+     - 1.26
+     - Trunks. Gate contacts where the pad keeps Cnt.e (0.14 um) from the NMOS diffusion, which holds for x1 devices and not for a full band.
+   * - 4
+     - 1.68
+     - Trunks and gate contacts in every cell.
+   * - 5
+     - 2.10
+     - Trunks. Gate contacts where Cnt.e holds to the PMOS diffusion, as on track 3.
+
+Side keep-outs
+--------------
+
+Nothing but the rails and the NWell and pSD bands crosses the left or right edge. Each other layer keeps half its spacing rule from the edge, so two cells meet without a violation in any flip.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 30 40
+
+   * - Layer
+     - Keep-out (um)
+     - Rule
+   * - Activ
+     - 0.105
+     - Act.b / 2
+   * - GatPoly
+     - 0.09
+     - Gat.b / 2
+   * - Cont
+     - 0.09
+     - Cnt.b / 2
+   * - Metal1 other than the rails
+     - 0.09
+     - M1.b / 2
+
+Pin access
+----------
+
+Every signal pin is Metal1 and has at least two Via1 access points. An access point is a crossing of a vertical track with a signal track (2 to 7) where a Via1 Metal1 pad (0.21 x 0.29 um, V1.c on its sides and V1.c1 on its ends, in either orientation) lies wholly on the pin's Metal1 and inside the Metal1 keep-out.
+
+After routing, the generator counts the access points of each pin. While a pin has fewer than two, it adds a pad on the free crossing with the shortest straight Metal1 link to the pin, provided that the pad and the link keep M1.b from other nets (M1.e beside shapes wider than 0.3 um) and stay inside the keep-out. A cell whose pin cannot reach two points is not built. Gaps narrower than M1.b between two shapes of one net are then bridged with Metal1, because the deck reads them as notches. Last, the pin's Metal1 is copied to the Metal1 pin layer, and the pin is labelled in the top cell at its first access point. In rg_inv_1, for example, A is reached at (0.24, 1.68) and (0.24, 1.26) and Y at (1.20, 2.52) and (1.20, 0.84), all through added pads.
+
+Taps
+----
+
+Our logic cells and fillers have no ties. rg_tap_1 (2 sites) carries both ties at the cell centre.
+
+- An N+ tie in the NWell (Activ x = 0.30 to 0.66, y = 2.25 to 3.35), with the pSD band opened 0.03 um around it (pSD.d1). Its three contacts are strapped on Metal1 to a Via1 at (0.72, 2.80), and a 0.20 um Metal2 strip on that vertical track carries VDD up to a Via2 on the Metal3 VDD rail. The strip stands on a track, so it blocks that one track only. NW.e (0.24 um) is met with 0.50 um.
+- A P+ substrate tie on VSS (Activ y = 0.35 to 1.10) in its own pSD (pSD.c1), strapped on Metal1 to the VSS rail. NW.f (0.24 um) is met with 0.65 um.
+
+LU.a and LU.b allow 20 um from any P+ diffusion in the NWell, or N+ diffusion in the substrate, to a tie of its well. We keep 15 um. With the ties at the centre of each tap, taps no more than 30 um apart in a row leave no diffusion more than 15 um from a tie in its own row. In OpenROAD this is `tapcell -distance 15`, whose checkerboard places the taps of a row 2 x 15 = 30 um apart and shifts neighbouring rows by 15 um. The block that uses this setting comes with the next piece of work, so the distance has not yet been run through tapcell or the kit's deck.
+
+Status
+------
+
+The template was confirmed by the sign-off run `signoff run signoff/raft_guard.toml`, called by `make check`, on commit a83f4b4 (the report carries no date). It covered the six cells of this release.
+
+- drc passed. The kit's KLayout deck found no violation in any of the six cells, each placed between rg_tap_1 cells.
+- abutment passed, with no violation on 78 side-by-side junctions in 13 rows, every pair of cells in every flip. Above and below, each cell met itself and a sample of the others.
+- lvs, lef and rebuilt also passed. The run ended SIGNOFF OPEN because the routed block, Liberty, arcs, spec benches and the cells not yet built stand in the pending list.
+
+The following have not been exercised yet:
+
+- double-height cells and rows of rg_site_dh, since no double-height cell exists yet,
+- the routed block, including the tap distance and the tap's ties, which LVS judges only in the block,
+- rows that place our cells beside cells of another library,
+- density rules, which the deck ran on no cell, and antenna rules, which it does not run.
+
+Changes from the starting template
+----------------------------------
+
+The starting template is the table in raft-guard architecture, section Row template. Three items are drawn differently.
+
+- The NWell and pSD bands extend 0.205 um and 0.075 um past the left and right edges instead of stopping at the cell width. A cell at the end of a row has no neighbour to continue its bands, and NW.c and pSD.c need that much there.
+- No cell of this release draws diffusion under the rails, and source contacts do not land on the rail. The generator draws a contact column only as tall as the narrowest device beside it, so that a step in width keeps Gat.d to the narrower gate and Act.c past the wider one. The sources are therefore contacted on the band and strapped to the rail on Metal1. The limits of 0.11 um and 3.67 um stay in the template for cells that need them.
+- Track 4 is the only gate-contact track over a full band, as the starting template states, but x1 devices leave room for trunks and gate contacts on tracks 3, 4 and 5.
