@@ -10,9 +10,11 @@ all: views
 
 # PYTHON PACKAGES
 $(VENV)/ready: requirements.txt
-	$(PYTHON) -m venv $(VENV)
-	$(PY) -m pip install --quiet --disable-pip-version-check -r requirements.txt
-	touch $@
+	@start=$$(date +%s); \
+	$(PYTHON) -m venv $(VENV) && \
+	$(PY) -m pip install --quiet --disable-pip-version-check -r requirements.txt && \
+	touch $@ && \
+	echo "step python packages: $$(( $$(date +%s) - start )) s"
 
 # LAYOUTS AND LEF
 layouts: $(VENV)/ready
