@@ -7,7 +7,7 @@ from raft_guard import build, cellgen, lef, netlist, router, technology
 from raft_guard import template as tp
 from raft_guard.technology import RULES
 
-CASES = "tests/cases/build"
+CASES = "tests/cases/recipes"
 
 
 def run(out, folder, *options):
