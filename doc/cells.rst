@@ -161,3 +161,25 @@ Every Metal2 shape in a cell blocks Metal2 tracks of the block router. `make lay
      - 
 
 The VDD stack of rg_tap_1 is 0.20 um wide and runs from y = 2.655 to 3.925 um on the vertical track at x = 0.72 um, so it blocks that one track over that height. It is part of the VDD pin in the LEF. A hand calculation gives 0.20 x (3.925 - 2.655) = 0.254 um2, the figure that `make layouts` prints, and the unit tests hold the two together.
+
+Rules for the cells to come
+---------------------------
+
+A second reading of the plan found four cases against cells that are not drawn yet. Each
+is recorded in the design review note with its failing case, and each stands in
+signoff/pending until its part is built. The rules they set are:
+
+- RET and SLEEP must stay valid while VDDV is off, so no cell powered from VDDV may drive
+  them. rg_buf_1 and rg_buf_4 must never buffer RET or SLEEP. The block flow marks both nets
+  as not to be buffered, and a check of the routed netlist confirms that only ports or
+  outputs powered from VDD drive them. An always-on buffer is added if the RET fan-out needs
+  one.
+- The retention rows of rg_rdff_1 drive D opposite to the stored value and pulse CLK at the
+  flop while RET is high, once with VDDV up and once during its ramp. A fault patch that
+  disconnects RET from the slave clock gating must fail both rows.
+- cwdly_tau and the clean rows of both error-detecting flops hold at the lightest allowed
+  CW load as well as at the rated one, because tau is shortest there. The routed block is
+  checked at each flop for CW rising later than CLK falls by the settle time plus margin.
+- rg_xedff_1 and rg_pedff_1 carry a removal check of ER against CW falling that includes
+  the precharge time of the dynamic node, and the block is timed against it at both
+  corners.

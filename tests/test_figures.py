@@ -2,7 +2,7 @@ from pathlib import Path
 
 import pytest
 
-from raft_guard import build, devices, technology
+from raft_guard import build, cellgen, devices, technology
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).resolve().parent / "cases"
@@ -52,3 +52,38 @@ def test_four_fingers_chain_on_shared_diffusion(tmp_path):
     assert drawing.placement.islands == 2
     widths = {round(g.nmos.device.width, 4) for g in gates}
     assert widths == {0.74}
+
+
+# NOTCH BRIDGES
+
+def shape(x0, y0, x1, y1):
+    return devices.Shape(technology.METAL1, x0, y0, x1, y1, "N")
+
+
+@pytest.mark.parametrize("swap", [False, True])
+def test_gap_just_under_spacing_is_bridged(swap):
+    a, b = shape(0.0, 0.0, 1.0, 0.21), shape(0.5, 0.38, 1.5, 0.59)
+    if swap:
+        a, b = b, a
+    assert cellgen._gap(a, b, 0.18) == pytest.approx((0.5, 0.21, 1.0, 0.38))
+
+
+@pytest.mark.parametrize("swap", [False, True])
+def test_gap_at_spacing_is_left_open(swap):
+    a, b = shape(0.0, 0.0, 0.2, 1.0), shape(0.38, 0.5, 0.6, 1.5)
+    if swap:
+        a, b = b, a
+    assert cellgen._gap(a, b, 0.18) is None
+
+
+def test_shapes_that_overlap_need_no_bridge():
+    assert cellgen._gap(shape(0.0, 0.0, 1.0, 0.2), shape(0.5, 0.1, 1.5, 0.3), 0.18) is None
+
+
+def test_unclosable_notch_fails():
+    drawing = devices.Drawing("notch", 2.0, 2.0)
+    drawing.rect(technology.METAL1, 0.0, 0.0, 1.0, 0.2, "N")
+    drawing.rect(technology.METAL1, 0.0, 0.3, 1.0, 0.5, "N")
+    drawing.rect(technology.METAL1, 0.4, 0.22, 0.6, 0.28, "M")
+    with pytest.raises(cellgen.CellError, match="cannot be closed"):
+        cellgen._close_notches(drawing)
