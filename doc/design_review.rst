@@ -7,6 +7,8 @@ Rows 1 to 11 are the findings of the first review of the plan (Design review of 
 
 Rows S1 to S4 are the four cases of the second review (Cases from a second review of the plan). They were found by reading the plan, and nothing has been simulated for them yet.
 
+Rows T1 to T6 are the findings of the review of the row template as drawn (the note Row template) and of the design decisions taken with the first six cells. The reviewer had only the requirements, the plan and that change. T1, T2, T3, T5 and T6 were shown with OpenROAD runs of a stand-in LEF that copies the template, T4 by reasoning on an assumed rg_xedff_1 netlist with the stacked-gate pitches measured in the kit's deck. The reviewer also worked the template's rule arithmetic, abutment in both flips, the tap, the start-up of rg_tie_1 as VDDV ramps (simulated at both corners, HI always reached VDDV) and power-down, and found no fault there.
+
 .. list-table::
    :header-rows: 1
    :widths: 5 38 8 29 20
@@ -91,3 +93,33 @@ Rows S1 to S4 are the four cases of the second review (Cases from a second revie
      - high
      - Not fixed yet, because rg_xedff_1 is not built. A removal check of ER against CW falling that includes the DYN precharge time is to be characterised and checked in the block at both corners.
      - plan:review:er_removal.
+   * - T1
+     - pdngen with Metal1 followpins drew VDDV Metal4 straps in every configuration that finished, one even with Metal4 limited to VDD. Each strap lands on every VDDV rail through a Metal1 to Metal4 stack whose 1.52 x 0.20 um Metal3 pad lies exactly on the Metal3 VDD rail of the cells, so VDD is shorted to VDDV in every row pair. Configurations that named VSS on Metal4 crashed.
+     - high
+     - Not fixed yet, because the block comes next. The flow is to draw no VDDV shape above Metal1 (pdngen for the VDD straps and headers only, VSS stacks by a script of our own), and a flow check is to confirm that no VDDV shape lies on Metal2 to Metal4 and nothing of another net touches the VDD rail. Moving the VDD rail off the VDDV edge is the fallback, and it would need a review of its own.
+     - plan:review:pdn_vddv_stack, then signoff routed.
+   * - T2
+     - With straps at a 30 um pitch, pdngen moved each row pair's header off that pair's own tap, so the bottom pair's header landed 0.48 um from the others under the same strap (x = 20.16 against 20.64). The 0.20 um Metal2 VDDV strips then miss each other and the bottom pair's VDDV is isolated.
+     - medium
+     - Not fixed yet, because rg_hdr_1 and the block are not built. The strap offset is to be chosen so that the header position clears the taps of every row, and the flow is to check that every header under one strap has the same x.
+     - plan:review:header_columns, then signoff routed (LVS of VDDV).
+   * - T3
+     - An 11-row core gets five rg_site_dh row pairs. The top row's VDDV edge lies on the core boundary with no header, and its Metal3 VDD line gets no Via3, so a cell placed there is unpowered.
+     - medium
+     - Not fixed yet, because the block is not built. The floorplan script is to make the core height a whole number of row pairs (7.56 um) and to refuse any other.
+     - plan:review:odd_rows, a floorplan case that the flow must refuse.
+   * - T4
+     - On an assumed 41-transistor rg_xedff_1 netlist with 27 contacted gates, the 0.405 um gate-to-signal-column pitch is used in 24 gaps, which gives 19 double-height sites (68.95 um2, 1.31 x sg13g2_dfrbp_1) against the 18 that 1.25 x allows. At 0.255 um the same netlist fits 15 sites. rg_pedff_1 comes to 21 sites against 19.
+     - medium
+     - Not fixed yet. The cells of this release meet their goals at the kit's own site counts. Before the flops are drawn, the generator is to use the wider pitch only where the column's Metal1 passes the gate contact's track, or to move the gate contact off the gate towards a rail-only column.
+     - plan:review:gate_pitch, then the floorplan of rg_xedff_1 and its area goal.
+   * - T5
+     - With tapcell -distance 15, odd rows place their first tap 29.76 um in, and through the shared well a P+ diffusion at x = 4.905 um lies 15.08 um from the nearest tie. That is inside LU.a and LU.b (20 um) but over the 15 um we keep, and the template note had claimed 15 um within each row.
+     - low
+     - The template note now states the distance through the shared well, and the block is to use tapcell -distance 14 with a check of the largest diffusion-to-tie distance in each well.
+     - plan:review:tap_distance, then signoff drc of the routed block.
+   * - T6
+     - The kit's technology LEF puts the Metal2 tracks at x = 0.48k with no offset, and with the core origin at 4.80 um every access point of our cells (x = 0.24 + 0.48k in the cell) falls midway between two tracks.
+     - low
+     - Not fixed yet, because the block is not built. The flow is to make the Metal2 and Metal4 tracks with an x offset of 0.24 um, or to put the core origin at 0.24 um modulo 0.48 um.
+     - plan:review:track_offset, a check of the DEF tracks against the access points.

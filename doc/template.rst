@@ -153,7 +153,7 @@ Our logic cells and fillers have no ties. rg_tap_1 (2 sites) carries both ties a
 - An N+ tie in the NWell (Activ x = 0.30 to 0.66, y = 2.25 to 3.35), with the pSD band opened 0.03 um around it (pSD.d1). Its three contacts are strapped on Metal1 to a Via1 at (0.72, 2.80), and a 0.20 um Metal2 strip on that vertical track carries VDD up to a Via2 on the Metal3 VDD rail. The strip stands on a track, so it blocks that one track only. NW.e (0.24 um) is met with 0.50 um.
 - A P+ substrate tie on VSS (Activ y = 0.35 to 1.10) in its own pSD (pSD.c1), strapped on Metal1 to the VSS rail. NW.f (0.24 um) is met with 0.65 um.
 
-LU.a and LU.b allow 20 um from any P+ diffusion in the NWell, or N+ diffusion in the substrate, to a tie of its well. We keep 15 um. With the ties at the centre of each tap, taps no more than 30 um apart in a row leave no diffusion more than 15 um from a tie in its own row. In OpenROAD this is `tapcell -distance 15`, whose checkerboard places the taps of a row 2 x 15 = 30 um apart and shifts neighbouring rows by 15 um. The block that uses this setting comes with the next piece of work, so the distance has not yet been run through tapcell or the kit's deck.
+LU.a and LU.b allow 20 um from any P+ diffusion in the NWell, or N+ diffusion in the substrate, to a tie of its well, and we keep 15 um. Flipped rows share their NWell across the VDDV edge and their substrate across the VSS edge, so the distance counts through the shared well and not within one row. A stand-in run of `tapcell -distance 15` (design review, row T5) placed the first tap of odd rows 29.76 um in and left a P+ diffusion 15.08 um from the nearest tie, so the block will use `tapcell -distance 14` and check the largest diffusion-to-tie distance in each well. The block comes with the next piece of work, so neither setting has been run through the kit's deck yet.
 
 Status
 ------
