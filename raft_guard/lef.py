@@ -49,7 +49,7 @@ def cell_text(drawing):
              "  CLASS CORE ;" if not drawing.name.startswith(("rg_fill", "rg_tap")) else
              ("  CLASS CORE SPACER ;" if drawing.name.startswith("rg_fill") else
               "  CLASS CORE WELLTAP ;"),
-             f"  ORIGIN 0 0 ;", f"  FOREIGN {drawing.name} 0 0 ;",
+             "  ORIGIN 0 0 ;", f"  FOREIGN {drawing.name} 0 0 ;",
              f"  SIZE {_number(drawing.width)} BY {_number(drawing.height)} ;",
              "  SYMMETRY X Y ;",
              f"  SITE {tp.SITE if drawing.height < tp.DOUBLE_HEIGHT else tp.SITE_DOUBLE} ;"]
