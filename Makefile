@@ -1,7 +1,6 @@
 PYTHON ?= python3
 VENV := .venv
 PY := $(VENV)/bin/python
-CELLS := $(patsubst cells/%.toml,%,$(wildcard cells/rg_*.toml))
 SIGNOFF_CONFIG := signoff/raft_guard.toml
 
 .PHONY: all layouts views check test signoff lef-update clean

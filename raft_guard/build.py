@@ -28,12 +28,15 @@ def draw(name, cells_dir=Path("cells")):
     subckt = netlist.read_subckt(Path(cells_dir) / f"{name}.spice", name)
     kind = settings.get("kind")
     if kind == "logic":
-        return cellgen.build_logic(name, subckt, settings.get("sites"))
-    if kind == "tap":
-        return cellgen.build_tap(name, settings["sites"])
-    if kind == "fill":
-        return cellgen.build_fill(name, settings["sites"])
-    raise cellgen.CellError(f"{name}: unknown kind {kind!r}")
+        drawing = cellgen.build_logic(name, subckt, settings.get("sites"))
+    elif kind == "tap":
+        drawing = cellgen.build_tap(name, settings["sites"])
+    elif kind == "fill":
+        drawing = cellgen.build_fill(name, settings["sites"])
+    else:
+        raise cellgen.CellError(f"{name}: unknown kind {kind!r}")
+    drawing.subckt = subckt
+    return drawing
 
 
 def write_gds(drawing, path):
@@ -56,12 +59,10 @@ def main(argv=None):
     names = args.cells or cell_names(args.cells_dir)
     if not names:
         raise cellgen.CellError(f"no cell recipes in {args.cells_dir}")
-    drawings = []
     for name in names:
         drawing = draw(name, args.cells_dir)
         write_gds(drawing, out / "gds" / f"{name}.gds")
         lef.write_cell(drawing, out / "lef" / f"{name}.lef")
-        drawings.append(drawing)
         metal2 = drawing.area(technology.METAL2)
         print(f"{name}: {drawing.width:.2f} x {drawing.height:.2f} um, "
               f"{template.sites(drawing.width)} sites, Metal2 {metal2:.3f} um2")

@@ -520,14 +520,14 @@ def _connector(own, box):
 # TAP AND FILL
 
 def build_fill(name, sites):
-    drawing = devices.Drawing(name, round(sites * tp.SITE_WIDTH, 4), tp.ROW_HEIGHT)
+    drawing = devices.Drawing(name, round(sites * tp.SITE_WIDTH, 4), tp.ROW_HEIGHT, "fill")
     frame(drawing)
     psd_band(drawing)
     return drawing
 
 
 def build_tap(name, sites):
-    drawing = devices.Drawing(name, round(sites * tp.SITE_WIDTH, 4), tp.ROW_HEIGHT)
+    drawing = devices.Drawing(name, round(sites * tp.SITE_WIDTH, 4), tp.ROW_HEIGHT, "tap")
     frame(drawing)
     x = round(drawing.width / 2, 4)
 

@@ -28,6 +28,8 @@ class Drawing:
     name: str
     width: float
     height: float
+    kind: str = "logic"                          # logic, tap or fill
+    subckt: object = None
     shapes: list = field(default_factory=list)
     labels: list = field(default_factory=list)   # (layer_name, text, x, y)
 

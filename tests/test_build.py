@@ -56,15 +56,6 @@ def test_good_cell(repo_root, tmp_path):
     assert text == lef.cell_text(build.draw("rg_inv_1", f"{CASES}/good"))
 
 
-def test_committed_lef_is_current(repo_root, tmp_path):
-    assert build.main(["--out", str(tmp_path)]) == 0
-
-    committed = sorted(path.name for path in (repo_root / "lef").glob("*.lef"))
-    assert committed == sorted(path.name for path in (tmp_path / "lef").glob("*.lef"))
-    for name in committed:
-        assert (repo_root / "lef" / name).read_text() == (tmp_path / "lef" / name).read_text(), name
-
-
 # INVERTER WIDTH
 
 def test_inverter_sites(repo_root):

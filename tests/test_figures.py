@@ -4,13 +4,7 @@ import pytest
 
 from raft_guard import build, cellgen, devices, technology
 
-ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).resolve().parent / "cases"
-
-
-@pytest.fixture
-def at_root(monkeypatch):
-    monkeypatch.chdir(ROOT)
 
 
 # UNION AREA
@@ -29,7 +23,7 @@ def test_area_of_empty_layer_is_zero():
     assert drawing.area(technology.METAL2) == 0.0
 
 
-def test_tap_metal2_area_against_hand_calculation(at_root):
+def test_tap_metal2_area_against_hand_calculation(repo_root):
     drawing = build.draw("rg_tap_1")
 
     # strip from the Via1 at y = 2.80 to the Via2 on the VDD rail at y = 3.78, 0.20 wide;
@@ -43,7 +37,7 @@ def test_tap_metal2_area_against_hand_calculation(at_root):
 
 # FINGERS
 
-def test_four_fingers_chain_on_shared_diffusion(tmp_path):
+def test_four_fingers_chain_on_shared_diffusion():
     drawing = build.draw("rg_inv_4x", CASES / "fingers")
     gates = drawing.placement.gates
     assert len(gates) == 4
