@@ -3,7 +3,7 @@ VENV := .venv
 PY := $(VENV)/bin/python
 SIGNOFF_CONFIG := signoff/raft_guard.toml
 
-.PHONY: all layouts views check test signoff lef-update clean
+.PHONY: all layouts block views check test signoff lef-update clean
 
 all: views
 
@@ -21,7 +21,13 @@ layouts: $(VENV)/ready
 	$(PY) -m raft_guard.build --out build && \
 	echo "step layouts: $$(( $$(date +%s) - start )) s"
 
-views: layouts
+# ROUTED BLOCK
+block: layouts
+	@start=$$(date +%s); \
+	$(PY) -m block.run && \
+	echo "step block: $$(( $$(date +%s) - start )) s"
+
+views: layouts block
 
 # committed LEF is a generated view; refresh it after a layout change
 lef-update: layouts

@@ -1,0 +1,200 @@
+import argparse
+import re
+import sys
+import tomllib
+from dataclasses import dataclass, field
+from pathlib import Path
+
+MODULE = "rg_block"
+SUPPLIES = {"VDD", "VDDV", "VSS"}
+
+# PATH GROUPS
+# name: (paths, stages)
+PATHS = {"fast": (8, 2), "moderate": (8, 12), "critical": (4, 40)}
+FANOUT = 16
+CONSTANT_STAGES = 4
+
+
+class NetlistError(Exception):
+    pass
+
+
+@dataclass
+class Cell:
+    name: str
+    inputs: list
+    outputs: list
+    function: str  # inverter, buffer or tie
+    drive: int
+
+
+@dataclass
+class Block:
+    inputs: list = field(default_factory=list)
+    outputs: list = field(default_factory=list)
+    instances: list = field(default_factory=list)  # (cell, instance, {pin: net})
+    assigns: list = field(default_factory=list)
+
+    def add(self, cell, pins):
+        name = f"u{len(self.instances)}"
+        self.instances.append((cell, name, pins))
+        return name
+
+
+# LIBRARY
+
+def lef_pins(path):
+    text = path.read_text()
+    pins = {}
+    for name, body in re.findall(r"^\s*PIN (\S+)\s*$(.*?)^\s*END \1\s*$", text, re.M | re.S):
+        direction = re.search(r"DIRECTION (\w+)", body)
+        pins[name] = direction[1] if direction else None
+    if not pins:
+        raise NetlistError(f"{path}: no PIN")
+    return pins
+
+
+def function(path):
+    body = path.read_text()
+    if re.search(r"^\s*not\s*\(", body, re.M):
+        return "inverter"
+    if re.search(r"^\s*buf\s*\(", body, re.M):
+        return "buffer"
+    if re.search(r"assign \w+ = 1'b1", body) and re.search(r"assign \w+ = 1'b0", body):
+        return "tie"
+    return None
+
+
+def logic_cells(cells_dir, lef_dir, verilog_dir):
+    found = []
+    for recipe in sorted(Path(cells_dir).glob("*.toml")):
+        with recipe.open("rb") as handle:
+            if tomllib.load(handle).get("kind") != "logic":
+                continue
+        name = recipe.stem
+        lef = Path(lef_dir) / f"{name}.lef"
+        model = Path(verilog_dir) / f"{name}.v"
+        for path in (lef, model):
+            if not path.is_file():
+                raise NetlistError(f"{name}: no {path}")
+        pins = {pin: way for pin, way in lef_pins(lef).items() if pin not in SUPPLIES}
+        inputs = sorted(pin for pin, way in pins.items() if way == "INPUT")
+        outputs = sorted(pin for pin, way in pins.items() if way == "OUTPUT")
+        role = function(model)
+        if role in ("inverter", "buffer") and (len(inputs), len(outputs)) != (1, 1):
+            role = None
+        if role == "tie" and (inputs or sorted(outputs) != ["HI", "LO"]):
+            role = None
+        if role is None:
+            raise NetlistError(f"{name}: the block has no place for a cell with inputs {inputs}, outputs {outputs} "
+                               f"and the model in {model}")
+        drive = re.search(r"_(\d+)$", name)
+        found.append(Cell(name, inputs, outputs, role, int(drive[1]) if drive else 1))
+    if not found:
+        raise NetlistError(f"no logic cell in {cells_dir}")
+    return found
+
+
+# BLOCK
+
+def generate(cells):
+    stages = [cell for cell in cells if cell.function in ("inverter", "buffer")]
+    ties = [cell for cell in cells if cell.function == "tie"]
+    if not stages or not ties:
+        raise NetlistError("the block needs an inverter or buffer and a tie cell")
+    weakest = min(cell.drive for cell in stages)
+    chain = sorted((cell for cell in stages if cell.drive == weakest), key=lambda cell: (cell.function != "inverter", cell.name))
+    buffers = [cell for cell in stages if cell.function == "buffer"]
+    driver = max(buffers or stages, key=lambda cell: (cell.drive, cell.name))
+    leaves = [cell for cell in stages if cell.function == "inverter" and cell.drive == weakest] or chain
+    block = Block()
+
+    def stage(cell, net_in, net_out):
+        return block.add(cell, {cell.inputs[0]: net_in, cell.outputs[0]: net_out})
+
+    def run(start, end, count, offset=0):
+        net = start
+        for index in range(count):
+            cell = chain[(index + offset) % len(chain)]
+            following = end if index == count - 1 else f"{end}_s{index}"
+            stage(cell, net, following)
+            net = following
+
+    # graded paths
+    for group, (paths, depth) in PATHS.items():
+        for path in range(paths):
+            start, end = f"{group}_in_{path}", f"{group}_out_{path}"
+            block.inputs.append(start)
+            block.outputs.append(end)
+            run(start, end, depth, path)
+
+    # fan-out of one net
+    block.inputs.append("fan_in")
+    stage(driver, "fan_in", "fan")
+    for leaf in range(FANOUT):
+        cell = leaves[leaf % len(leaves)]
+        block.outputs.append(f"fan_out_{leaf}")
+        stage(cell, "fan", f"fan_out_{leaf}")
+
+    # constants
+    tie = ties[0]
+    block.outputs += ["const_chain", "const_lo", "const_hi", "const_chain_lo"]
+    block.add(tie, {"HI": "tie_hi_0", "LO": "const_lo"})
+    run("tie_hi_0", "const_chain", CONSTANT_STAGES)
+    block.add(tie, {"HI": "const_hi", "LO": "tie_lo_1"})
+    run("tie_lo_1", "const_chain_lo", CONSTANT_STAGES, 1)
+    for extra in ties[1:]:
+        block.outputs.append(f"const_{extra.name}")
+        block.add(extra, {"HI": f"const_{extra.name}", "LO": f"open_{extra.name}"})
+
+    missing = {cell.name for cell in cells} - {cell.name for cell, _, _ in block.instances}
+    if missing:
+        raise NetlistError(f"the block leaves out {', '.join(sorted(missing))}")
+    return block
+
+
+def verilog(block, generator):
+    lines = [f"// Generated by {generator}; edit the generator, not this file.",
+             f"module {MODULE} ({', '.join(block.inputs + block.outputs)});"]
+    lines += [f"  input {name};" for name in block.inputs]
+    lines += [f"  output {name};" for name in block.outputs]
+    ports = set(block.inputs + block.outputs)
+    wires = sorted({net for _, _, pins in block.instances for net in pins.values()} - ports)
+    lines += [f"  wire {name};" for name in wires]
+    lines.append("")
+    for cell, name, pins in block.instances:
+        connections = ", ".join(f".{pin}({net})" for pin, net in sorted(pins.items()))
+        lines.append(f"  {cell.name} {name} ({connections});")
+    lines.append("endmodule")
+    return "\n".join(lines) + "\n"
+
+
+def counts(block):
+    tally = {}
+    for cell, _, _ in block.instances:
+        tally[cell.name] = tally.get(cell.name, 0) + 1
+    return tally
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m block.netlist")
+    parser.add_argument("--cells-dir", default="cells")
+    parser.add_argument("--lef-dir", default="build/lef")
+    parser.add_argument("--verilog-dir", default="verilog")
+    parser.add_argument("--out", default=f"build/block/{MODULE}.v")
+    args = parser.parse_args(argv)
+    block = generate(logic_cells(args.cells_dir, args.lef_dir, args.verilog_dir))
+    out = Path(args.out)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(verilog(block, "block/netlist.py"))
+    tally = counts(block)
+    print(f"{out}: {sum(tally.values())} cells, " + ", ".join(f"{name} {count}" for name, count in sorted(tally.items())))
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except NetlistError as error:
+        print(f"error: {error}", file=sys.stderr)
+        sys.exit(1)
