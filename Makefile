@@ -3,7 +3,7 @@ VENV := .venv
 PY := $(VENV)/bin/python
 SIGNOFF_CONFIG := signoff/raft_guard.toml
 
-.PHONY: all layouts views check test signoff lef-update clean
+.PHONY: all layouts extract liberty verilog views check test signoff views-update lef-update clean
 
 all: views
 
@@ -21,9 +21,30 @@ layouts: $(VENV)/ready
 	$(PY) -m raft_guard.build --out build && \
 	echo "step layouts: $$(( $$(date +%s) - start )) s"
 
-views: layouts
+# EXTRACTION AND CHARACTERISATION
+extract: layouts
+	@start=$$(date +%s); \
+	signoff extract $(SIGNOFF_CONFIG) && \
+	echo "step extraction: $$(( $$(date +%s) - start )) s"
 
-# committed LEF is a generated view; refresh it after a layout change
+liberty: extract
+	@start=$$(date +%s); \
+	$(PY) -m raft_guard.characterise --corner typ --corner slow --out build/lib && \
+	echo "step characterisation: $$(( $$(date +%s) - start )) s"
+
+verilog: liberty
+	@start=$$(date +%s); \
+	$(PY) -m raft_guard.verilog --liberty build/lib/raft_guard_typ_1p20V_25C.lib --out build/verilog && \
+	echo "step verilog: $$(( $$(date +%s) - start )) s"
+
+views: layouts liberty verilog
+
+# committed LEF, Liberty and Verilog are generated views; refresh them after a change
+views-update: views
+	cp build/lef/*.lef lef/
+	mkdir -p lib && cp build/lib/*.lib lib/
+	cp build/verilog/*.v verilog/
+
 lef-update: layouts
 	cp build/lef/*.lef lef/
 

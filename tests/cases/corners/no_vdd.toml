@@ -1,0 +1,12 @@
+kind = "cells"
+
+[[corner]]
+name = "typ"
+process = "tt"
+vdd = 1.20
+temp = 25
+
+[[corner]]
+name = "slow"
+process = "ss"
+temp = 125
