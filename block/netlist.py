@@ -54,42 +54,40 @@ def lef_pins(path):
     return pins
 
 
-def function(path):
-    body = path.read_text()
-    if re.search(r"^\s*not\s*\(", body, re.M):
-        return "inverter"
-    if re.search(r"^\s*buf\s*\(", body, re.M):
-        return "buffer"
-    if re.search(r"assign \w+ = 1'b1", body) and re.search(r"assign \w+ = 1'b0", body):
+def role(functions, inputs, outputs):
+    """inverter, buffer or tie from the recipe's [function] table, or None."""
+    if set(functions) != set(outputs):
+        return None
+    values = [str(functions[pin]).replace(" ", "") for pin in outputs]
+    if not inputs and sorted(values) == ["0", "1"]:
         return "tie"
+    if len(inputs) == 1 and len(outputs) == 1:
+        return {inputs[0]: "buffer", f"!{inputs[0]}": "inverter"}.get(values[0])
     return None
 
 
-def logic_cells(cells_dir, lef_dir, verilog_dir):
+def logic_cells(cells_dir, lef_dir):
     found = []
-    for recipe in sorted(Path(cells_dir).glob("*.toml")):
-        with recipe.open("rb") as handle:
-            if tomllib.load(handle).get("kind") != "logic":
-                continue
-        name = recipe.stem
+    for path in sorted(Path(cells_dir).glob("*.toml")):
+        with path.open("rb") as handle:
+            recipe = tomllib.load(handle)
+        if recipe.get("kind") != "logic":
+            continue
+        name = path.stem
         lef = Path(lef_dir) / f"{name}.lef"
-        model = Path(verilog_dir) / f"{name}.v"
-        for path in (lef, model):
-            if not path.is_file():
-                raise NetlistError(f"{name}: no {path}")
+        if not lef.is_file():
+            raise NetlistError(f"{name}: no {lef}")
         pins = {pin: way for pin, way in lef_pins(lef).items() if pin not in SUPPLIES}
         inputs = sorted(pin for pin, way in pins.items() if way == "INPUT")
         outputs = sorted(pin for pin, way in pins.items() if way == "OUTPUT")
-        role = function(model)
-        if role in ("inverter", "buffer") and (len(inputs), len(outputs)) != (1, 1):
-            role = None
-        if role == "tie" and (inputs or sorted(outputs) != ["HI", "LO"]):
-            role = None
-        if role is None:
+        kind = role(recipe.get("function", {}), inputs, outputs)
+        if kind is None:
             raise NetlistError(f"{name}: the block has no place for a cell with inputs {inputs}, outputs {outputs} "
-                               f"and the model in {model}")
+                               f"and the function {recipe.get('function')}")
+        if kind == "tie":
+            outputs = sorted(outputs, key=lambda pin: str(recipe["function"][pin]).strip() != "1")  # high first
         drive = re.search(r"_(\d+)$", name)
-        found.append(Cell(name, inputs, outputs, role, int(drive[1]) if drive else 1))
+        found.append(Cell(name, inputs, outputs, kind, int(drive[1]) if drive else 1))
     if not found:
         raise NetlistError(f"no logic cell in {cells_dir}")
     return found
@@ -139,13 +137,14 @@ def generate(cells):
     # constants
     tie = ties[0]
     block.outputs += ["const_chain", "const_lo", "const_hi", "const_chain_lo"]
-    block.add(tie, {"HI": "tie_hi_0", "LO": "const_lo"})
+    high, low = tie.outputs
+    block.add(tie, {high: "tie_hi_0", low: "const_lo"})
     run("tie_hi_0", "const_chain", CONSTANT_STAGES)
-    block.add(tie, {"HI": "const_hi", "LO": "tie_lo_1"})
+    block.add(tie, {high: "const_hi", low: "tie_lo_1"})
     run("tie_lo_1", "const_chain_lo", CONSTANT_STAGES, 1)
     for extra in ties[1:]:
         block.outputs.append(f"const_{extra.name}")
-        block.add(extra, {"HI": f"const_{extra.name}", "LO": f"open_{extra.name}"})
+        block.add(extra, {extra.outputs[0]: f"const_{extra.name}", extra.outputs[1]: f"open_{extra.name}"})
 
     missing = {cell.name for cell in cells} - {cell.name for cell, _, _ in block.instances}
     if missing:
@@ -180,10 +179,9 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m block.netlist")
     parser.add_argument("--cells-dir", default="cells")
     parser.add_argument("--lef-dir", default="build/lef")
-    parser.add_argument("--verilog-dir", default="verilog")
     parser.add_argument("--out", default=f"build/block/{MODULE}.v")
     args = parser.parse_args(argv)
-    block = generate(logic_cells(args.cells_dir, args.lef_dir, args.verilog_dir))
+    block = generate(logic_cells(args.cells_dir, args.lef_dir))
     out = Path(args.out)
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text(verilog(block, "block/netlist.py"))

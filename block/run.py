@@ -86,7 +86,7 @@ def main(argv=None):
 
     # netlist
     start = time.monotonic()
-    cells = netlist.logic_cells(ROOT / "cells", ROOT / args.lef_dir, ROOT / "verilog")
+    cells = netlist.logic_cells(ROOT / "cells", ROOT / args.lef_dir)
     block = netlist.generate(cells)
     verilog = out / f"{netlist.MODULE}.v"
     verilog.write_text(netlist.verilog(block, "block/netlist.py"))

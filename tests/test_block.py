@@ -40,14 +40,14 @@ def edited(tmp_path, case, *changes):
 # NETLIST
 
 def test_every_logic_cell_is_used(repo_root):
-    cells = netlist.logic_cells("cells", "lef", "verilog")
+    cells = netlist.logic_cells("cells", "lef")
     block = netlist.generate(cells)
     assert set(netlist.counts(block)) == {cell.name for cell in cells}
     assert 200 <= len(block.instances) <= 700
 
 
 def test_fanout_driver_is_the_strongest_buffer(repo_root):
-    cells = netlist.logic_cells("cells", "lef", "verilog")
+    cells = netlist.logic_cells("cells", "lef")
     strong = netlist.Cell("rg_buf_4", ["A"], ["X"], "buffer", 4)
     block = netlist.generate(cells + [strong])
     drivers = [cell.name for cell, _, pins in block.instances if pins.get(cell.outputs[0]) == "fan"]
@@ -57,18 +57,17 @@ def test_fanout_driver_is_the_strongest_buffer(repo_root):
 
 def test_logic_cell_without_a_role_fails(tmp_path, repo_root):
     (tmp_path / "cells").mkdir()
-    (tmp_path / "cells" / "rg_nand2_1.toml").write_text('kind = "logic"\nsites = 4\n')
+    (tmp_path / "cells" / "rg_nand2_1.toml").write_text('kind = "logic"\nsites = 4\n\n[function]\nY = "!(A&B)"\n')
     (tmp_path / "rg_nand2_1.lef").write_text("MACRO rg_nand2_1\n  PIN A\n    DIRECTION INPUT ;\n  END A\n"
                                             "  PIN B\n    DIRECTION INPUT ;\n  END B\n"
                                             "  PIN Y\n    DIRECTION OUTPUT ;\n  END Y\nEND rg_nand2_1\n")
-    (tmp_path / "rg_nand2_1.v").write_text("module rg_nand2_1 (A, B, Y);\n  nand (Y, A, B);\nendmodule\n")
     with pytest.raises(netlist.NetlistError, match="rg_nand2_1"):
-        netlist.logic_cells(tmp_path / "cells", tmp_path, tmp_path)
+        netlist.logic_cells(tmp_path / "cells", tmp_path)
 
 
 def test_missing_cell_view_fails(tmp_path, repo_root):
     with pytest.raises(netlist.NetlistError, match="no"):
-        netlist.logic_cells("cells", tmp_path, "verilog")
+        netlist.logic_cells("cells", tmp_path)
 
 
 # CORE SIZE
