@@ -31,6 +31,9 @@ set lef_dir [setting RG_LEF_DIR build/lef]
 set sites_lef [setting RG_SITES_LEF lef/raft_guard_sites.lef]
 set steps [setting RG_STEPS "floorplan pdn place fill power route write"]
 set threads [expr {min([number RG_THREADS 1], 3)}]
+set strap_pitch [number RG_STRAP_PITCH 30.72]  ;# 64 sites
+set strap_offset [number RG_STRAP_OFFSET 7.92]  ;# centre of site 16
+set strap_width [number RG_STRAP_WIDTH 0.20]
 set_thread_count $threads
 file mkdir $out
 
@@ -152,13 +155,12 @@ proc check_straps {pitch offset} {
 }
 
 step pdn {
-  check_straps [number RG_STRAP_PITCH 30.72] [number RG_STRAP_OFFSET 7.92]
+  check_straps $strap_pitch $strap_offset
   global_connect
   set_voltage_domain -name CORE -power VDD -ground VSS
   define_pdn_grid -name core -voltage_domains CORE -pins Metal4
   add_pdn_stripe -grid core -layer Metal3 -width 0.20 -followpins -nets VDD
-  add_pdn_stripe -grid core -layer Metal4 -width [number RG_STRAP_WIDTH 0.20] \
-    -pitch [number RG_STRAP_PITCH 30.72] -offset [number RG_STRAP_OFFSET 7.92] -nets VDD
+  add_pdn_stripe -grid core -layer Metal4 -width $strap_width -pitch $strap_pitch -offset $strap_offset -nets VDD
   add_pdn_connect -grid core -layers {Metal3 Metal4}
   pdngen
 }
@@ -171,8 +173,8 @@ step place {
   check_placement -verbose
 }
 
-# Fill before routing: a gap wider than two sites would let the router use the Metal3 track
-# over VDDV, and a filler placed later would short VDD to that wire.
+# Fill before routing. A gap of three sites or more would let the router use the Metal3 track
+# over VDDV, and a filler placed there later would short VDD to that wire.
 step fill {
   filler_placement {rg_fill_1 rg_fill_2}
   global_connect
@@ -180,7 +182,7 @@ step fill {
 }
 
 step power {
-  draw_vss_grid [number RG_STRAP_PITCH 30.72] [number RG_STRAP_OFFSET 7.92] [number RG_STRAP_WIDTH 0.20]
+  draw_vss_grid $strap_pitch $strap_offset $strap_width
   draw_vddv_spine
 }
 

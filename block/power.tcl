@@ -1,5 +1,4 @@
-# VSS and VDDV wiring that pdngen cannot draw safely. Nothing here lies above Metal1 for
-# VDDV inside the rows, and nothing touches the Metal3 VDD line over the VDDV rails.
+# HELPERS
 
 proc layer {name} {
   return [[[ord::get_db] getTech] findLayer $name]
