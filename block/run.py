@@ -31,8 +31,12 @@ def kit_lef():
     raise FlowError(f"no technology LEF of ihp-sg13g2 at {' or '.join(map(str, candidates))}")
 
 
+def cores():
+    return len(os.sched_getaffinity(0))
+
+
 def threads():
-    wanted = os.environ.get("BLOCK_THREADS") or str(os.cpu_count() or 1)
+    wanted = os.environ.get("BLOCK_THREADS") or str(cores())
     if not wanted.isdigit() or int(wanted) < 1:
         raise FlowError(f"BLOCK_THREADS is not a count: {wanted}")
     return min(int(wanted), MAX_THREADS)
@@ -155,7 +159,7 @@ def block_figures(def_path, lefs, log, times, count):
              f"instances: {sum(tally.values())}"]
     lines += [f"cell {name}: {tally[name]}" for name in sorted(tally)]
     lines += [f"time {name}: {seconds:.1f} s" for name, seconds in times.items()]
-    lines.append(f"threads: {count} of {os.cpu_count()} cores")
+    lines.append(f"threads: {count}, on {cores()} cores")
     return lines
 
 
