@@ -29,14 +29,14 @@ They stand in signoff/pending, one row each.
 
 Two commands do all set-up on a fresh machine:
 
-    make          # Python packages, layouts and LEF into build/
+    make          # Python packages, layouts, LEF, Liberty and the routed block into build/
     make check    # the above, the unit tests, then signoff run signoff/raft_guard.toml
 
 `make lef-update` copies the rebuilt LEF into lef/, which is committed and compared with
 the rebuilt view at every sign-off run.
 
 The project needs these tools on the machine: `signoff` (the sign-off command), KLayout,
-Magic, Netgen and ngspice, and the IHP SG13G2 kit under `$PDK_ROOT`. Only a last line of
+Magic, Netgen, ngspice and OpenROAD, and the IHP SG13G2 kit under `$PDK_ROOT`. Only a last line of
 SIGNOFF PASS from `signoff run` is signed off. While items stand in signoff/pending the
 run ends in SIGNOFF OPEN, which is not a sign-off. CI runs `.ci/run`, which installs the
 system packages it uses, prints the pending list and calls `make check`.
@@ -48,6 +48,7 @@ system packages it uses, prints the pending list and calls `make check`.
 | raft_guard/ | technology, template, devices, placer, router, cell generator, LEF writer |
 | cells/ | schematics (SPICE, written as circuits) and layout recipes |
 | lef/, verilog/ | committed views |
+| block/ | routed block: netlist generator, OpenROAD flow, KLayout stream and block checks |
 | signoff/ | sign-off configuration, specification limits and pending list |
-| doc/ | template, cells and design review notes |
+| doc/ | template, cells, routed block and design review notes |
 | tests/ | unit tests, with inputs in tests/cases |
