@@ -30,6 +30,8 @@ class Column:
     x: float
     nmos: object     # D: net or None; G: placer.Side or None
     pmos: object
+    contact: bool = True    # G: carries its own gate contact
+    strap: int | None = None  # G: index of its strap run
 
 
 # GEOMETRY OF ONE ROW PAIR
@@ -64,6 +66,10 @@ def _wired(column):
         net is not None and net not in SUPPLIES for net in (column.nmos, column.pmos))
 
 
+def _contacted(column):
+    return column.kind == "G" and column.contact
+
+
 def _place_x(columns):
     x = EDGE_TO_CONTACT
     previous = None
@@ -71,7 +77,8 @@ def _place_x(columns):
         if previous is not None:
             if previous.kind == "D" and column.kind == "D":
                 step = ISLAND_GAP
-            elif _wired(previous) or _wired(column):
+            elif (_wired(previous) and _contacted(column)) or \
+                    (_wired(column) and _contacted(previous)):
                 step = CONTACT_TO_GATE_WIRED
             else:
                 step = CONTACT_TO_GATE
@@ -168,14 +175,34 @@ def sites_for(extent):
 # LOGIC CELLS
 
 def build_logic(name, subckt, sites=None):
+    """The narrowest of the cell drawn with poly straps and drawn without them.
+
+    A strap placement is chosen for width alone and can leave an input gate with no pin
+    access, so the layout without straps stays as the fallback."""
     for device in subckt.devices:
         if device.body != BODY_NETS[device.kind]:
             raise CellError(f"{name}: {device.name} body is {device.body}, "
                             f"expected {BODY_NETS[device.kind]}")
         if abs(device.length - tech.GATE_LENGTH) > 1e-6:
             raise CellError(f"{name}: {device.name} length {device.length} is not drawn")
-    placement = placer.place(subckt.devices, rails=SUPPLIES)
+    drawings, errors = [], []
+    for straps in (True, False):
+        try:
+            drawings.append(_build_logic(name, subckt, sites, straps))
+        except (CellError, router.RoutingError) as error:
+            errors.append(error)
+        if drawings and not drawings[-1].straps:
+            break
+    if not drawings:
+        raise errors[0]
+    return min(drawings, key=lambda drawing: (drawing.width, drawing.area(tech.METAL2)))
+
+
+def _build_logic(name, subckt, sites, straps):
+    placement = placer.place(subckt.devices, rails=SUPPLIES, straps=straps)
     columns = _row_columns(placement)
+    runs = placement.strap_runs() if straps else []
+    _assign_straps(columns, runs)
     extent = _place_x(columns)
     needed = sites_for(extent)
     if sites is None:
@@ -192,6 +219,7 @@ def build_logic(name, subckt, sites=None):
     frame(drawing)
     psd_band(drawing)
     rows = _draw_devices(drawing, columns)
+    _draw_straps(drawing, columns)
     bottom_y, top_y = _channel_edges(rows)
     _draw_diffusion_contacts(drawing, columns, rows, bottom_y, top_y)
     route = _route(drawing, columns, rows, subckt, bottom_y, top_y)
@@ -200,6 +228,7 @@ def build_logic(name, subckt, sites=None):
     _label_pins(drawing, subckt)
     drawing.route = route
     drawing.placement = placement
+    drawing.straps = len(runs)
     return drawing
 
 
@@ -232,6 +261,78 @@ def _draw_devices(drawing, columns):
             drawing.rect(tech.ACTIV, x - margin, span[0], x + margin, span[1])
             rows[kind][x] = span
     return rows
+
+
+# POLY STRAPS
+
+def _assign_straps(columns, runs):
+    """Marks each strap run and keeps the gate contact on one gate of it.
+
+    The contact goes where it costs least width: beside the fewest signal columns, then
+    nearest the other pins of its net, so its trunk stays short."""
+    gates = [index for index, column in enumerate(columns) if column.kind == "G"]
+    for number, run in enumerate(runs):
+        members = [gates[index] for index in run]
+        first = columns[members[0]]
+        net = placer.gate_net((first.nmos, first.pmos))
+        others = [index for index, column in enumerate(columns)
+                  if index not in members and _carries(column, net)]
+
+        def cost(index):
+            wired = sum(_wired(columns[index + step]) for step in (-1, 1)
+                        if 0 <= index + step < len(columns))
+            distance = min((abs(index - other) for other in others), default=0)
+            return (wired, distance, index)
+
+        chosen = min(members, key=cost)
+        for index in members:
+            columns[index].strap = number
+            columns[index].contact = index == chosen
+
+
+def _carries(column, net):
+    if column.kind == "D":
+        return net in (column.nmos, column.pmos)
+    return any(side is not None and side.device.gate == net
+               for side in (column.nmos, column.pmos))
+
+
+def _strap_band(drawing, x0, x1):
+    """Lowest and highest centre of a strap between x0 and x1, kept Gat.d from Activ."""
+    half = tech.GATE_LENGTH / 2
+    reach = RULES["Gat.d"]
+    low, high = tp.NMOS_BAND[0], tp.PMOS_BAND[1]
+    for shape in drawing.on(tech.ACTIV):
+        if shape.x1 <= x0 - reach + 1e-9 or shape.x0 >= x1 + reach - 1e-9:
+            continue
+        if shape.y1 <= tp.NWELL_BOTTOM:
+            low = max(low, shape.y1 + reach + half)
+        else:
+            high = min(high, shape.y0 - reach - half)
+    return snap(low), snap(high)
+
+
+def _draw_straps(drawing, columns):
+    runs = {}
+    for column in columns:
+        if column.kind == "G" and column.strap is not None:
+            runs.setdefault(column.strap, []).append(column)
+    half = tech.GATE_LENGTH / 2
+    for members in runs.values():
+        net = placer.gate_net((members[0].nmos, members[0].pmos))
+        x0, x1 = members[0].x - half, members[-1].x + half
+        low, high = _strap_band(drawing, x0, x1)
+        if low > high + 1e-9:
+            raise CellError(f"{drawing.name}: no room for a poly strap on {net} "
+                            f"between x = {x0} and {x1}")
+        y = snap(min(max(tp.track_y(4), low), high))
+        drawing.rect(tech.GATPOLY, x0, y - half, x1, y + half, net)
+        for column in members:
+            nmos_end, pmos_end = column.poly_span
+            if pmos_end is None and y + half > nmos_end:
+                devices.gate(drawing, column.x, nmos_end - 0.01, y + half, net)
+            if nmos_end is None and y - half < pmos_end:
+                devices.gate(drawing, column.x, y - half, pmos_end + 0.01, net)
 
 
 def _draw_gate(drawing, column, spans):
@@ -291,7 +392,7 @@ def _route(drawing, columns, rows, subckt, bottom_y, top_y):
             bottom = column.nmos if column.nmos not in SUPPLIES else None
             if top or bottom:
                 route_columns.append(router.Column(column.x, top=top, bottom=bottom))
-        else:
+        elif column.contact:
             top = column.pmos.device.gate if column.pmos else None
             bottom = column.nmos.device.gate if column.nmos else None
             route_columns.append(router.Column(column.x, top=top, bottom=bottom, poly=True))
@@ -305,12 +406,15 @@ def _route(drawing, columns, rows, subckt, bottom_y, top_y):
         drawing.rect(tech.METAL1, trunk.left, trunk.y - tp.TRUNK_WIDTH / 2, trunk.right,
                      trunk.y + tp.TRUNK_WIDTH / 2, trunk.net)
         trunk_ys.setdefault(trunk.net, []).append(trunk.y)
+    contacts = set()
     for branch in route.branches:
         if branch.layer == "poly":
             column = gates[branch.x]
             ends = [y for y in (branch.low, branch.high) if y in trunk_ys.get(branch.net, [])]
             for y in ends:
-                _poly_to(drawing, column, y, branch.net)
+                if (branch.x, y) not in contacts:
+                    _poly_to(drawing, column, y, branch.net)
+                    contacts.add((branch.x, y))
         elif branch.layer == "metal1":
             half = tp.BRANCH_WIDTH / 2
             drawing.rect(tech.METAL1, branch.x - half, branch.low, branch.x + half, branch.high,
@@ -328,7 +432,7 @@ def _route(drawing, columns, rows, subckt, bottom_y, top_y):
     # single-column gate nets have no trunk yet and get one contact on a free track
     routed = set(trunk_ys)
     for column in columns:
-        if column.kind != "G":
+        if not _contacted(column):
             continue
         for side in (column.nmos, column.pmos):
             if side is None or side.device.gate in routed:

@@ -38,6 +38,9 @@ class Placement:
         return sum(len(column.nmos) == 2 for column in self.diffusions) + \
             sum(len(column.pmos) == 2 for column in self.diffusions)
 
+    def strap_runs(self):
+        return strap_runs([(gate.nmos, gate.pmos) for gate in self.gates])
+
 
 def split_fingers(devices):
     """One device a finger; the fingers alternate drain and source so they chain."""
@@ -105,20 +108,47 @@ def _facing(order, index, step):
     return nets
 
 
-def _wired_sides(order, rails):
-    """Gate sides that face a contact column carrying a signal in either row.
+def gate_net(gate):
+    """The one net on the poly of a gate column, or None for split poly."""
+    nets = {side.device.gate for side in gate if side is not None}
+    return nets.pop() if len(nets) == 1 else None
+
+
+def strap_runs(order):
+    """Runs of neighbouring gate columns on one net, as tuples of gate indices.
+
+    Only diffusion columns stand between two gates of a run, so a poly strap across the
+    channel joins them and one contact serves the run."""
+    runs = []
+    start = 0
+    for index in range(1, len(order) + 1):
+        net = gate_net(order[start])
+        if index < len(order) and net is not None and gate_net(order[index]) == net:
+            continue
+        if index - start > 1:
+            runs.append(tuple(range(start, index)))
+        start = index
+    return runs
+
+
+def _wired_sides(order, rails, complete=True, straps=True):
+    """Contacted gate sides that face a contact column carrying a signal in either row.
 
     Each one moves that column out by the wider gate-contact pitch, so the count ranks
-    orders of equal islands by width."""
-    count = 0
-    for index in range(len(order)):
-        for step in (-1, 1):
-            if any(net not in rails for net in _facing(order, index, step)):
-                count += 1
+    orders of equal islands by width. A strap run has one contact, on its cheapest gate."""
+    sides = [sum(any(net not in rails for net in _facing(order, index, step))
+                 for step in (-1, 1)) for index in range(len(order))]
+    if not complete and order:
+        # the last gate may still join a run, so a partial order stays a lower bound
+        sides[-1] = 0
+    count = sum(sides)
+    for run in strap_runs(order) if straps else ():
+        members = [sides[index] for index in run]
+        count -= sum(members) - min(members)
     return count
 
 
-def place(devices, rails=()):
+def place(devices, rails=(), straps=True):
     if not devices:
         raise PlacementError("no devices to place")
     units = pair_devices(devices)
@@ -127,21 +157,22 @@ def place(devices, rails=()):
     best = {"cost": None, "order": None}
     visited = 0
 
-    def cost_of(order):
+    def cost_of(order, complete):
         islands = _row_islands([n for n, _ in order]) + _row_islands([p for _, p in order])
-        return (islands, _wired_sides(order, rails))
+        return (islands, _wired_sides(order, rails, complete, straps))
 
     def search(order, remaining):
         nonlocal visited
         visited += 1
         if visited > SEARCH_LIMIT and best["order"] is not None:
             return
-        partial = cost_of(order)
-        if best["cost"] is not None and partial >= best["cost"] and remaining:
-            return
-        if not remaining:
-            if best["cost"] is None or partial < best["cost"]:
-                best["cost"], best["order"] = partial, list(order)
+        if remaining:
+            if best["cost"] is not None and cost_of(order, False) >= best["cost"]:
+                return
+        else:
+            total = cost_of(order, True)
+            if best["cost"] is None or total < best["cost"]:
+                best["cost"], best["order"] = total, list(order)
             return
         for index in sorted(remaining):
             for choice in choices[index]:

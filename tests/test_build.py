@@ -79,3 +79,26 @@ def test_inverter_sites(repo_root):
     assert drawing.width == 1.44 == round(sites * tp.SITE_WIDTH, 4)
     assert cellgen.build_logic("rg_inv_1", drawing.subckt).width == 1.44
     assert drawing.width * drawing.height == pytest.approx(5.4432)
+
+
+# STRONG BUFFER WIDTH
+
+def test_strong_buffer_sites(repo_root):
+    drawing = build.draw("rg_buf_4", "cells")
+
+    # net1 | A | rail | n1 | X | n1 | rail | n1 | X | n1 | rail, contact on the first n1 only
+    edge, rail_gate, signal_gate = 0.255, 0.255, 0.405
+    steps = [signal_gate, rail_gate, rail_gate, signal_gate] + [rail_gate] * 6
+    columns = [edge]
+    for step in steps:
+        columns.append(columns[-1] + step)
+    extent = columns[-1] + edge
+    sites = math.ceil(round(extent / tp.SITE_WIDTH, 6))
+    assert extent == pytest.approx(3.36)
+    assert sites == 7
+
+    poly = [s for s in drawing.on(technology.GATPOLY) if s.y1 - s.y0 > 1.0]
+    drawn = sorted({round((s.x0 + s.x1) / 2, 4) for s in poly})
+    assert drawn == pytest.approx(columns[1::2])
+    assert drawing.width == 3.36 == round(sites * tp.SITE_WIDTH, 4)
+    assert drawing.width * drawing.height == pytest.approx(12.7008)
