@@ -1,12 +1,12 @@
 Cells
 =====
 
-The first release has six single-height cells on rg_site: an inverter, a buffer, a tie cell, a tap and two fillers. Logic runs between VDDV and VSS, and every PMOS body is the NWell on VDD. Only rg_tap_1 ties the wells. The row template and the tap policy are given in the note Row template.
+The first release has seven single-height cells on rg_site so far: an inverter, a buffer, a strong buffer, a tie cell, a tap and two fillers. Logic runs between VDDV and VSS, and every PMOS body is the NWell on VDD. Only rg_tap_1 ties the wells. The row template and the tap policy are given in the note Row template.
 
 Ports
 -----
 
-VSS and VDDV are the Metal1 rails and VDD is the Metal3 rail, each marked SHAPE ABUTMENT in the LEF. Signal pins are Metal1 with at least two Via1 access points each. The areas are the figures CELL.area_um2 of the sign-off run `signoff run signoff/raft_guard.toml` on commit a83f4b4.
+VSS and VDDV are the Metal1 rails and VDD is the Metal3 rail, each marked SHAPE ABUTMENT in the LEF. Signal pins are Metal1 with at least two Via1 access points each. The areas are the figures CELL.area_um2 of the sign-off run `signoff run signoff/raft_guard.toml` on commit a83f4b4, and for rg_buf_4 of the same run, called by `make check`, on commit 1d36332.
 
 .. list-table::
    :header-rows: 1
@@ -27,6 +27,11 @@ VSS and VDDV are the Metal1 rails and VDD is the Metal3 rail, each marked SHAPE 
      - X = A, two inverting stages
      - 4
      - 7.2576
+   * - rg_buf_4
+     - A (input), X (output), VDD, VDDV, VSS
+     - X = A, two inverting stages, four times the drive of rg_buf_1
+     - 7
+     - 12.7008
    * - rg_tie_1
      - HI (output), LO (output), VDD, VDDV, VSS
      - HI = 1 (pulled up to VDDV), LO = 0
@@ -51,7 +56,7 @@ VSS and VDDV are the Metal1 rails and VDD is the Metal3 rail, each marked SHAPE 
 Transistors
 -----------
 
-All devices of this release are single-finger sg13_lv_nmos and sg13_lv_pmos with L = 0.13 um. NMOS sources and bodies are on VSS. PMOS sources are on VDDV and bodies on VDD.
+All devices are sg13_lv_nmos and sg13_lv_pmos with L = 0.13 um, and all are single-finger but the output stage of rg_buf_4. NMOS sources and bodies are on VSS. PMOS sources are on VDDV and bodies on VDD.
 
 .. list-table::
    :header-rows: 1
@@ -66,6 +71,9 @@ All devices of this release are single-finger sg13_lv_nmos and sg13_lv_pmos with
    * - rg_buf_1
      - XN0 (input stage), 0.55. XN1 (output), 0.74
      - XP0 (input stage), 0.84. XP1 (output), 1.12
+   * - rg_buf_4
+     - XN0 (input stage), 0.74. XN1 (output), 2.96 in four fingers of 0.74
+     - XP0 (input stage), 1.12. XP1 (output), 4.48 in four fingers of 1.12
    * - rg_tie_1
      - XN0, 0.74, drain LO, gate HI
      - XP0, 1.12, drain HI, gate LO
@@ -99,6 +107,12 @@ The kit's sizes are the SIZE lines of its standard-cell LEF, all 3.78 um tall li
      - sg13g2_buf_1
      - 4
      - 7.2576
+   * - rg_buf_4
+     - 7
+     - 12.7008
+     - sg13g2_buf_4
+     - 8
+     - 14.5152
    * - rg_tie_1
      - 4
      - 7.2576
@@ -124,7 +138,7 @@ The kit's sizes are the SIZE lines of its standard-cell LEF, all 3.78 um tall li
      - 2
      - 3.6288
 
-The inverter, buffer and fillers match the kit. rg_tie_1 gives both constants in the space of one kit tie cell. rg_tap_1 has no kit counterpart because the kit's cells carry their own ties.
+The inverter, buffer and fillers match the kit, and rg_buf_4 is one site narrower than sg13g2_buf_4 with the same output devices. rg_tie_1 gives both constants in the space of one kit tie cell. rg_tap_1 has no kit counterpart because the kit's cells carry their own ties.
 
 Width of rg_inv_1
 -----------------
@@ -138,6 +152,37 @@ The hand calculation below uses the spacings the generator applies. From left to
 
 The sum is 0.255 + 0.255 + 0.405 + 0.255 = 1.17 um. 1.17 / 0.48 = 2.44 rounds up to 3 sites, or 1.44 um, and 1.44 x 3.78 = 5.4432 um2, the figure rg_inv_1.area_um2 of the sign-off run. The generator centres the columns in the cell, so they are drawn at x = 0.39, 0.645 and 1.05 um. The same steps give 0.255 + 0.405 + 0.255 + 0.255 + 0.405 + 0.255 = 1.83 um and four sites for rg_buf_1 and rg_tie_1.
 
+Sizing of rg_buf_4
+------------------
+
+rg_buf_4 buffers clock and CW nets and drives tree branches, so it is sized for the load such a net is usually built for: four times the gate of its own output stage.
+
+- The output stage is four rg_buf_1 output stages in parallel, four fingers of 0.74 um NMOS and 1.12 um PMOS (2.96 and 4.48 um). Its drive and its PMOS-to-NMOS ratio are those of four rg_buf_1 outputs, and its devices are those of sg13g2_buf_4.
+- The output stage presents 2.96 + 4.48 = 7.44 um of gate to the input stage. With a load of four times that, the output stage has an electrical effort of 4.
+- The input stage is an inverter of rg_inv_1 size (0.74 and 1.12 um, 1.86 um of gate). Its effort is 7.44 / 1.86 = 4.0, equal to that of the output stage, so the path effort of 16 is split evenly over the two stages.
+
+The input capacitance of rg_buf_4 is therefore that of rg_inv_1. sg13g2_buf_4 uses a larger input stage (0.74 um NMOS and 1.68 um PMOS in two fingers, an internal fanout of 3.1), which speeds up the internal node at the cost of 30% more input capacitance.
+
+The two X drain columns each serve two fingers. Each carries two contacts on the NMOS and three on the PMOS, as many as the 0.74 um and 1.12 um diffusions allow and as many as the drain columns of sg13g2_buf_4. For a load of 100 fF switched at 500 MHz the average current into the NMOS drains is 100 fF x 1.2 V x 500 MHz = 60 uA, or 30 uA per drain column. The kit's technology LEF allows Metal1 an average current of 1 mA per um of width, 160 uA for a 0.16 um drain strap, so the strap has more than five times that margin. That LEF gives no current limit for Cont, and no contact current limit has been checked. The source columns keep one NMOS and two PMOS contacts, as in every cell of the release and in the shared source column of sg13g2_buf_4.
+
+Width of rg_buf_4
+-----------------
+
+From left to right, rg_buf_4 has the net1 drain column of the input stage, the gate A, a rail column shared by both stages, and the four output gates on net1 with X and rail columns between them, ending on a rail column. The four output gates are joined by a poly strap across the channel at y = 1.68 um (the note Row template, section Poly straps), so only the first carries a contact.
+
+- The edge lies 0.255 um from the first and the last column centre, as in rg_inv_1.
+- A lies 0.405 um from the net1 column, the pitch of a gate contact beside a signal column.
+- The shared rail column lies 0.255 um from A and from the first output gate.
+- The first output gate carries the contact of net1, whose trunk ends on it, so the X column beside it lies 0.405 um away.
+- The other three output gates carry no Metal1, so every column beside them needs only Cnt.f, and the last six steps are 0.255 um each.
+
+The sum is 0.255 + 0.405 + 0.255 + 0.255 + 0.405 + 6 x 0.255 + 0.255 = 3.36 um, exactly 7 sites, and 3.36 x 3.78 = 12.7008 um2, the figure rg_buf_4.area_um2 of the sign-off run. The columns fill the cell, so the gates are drawn at x = 0.66, 1.17, 1.83, 2.34 and 2.85 um, and the unit tests hold the drawing to this calculation. Without the strap every output gate would carry a contact, three more steps would be 0.405 um, and the cell would need 3.81 um, or 8 sites. The generator of commit a8089cf drew it so, with 0.460 um2 of Metal2 for the X branches that crossed the net1 trunk.
+
+Two variants are not drawn in 7 sites, and both stay in the unit tests as listed misses.
+
+- With the input PMOS of sg13g2_buf_4 (two fingers), the strap placement leaves A with a single pin access point, and the layout without straps takes 10 sites.
+- With three output fingers as wide as the diffusion bands allow, the output gates can be contacted only on track 4, the net1 trunk takes that track over A, and A finds no other contact track, so no layout is drawn.
+
 Metal2
 ------
 
@@ -150,7 +195,7 @@ Every Metal2 shape in a cell blocks Metal2 tracks of the block router. `make lay
    * - Cell
      - Metal2 (um2)
      - Note
-   * - rg_inv_1, rg_buf_1, rg_tie_1
+   * - rg_inv_1, rg_buf_1, rg_buf_4, rg_tie_1
      - 0
      - Routed on poly and Metal1 only.
    * - rg_tap_1

@@ -113,6 +113,17 @@ Three Metal1 tracks lie between the x1 contact rows. Trunks are 0.21 um wide, th
      - 2.10
      - Trunks. Gate contacts where Cnt.e holds to the PMOS diffusion, as on track 3.
 
+Poly straps
+-----------
+
+Gate columns on one net that stand next to each other, with only contact columns between them, are joined by a GatPoly strap across the channel. The strap is 0.13 um wide (Gat.a) and is drawn at y = 1.68 um, or as near to it as Gat.d to the NMOS and PMOS diffusion below and above it allows. A gate with a device in one band only is extended to the strap. Split poly (a transmission gate) never joins a strap.
+
+- The run needs one gate contact. It is placed on the gate with the fewest signal columns beside it, and among those on the gate nearest the other pins of its net, which keeps the trunk short.
+- The other gates of the run carry no Metal1, so a contact column beside them stands at 0.255 um (Cnt.f) even where it carries a signal, and its strap may cross the channel.
+- The placer counts only the contacted gate of each run when it ranks orders of equal islands by width.
+
+The placer does not yet score pin access, and a strap placement can leave an input gate with fewer than two access points. The generator therefore draws a logic cell with a strap run a second time without straps, and keeps the narrower layout (the one with less Metal2 at equal width, and the strapped one at equal Metal2). rg_buf_4 is the first cell with a strap (the note Cells, section Width of rg_buf_4). The sign-off run on commit 1d36332 passed drc, abutment, lvs and lef on it, and no strap has yet been drawn in a double-height cell.
+
 Side keep-outs
 --------------
 
