@@ -43,7 +43,7 @@ inverters and buffers in turn.
      - 4
      - two rg_tie_1 cells drive const_hi and const_lo directly and feed a chain each (const_chain, const_chain_lo)
 
-When rg_buf_4 lands it drives the fan-out net, and the chains stay on the x1 cells.
+rg_buf_4 drives the fan-out net, and the chains stay on the x1 cells.
 
 Floorplan and supplies
 ----------------------
@@ -117,7 +117,7 @@ diffusion rectangle to the nearest tie rectangle.
 Results
 -------
 
-The figures below come from `taskset -c 0,1 env BLOCK_THREADS=2 make block` on commit 867f7d6,
+The figures below come from `taskset -c 0,1 env BLOCK_THREADS=2 make block` on commit 91a8edc,
 on two of the eight cores of the development machine. OpenROAD ran with two threads.
 
 .. list-table::
@@ -131,9 +131,9 @@ on two of the eight cores of the development machine. OpenROAD ran with two thre
    * - Core
      - 57.12 x 60.48 um, 16 rows of 119 sites
    * - Utilisation
-     - 58.4% with taps, 54.6% of logic alone
+     - 58.6% with taps, 54.8% of logic alone
    * - Routed wire length
-     - 2111 um (Metal2 1458 um, Metal3 653 um), no violation after the second router iteration
+     - 2162 um (Metal2 1498 um, Metal3 663 um), no violation after the second router iteration
    * - Power wiring
      - 2 VDD and 2 VSS straps, 18 VSS stacks with none left out, 8 VDDV rails on the spine
    * - Largest tap distance
@@ -148,17 +148,19 @@ on two of the eight cores of the development machine. OpenROAD ran with two thre
    * - rg_inv_1
      - 156
    * - rg_buf_1
-     - 141
+     - 140
+   * - rg_buf_4
+     - 1
    * - rg_tie_1
      - 2
    * - rg_tap_1
      - 36
    * - rg_fill_1
-     - 112
+     - 107
    * - rg_fill_2
-     - 340
+     - 341
    * - all
-     - 787
+     - 783
 
 .. list-table::
    :header-rows: 1
@@ -177,28 +179,28 @@ on two of the eight cores of the development machine. OpenROAD ran with two thre
    * - fill
      - 0.0 s
    * - VSS grid and VDDV spine
-     - 0.2 s
+     - 0.3 s
    * - global and detailed routing
-     - 5.4 s
+     - 6.4 s
    * - OpenROAD in all, with start-up and writing
-     - 6.2 s
+     - 7.3 s
    * - stream
-     - 0.4 s
+     - 0.5 s
    * - own checks
      - 2.4 s
    * - `make block` in all
-     - 9.8 s
+     - 11.4 s
 
 The plan gives the block's place, route and stream 6 minutes on two cores, and they took
-under 7 s here. On the same build, `signoff run signoff/raft_guard.toml --only routed` passed
-in 21 s on the eight cores: the block's GDS holds every row cell as now drawn, the kit's
-KLayout deck found no violation and LVS matched 880 devices.
+8 s here. A whole `signoff run signoff/raft_guard.toml` on that build took 32 s on the eight
+cores and ended SIGNOFF OPEN, with only the spec and goals items of the pending list open. Its
+routed check passed: the block's GDS holds every row cell as now drawn, the kit's KLayout deck
+found no violation and LVS matched 880 devices.
 
 Not covered yet
 ---------------
 
-- rg_buf_4, the flops, rg_cwdly_1 and rg_hdr_1 are not in the block, nor are rows of
-  rg_site_dh.
+- The flops, rg_cwdly_1 and rg_hdr_1 are not in the block, nor are rows of rg_site_dh.
 - The flow reads no Liberty, so it does no timing, clock tree, hold repair or resizing.
 - Antenna and density rules are not run on the block, by the sign-off check or by us.
 - With no header, VDDV comes from a block pin through the spine, so the header column check
