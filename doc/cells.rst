@@ -163,7 +163,7 @@ rg_buf_4 buffers clock and CW nets and drives tree branches, so it is sized for 
 
 The input capacitance of rg_buf_4 is therefore that of rg_inv_1. sg13g2_buf_4 uses a larger input stage (0.74 um NMOS and 1.68 um PMOS in two fingers, an internal fanout of 3.1), which speeds up the internal node at the cost of 30% more input capacitance.
 
-The two X drain columns each serve two fingers. Each carries two contacts on the NMOS and three on the PMOS, as many as the 0.74 um and 1.12 um diffusions allow and as many as the drain columns of sg13g2_buf_4. For a load of 100 fF switched at 500 MHz the average current into the NMOS drains is 100 fF x 1.2 V x 500 MHz = 60 uA, or 30 uA per drain column. The kit's technology LEF allows Metal1 an average current of 1 mA per um of width, 160 uA for a 0.16 um drain strap, so the strap has more than five times that margin. That LEF gives no current limit for Cont, and no contact current limit has been checked. The source columns keep one NMOS and two PMOS contacts, as in every cell of the release and in the shared source column of sg13g2_buf_4.
+The two X drain columns each serve two fingers. Each carries one contact on the NMOS and three on the PMOS. A second NMOS contact at y = 0.50 um would bring the drain strap within M1.b of the VSS rail, so the NMOS drains have half the contacts of the drain columns of sg13g2_buf_4, which has two. For a load of 100 fF switched at 500 MHz the average current into the NMOS drains is 100 fF x 1.2 V x 500 MHz = 60 uA, or 30 uA per drain column and per NMOS contact. The kit's technology LEF allows Metal1 an average current of 1 mA per um of width, 160 uA for a 0.16 um drain strap, so the strap has more than five times that margin. That LEF gives no current limit for Cont, and no contact current limit has been checked. The source columns keep one NMOS and two PMOS contacts, as in every cell of the release and in the shared source column of sg13g2_buf_4.
 
 Width of rg_buf_4
 -----------------
@@ -180,7 +180,7 @@ The sum is 0.255 + 0.405 + 0.255 + 0.255 + 0.405 + 6 x 0.255 + 0.255 = 3.36 um, 
 
 Two variants are not drawn in 7 sites, and both stay in the unit tests as listed misses.
 
-- With the input PMOS of sg13g2_buf_4 (two fingers), the strap placement leaves A with a single pin access point, and the layout without straps takes 10 sites.
+- With the input PMOS of sg13g2_buf_4 (two fingers), the first contact choice of the strap placement leaves A with a single pin access point. The generator tries the other contact choices of each run (32 at most) and keeps the narrowest that builds, 9 sites with no Metal2 for this case.
 - With three output fingers as wide as the diffusion bands allow, the output gates can be contacted only on track 4, the net1 trunk takes that track over A, and A finds no other contact track, so no layout is drawn.
 
 Metal2

@@ -9,6 +9,8 @@ Rows S1 to S4 are the four cases of the second review (Cases from a second revie
 
 Rows T1 to T6 are the findings of the review of the row template as drawn (the note Row template) and of the design decisions taken with the first six cells. The reviewer had only the requirements, the plan and that change. T1, T2, T3, T5 and T6 were shown with OpenROAD runs of a stand-in LEF that copies the template, T4 by reasoning on an assumed rg_xedff_1 netlist with the stacked-gate pitches measured in the kit's deck. The reviewer also worked the template's rule arithmetic, abutment in both flips, the tap, the start-up of rg_tie_1 as VDDV ramps (simulated at both corners, HI always reached VDDV) and power-down, and found no fault there.
 
+Rows P1 to P4 are the findings of the review of the poly straps, which joined the generator with rg_buf_4 (the note Row template, section Poly straps). The straps were coded before that review, which is a departure from our rule. The reviewer had only the requirements, the plan and the change, and drew 55 cells of its own through the kit's DRC and LVS, all clean. It also found the strap's poly resistance (about 13 squares at up to 10.5 ohm each at 125 C) moved the delay of rg_buf_4 by less than 0.5 ps in ngspice, and that the strapped layout never had more pin or net capacitance than the one without straps in the eight cells it extracted both ways.
+
 .. list-table::
    :header-rows: 1
    :widths: 5 38 8 29 20
@@ -96,8 +98,8 @@ Rows T1 to T6 are the findings of the review of the row template as drawn (the n
    * - T1
      - pdngen with Metal1 followpins drew VDDV Metal4 straps in every configuration that finished, one even with Metal4 limited to VDD. Each strap lands on every VDDV rail through a Metal1 to Metal4 stack whose 1.52 x 0.20 um Metal3 pad lies exactly on the Metal3 VDD rail of the cells, so VDD is shorted to VDDV in every row pair. Configurations that named VSS on Metal4 crashed.
      - high
-     - Not fixed yet, because the block comes next. The flow is to draw no VDDV shape above Metal1 (pdngen for the VDD straps and headers only, VSS stacks by a script of our own), and a flow check is to confirm that no VDDV shape lies on Metal2 to Metal4 and nothing of another net touches the VDD rail. Moving the VDD rail off the VDDV edge is the fallback, and it would need a review of its own.
-     - plan:review:pdn_vddv_stack, then signoff routed.
+     - pdngen draws VDD only (Metal3 followpins on the cells' VDD line and Metal4 straps). block/power.tcl draws the VSS straps with their stacks and a VDDV Metal2 spine outside the rows, so no VDDV shape lies above Metal1 inside them (the note Routed block).
+     - The block check supplies, with a VDDV strap and stack as a case that must fail (tests/test_block.py), and signoff routed.
    * - T2
      - With straps at a 30 um pitch, pdngen moved each row pair's header off that pair's own tap, so the bottom pair's header landed 0.48 um from the others under the same strap (x = 20.16 against 20.64). The 0.20 um Metal2 VDDV strips then miss each other and the bottom pair's VDDV is isolated.
      - medium
@@ -106,20 +108,40 @@ Rows T1 to T6 are the findings of the review of the row template as drawn (the n
    * - T3
      - An 11-row core gets five rg_site_dh row pairs. The top row's VDDV edge lies on the core boundary with no header, and its Metal3 VDD line gets no Via3, so a cell placed there is unpowered.
      - medium
-     - Not fixed yet, because the block is not built. The floorplan script is to make the core height a whole number of row pairs (7.56 um) and to refuse any other.
-     - plan:review:odd_rows, a floorplan case that the flow must refuse.
+     - block/flow.tcl refuses a core that is not a whole number of row pairs (7.56 um) high, and block/run.py sizes the core in row pairs.
+     - The floorplan cases of tests/test_block.py (15.125 um refused, 15.12 um accepted).
    * - T4
      - On an assumed 41-transistor rg_xedff_1 netlist with 27 contacted gates, the 0.405 um gate-to-signal-column pitch is used in 24 gaps, which gives 19 double-height sites (68.95 um2, 1.31 x sg13g2_dfrbp_1) against the 18 that 1.25 x allows. At 0.255 um the same netlist fits 15 sites. rg_pedff_1 comes to 21 sites against 19.
      - medium
-     - Not fixed yet. The cells of this release meet their goals at the kit's own site counts. Before the flops are drawn, the generator is to use the wider pitch only where the column's Metal1 passes the gate contact's track, or to move the gate contact off the gate towards a rail-only column.
+     - Partly fixed. Poly straps (the note Row template) join neighbouring gates of one net, so only one gate of the run carries a contact and the others keep the 0.255 um pitch beside signal columns. rg_buf_4 is drawn in 7 sites with them. Gates of different nets still need the 0.405 um pitch, which the flops are full of.
      - plan:review:gate_pitch, then the floorplan of rg_xedff_1 and its area goal.
    * - T5
      - With tapcell -distance 15, odd rows place their first tap 29.76 um in, and through the shared well a P+ diffusion at x = 4.905 um lies 15.08 um from the nearest tie. That is inside LU.a and LU.b (20 um) but over the 15 um we keep, and the template note had claimed 15 um within each row.
      - low
-     - The template note now states the distance through the shared well, and the block is to use tapcell -distance 14 with a check of the largest diffusion-to-tie distance in each well.
-     - plan:review:tap_distance, then signoff drc of the routed block.
+     - The template note states the distance through the shared well. The block uses tapcell -distance 14, and a check of our own measures the largest diffusion-to-tie distance in each well (14.10 um in the block of the note Routed block).
+     - The block check taps and its cases at 14.94 and 15.42 um (tests/test_block.py), and signoff drc of the routed block.
    * - T6
      - The kit's technology LEF puts the Metal2 tracks at x = 0.48k with no offset, and with the core origin at 4.80 um every access point of our cells (x = 0.24 + 0.48k in the cell) falls midway between two tracks.
      - low
-     - Not fixed yet, because the block is not built. The flow is to make the Metal2 and Metal4 tracks with an x offset of 0.24 um, or to put the core origin at 0.24 um modulo 0.48 um.
-     - plan:review:track_offset, a check of the DEF tracks against the access points.
+     - The flow makes the tracks of every routing layer with an x offset of 0.24 um from the cell grid.
+     - The block check tracks and its cases (tests/test_block.py), and signoff routed.
+   * - P1
+     - The contact of a strap run was placed by a fixed order, with ties broken by column index, and a failure sent the whole cell to the layout without straps. A buffer with the input PMOS of sg13g2_buf_4 failed with one access point on A and was drawn in 10 sites, where 7 of the 8 contact choices of the same placement built in 9.
+     - medium
+     - The generator tries the other contact choices of each run, fewest departures first and 32 at most, and keeps the narrowest that builds. The case is drawn in 9 sites with no Metal2.
+     - test_split_input_buffer_takes_a_later_contact_choice and the contact order tests in tests/test_straps.py.
+   * - P2
+     - The note Cells gave each X drain column of rg_buf_4 two NMOS contacts. The drawing has one, because a second at y = 0.50 um would bring the drain strap within M1.b of the VSS rail.
+     - low
+     - The note now states one NMOS contact per column, half the kit's count. No contact current limit has been checked.
+     - The note Cells, section rg_buf_4.
+   * - P3
+     - Where both layouts failed, only the strapped attempt's error was raised, which hid the reason of the other (a two-finger NAND reported pin A, where the layout without straps failed on pin B).
+     - low
+     - The error names the reason with straps and the reason without them.
+     - test_failure_names_both_attempts. The two-finger NAND itself stays a listed miss (test_two_finger_nand).
+   * - P4
+     - The strap band is computed for one row (y = 1.68 um, bands 0.27 to 3.51 um). In a synthetic drawing of double height, a run in the upper half got its strap in the lower half's channel, where it would short gates of other nets.
+     - low
+     - Not fixed yet, because the generator has no double-height path. The double-height placement of rg_xedff_1 is to pass each half's origin and flip to the strap code, or refuse straps.
+     - plan:review:strap_double_height, then signoff drc and lvs of rg_xedff_1.

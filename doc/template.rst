@@ -122,7 +122,7 @@ Gate columns on one net that stand next to each other, with only contact columns
 - The other gates of the run carry no Metal1, so a contact column beside them stands at 0.255 um (Cnt.f) even where it carries a signal, and its strap may cross the channel.
 - The placer counts only the contacted gate of each run when it ranks orders of equal islands by width.
 
-The placer does not yet score pin access, and a strap placement can leave an input gate with fewer than two access points. The generator therefore draws a logic cell with a strap run a second time without straps, and keeps the narrower layout (the one with less Metal2 at equal width, and the strapped one at equal Metal2). rg_buf_4 is the first cell with a strap (the note Cells, section Width of rg_buf_4). The sign-off run on commit 1d36332 passed drc, abutment, lvs and lef on it, and no strap has yet been drawn in a double-height cell.
+The placer does not yet score pin access, and a strap placement can leave an input gate with fewer than two access points. The generator therefore tries the other contact choices of the runs, fewest departures from the first choice first and 32 at most, and draws the cell a second time without straps. It keeps the narrowest layout that builds (the one with less Metal2 at equal width, and the first in that order at equal Metal2). Where no layout builds, the error names the reason with straps and the reason without them. rg_buf_4 is the first cell with a strap (the note Cells, section Width of rg_buf_4). The sign-off run on commit 1d36332 passed drc, abutment, lvs and lef on it, and no strap has yet been drawn in a double-height cell.
 
 Side keep-outs
 --------------
@@ -164,7 +164,7 @@ Our logic cells and fillers have no ties. rg_tap_1 (2 sites) carries both ties a
 - An N+ tie in the NWell (Activ x = 0.30 to 0.66, y = 2.25 to 3.35), with the pSD band opened 0.03 um around it (pSD.d1). Its three contacts are strapped on Metal1 to a Via1 at (0.72, 2.80), and a 0.20 um Metal2 strip on that vertical track carries VDD up to a Via2 on the Metal3 VDD rail. The strip stands on a track, so it blocks that one track only. NW.e (0.24 um) is met with 0.50 um.
 - A P+ substrate tie on VSS (Activ y = 0.35 to 1.10) in its own pSD (pSD.c1), strapped on Metal1 to the VSS rail. NW.f (0.24 um) is met with 0.65 um.
 
-LU.a and LU.b allow 20 um from any P+ diffusion in the NWell, or N+ diffusion in the substrate, to a tie of its well, and we keep 15 um. Flipped rows share their NWell across the VDDV edge and their substrate across the VSS edge, so the distance counts through the shared well and not within one row. A stand-in run of `tapcell -distance 15` (design review, row T5) placed the first tap of odd rows 29.76 um in and left a P+ diffusion 15.08 um from the nearest tie, so the block will use `tapcell -distance 14` and check the largest diffusion-to-tie distance in each well. The block comes with the next piece of work, so neither setting has been run through the kit's deck yet.
+LU.a and LU.b allow 20 um from any P+ diffusion in the NWell, or N+ diffusion in the substrate, to a tie of its well, and we keep 15 um. Flipped rows share their NWell across the VDDV edge and their substrate across the VSS edge, so the distance counts through the shared well and not within one row. A stand-in run of `tapcell -distance 15` (design review, row T5) placed the first tap of odd rows 29.76 um in and left a P+ diffusion 15.08 um from the nearest tie, so the block uses `tapcell -distance 14`, and a check of our own measures the largest diffusion-to-tie distance in each well. In the routed block of the note Routed block it is 14.10 um (P+ to an NWell tie), and the kit's deck passed the block with its ties.
 
 Status
 ------
@@ -178,7 +178,6 @@ The template was confirmed by the sign-off run `signoff run signoff/raft_guard.t
 The following have not been exercised yet:
 
 - double-height cells and rows of rg_site_dh, since no double-height cell exists yet,
-- the routed block, including the tap distance and the tap's ties, which LVS judges only in the block,
 - rows that place our cells beside cells of another library,
 - density rules, which the deck ran on no cell, and antenna rules, which it does not run.
 

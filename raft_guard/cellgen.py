@@ -18,6 +18,7 @@ CONTACT_TO_GATE_WIRED = TRUNK_END + RULES["M1.b"] + RULES["Cnt.a"] / 2         #
 EDGE_TO_CONTACT = tp.KEEPOUT_ACTIV + RULES["Cnt.c"] + RULES["Cnt.a"] / 2     # 0.255
 CONTACT_PITCH = RULES["Cnt.a"] + RULES["Cnt.b"]                              # 0.34
 ISLAND_GAP = RULES["Cnt.a"] + 2 * RULES["Cnt.c"] + RULES["Act.b"]            # 0.51
+STRAP_CHOICES = 32   # contact choices tried in one strap placement before it is given up
 
 
 class CellError(RuntimeError):
@@ -178,31 +179,56 @@ def build_logic(name, subckt, sites=None):
     """The narrowest of the cell drawn with poly straps and drawn without them.
 
     A strap placement is chosen for width alone and can leave an input gate with no pin
-    access, so the layout without straps stays as the fallback."""
+    access, so the other contact choices of its runs are tried next, and the layout
+    without straps stays as the fallback."""
     for device in subckt.devices:
         if device.body != BODY_NETS[device.kind]:
             raise CellError(f"{name}: {device.name} body is {device.body}, "
                             f"expected {BODY_NETS[device.kind]}")
         if abs(device.length - tech.GATE_LENGTH) > 1e-6:
             raise CellError(f"{name}: {device.name} length {device.length} is not drawn")
-    drawings, errors = [], []
+    drawings, errors = [], {}
     for straps in (True, False):
-        try:
-            drawings.append(_build_logic(name, subckt, sites, straps))
-        except (CellError, router.RoutingError) as error:
-            errors.append(error)
-        if drawings and not drawings[-1].straps:
+        placement = placer.place(subckt.devices, rails=SUPPLIES, straps=straps)
+        runs = placement.strap_runs() if straps else []
+        for ranks in contact_choices([len(run) for run in runs], STRAP_CHOICES):
+            try:
+                drawings.append(_build_logic(name, subckt, sites, placement, runs, ranks))
+            except (CellError, router.RoutingError) as error:
+                errors.setdefault(straps, error)
+        if drawings and not runs:
             break
     if not drawings:
-        raise errors[0]
+        if len({str(error) for error in errors.values()}) == 1:
+            raise errors[False]
+        reasons = [str(errors[key]).removeprefix(f"{name}: ") for key in (True, False)]
+        raise CellError(f"{name}: with poly straps, {reasons[0]}; without them, {reasons[1]}")
     return min(drawings, key=lambda drawing: (drawing.width, drawing.area(tech.METAL2)))
 
 
-def _build_logic(name, subckt, sites, straps):
-    placement = placer.place(subckt.devices, rails=SUPPLIES, straps=straps)
+def contact_choices(sizes, limit):
+    """Which gate of each strap run takes the contact, as ranks into the run's own order
+    of preference, fewest and smallest departures from the first choice first."""
+    choices = []
+    total = 0
+    while len(choices) < limit and total <= sum(size - 1 for size in sizes):
+        choices += _ranks_with_sum(sizes, total)
+        total += 1
+    return choices[:limit]
+
+
+def _ranks_with_sum(sizes, total):
+    if not sizes:
+        return [()] if total == 0 else []
+    found = []
+    for rank in range(min(sizes[0] - 1, total), -1, -1):
+        found += [(rank, *rest) for rest in _ranks_with_sum(sizes[1:], total - rank)]
+    return found
+
+
+def _build_logic(name, subckt, sites, placement, runs, ranks):
     columns = _row_columns(placement)
-    runs = placement.strap_runs() if straps else []
-    _assign_straps(columns, runs)
+    _assign_straps(columns, runs, ranks)
     extent = _place_x(columns)
     needed = sites_for(extent)
     if sites is None:
@@ -265,11 +291,12 @@ def _draw_devices(drawing, columns):
 
 # POLY STRAPS
 
-def _assign_straps(columns, runs):
+def _assign_straps(columns, runs, ranks):
     """Marks each strap run and keeps the gate contact on one gate of it.
 
     The contact goes where it costs least width: beside the fewest signal columns, then
-    nearest the other pins of its net, so its trunk stays short."""
+    nearest the other pins of its net, so its trunk stays short. ranks picks a later gate
+    of that order for each run."""
     gates = [index for index, column in enumerate(columns) if column.kind == "G"]
     for number, run in enumerate(runs):
         members = [gates[index] for index in run]
@@ -284,7 +311,7 @@ def _assign_straps(columns, runs):
             distance = min((abs(index - other) for other in others), default=0)
             return (wired, distance, index)
 
-        chosen = min(members, key=cost)
+        chosen = sorted(members, key=cost)[ranks[number]]
         for index in members:
             columns[index].strap = number
             columns[index].contact = index == chosen

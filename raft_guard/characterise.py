@@ -305,14 +305,14 @@ def _internal(point, cell, side, pin, leakage):
 
 def characterise(names, corner, out, cells_dir="cells", lef_dir="build/lef",
                  extracted_dir="build/extracted", work="build/characterise", workers=None):
-    workers = workers or os.cpu_count() or 1
+    workers = workers or len(os.sched_getaffinity(0))
     start = time.monotonic()
     cells = [describe(name, cells_dir, lef_dir, extracted_dir) for name in names]
     jobs = [job for cell in cells if cell.kind == "logic" for job in jobs_for(cell, corner)]
     results = run_jobs(jobs, Path(work) / corner.name, workers)
-    figures = {cell.name: tables(cell, results, corner.vdd) for cell in cells if cell.kind == "logic"}
-    text = liberty.library_text(corner, cells, figures, SLEWS, LOADS_X1,
-                                (LOWER, UPPER, THRESHOLD))
+    figures = {cell.name: tables(cell, results, corner.vdd)
+               for cell in cells if cell.kind == "logic"}
+    text = liberty.library_text(corner, cells, figures, SLEWS, (LOWER, UPPER, THRESHOLD))
     path = Path(out) / liberty.file_name(corner)
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(text)

@@ -51,7 +51,7 @@ def _table(group, template, slews, loads, values, indent):
             f"{pad}}}"]
 
 
-def library_text(corner, cells, figures, slews, loads_x1, thresholds):
+def library_text(corner, cells, figures, slews, thresholds):
     lower, upper, middle = (round(100 * value) for value in thresholds)
     name = library_name(corner)
     lines = [f"/* {GENERATED} */", f"library ({name}) {{",
@@ -59,7 +59,7 @@ def library_text(corner, cells, figures, slews, loads_x1, thresholds):
              "  time_unit : \"1ns\";", "  voltage_unit : \"1V\";", "  current_unit : \"1uA\";",
              "  leakage_power_unit : \"1pW\";", "  pulling_resistance_unit : \"1kohm\";",
              "  capacitive_load_unit (1, pf);",
-             f"  nom_process : 1;", f"  nom_temperature : {corner.temp:g};",
+             "  nom_process : 1;", f"  nom_temperature : {corner.temp:g};",
              f"  nom_voltage : {corner.vdd:g};",
              f"  input_threshold_pct_rise : {middle};", f"  input_threshold_pct_fall : {middle};",
              f"  output_threshold_pct_rise : {middle};",
@@ -76,7 +76,7 @@ def library_text(corner, cells, figures, slews, loads_x1, thresholds):
              f"  voltage_map (VDD, {corner.vdd:g});", f"  voltage_map (VDDV, {corner.vdd:g});",
              "  voltage_map (VSS, 0);",
              f"  operating_conditions ({name}) {{",
-             f"    process : 1;", f"    temperature : {corner.temp:g};",
+             "    process : 1;", f"    temperature : {corner.temp:g};",
              f"    voltage : {corner.vdd:g};", "  }",
              f"  default_operating_conditions : {name};"]
 

@@ -103,7 +103,7 @@ def strapped(nets):
 def test_contact_goes_beside_the_fewest_signal_columns(reverse):
     nets = ["rail", "A", "Y", "A", "rail", "A", "rail"]
     columns = strapped(nets[::-1] if reverse else nets)
-    cellgen._assign_straps(columns, [(0, 1, 2)])
+    cellgen._assign_straps(columns, [(0, 1, 2)], (0,))
 
     contacted = [index for index, c in enumerate(columns) if c.kind == "G" and c.contact]
     assert contacted == [1 if reverse else 5]
@@ -115,7 +115,7 @@ def test_contact_goes_nearest_the_rest_of_its_net(reverse):
     nets = ["n1", "A", "rail", "n1", "X", "n1", "rail", "n1", "X", "n1", "rail"]
     columns = strapped(nets[::-1] if reverse else nets)
     runs = [(0, 1, 2, 3)] if reverse else [(1, 2, 3, 4)]
-    cellgen._assign_straps(columns, runs)
+    cellgen._assign_straps(columns, runs, (0,))
 
     contacted = [index for index, c in enumerate(columns) if c.strap is not None and c.contact]
     assert contacted == [7 if reverse else 3]
@@ -198,18 +198,58 @@ def test_single_device_gate_reaches_the_strap():
 
 
 def test_falls_back_to_contacts_on_every_gate():
-    drawing = build.draw("rg_buf_split_input", CASES)
+    drawing = build.draw("rg_and2_2", CASES)
 
     assert drawing.straps == 0
-    assert tp.sites(drawing.width) == 10
+    assert tp.sites(drawing.width) == 7
+
+
+def test_split_input_buffer_takes_a_later_contact_choice():
+    subckt = build.netlist.read_subckt(CASES / "rg_buf_split_input.spice")
+    placement = placer.place(subckt.devices, rails=cellgen.SUPPLIES, straps=True)
+    runs = placement.strap_runs()
+    with pytest.raises(cellgen.CellError, match="pin A has 1 access points"):
+        cellgen._build_logic("rg_buf_split_input", subckt, None, placement, runs,
+                             (0,) * len(runs))
+
+    drawing = build.draw("rg_buf_split_input", CASES)
+    assert drawing.straps == len(runs)
+    assert tp.sites(drawing.width) == 9
+    assert drawing.area(technology.METAL2) == 0
+
+
+@pytest.mark.parametrize("sizes, expected", [
+    ([], [()]),
+    ([1], [(0,)]),
+    ([3], [(0,), (1,), (2,)]),
+    ([2, 3], [(0, 0), (1, 0), (0, 1), (1, 1), (0, 2), (1, 2)]),
+    ([3, 2], [(0, 0), (1, 0), (0, 1), (2, 0), (1, 1), (2, 1)]),
+])
+def test_contact_choices_in_order(sizes, expected):
+    assert cellgen.contact_choices(sizes, 100) == expected
+
+
+def test_contact_choices_stop_at_the_limit():
+    choices = cellgen.contact_choices([4, 4, 4], cellgen.STRAP_CHOICES)
+    assert len(choices) == cellgen.STRAP_CHOICES == 32
+    assert choices[0] == (0, 0, 0)
+    assert len(cellgen.contact_choices([4, 4, 4], 64)) == 64
+    assert len(cellgen.contact_choices([4, 4, 4], 65)) == 64
+
+
+def test_failure_names_both_attempts():
+    with pytest.raises(cellgen.CellError) as error:
+        build.draw("rg_nand2_2", CASES)
+    assert str(error.value).startswith("rg_nand2_2: with poly straps, ")
+    assert "; without them, " in str(error.value)
 
 
 @pytest.mark.xfail(raises=cellgen.CellError, strict=True,
-                   reason="the placer does not score pin access, so the strap placement "
-                          "leaves input A with one access point")
-def test_split_input_buffer_with_straps():
-    subckt = build.netlist.read_subckt(CASES / "rg_buf_split_input.spice")
-    cellgen._build_logic("rg_buf_split_input", subckt, None, straps=True)
+                   reason="neither placement leaves two access points on both inputs of a "
+                          "two-finger NAND, because the placer does not score pin access")
+def test_two_finger_nand():
+    drawing = build.draw("rg_nand2_2", CASES)
+    assert tp.sites(drawing.width) <= 6
 
 
 @pytest.mark.xfail(raises=cellgen.CellError, strict=True,

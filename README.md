@@ -18,25 +18,31 @@ doc/cells.rst.
 |---|---|---|
 | rg_inv_1 | Y = !A | 3 |
 | rg_buf_1 | X = A | 4 |
+| rg_buf_4 | X = A, four times the drive of rg_buf_1 | 7 |
 | rg_tie_1 | HI = 1, LO = 0 | 4 |
 | rg_tap_1 | NWell tie to VDD, substrate tie to VSS | 2 |
 | rg_fill_1, rg_fill_2 | filler | 1, 2 |
 
-The flip-flops, window generator, header and strong buffer of the plan are not built yet.
+The flip-flops, window generator and header of the plan are not built yet.
 They stand in signoff/pending, one row each.
 
 ## Building and checking
 
 Two commands do all set-up on a fresh machine:
 
-    make          # Python packages, layouts, LEF, Liberty and the routed block into build/
+    make          # Python packages, layouts, LEF, Liberty, Verilog and the routed block into build/
     make check    # the above, the unit tests, then signoff run signoff/raft_guard.toml
 
-`make lef-update` copies the rebuilt LEF into lef/, which is committed and compared with
-the rebuilt view at every sign-off run.
+`make` extracts every cell with `signoff extract` and characterises the extracted netlists in
+ngspice at the typical and slow corners of the specification (doc/characterisation.rst). The
+Verilog models take their specify delays from the typical Liberty. `make views-update` copies
+the rebuilt LEF, Liberty and Verilog into lef/, lib/ and verilog/, which are committed and
+compared with the rebuilt views at every sign-off run. `make block` places and routes the test
+block with OpenROAD and streams its GDS with KLayout (doc/block.rst).
 
 The project needs these tools on the machine: `signoff` (the sign-off command), KLayout,
-Magic, Netgen, ngspice and OpenROAD, and the IHP SG13G2 kit under `$PDK_ROOT`. Only a last line of
+Magic, Netgen, ngspice and OpenROAD, the IHP SG13G2 kit under `$PDK_ROOT`, and a Python
+with the klayout module in `$PYTHON_EXE` for the block's stream. Only a last line of
 SIGNOFF PASS from `signoff run` is signed off. While items stand in signoff/pending the
 run ends in SIGNOFF OPEN, which is not a sign-off. CI runs `.ci/run`, which installs the
 system packages it uses, prints the pending list and calls `make check`.
@@ -45,10 +51,10 @@ system packages it uses, prints the pending list and calls `make check`.
 
 | Folder | Contents |
 |---|---|
-| raft_guard/ | technology, template, devices, placer, router, cell generator, LEF writer |
-| cells/ | schematics (SPICE, written as circuits) and layout recipes |
-| lef/, verilog/ | committed views |
+| raft_guard/ | technology, template, devices, placer, router, cell generator, LEF writer, characteriser, Liberty and Verilog writers |
+| cells/ | schematics (SPICE, written as circuits), Verilog behaviour and layout recipes |
+| lef/, lib/, verilog/ | committed views |
 | block/ | routed block: netlist generator, OpenROAD flow, KLayout stream and block checks |
 | signoff/ | sign-off configuration, specification limits and pending list |
-| doc/ | template, cells, routed block and design review notes |
+| doc/ | template, cells, characterisation, routed block, run times and design review notes |
 | tests/ | unit tests, with inputs in tests/cases |
