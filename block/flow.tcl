@@ -54,15 +54,11 @@ proc dbu {microns} {
 # LIBRARIES
 
 proc kit_lef {} {
-  set candidates [list \
-    [file join [setting PDK_ROOT /opt/pdk] ihp-sg13g2 libs.ref sg13g2_stdcell lef sg13g2_tech.lef] \
-    [file join [setting FLOW_HOME /opt/orfs/flow] platforms ihp-sg13g2 lef sg13g2_tech.lef]]
-  foreach path $candidates {
-    if {[file exists $path]} {
-      return $path
-    }
+  set path [file join [setting PDK_ROOT] ihp-sg13g2 libs.ref sg13g2_stdcell lef sg13g2_tech.lef]
+  if {![file exists $path]} {
+    refuse "no technology LEF of ihp-sg13g2 at $path"
   }
-  refuse "no technology LEF of ihp-sg13g2 at [join $candidates { or }]"
+  return $path
 }
 
 set tech_lef [setting RG_TECH_LEF [kit_lef]]

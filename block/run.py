@@ -7,7 +7,7 @@ import sys
 import time
 from pathlib import Path
 
-from raft_guard import template
+from raft_guard import technology, template
 
 from . import checks, netlist
 from .design import DesignError, read_def, read_lef
@@ -23,12 +23,13 @@ class FlowError(Exception):
 
 
 def kit_lef():
-    candidates = [Path(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef"),
-                  Path(os.environ.get("FLOW_HOME", "/opt/orfs/flow"), "platforms/ihp-sg13g2/lef/sg13g2_tech.lef")]
-    for path in candidates:
-        if path.is_file():
-            return path
-    raise FlowError(f"no technology LEF of ihp-sg13g2 at {' or '.join(map(str, candidates))}")
+    try:
+        path = technology.pdk_root() / "libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef"
+    except technology.KitError as error:
+        raise FlowError(str(error)) from None
+    if not path.is_file():
+        raise FlowError(f"no technology LEF of ihp-sg13g2 at {path}")
+    return path
 
 
 def cores():

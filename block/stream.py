@@ -15,11 +15,13 @@ class StreamError(Exception):
 
 
 def kit_file(*parts):
-    for root in (os.environ.get("FLOW_HOME", "/opt/orfs/flow"),):
-        path = Path(root, "platforms", "ihp-sg13g2", *parts)
-        if path.is_file():
-            return path
-    raise StreamError(f"no {'/'.join(parts)} under $FLOW_HOME/platforms/ihp-sg13g2")
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise StreamError("PDK_ROOT is not set")
+    path = Path(root, "ihp-sg13g2", *parts)
+    if not path.is_file():
+        raise StreamError(f"no {'/'.join(parts)} under $PDK_ROOT/ihp-sg13g2")
+    return path
 
 
 def metal_numbers(map_file):
@@ -130,7 +132,7 @@ def main(argv=None):
     parser.add_argument("--out", default="build/block/6_final.gds")
     args = parser.parse_args(argv)
 
-    map_file = kit_file("sg13g2.map")
+    map_file = kit_file("libs.tech", "klayout", "tech", "sg13g2.map")
     lef_dir = Path(args.lef_dir)
     lefs = [Path(args.tech_lef), Path(args.sites_lef), *sorted(lef_dir.glob("rg_*.lef"))]
     for path in [Path(args.def_path), *lefs]:

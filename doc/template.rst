@@ -175,6 +175,8 @@ The template was confirmed by the sign-off run `signoff run signoff/raft_guard.t
 - abutment passed, with no violation on 78 side-by-side junctions in 13 rows, every pair of cells in every flip. Above and below, each cell met itself and a sample of the others.
 - lvs, lef and rebuilt also passed. The run ended SIGNOFF OPEN because the routed block, Liberty, arcs, spec benches and the cells not yet built stand in the pending list.
 
+A later run, `signoff run` within `.ci/run` on commit 5f03aaf, covered seven cells with rg_buf_4 and the routed block of the note Routed block. drc passed on every cell, abutment found no violation on 105 side-by-side junctions in 15 rows, and the routed check passed. In the block the kit's KLayout deck found no violation, and LVS matched 880 devices with every transistor's body on the well that the taps tie.
+
 The following have not been exercised yet:
 
 - double-height cells and rows of rg_site_dh, since no double-height cell exists yet,
