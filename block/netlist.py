@@ -5,6 +5,8 @@ import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from raft_guard import logic
+
 MODULE = "rg_block"
 SUPPLIES = {"VDD", "VDDV", "VSS"}
 
@@ -58,11 +60,18 @@ def role(functions, inputs, outputs):
     """inverter, buffer or tie from the recipe's [function] table, or None."""
     if set(functions) != set(outputs):
         return None
-    values = [str(functions[pin]).replace(" ", "") for pin in outputs]
-    if not inputs and sorted(values) == ["0", "1"]:
-        return "tie"
-    if len(inputs) == 1 and len(outputs) == 1:
-        return {inputs[0]: "buffer", f"!{inputs[0]}": "inverter"}.get(values[0])
+    try:
+        parsed = [logic.Function(str(functions[pin])) for pin in outputs]
+    except logic.FunctionError as error:
+        raise NetlistError(str(error)) from None
+    if not inputs and sorted(function({}) for function in parsed if not function.inputs) == [0, 1]:
+        return "tie" if len(parsed) == 2 else None
+    if len(inputs) == 1 and len(parsed) == 1 and parsed[0].inputs == tuple(inputs):
+        try:
+            sense = logic.timing_sense(parsed[0], inputs[0])
+        except logic.FunctionError:
+            return None
+        return {"positive_unate": "buffer", "negative_unate": "inverter"}.get(sense)
     return None
 
 

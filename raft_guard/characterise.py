@@ -3,13 +3,12 @@ import os
 import re
 import sys
 import time
-import tomllib
 from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass, field
 from itertools import product
 from pathlib import Path
 
-from . import liberty, logic, netlist, spice
+from . import build, liberty, logic, netlist, spice
 from . import waveform as wave
 
 SUPPLIES = ("VDD", "VDDV", "VSS")
@@ -68,10 +67,10 @@ def lef_area(path):
 
 def describe(name, cells_dir="cells", lef_dir="build/lef", extracted_dir="build/extracted"):
     recipe_path = Path(cells_dir) / f"{name}.toml"
-    if not recipe_path.is_file():
-        raise CharacteriseError(f"no recipe {recipe_path}")
-    with recipe_path.open("rb") as handle:
-        recipe = tomllib.load(handle)
+    try:
+        recipe = build.recipe(name, cells_dir)
+    except build.cellgen.CellError as error:
+        raise CharacteriseError(str(error)) from None
     kind = recipe.get("kind")
     schematic = netlist.read_subckt(Path(cells_dir) / f"{name}.spice", name)
     functions = {pin: logic.Function(text) for pin, text in recipe.get("function", {}).items()}
@@ -322,10 +321,6 @@ def characterise(names, corner, out, cells_dir="cells", lef_dir="build/lef",
     return path
 
 
-def cell_names(cells_dir="cells"):
-    return sorted(p.stem for p in Path(cells_dir).glob("*.toml"))
-
-
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m raft_guard.characterise")
     parser.add_argument("cells", nargs="*")
@@ -338,7 +333,7 @@ def main(argv=None):
     parser.add_argument("--limits", default=str(spice.LIMITS))
     parser.add_argument("--workers", type=int)
     args = parser.parse_args(argv)
-    names = args.cells or cell_names(args.cells_dir)
+    names = args.cells or build.cell_names(args.cells_dir)
     if not names:
         raise CharacteriseError(f"no cell recipes in {args.cells_dir}")
     for name in args.corner:

@@ -318,3 +318,23 @@ def test_runner_passes_a_clean_step(tmp_path):
     seconds, text = run.run_tool("step", ["sh", "-c", f"echo 'rg-step place 0.1 s'; touch {made}"], tmp_path / "step.log",
                                  expected=[made])
     assert seconds >= 0 and "rg-step place" in text
+
+
+@pytest.mark.parametrize("functions, inputs, outputs, expected", [
+    ({"Y": "!A"}, ["A"], ["Y"], "inverter"),
+    ({"Y": "!(A)"}, ["A"], ["Y"], "inverter"),
+    ({"X": "A"}, ["A"], ["X"], "buffer"),
+    ({"HI": "1", "LO": "0"}, [], ["HI", "LO"], "tie"),
+    ({"LO": "0", "HI": "1"}, [], ["HI", "LO"], "tie"),
+    ({"HI": "1", "LO": "1"}, [], ["HI", "LO"], None),
+    ({"Y": "A^A"}, ["A"], ["Y"], None),
+    ({"Y": "!(A&B)"}, ["A", "B"], ["Y"], None),
+    ({"Y": "!A"}, ["A"], ["Y", "Z"], None),
+])
+def test_roles_from_the_function_table(functions, inputs, outputs, expected):
+    assert netlist.role(functions, inputs, outputs) == expected
+
+
+def test_garbled_function_fails():
+    with pytest.raises(netlist.NetlistError, match="unknown symbol"):
+        netlist.role({"Y": "!A+"}, ["A"], ["Y"])

@@ -1,6 +1,6 @@
 import pytest
 
-from raft_guard import characterise, logic, netlist
+from raft_guard import build, characterise, logic, netlist
 from raft_guard.characterise import CharacteriseError
 
 CASES = "tests/cases"
@@ -184,7 +184,7 @@ def test_describe_needs_a_function(tmp_path):
 
 
 def test_library_recipes_name_their_functions(repo_root):
-    for name in characterise.cell_names():
+    for name in build.cell_names():
         cell = characterise.describe(name, extracted_dir="build/extracted") \
             if (repo_root / "build/extracted" / f"{name}.spice").exists() else None
         if cell is None:
