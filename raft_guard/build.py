@@ -1,11 +1,16 @@
 import argparse
 import sys
+import time
 import tomllib
 from pathlib import Path
 
 import gdstk
 
 from . import cellgen, lef, netlist, placer, router, technology, template
+
+class BuildError(RuntimeError):
+    pass
+
 
 ERRORS = (cellgen.CellError, netlist.SchematicError, technology.KitError, router.RoutingError,
           placer.PlacementError)
@@ -29,6 +34,9 @@ def draw(name, cells_dir=Path("cells")):
     kind = settings.get("kind")
     if kind == "logic":
         drawing = cellgen.build_logic(name, subckt, settings.get("sites"))
+    elif kind == "floorplan":
+        drawing = cellgen.build_floorplan(name, subckt, settings.get("half"),
+                                          settings.get("sites"))
     elif kind == "tap":
         drawing = cellgen.build_tap(name, settings["sites"])
     elif kind == "fill":
@@ -59,20 +67,32 @@ def main(argv=None):
     names = args.cells or cell_names(args.cells_dir)
     if not names:
         raise cellgen.CellError(f"no cell recipes in {args.cells_dir}")
+    failed = []
     for name in names:
-        drawing = draw(name, args.cells_dir)
+        start = time.process_time()
+        try:
+            drawing = draw(name, args.cells_dir)
+        except ERRORS as error:
+            if isinstance(error, technology.KitError):
+                raise
+            failed.append(str(error))
+            continue
         write_gds(drawing, out / "gds" / f"{name}.gds")
         lef.write_cell(drawing, out / "lef" / f"{name}.lef")
         metal2 = drawing.area(technology.METAL2)
         print(f"{name}: {drawing.width:.2f} x {drawing.height:.2f} um, "
-              f"{template.sites(drawing.width)} sites, Metal2 {metal2:.3f} um2")
+              f"{template.sites(drawing.width)} sites, Metal2 {metal2:.3f} um2, "
+              f"{time.process_time() - start:.2f} s")
     lef.write_sites(out / "lef" / "raft_guard_sites.lef")
+    if failed:
+        raise BuildError(f"{len(failed)} of {len(names)} cells failed:\n  " +
+                         "\n  ".join(failed))
     return 0
 
 
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except ERRORS as error:
+    except (*ERRORS, BuildError) as error:
         print(f"error: {error}", file=sys.stderr)
         sys.exit(1)

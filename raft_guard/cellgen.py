@@ -1,5 +1,5 @@
 import math
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 
 from . import devices, placer, router
 from . import technology as tech
@@ -18,6 +18,7 @@ CONTACT_TO_GATE_WIRED = TRUNK_END + RULES["M1.b"] + RULES["Cnt.a"] / 2         #
 EDGE_TO_CONTACT = tp.KEEPOUT_ACTIV + RULES["Cnt.c"] + RULES["Cnt.a"] / 2     # 0.255
 CONTACT_PITCH = RULES["Cnt.a"] + RULES["Cnt.b"]                              # 0.34
 ISLAND_GAP = RULES["Cnt.a"] + 2 * RULES["Cnt.c"] + RULES["Act.b"]            # 0.51
+METAL2_LENGTH = round(RULES["M2.d"] / tp.METAL2_WIDTH, 4)                      # 0.72
 STRAP_CHOICES = 32   # contact choices tried in one strap placement before it is given up
 
 
@@ -33,6 +34,7 @@ class Column:
     pmos: object
     contact: bool = True    # G: carries its own gate contact
     strap: int | None = None  # G: index of its strap run
+    lone: set = field(default_factory=set)  # D: nets found in no other column
 
 
 # GEOMETRY OF ONE ROW PAIR
@@ -42,8 +44,19 @@ def _row_columns(placement):
     for index, diffusion in enumerate(placement.diffusions):
         breaks = max(len(diffusion.nmos), len(diffusion.pmos))
         if breaks == 2:
-            nets = [(_pick(diffusion.nmos, 0), _pick(diffusion.pmos, 0)),
-                    (_pick(diffusion.nmos, 1), _pick(diffusion.pmos, 1))]
+            left = placement.gates[index - 1] if index > 0 else None
+            right = placement.gates[index] if index < len(placement.gates) else None
+            rows = []
+            for nets_here, kind in ((diffusion.nmos, "nmos"), (diffusion.pmos, "pmos")):
+                if len(nets_here) == 2 or not nets_here:
+                    rows.append((_pick(nets_here, 0), _pick(nets_here, 1)))
+                    continue
+                # one island ends here: a device on both sides shares it, else only its own side
+                before = left is not None and getattr(left, kind) is not None
+                after = right is not None and getattr(right, kind) is not None
+                rows.append((nets_here[0] if before else None,
+                             nets_here[0] if after else None))
+            nets = [(rows[0][0], rows[1][0]), (rows[0][1], rows[1][1])]
         else:
             nets = [(_pick(diffusion.nmos, 0), _pick(diffusion.pmos, 0))]
         for nmos, pmos in nets:
@@ -64,29 +77,59 @@ def _pick(nets, index):
 
 def _wired(column):
     return column.kind == "D" and any(
-        net is not None and net not in SUPPLIES for net in (column.nmos, column.pmos))
+        net is not None and net not in SUPPLIES and net not in column.lone
+        for net in (column.nmos, column.pmos))
+
+
+def _through(column):
+    """A diffusion column whose one signal net runs from NMOS to PMOS across the channel."""
+    return _wired(column) and column.nmos == column.pmos
+
+
+def _mark_lone(halves, ports):
+    """Nets of one diffusion column and nothing else, such as the middle of a stack.
+
+    They need no branch, so a gate beside them keeps the contacted pitch."""
+    seen = {}
+    for half, columns in enumerate(halves):
+        for index, column in enumerate(columns):
+            for net in _nets(column):
+                seen.setdefault(net, set()).add((half, index))
+    for columns in halves:
+        for column in columns:
+            column.lone = {net for net in _nets(column)
+                           if column.kind == "D" and len(seen[net]) == 1
+                           and net not in ports and net not in SUPPLIES}
 
 
 def _contacted(column):
     return column.kind == "G" and column.contact
 
 
-def _place_x(columns):
+def _place_x(columns, snapped=frozenset()):
+    """Column x from the left edge; columns in snapped move right onto a vertical track."""
     x = EDGE_TO_CONTACT
     previous = None
-    for column in columns:
+    for index, column in enumerate(columns):
         if previous is not None:
             if previous.kind == "D" and column.kind == "D":
                 step = ISLAND_GAP
-            elif (_wired(previous) and _contacted(column)) or \
-                    (_wired(column) and _contacted(previous)):
+            elif (_through(previous) and _contacted(column)) or \
+                    (_through(column) and _contacted(previous)):
                 step = CONTACT_TO_GATE_WIRED
             else:
                 step = CONTACT_TO_GATE
             x += step
+        if index in snapped:
+            x = _next_vertical(x)
         column.x = snap(x)
         previous = column
     return x + EDGE_TO_CONTACT
+
+
+def _next_vertical(x):
+    steps = math.ceil(round((x - tp.VERTICAL_OFFSET) / tp.VERTICAL_PITCH, 6))
+    return tp.vertical_x(max(steps, 0))
 
 
 def _device_span(kind, width):
@@ -127,29 +170,33 @@ def _contact_ys(kind, span, rail):
 # CELL FRAME
 
 def frame(drawing):
+    """Rails, the VDD line, NWell and their pins; VDDV in the middle of a double cell."""
     width, height = drawing.width, drawing.height
+    double = height > tp.ROW_HEIGHT + 1e-6
+    middle = tp.ROW_HEIGHT
     half = tp.RAIL_WIDTH / 2
-    drawing.rect(tech.METAL1, 0, -half, width, half, "VSS")
-    drawing.rect(tech.METAL1, 0, height - half, width, height + half, "VDDV")
+    rails = [("VSS", 0.0), ("VDDV", middle)] + ([("VSS", height)] if double else [])
+    for net, y in rails:
+        shape = drawing.rect(tech.METAL1, 0, y - half, width, y + half, net)
+        drawing.rect(tech.METAL1_PIN, shape.x0, shape.y0, shape.x1, shape.y1, net)
+        drawing.label("Metal1", net, width / 2, y)
     half = tp.VDD_RAIL_WIDTH / 2
-    drawing.rect(tech.METAL3, 0, height - half, width, height + half, "VDD")
-    drawing.rect(tech.NWELL, -tp.NWELL_SIDE, tp.NWELL_BOTTOM, width + tp.NWELL_SIDE,
-                 height + tp.NWELL_OVERHANG, "VDD")
-    for name, shape in (("VSS", drawing.on(tech.METAL1, "VSS")[0]),
-                        ("VDDV", drawing.on(tech.METAL1, "VDDV")[0])):
-        drawing.rect(tech.METAL1_PIN, shape.x0, shape.y0, shape.x1, shape.y1, name)
-        drawing.label("Metal1", name, width / 2, (shape.y0 + shape.y1) / 2)
-    shape = drawing.on(tech.METAL3, "VDD")[0]
+    shape = drawing.rect(tech.METAL3, 0, middle - half, width, middle + half, "VDD")
     drawing.rect(tech.METAL3_PIN, shape.x0, shape.y0, shape.x1, shape.y1, "VDD")
-    drawing.label("Metal3", "VDD", width / 2, height)
-    drawing.rect(tech.NWELL_PIN, 0, tp.NWELL_BOTTOM, width, height, "VDD")
-    drawing.label("NWell", "VDD", width / 2, (tp.NWELL_BOTTOM + height) / 2)
+    drawing.label("Metal3", "VDD", width / 2, middle)
+    top = height - tp.NWELL_BOTTOM if double else height + tp.NWELL_OVERHANG
+    drawing.rect(tech.NWELL, -tp.NWELL_SIDE, tp.NWELL_BOTTOM, width + tp.NWELL_SIDE, top, "VDD")
+    pin_top = height - tp.NWELL_BOTTOM if double else height
+    drawing.rect(tech.NWELL_PIN, 0, tp.NWELL_BOTTOM, width, pin_top, "VDD")
+    drawing.label("NWell", "VDD", width / 2, (tp.NWELL_BOTTOM + pin_top) / 2)
 
 
 def psd_band(drawing, holes=()):
     """pSD over the PMOS half, opened around NWell ties."""
     x0, x1 = -tp.PSD_SIDE, drawing.width + tp.PSD_SIDE
     y0, y1 = tp.PSD_BOTTOM, drawing.height + tp.PSD_OVERHANG
+    if drawing.height > tp.ROW_HEIGHT + 1e-6:
+        y1 = drawing.height - tp.PSD_BOTTOM
     cuts = sorted(holes)
     edges_x = sorted({x0, x1, *[c[0] for c in cuts], *[c[2] for c in cuts]})
     edges_y = sorted({y0, y1, *[c[1] for c in cuts], *[c[3] for c in cuts]})
@@ -175,18 +222,22 @@ def sites_for(extent):
 
 # LOGIC CELLS
 
-def build_logic(name, subckt, sites=None):
-    """The narrowest of the cell drawn with poly straps and drawn without them.
-
-    A strap placement is chosen for width alone and can leave an input gate with no pin
-    access, so the other contact choices of its runs are tried next, and the layout
-    without straps stays as the fallback."""
+def _check_devices(name, subckt):
     for device in subckt.devices:
         if device.body != BODY_NETS[device.kind]:
             raise CellError(f"{name}: {device.name} body is {device.body}, "
                             f"expected {BODY_NETS[device.kind]}")
         if abs(device.length - tech.GATE_LENGTH) > 1e-6:
             raise CellError(f"{name}: {device.name} length {device.length} is not drawn")
+
+
+def build_logic(name, subckt, sites=None):
+    """The narrowest of the cell drawn with poly straps and drawn without them.
+
+    A strap placement is chosen for width alone and can leave an input gate with no pin
+    access, so the other contact choices of its runs are tried next, and the layout
+    without straps stays as the fallback."""
+    _check_devices(name, subckt)
     drawings, errors = [], {}
     for straps in (True, False):
         placement = placer.place(subckt.devices, rails=SUPPLIES, straps=straps)
@@ -204,6 +255,40 @@ def build_logic(name, subckt, sites=None):
         reasons = [str(errors[key]).removeprefix(f"{name}: ") for key in (True, False)]
         raise CellError(f"{name}: with poly straps, {reasons[0]}; without them, {reasons[1]}")
     return min(drawings, key=lambda drawing: (drawing.width, drawing.area(tech.METAL2)))
+
+
+# CELLS FROM A FLOORPLAN
+
+def build_floorplan(name, subckt, halves, sites=None):
+    """A cell whose chains the recipe gives, one half or two (lower half first)."""
+    _check_devices(name, subckt)
+    if not isinstance(halves, list) or len(halves) not in (1, 2):
+        raise CellError(f"{name}: a floorplan recipe gives one or two [[half]] tables")
+    devices_ = placer.split_fingers(subckt.devices)
+    named = [token for half in halves for key in ("nmos", "pmos")
+             for token in str(half.get(key, "")).split()
+             if token not in (placer.BREAK, placer.EMPTY)]
+    twice = sorted({token for token in named if named.count(token) > 1})
+    missing = sorted({device.name for device in devices_} - set(named))
+    if twice:
+        raise CellError(f"{name}: {', '.join(twice)} placed more than once")
+    if missing:
+        raise CellError(f"{name}: {', '.join(missing)} not placed by the recipe")
+
+    rows = []
+    for index, half in enumerate(halves):
+        where = f"{name} {('lower', 'upper')[index]} half" if len(halves) == 2 else name
+        if set(half) - {"nmos", "pmos"} or not {"nmos", "pmos"} <= set(half):
+            raise CellError(f"{where}: a [[half]] table has exactly nmos and pmos")
+        try:
+            placement = placer.from_chains(devices_, half["nmos"], half["pmos"], where)
+        except placer.PlacementError as error:
+            raise CellError(str(error)) from None
+        columns = _row_columns(placement)
+        runs = placement.strap_runs()
+        _assign_straps(columns, runs, (0,) * len(runs))
+        rows.append(columns)
+    return _lay_out(name, subckt, rows, sites)
 
 
 def contact_choices(sizes, limit):
@@ -229,33 +314,154 @@ def _ranks_with_sum(sizes, total):
 def _build_logic(name, subckt, sites, placement, runs, ranks):
     columns = _row_columns(placement)
     _assign_straps(columns, runs, ranks)
-    extent = _place_x(columns)
-    needed = sites_for(extent)
-    if sites is None:
-        sites = needed
-    if sites < needed:
-        raise CellError(f"{name}: needs {needed} sites, recipe gives {sites}")
-    width = round(sites * tp.SITE_WIDTH, 4)
-    shift = snap((width - extent) / 2)
-    for column in columns:
-        column.x = snap(column.x + shift)
-
-    drawing = devices.Drawing(name, width, tp.ROW_HEIGHT)
-    drawing.subckt = subckt
-    frame(drawing)
-    psd_band(drawing)
-    rows = _draw_devices(drawing, columns)
-    _draw_straps(drawing, columns)
-    bottom_y, top_y = _channel_edges(rows)
-    _draw_diffusion_contacts(drawing, columns, rows, bottom_y, top_y)
-    route = _route(drawing, columns, rows, subckt, bottom_y, top_y)
-    _pin_access(drawing, subckt)
-    _close_notches(drawing)
-    _label_pins(drawing, subckt)
-    drawing.route = route
+    drawing = _lay_out(name, subckt, [columns], sites)
     drawing.placement = placement
     drawing.straps = len(runs)
     return drawing
+
+
+# LAYOUT OF ONE OR TWO ROWS
+
+SNAP_PASSES = 6   # placements tried while Metal2 branches move onto vertical tracks
+
+
+def _lay_out(name, subckt, halves, sites):
+    """Places, draws and routes each half, then joins the halves across the VDDV rail.
+
+    A diffusion branch that the router sends to Metal2 must stand on a vertical track,
+    so its column is snapped to one and the half is placed and routed again."""
+    _mark_lone(halves, set(subckt.ports))
+    snapped = [set() for _ in halves]
+    for _ in range(SNAP_PASSES):
+        extents = [_place_x(columns, frozenset(snapped[index]))
+                   for index, columns in enumerate(halves)]
+        needed = sites_for(max(extents))
+        if sites is not None and sites < needed:
+            raise CellError(f"{name}: needs {needed} sites, recipe gives {sites}")
+        width = round((sites or needed) * tp.SITE_WIDTH, 4)
+        for index, columns in enumerate(halves):
+            _shift(columns, width, extents[index], bool(snapped[index]))
+        crossings = _rail_crossings(name, halves, width) if len(halves) == 2 else {}
+
+        parts, routes = [], []
+        for columns in halves:
+            part = devices.Drawing(name, width, tp.ROW_HEIGHT)
+            try:
+                routes.append(_draw_half(part, columns, crossings))
+            except router.RoutingError as error:
+                raise CellError(f"{name}: {'upper half: ' if parts else ''}{error}") from None
+            parts.append(part)
+
+        fresh = [{index for index, column in enumerate(columns)
+                  if column.kind == "D" and _on_metal2(route, column.x)} - snapped[half]
+                 for half, (columns, route) in enumerate(zip(halves, routes))]
+        if not any(fresh):
+            break
+        for half, found in enumerate(fresh):
+            snapped[half] |= found
+    else:
+        raise CellError(f"{name}: Metal2 branches did not settle on vertical tracks "
+                        f"after {SNAP_PASSES} placements")
+
+    drawing = devices.Drawing(name, width, tp.ROW_HEIGHT * len(halves))
+    drawing.subckt = subckt
+    frame(drawing)
+    psd_band(drawing)
+    for index, part in enumerate(parts):
+        _copy(part, drawing, mirror=index == 1)
+    for net, x in crossings.items():
+        _cross_rail(drawing, net, x, routes)
+    _pin_access(drawing, subckt)
+    _close_notches(drawing)
+    _label_pins(drawing, subckt)
+    drawing.route = routes[0]
+    drawing.routes = routes
+    drawing.crossings = crossings
+    return drawing
+
+
+def _shift(columns, width, extent, snapped):
+    """Centres a half, by whole vertical pitches once a column stands on a track."""
+    offset = (width - extent) / 2
+    if snapped:
+        offset = math.floor(round(offset / tp.VERTICAL_PITCH, 6)) * tp.VERTICAL_PITCH
+    for column in columns:
+        column.x = snap(column.x + offset)
+
+
+def _on_metal2(route, x):
+    return any(branch.layer == "metal2" and abs(branch.x - x) < 1e-6 for branch in route.branches)
+
+
+def _draw_half(drawing, columns, crossings):
+    rows = _draw_devices(drawing, columns)
+    _draw_straps(drawing, columns)
+    _draw_diffusion_contacts(drawing, columns, rows)
+    present = {net for column in columns for net in crossings if _carries(column, net)}
+    extents = {net: (crossings[net], crossings[net]) for net in present}
+    return _route(drawing, columns, rows, extents)
+
+
+def _copy(part, drawing, mirror):
+    height = drawing.height
+    for shape in part.shapes:
+        if mirror:
+            drawing.rect(shape.layer, shape.x0, height - shape.y1, shape.x1, height - shape.y0,
+                         shape.net)
+        else:
+            drawing.rect(shape.layer, shape.x0, shape.y0, shape.x1, shape.y1, shape.net)
+
+
+# CROSSING THE VDDV RAIL
+
+def _rail_crossings(name, halves, width):
+    """A vertical track for each net of both halves, nearest both halves' columns.
+
+    Tracks under a diffusion column are left to the channels' own Metal2 branches."""
+    nets = [{net for column in columns for net in _nets(column)} for columns in halves]
+    shared = sorted((nets[0] & nets[1]) - set(SUPPLIES))
+    busy = {column.x for columns in halves for column in columns if column.kind == "D"}
+    free = [x for x in tp.vertical_tracks(width)
+            if all(abs(x - other) > 1e-6 for other in busy)]
+    chosen = {}
+    spans = {net: [_span(columns, net) for columns in halves] for net in shared}
+    for net in sorted(shared, key=lambda n: (sum(hi - lo for lo, hi in spans[n]), n)):
+        def cost(x):
+            reach = sum(max(0.0, lo - x) + max(0.0, x - hi) for lo, hi in spans[net])
+            centre = sum(lo + hi for lo, hi in spans[net]) / 4
+            return (round(reach, 6), abs(x - centre))
+        options = [x for x in free if x not in chosen.values()]
+        if not options:
+            raise CellError(f"{name}: no vertical track left for net {net} across the VDDV rail")
+        chosen[net] = min(options, key=cost)
+    return chosen
+
+
+def _nets(column):
+    if column.kind == "D":
+        return {net for net in (column.nmos, column.pmos) if net is not None}
+    return {side.device.gate for side in (column.nmos, column.pmos) if side is not None}
+
+
+def _span(columns, net):
+    xs = [column.x for column in columns if net in _nets(column)]
+    return min(xs), max(xs)
+
+
+def _cross_rail(drawing, net, x, routes):
+    ys = []
+    for index, route in enumerate(routes):
+        found = [trunk.y for trunk in route.trunks
+                 if trunk.net == net and trunk.left <= x <= trunk.right]
+        if not found:
+            raise CellError(f"{drawing.name}: net {net} has no trunk at x = {x} in the "
+                            f"{'upper' if index else 'lower'} half")
+        y = found[0]
+        ys.append(drawing.height - y if index else y)
+    for y in ys:
+        devices.via1(drawing, x, y, net, vertical=False, metal2_vertical=True)
+    half = tp.METAL2_WIDTH / 2
+    drawing.rect(tech.METAL2, x - half, min(ys), x + half, max(ys), net)
 
 
 def _draw_devices(drawing, columns):
@@ -363,21 +569,22 @@ def _draw_straps(drawing, columns):
 
 
 def _draw_gate(drawing, column, spans):
+    """One poly across the channel, or split poly where NMOS and PMOS gates differ."""
     cap = RULES["Gat.c"]
     nets = {kind: side.device.gate for kind, side in (("n", column.nmos), ("p", column.pmos))
             if side is not None}
-    if "n" in spans and "p" in spans:
+    if "n" in spans and "p" in spans and nets["n"] == nets["p"]:
         devices.gate(drawing, column.x, spans["n"][0] - cap, spans["p"][1] + cap, nets["n"])
-        column.poly_span = (spans["n"][1] + cap, spans["p"][0] - cap)
-    elif "n" in spans:
-        devices.gate(drawing, column.x, spans["n"][0] - cap, spans["n"][1] + cap, nets["n"])
-        column.poly_span = (spans["n"][1] + cap, None)
     else:
-        devices.gate(drawing, column.x, spans["p"][0] - cap, spans["p"][1] + cap, nets["p"])
-        column.poly_span = (None, spans["p"][0] - cap)
+        for kind in spans:
+            devices.gate(drawing, column.x, spans[kind][0] - cap, spans[kind][1] + cap,
+                         nets[kind])
+    column.poly_span = (spans["n"][1] + cap if "n" in spans else None,
+                        spans["p"][0] - cap if "p" in spans else None)
+    column.split = len(set(nets.values())) == 2
 
 
-def _draw_diffusion_contacts(drawing, columns, rows, bottom_y, top_y):
+def _draw_diffusion_contacts(drawing, columns, rows):
     for column in columns:
         if column.kind != "D":
             continue
@@ -390,118 +597,142 @@ def _draw_diffusion_contacts(drawing, columns, rows, bottom_y, top_y):
                 # the vertical tracks beside them
                 ys = _contact_ys(kind, span, rail=True)
                 keep = ys[1:] if len(ys) > 1 else ys
-                reach = 0.0 if kind == "n" else drawing.height
+                reach = 0.0 if kind == "n" else tp.ROW_HEIGHT
                 devices.diffusion_contacts(drawing, column.x, keep, net, reach=reach)
             elif net in SUPPLIES:
-                raise CellError(f"{drawing.name}: {net} on an {kind.upper()}MOS diffusion")
+                raise CellError(f"{drawing.name}: {net} on an {kind.upper()}MOS diffusion "
+                                f"at x = {column.x}")
             else:
                 ys = _contact_ys(kind, span, rail=False)
-                reach = bottom_y if kind == "n" else top_y
                 limit = tp.RAIL_WIDTH / 2 + RULES["M1.b"]
-                grow = limit if kind == "n" else drawing.height - limit
-                devices.diffusion_contacts(drawing, column.x, ys, net, reach=reach, grow=grow)
+                grow = limit if kind == "n" else tp.ROW_HEIGHT - limit
+                devices.diffusion_contacts(drawing, column.x, ys, net, grow=grow)
 
 
-def _channel_edges(rows):
-    bottom = max((_contact_ys("n", span, False)[0] for span in rows["n"].values()),
-                 default=tp.track_y(tp.CONTACT_ROWS[0]))
-    top = min((_contact_ys("p", span, False)[0] for span in rows["p"].values()),
-              default=tp.track_y(tp.CONTACT_ROWS[1]))
-    return bottom, top
-
-
-def _route(drawing, columns, rows, subckt, bottom_y, top_y):
+def _route(drawing, columns, rows, extents):
     tracks = [tp.track_y(k) for k in tp.CHANNEL_TRACKS]
     route_columns = []
-    for column in columns:
+    for index, column in enumerate(columns):
         if column.kind == "D":
             top = column.pmos if column.pmos not in SUPPLIES else None
             bottom = column.nmos if column.nmos not in SUPPLIES else None
             if top or bottom:
-                route_columns.append(router.Column(column.x, top=top, bottom=bottom))
+                low = _contact_ys("n", rows["n"][column.x], False)[0] if bottom else None
+                high = _contact_ys("p", rows["p"][column.x], False)[0] if top else None
+                route_columns.append(router.Column(column.x, top=top, bottom=bottom,
+                                                   low=low, high=high))
         elif column.contact:
             top = column.pmos.device.gate if column.pmos else None
             bottom = column.nmos.device.gate if column.nmos else None
-            route_columns.append(router.Column(column.x, top=top, bottom=bottom, poly=True))
-    route = router.route_channel(route_columns, tracks, bottom_y=bottom_y, top_y=top_y,
-                                 contact_tracks=_contact_tracks(columns, rows),
+            beside = tuple(other.x for other in (columns[index - 1], columns[index + 1])
+                           if _wired(other) and not _through(other)
+                           and abs(other.x - column.x) < CONTACT_TO_GATE_WIRED - 1e-6)
+            route_columns.append(router.Column(column.x, top=top, bottom=bottom, poly=True,
+                                               contact_tracks=_gate_tracks(drawing, column,
+                                                                           tracks),
+                                               beside=beside))
+    taken = [column.x for column in columns] + [x for x, _ in extents.values()]
+    for x in tp.vertical_tracks(drawing.width):
+        if all(abs(x - other) > 1e-6 for other in taken):
+            route_columns.append(router.Column(x, dogleg=True))
+    route_columns.sort(key=lambda column: column.x)
+    obstacles = [(shape.net, shape.x0, shape.y0, shape.x1, shape.y1)
+                 for shape in drawing.on(tech.METAL1)]
+    route = router.route_channel(route_columns, tracks, bottom_y=tp.track_y(2),
+                                 top_y=tp.track_y(7), extents=extents,
                                  end_extension=TRUNK_END, branch_width=tp.BRANCH_WIDTH,
-                                 spacing=RULES["M1.b"])
+                                 spacing=RULES["M1.b"], obstacles=obstacles,
+                                 trunk_width=tp.TRUNK_WIDTH)
+
     gates = {column.x: column for column in columns if column.kind == "G"}
-    trunk_ys = {}
+    landings = {}
     for trunk in route.trunks:
         drawing.rect(tech.METAL1, trunk.left, trunk.y - tp.TRUNK_WIDTH / 2, trunk.right,
                      trunk.y + tp.TRUNK_WIDTH / 2, trunk.net)
-        trunk_ys.setdefault(trunk.net, []).append(trunk.y)
+        landings.setdefault(trunk.net, []).append(trunk)
+
+    def lands(net, x, y):
+        return any(abs(trunk.y - y) < 1e-6 and trunk.left <= x <= trunk.right
+                   for trunk in landings.get(net, []))
+
     contacts = set()
     for branch in route.branches:
         if branch.layer == "poly":
             column = gates[branch.x]
-            ends = [y for y in (branch.low, branch.high) if y in trunk_ys.get(branch.net, [])]
+            ends = [y for y in (branch.low, branch.high) if lands(branch.net, branch.x, y)]
             for y in ends:
                 if (branch.x, y) not in contacts:
                     _poly_to(drawing, column, y, branch.net)
                     contacts.add((branch.x, y))
+            if len(ends) == 2:
+                # a dogleg on one poly column: the two pads are joined to avoid a notch
+                pad = RULES["Cnt.a"] / 2 + RULES["Cnt.d"]
+                drawing.rect(tech.GATPOLY, branch.x - pad, branch.low, branch.x + pad,
+                             branch.high, branch.net)
         elif branch.layer == "metal1":
             half = tp.BRANCH_WIDTH / 2
             drawing.rect(tech.METAL1, branch.x - half, branch.low, branch.x + half, branch.high,
                          branch.net)
         else:
-            half = tp.METAL2_WIDTH / 2
-            drawing.rect(tech.METAL2, branch.x - half, branch.low, branch.x + half, branch.high,
-                         branch.net)
-            # the via on a trunk keeps its Metal1 end caps along the trunk
-            for y in (branch.low, branch.high):
-                on_trunk = y in trunk_ys.get(branch.net, [])
-                devices.via1(drawing, branch.x, y, branch.net, vertical=not on_trunk,
-                             metal2_vertical=True)
-
-    # single-column gate nets have no trunk yet and get one contact on a free track
-    routed = set(trunk_ys)
-    for column in columns:
-        if not _contacted(column):
-            continue
-        for side in (column.nmos, column.pmos):
-            if side is None or side.device.gate in routed:
-                continue
-            net = side.device.gate
-            y = _free_gate_track(drawing, column, net, _contact_tracks(columns, rows))
-            _poly_to(drawing, column, y, net)
-            routed.add(net)
+            _metal2_branch(drawing, branch, lands)
     return route
 
 
-def _contact_tracks(columns, rows):
-    nmos_top = max((span[1] for span in rows["n"].values()), default=0)
-    pmos_bottom = min((span[0] for span in rows["p"].values()), default=tp.ROW_HEIGHT)
-    reach = RULES["Cnt.a"] / 2 + RULES["Cnt.e"]
+def _metal2_branch(drawing, branch, lands):
+    """A diffusion branch on Metal2, on the vertical track its column was snapped to."""
+    if all(abs(branch.x - x) > 1e-6 for x in tp.vertical_tracks(drawing.width)):
+        return
+    low, high = branch.low, branch.high
+    shortfall = METAL2_LENGTH - (high - low)
+    if shortfall > 0:
+        # lengthen past the diffusion end, where only the strap lies below
+        if lands(branch.net, branch.x, high):
+            low -= shortfall
+        else:
+            high += shortfall
+    half = tp.METAL2_WIDTH / 2
+    drawing.rect(tech.METAL2, branch.x - half, low, branch.x + half, high, branch.net)
+    for y in (branch.low, branch.high):
+        devices.via1(drawing, branch.x, y, branch.net, vertical=not lands(branch.net,
+                                                                            branch.x, y),
+                     metal2_vertical=True)
+
+
+def _gate_tracks(drawing, column, tracks):
+    """Tracks where a contact on this gate keeps Cnt.e, and its pad Gat.d, from Activ."""
+    half = RULES["Cnt.a"] / 2
+    pad = half + RULES["Cnt.d"]
     allowed = set()
-    for index, track in enumerate(tp.CHANNEL_TRACKS):
-        y = tp.track_y(track)
-        if y - reach >= nmos_top - 1e-9 and y + reach <= pmos_bottom + 1e-9:
+    for index, y in enumerate(tracks):
+        boxes = [(column.x - half - RULES["Cnt.e"], y - half - RULES["Cnt.e"],
+                  column.x + half + RULES["Cnt.e"], y + half + RULES["Cnt.e"]),
+                 (column.x - pad - RULES["Gat.d"], y - pad - RULES["Gat.d"],
+                  column.x + pad + RULES["Gat.d"], y + pad + RULES["Gat.d"])]
+        if any(_touches(box, shape) for box in boxes for shape in drawing.on(tech.ACTIV)):
+            continue
+        cover = (column.x - half - RULES["M1.c1"], y - half, column.x + half + RULES["M1.c1"],
+                 y + half)
+        if _clear(drawing, cover, None, tech.METAL1):
             allowed.add(index)
-    return allowed
+    return frozenset(allowed)
+
+
+def _touches(box, shape):
+    return (box[0] < shape.x1 - 1e-9 and shape.x0 < box[2] - 1e-9 and
+            box[1] < shape.y1 - 1e-9 and shape.y0 < box[3] - 1e-9)
 
 
 def _poly_to(drawing, column, y, net):
     low, high = column.poly_span
+    split = getattr(column, "split", False)
     pad = RULES["Cnt.a"] / 2 + RULES["Cnt.d"]
-    if low is not None and y + pad > low:
+    nmos_net = column.nmos.device.gate if column.nmos else None
+    pmos_net = column.pmos.device.gate if column.pmos else None
+    if low is not None and y + pad > low and (not split or net == nmos_net):
         devices.gate(drawing, column.x, low - 0.01, y + pad, net)
-    if high is not None and y - pad < high:
+    if high is not None and y - pad < high and (not split or net == pmos_net):
         devices.gate(drawing, column.x, y - pad, high + 0.01, net)
     devices.poly_contact(drawing, column.x, y, net)
-
-
-def _free_gate_track(drawing, column, net, allowed):
-    order = sorted(allowed, key=lambda i: abs(tp.CHANNEL_TRACKS[i] - 4))
-    for index in order:
-        y = tp.track_y(tp.CHANNEL_TRACKS[index])
-        half = RULES["Cnt.a"] / 2 + RULES["M1.c1"]
-        box = (column.x - half, y - RULES["Cnt.a"] / 2, column.x + half, y + RULES["Cnt.a"] / 2)
-        if _clear(drawing, box, net, tech.METAL1):
-            return y
-    raise CellError(f"{drawing.name}: no free track for a contact on gate {net}")
 
 
 # PIN ACCESS
@@ -598,22 +829,34 @@ def _gap(a, b, space):
     return None
 
 
-def _crossings(drawing):
+def _crossings(drawing, net=None):
+    ys = [tp.track_y(track) for track in tp.SIGNAL_TRACKS]
+    if drawing.height > tp.ROW_HEIGHT + 1e-6:
+        ys += [round(drawing.height - y, 4) for y in reversed(ys)]
     for x in tp.vertical_tracks(drawing.width):
-        for track in tp.SIGNAL_TRACKS:
-            y = tp.track_y(track)
+        for y in ys:
+            if not _metal2_free(drawing, x, y, net):
+                continue
             yield x, y, [b for b in _via_boxes(x, y) if _inside(drawing, b)]
 
 
+def _metal2_free(drawing, x, y, net=None):
+    """Room for the Metal2 pad of a Via1 at a track crossing, clear of the cell's Metal2."""
+    half_width = tp.METAL2_WIDTH / 2
+    half_length = RULES["V1.a"] / 2 + RULES["M2.c1"]
+    box = (x - half_width, y - half_length, x + half_width, y + half_length)
+    return _clear(drawing, box, net, tech.METAL2, RULES["M2.b"])
+
+
 def _covered_points(drawing, net):
-    return [(x, y) for x, y, boxes in _crossings(drawing)
+    return [(x, y) for x, y, boxes in _crossings(drawing, net)
             if any(_covers(drawing, net, box) for box in boxes)]
 
 
 def _add_access(drawing, net, points):
     own = drawing.on(tech.METAL1, net)
     candidates = []
-    for x, y, boxes in _crossings(drawing):
+    for x, y, boxes in _crossings(drawing, net):
         if (x, y) in points:
             continue
         for box in boxes:

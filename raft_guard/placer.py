@@ -205,3 +205,86 @@ def _placement(order, islands):
                 rows.append((a.right, b.left))
         diffusions.append(DiffusionColumn(rows[0], rows[1]))
     return Placement(gates, tuple(diffusions), islands)
+
+
+# RECIPE CHAINS
+
+BREAK = "|"
+EMPTY = "-"
+
+
+def from_chains(devices, nmos, pmos, half="half"):
+    """A placement given row by row: device names in order, '|' between islands, '-' for a
+    gate column with no device in that row.
+
+    Neighbours in a chain must share a diffusion net, so each device is turned to face
+    its neighbour; a chain that would join two nets is refused."""
+    by_name = {device.name: device for device in devices}
+    rows = []
+    for kind, text in (("n", nmos), ("p", pmos)):
+        columns, breaks = _parse_row(text, by_name, kind, half)
+        rows.append(_orient(columns, breaks, half))
+    if len(rows[0]) != len(rows[1]):
+        raise PlacementError(f"{half}: the NMOS row has {len(rows[0])} gate columns and the "
+                             f"PMOS row {len(rows[1])}")
+    order = list(zip(rows[0], rows[1]))
+    if not order or all(n is None and p is None for n, p in order):
+        raise PlacementError(f"{half}: no devices")
+    islands = _row_islands(rows[0]) + _row_islands(rows[1])
+    return _placement(order, islands)
+
+
+def _parse_row(text, by_name, kind, half):
+    columns, breaks = [], set()
+    for token in text.split():
+        if token == BREAK:
+            breaks.add(len(columns))
+        elif token == EMPTY:
+            columns.append(None)
+        else:
+            device = by_name.get(token)
+            if device is None:
+                raise PlacementError(f"{half}: no device {token} in the schematic")
+            if device.kind != kind:
+                raise PlacementError(f"{half}: {token} is not an {kind.upper()}MOS device")
+            columns.append(device)
+    return columns, breaks
+
+
+def _orient(columns, breaks, half):
+    """Sides for one row, each chain turned so that neighbours share their diffusion."""
+    sides = [None] * len(columns)
+    start = 0
+    while start < len(columns):
+        if columns[start] is None:
+            start += 1
+            continue
+        end = start + 1
+        while end < len(columns) and columns[end] is not None and end not in breaks:
+            end += 1
+        chain = columns[start:end]
+        found, refused = None, None
+        for first in _orientations(chain[0]):
+            turned = [first]
+            for device in chain[1:]:
+                shared = turned[-1].right
+                if device.source == shared:
+                    turned.append(Side(device, device.source, device.drain))
+                elif device.drain == shared:
+                    turned.append(Side(device, device.drain, device.source))
+                else:
+                    refused = refused or (turned[-1].device, shared, device,
+                                          start + len(turned))
+                    break
+            if len(turned) == len(chain):
+                rails = sum(net in ("VSS", "VDDV") for net in (turned[0].left, turned[-1].right))
+                if found is None or rails > found[0]:
+                    found = (rails, turned)
+        if found is None:
+            before, net, after, column = refused
+            raise PlacementError(
+                f"{half}: the diffusion shared by {before.name} and {after.name} before gate "
+                f"column {column} would join net {net} to {after.drain} or {after.source}")
+        sides[start:end] = found[1]
+        start = end
+    return sides

@@ -17,6 +17,17 @@ class Column:
     top: str | None = None
     bottom: str | None = None
     poly: bool = False
+    contact_tracks: frozenset | None = None   # poly: track indices its contacts may use
+    low: float | None = None                  # where the bottom pin enters the channel
+    high: float | None = None                 # where the top pin enters the channel
+    beside: tuple = ()                        # poly: x of diffusion columns at contact pitch
+    dogleg: bool = False                      # a free vertical track for a Metal2 dogleg
+
+    @property
+    def split(self):
+        """Split poly: a gate column whose NMOS and PMOS gates are different nets."""
+        return self.poly and self.top is not None and self.bottom is not None \
+            and self.top != self.bottom
 
 
 @dataclass(frozen=True)
@@ -58,6 +69,7 @@ class _Piece:
     left: float
     right: float
     needs_contact: bool
+    allowed: frozenset | None = None  # contact tracks of its poly columns, None for any
 
     @property
     def key(self) -> tuple[str, int]:
@@ -92,6 +104,11 @@ def _check_inputs(columns, tracks, bottom_y, top_y, contact_tracks, extents,
             if name is not None and (not isinstance(name, str) or not name.strip()):
                 raise ValueError(f"empty net name in column at x={column.x}")
 
+    known = {column.x for column in columns}
+    for column in columns:
+        for x in column.beside:
+            if not column.poly or x not in known:
+                raise ValueError(f"column at x={column.x} lists an unknown neighbour {x}")
     if contact_tracks is not None:
         for index in contact_tracks:
             if not isinstance(index, int) or not 0 <= index < len(tracks):
@@ -119,7 +136,20 @@ def _net_columns(columns):
     return {net: tuple(found[net]) for net in sorted(found)}
 
 
-def _make_piece(net, group, all_columns, columns, extent, end_extension):
+def _allowed_tracks(group, columns, contact_tracks):
+    allowed = None
+    for index in group:
+        column = columns[index]
+        if not column.poly:
+            continue
+        own = column.contact_tracks if column.contact_tracks is not None else contact_tracks
+        if own is None:
+            continue
+        allowed = frozenset(own) if allowed is None else allowed & frozenset(own)
+    return allowed
+
+
+def _make_piece(net, group, all_columns, columns, extent, end_extension, contact_tracks):
     low = columns[group[0]].x
     high = columns[group[-1]].x
 
@@ -136,34 +166,72 @@ def _make_piece(net, group, all_columns, columns, extent, end_extension):
 
     return _Piece(net=net, columns=group,
                   left=low - end_extension, right=high + end_extension,
-                  needs_contact=any(columns[index].poly for index in group))
+                  needs_contact=any(columns[index].poly for index in group),
+                  allowed=_allowed_tracks(group, columns, contact_tracks))
 
 
-def _build_pieces(groups, net_columns, columns, extents, end_extension):
+def _build_pieces(groups, net_columns, columns, extents, end_extension, contact_tracks):
     pieces = []
     for net in sorted(groups):
         for group in groups[net]:
             pieces.append(_make_piece(net, group, net_columns[net], columns,
-                                      extents.get(net), end_extension))
+                                      extents.get(net), end_extension, contact_tracks))
     return pieces
 
 
 # VERTICAL CONSTRAINT GRAPH
 
-def _constraint_graph(pieces, columns):
+def _constraint_graph(pieces, columns, with_counts=False):
+    """Pieces that must lie below each piece, with the number of tracks between them.
+
+    Split poly needs two tracks, because contact pads on neighbouring tracks would
+    leave less than Gat.b between the two gates' poly."""
     holders = {}
     for piece in pieces:
         for index in piece.columns:
             holders.setdefault((piece.net, index), []).append(piece.key)
 
-    below = {piece.key: set() for piece in pieces}
+    below = {piece.key: {} for piece in pieces}
+    counts = {}
+
+    def order(upper_net, upper_index, lower_net, lower_index, weight):
+        if upper_net == lower_net:
+            return
+        for upper in holders.get((upper_net, upper_index), ()):
+            for lower in holders.get((lower_net, lower_index), ()):
+                below[upper][lower] = max(weight, below[upper].get(lower, 0))
+                counts[upper, lower] = counts.get((upper, lower), 0) + 1
+
+    position = {column.x: index for index, column in enumerate(columns)}
     for index, column in enumerate(columns):
-        if column.top is None or column.bottom is None or column.top == column.bottom:
-            continue
-        for upper in holders.get((column.top, index), ()):
-            for lower in holders.get((column.bottom, index), ()):
-                below[upper].add(lower)
-    return {key: tuple(sorted(below[key])) for key in sorted(below)}
+        if column.top is not None and column.bottom is not None:
+            order(column.top, index, column.bottom, index, 2 if column.split else 1)
+
+        # A gate contact at the contacted pitch keeps clear of its neighbour's branches
+        # only above the neighbour's NMOS net and below its PMOS net.
+        for x in column.beside:
+            other = columns[position[x]]
+            for net in {column.top, column.bottom} - {None}:
+                if other.bottom is not None:
+                    order(net, index, other.bottom, position[x], 1)
+                if other.top is not None:
+                    order(other.top, position[x], net, index, 1)
+    graph = {key: dict(sorted(below[key].items())) for key in sorted(below)}
+    return (graph, counts) if with_counts else graph
+
+
+def _tangle(graph, counts):
+    """Column constraints on cycles: edges whose ends reach each other."""
+    reach = {}
+    for start in graph:
+        stack, seen = list(graph[start]), set()
+        while stack:
+            key = stack.pop()
+            if key not in seen:
+                seen.add(key)
+                stack.extend(graph[key])
+        reach[start] = seen
+    return sum(count for (upper, lower), count in counts.items() if upper in reach[lower])
 
 
 def _find_cycle(graph):
@@ -228,82 +296,178 @@ def _cyclic_count(graph):
     return count
 
 
-# RESTRICTED DOGLEGS
+# DOGLEGS
 
-def _break_cycles(groups, net_columns, columns, extents, end_extension):
+def _splits(piece, columns):
+    """Where a piece may dogleg: its own columns other than split poly, and free vertical
+    tracks between its columns, where the jog is drawn on Metal2."""
+    found = []
+    for position in range(1, len(piece.columns) - 1):
+        split = piece.columns[position]
+        if not columns[split].split:
+            found.append((split, piece.columns[:position + 1], piece.columns[position:]))
+    for split in range(piece.columns[0] + 1, piece.columns[-1]):
+        if columns[split].dogleg:
+            left = tuple(i for i in piece.columns if i < split) + (split,)
+            right = (split,) + tuple(i for i in piece.columns if i > split)
+            found.append((split, left, right))
+    return found
+
+
+def _best_split(groups, net_columns, columns, extents, end_extension, contact_tracks,
+                candidates, measure, current):
+    best = None
+    for piece in candidates:
+        for split, left_group, right_group in _splits(piece, columns):
+            trial = dict(groups)
+            trial[piece.net] = tuple(sorted(
+                [group for group in groups[piece.net] if group != piece.columns]
+                + [left_group, right_group]))
+            pieces = _build_pieces(trial, net_columns, columns, extents, end_extension,
+                                   contact_tracks)
+            value = measure(pieces)
+            if value >= current:
+                continue
+            score = (value, columns[split].dogleg, columns[split].poly, piece.net, split)
+            if best is None or score < best[0]:
+                best = (score, trial)
+    return None if best is None else best[1]
+
+
+def _break_cycles(groups, net_columns, columns, extents, end_extension, contact_tracks):
+    """Splits pieces until the constraint graph has no cycle.
+
+    A dogleg at a gate column lands both pieces on the one poly column, which then
+    carries a contact on each of the two tracks."""
+    def measure(pieces):
+        return _tangle(*_constraint_graph(pieces, columns, with_counts=True))
+
     while True:
-        pieces = _build_pieces(groups, net_columns, columns, extents, end_extension)
+        pieces = _build_pieces(groups, net_columns, columns, extents, end_extension,
+                               contact_tracks)
         graph = _constraint_graph(pieces, columns)
         cycle = _find_cycle(graph)
         if cycle is None:
-            return pieces, graph
-
+            return groups
         by_key = {piece.key: piece for piece in pieces}
-        best = None
-        for key in sorted(cycle):
-            piece = by_key[key]
-
-            # Doglegs are taken at diffusion columns only. At a gate column the poly
-            # contact would land on whichever piece ends up higher, which is not known yet.
-            for position in range(1, len(piece.columns) - 1):
-                split = piece.columns[position]
-                if columns[split].poly:
-                    continue
-                left_group = piece.columns[:position + 1]
-                right_group = piece.columns[position:]
-                trial = dict(groups)
-                trial[piece.net] = tuple(sorted(
-                    [group for group in groups[piece.net] if group != piece.columns]
-                    + [left_group, right_group]))
-
-                trial_pieces = _build_pieces(trial, net_columns, columns, extents,
-                                             end_extension)
-                trial_graph = _constraint_graph(trial_pieces, columns)
-                members = (set(cycle) - {key}) | {(piece.net, left_group[0]),
-                                                  (piece.net, right_group[0])}
-                if not _is_acyclic(trial_graph, members):
-                    continue
-                score = _cyclic_count(trial_graph)
-                if best is None or score < best[0]:
-                    best = (score, trial)
-
-        if best is None:
+        found = _best_split(groups, net_columns, columns, extents, end_extension,
+                            contact_tracks, [by_key[key] for key in sorted(cycle)], measure,
+                            measure(pieces))
+        if found is None:
             names = ", ".join(sorted({net for net, _ in cycle}))
-            raise RoutingError(
-                f"vertical constraint cycle through {names} cannot be broken by a dogleg")
-        groups = best[1]
+            where = ", ".join(f"{columns[index].x:.3f}" for _, index in sorted(cycle))
+            raise RoutingError(f"vertical constraint cycle through {names} (pieces starting "
+                               f"at x = {where} um) cannot be broken by a dogleg")
+        groups = found
+
+
+def _depth(graph):
+    """Tracks that the longest chain of constraints needs, and the pieces on such chains."""
+    memo = {}
+
+    def down(key):
+        if key not in memo:
+            memo[key] = max((weight + down(lower) for lower, weight in graph[key].items()),
+                            default=0)
+        return memo[key]
+
+    up = {}
+    longest = max((down(key) for key in graph), default=0)
+    order = sorted(graph, key=lambda key: -down(key))
+    for key in order:
+        up.setdefault(key, 0)
+        for lower, weight in graph[key].items():
+            up[lower] = max(up.get(lower, 0), up[key] + weight)
+    critical = [key for key in graph if up[key] + down(key) == longest]
+    return longest + 1, critical
+
+
+def _shorten(groups, net_columns, columns, extents, end_extension, contact_tracks, tracks):
+    """Splits pieces on the longest constraint chain until it fits the channel."""
+    def measure(pieces):
+        depth, critical = _depth(_constraint_graph(pieces, columns))
+        return (depth, len(critical))
+
+    while True:
+        pieces = _build_pieces(groups, net_columns, columns, extents, end_extension,
+                               contact_tracks)
+        current = measure(pieces)
+        if current[0] <= tracks:
+            return groups
+        by_key = {piece.key: piece for piece in pieces}
+        _, critical = _depth(_constraint_graph(pieces, columns))
+        found = _best_split(groups, net_columns, columns, extents, end_extension,
+                            contact_tracks, [by_key[key] for key in sorted(critical)],
+                            measure, current)
+        if found is None:
+            return groups
+        groups = found
 
 
 # LEFT-EDGE TRACK ASSIGNMENT
 
-def _stack_tracks(pieces, graph, track_count, contact_tracks, spacing):
-    above = {piece.key: set() for piece in pieces}
+def _blocked(piece, y, obstacles, trunk_width, spacing):
+    """An obstacle of another net within spacing of the piece's trunk on a track."""
+    low, high = y - trunk_width / 2, y + trunk_width / 2
+    for net, x0, y0, x1, y1 in obstacles:
+        if net == piece.net:
+            continue
+        if (piece.left < x1 + spacing - EPSILON and x0 < piece.right + spacing - EPSILON and
+                low < y1 + spacing - EPSILON and y0 < high + spacing - EPSILON):
+            return True
+    return False
+
+
+def _stack_tracks(pieces, graph, tracks, contact_tracks, spacing, obstacles, trunk_width,
+                  contacts=True):
+    above = {piece.key: {} for piece in pieces}
     for key, successors in graph.items():
-        for successor in successors:
-            above[successor].add(key)
+        for successor, weight in successors.items():
+            above[successor][key] = weight
 
     # Levels count down from the top track. Levels past the last real track are
-    # virtual and take contacts, so the track shortage can still be counted.
+    # virtual and take anything, so the track shortage can still be counted.
+    track_count = len(tracks)
     waiting = sorted(pieces, key=lambda piece: (piece.left, piece.right, piece.key))
     level_of = {}
     level = 0
     while waiting:
-        settled = set(level_of)
         index = track_count - 1 - level
-        takes_contact = index < 0 or contact_tracks is None or index in contact_tracks
+        real = index >= 0
         last_right = -math.inf
         remaining = []
         for piece in waiting:
-            ready = above[piece.key] <= settled
+            ready = all(key in level_of and level_of[key] + weight <= level
+                        for key, weight in above[piece.key].items())
             fits = piece.left - last_right >= spacing - EPSILON
-            if ready and fits and (takes_contact or not piece.needs_contact):
+            if real and contacts and piece.needs_contact:
+                allowed = piece.allowed if piece.allowed is not None else contact_tracks
+                fits = fits and (allowed is None or index in allowed)
+            if real:
+                fits = fits and not _blocked(piece, tracks[index], obstacles, trunk_width,
+                                             spacing)
+            if ready and fits:
                 level_of[piece.key] = level
                 last_right = piece.right
             else:
                 remaining.append(piece)
         waiting = remaining
         level += 1
+        if level > track_count + 4 * len(pieces) + 4:
+            raise RoutingError("track assignment did not settle")
     return level_of, level
+
+
+def _shortage(pieces, level_of, columns, tracks):
+    """The net and column where the channel runs out of tracks."""
+    stranded = [piece for piece in pieces if level_of[piece.key] >= len(tracks)]
+    piece = min(stranded, key=lambda p: (p.left, p.key))
+    crowd = []
+    for index in piece.columns:
+        x = columns[index].x
+        crowd.append((sum(p.left <= x <= p.right for p in pieces), index))
+    count, index = max(crowd)
+    return piece.net, columns[index].x, index
 
 
 # BRANCH LAYERS
@@ -326,7 +490,7 @@ def _metal_layer(net, x, low, high, trunks, reach):
 
 def route_channel(columns, tracks, *, bottom_y, top_y, contact_tracks=None,
                   extents=None, end_extension=0.145, branch_width=0.16,
-                  spacing=0.18) -> Route:
+                  spacing=0.18, obstacles=(), trunk_width=0.21) -> Route:
     columns = list(columns)
     tracks = [float(y) for y in tracks]
     extents = dict(extents or {})
@@ -337,33 +501,39 @@ def route_channel(columns, tracks, *, bottom_y, top_y, contact_tracks=None,
 
     # Net classes
     net_columns = _net_columns(columns)
+    # every gate net takes a track, so its contact is placed with the trunks
     trunk_nets = [net for net, found in net_columns.items()
-                  if len(found) > 1 or net in extents]
+                  if len(found) > 1 or net in extents
+                  or any(columns[index].poly for index in found)]
     straight_nets = [net for net, found in net_columns.items()
                      if net not in trunk_nets
                      and columns[found[0]].top == net and columns[found[0]].bottom == net]
 
     # Constraint graph and doglegs
     groups = {net: (net_columns[net],) for net in trunk_nets}
-    pieces, graph = _break_cycles(groups, net_columns, columns, extents, end_extension)
+    groups = _break_cycles(groups, net_columns, columns, extents, end_extension,
+                           contact_tracks)
+    groups = _shorten(groups, net_columns, columns, extents, end_extension, contact_tracks,
+                      len(tracks))
+    pieces = _build_pieces(groups, net_columns, columns, extents, end_extension,
+                           contact_tracks)
+    graph = _constraint_graph(pieces, columns)
 
     # Track assignment
     track_count = len(tracks)
-    level_of, needed = _stack_tracks(pieces, graph, track_count, contact_tracks, spacing)
+    level_of, needed = _stack_tracks(pieces, graph, tracks, contact_tracks, spacing,
+                                     obstacles, trunk_width)
     if needed > track_count:
-        if contact_tracks is not None:
-            _, unrestricted = _stack_tracks(pieces, graph, track_count, None, spacing)
-            if unrestricted <= track_count:
-                stranded = sorted({piece.net for piece in pieces if piece.needs_contact
-                                   and level_of[piece.key] >= track_count})
-                if len(stranded) == 1:
-                    raise RoutingError(f"poly net {stranded[0]} cannot reach a contact track")
-                if stranded:
-                    raise RoutingError(
-                        f"poly nets {', '.join(stranded)} cannot reach a contact track")
-                raise RoutingError(f"channel needs {needed} tracks, has {track_count}, "
-                                   "because poly nets are held to contact tracks")
-        raise RoutingError(f"channel needs {needed} tracks, has {track_count}")
+        net, x, index = _shortage(pieces, level_of, columns, tracks)
+        _, free = _stack_tracks(pieces, graph, tracks, contact_tracks, spacing, obstacles,
+                                trunk_width, contacts=False)
+        if free <= track_count:
+            stranded = sorted({piece.net for piece in pieces if piece.needs_contact
+                               and level_of[piece.key] >= track_count})
+            raise RoutingError(f"poly net {', '.join(stranded) or net} cannot reach a contact "
+                               f"track at column {index} (x = {x:.3f} um)")
+        raise RoutingError(f"net {net} finds no track at column {index} (x = {x:.3f} um): "
+                           f"channel needs {needed} tracks, has {track_count}")
 
     trunks = []
     piece_y = {}
@@ -380,26 +550,41 @@ def route_channel(columns, tracks, *, bottom_y, top_y, contact_tracks=None,
     for net in trunk_nets:
         for index in net_columns[net]:
             column = columns[index]
+            low = bottom_y if column.low is None else column.low
+            high = top_y if column.high is None else column.high
             landing = sorted(piece_y[piece.key] for piece in pieces
                              if piece.net == net and index in piece.columns)
             lowest, highest = landing[0], landing[-1]
             if column.top == net:
                 layer = "poly" if column.poly else _metal_layer(
-                    net, column.x, highest, top_y, trunks, reach)
-                branches.append(Branch(net, column.x, highest, top_y, layer))
+                    net, column.x, highest, high, trunks, reach)
+                branches.append(Branch(net, column.x, highest, high, layer))
             if column.bottom == net:
                 layer = "poly" if column.poly else _metal_layer(
-                    net, column.x, bottom_y, lowest, trunks, reach)
-                branches.append(Branch(net, column.x, bottom_y, lowest, layer))
+                    net, column.x, low, lowest, trunks, reach)
+                branches.append(Branch(net, column.x, low, lowest, layer))
             if highest > lowest:
-                layer = _metal_layer(net, column.x, lowest, highest, trunks, reach)
+                layer = "poly" if column.poly else _metal_layer(
+                    net, column.x, lowest, highest, trunks, reach)
                 branches.append(Branch(net, column.x, lowest, highest, layer))
+
+    for piece in pieces:
+        for index in piece.columns:
+            if not columns[index].dogleg or index != piece.columns[-1]:
+                continue
+            landing = sorted(piece_y[other.key] for other in pieces
+                             if other.net == piece.net and index in other.columns)
+            if landing[-1] > landing[0]:
+                branches.append(Branch(piece.net, columns[index].x, landing[0], landing[-1],
+                                       "metal2"))
 
     for net in straight_nets:
         column = columns[net_columns[net][0]]
+        low = bottom_y if column.low is None else column.low
+        high = top_y if column.high is None else column.high
         layer = "poly" if column.poly else _metal_layer(
-            net, column.x, bottom_y, top_y, trunks, reach)
-        branches.append(Branch(net, column.x, bottom_y, top_y, layer))
+            net, column.x, low, high, trunks, reach)
+        branches.append(Branch(net, column.x, low, high, layer))
 
     branches.sort(key=lambda branch: (branch.x, branch.low, branch.high, branch.net))
     return Route(trunks=tuple(trunks), branches=tuple(branches),

@@ -34,7 +34,7 @@ PMOS_BAND = (2.06, 3.51)
 
 # SIGNAL TRACKS
 SIGNAL_TRACKS = (2, 3, 4, 5, 6, 7)
-CHANNEL_TRACKS = (3, 4, 5)   # trunks and gate contacts, between the contact rows
+CHANNEL_TRACKS = (3, 4, 5, 6)   # trunks and gate contacts; 6 only over narrow PMOS
 CONTACT_ROWS = (2, 6)        # track of the contact nearest the channel, NMOS and PMOS
 
 # TAP TIES, x from the tap centre

@@ -24,20 +24,23 @@ def test_unknown_kit_writes_nothing(repo_root, tmp_path):
 
 
 def test_congested_channel(repo_root, tmp_path):
-    with pytest.raises(router.RoutingError, match="needs 4 tracks, has 3"):
+    with pytest.raises(build.BuildError, match=r"rg_latch_pair: net \w+ finds no track at "
+                                               r"column \d+ \(x = [0-9.]+ um\): channel "
+                                               r"needs 5 tracks, has 4"):
         run(tmp_path, "congested")
     assert not (tmp_path / "gds" / "rg_latch_pair.gds").exists()
     assert not (tmp_path / "lef" / "rg_latch_pair.lef").exists()
 
 
 def test_missing_schematic(repo_root, tmp_path):
-    with pytest.raises(netlist.SchematicError, match="not found"):
+    with pytest.raises(build.BuildError, match="not found"):
         run(tmp_path, "no_schematic")
 
 
 def test_too_few_sites(repo_root, tmp_path):
-    with pytest.raises(cellgen.CellError, match="needs 3 sites, recipe gives 2"):
+    with pytest.raises(build.BuildError, match="needs 3 sites, recipe gives 2"):
         run(tmp_path, "few_sites")
+    assert not (tmp_path / "gds").exists() or not any((tmp_path / "gds").iterdir())
 
 
 def test_errors_are_listed():

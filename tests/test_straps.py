@@ -197,24 +197,23 @@ def test_single_device_gate_reaches_the_strap():
     assert reach
 
 
-def test_falls_back_to_contacts_on_every_gate():
+def test_and2_keeps_its_strap_in_a_four_track_channel():
     drawing = build.draw("rg_and2_2", CASES)
 
-    assert drawing.straps == 0
-    assert tp.sites(drawing.width) == 7
+    assert drawing.straps == 1
+    assert tp.sites(drawing.width) == 6
 
 
-def test_split_input_buffer_takes_a_later_contact_choice():
+def test_split_input_buffer_builds_with_its_first_contact_choice():
     subckt = build.netlist.read_subckt(CASES / "rg_buf_split_input.spice")
     placement = placer.place(subckt.devices, rails=cellgen.SUPPLIES, straps=True)
     runs = placement.strap_runs()
-    with pytest.raises(cellgen.CellError, match="pin A has 1 access points"):
-        cellgen._build_logic("rg_buf_split_input", subckt, None, placement, runs,
-                             (0,) * len(runs))
+    first = cellgen._build_logic("rg_buf_split_input", subckt, None, placement, runs,
+                                 (0,) * len(runs))
 
     drawing = build.draw("rg_buf_split_input", CASES)
     assert drawing.straps == len(runs)
-    assert tp.sites(drawing.width) == 9
+    assert tp.sites(drawing.width) == tp.sites(first.width) == 9
     assert drawing.area(technology.METAL2) == 0
 
 
