@@ -1,0 +1,279 @@
+from pathlib import Path
+
+import gdstk
+import pytest
+
+from raft_guard import build, cellgen
+from raft_guard import template as tp
+from raft_guard import technology as tech
+from raft_guard.router import Column, RoutingError, route_channel
+from raft_guard.technology import RULES
+
+CASES = Path(__file__).resolve().parent / "cases" / "generator"
+ROUTES = CASES / "routes"
+MIXED = CASES / "mixed"
+WIRING = (tech.GATPOLY, tech.METAL1, tech.METAL2, tech.METAL3)
+
+
+def route(columns, tracks=(1.0, 1.5, 2.0)):
+    return route_channel(columns, tracks, bottom_y=0.0, top_y=3.0)
+
+
+def on_vertical_track(x):
+    steps = (x - tp.VERTICAL_OFFSET) / tp.VERTICAL_PITCH
+    return abs(steps - round(steps)) * tp.VERTICAL_PITCH < 1e-6
+
+
+def metal2_polygons(drawing):
+    rectangles = [gdstk.rectangle((s.x0, s.y0), (s.x1, s.y1)) for s in drawing.on(tech.METAL2)]
+    return gdstk.boolean(rectangles, [], "or")
+
+
+def gap(first, second):
+    """Distance between two rectangles, zero where they touch or overlap."""
+    dx = max(first.x0 - second.x1, second.x0 - first.x1, 0.0)
+    dy = max(first.y0 - second.y1, second.y0 - first.y1, 0.0)
+    return (dx * dx + dy * dy) ** 0.5
+
+
+# CELLS THAT MUST ROUTE
+
+MISS_XOR_LOGIC = pytest.mark.xfail(
+    raises=cellgen.CellError, strict=True,
+    reason="the placed XOR needs 6 tracks with poly straps and 7 without, the channel has 4")
+MISS_MUX_LOGIC = pytest.mark.xfail(
+    raises=cellgen.CellError, strict=True,
+    reason="the placed mux needs 6 tracks with poly straps and 8 without, the channel has 4")
+MISS_XOR_ROW = pytest.mark.xfail(
+    raises=cellgen.CellError, strict=True,
+    reason="the A and AN cycle across the two split gates finds no free vertical track, "
+           "the only one between them is under the Y contact column")
+MISS_MUX_ROW = pytest.mark.xfail(
+    raises=cellgen.CellError, strict=True,
+    reason="with both transmission gates on split poly the channel needs 6 tracks for "
+           "net S and has 4")
+
+ROUTED = [pytest.param("rg_xor2_logic", marks=MISS_XOR_LOGIC),
+          pytest.param("rg_xor2_row", marks=MISS_XOR_ROW),
+          "rg_xor2_dh",
+          pytest.param("rg_mux2_logic", marks=MISS_MUX_LOGIC),
+          pytest.param("rg_mux2_row", marks=MISS_MUX_ROW),
+          "rg_mux2_dh"]
+
+
+@pytest.mark.parametrize("name", ROUTED)
+def test_cell_routes_with_metal2_on_vertical_tracks(name):
+    drawing = build.draw(name, ROUTES)
+
+    for shape in drawing.on(tech.METAL2):
+        assert on_vertical_track((shape.x0 + shape.x1) / 2), shape
+    for polygon in metal2_polygons(drawing):
+        (x0, y0), (x1, y1) = polygon.bounding_box()
+        assert on_vertical_track((x0 + x1) / 2), polygon.points
+        assert y1 - y0 >= cellgen.METAL2_LENGTH - 1e-6, polygon.points
+
+    drawn = {shape.net for shape in drawing.shapes if shape.layer in WIRING}
+    assert drawing.subckt.nets() <= drawn
+
+
+# DOGLEGS
+
+def test_gate_column_dogleg_lands_twice_on_one_poly():
+    # the only column of A inside the cycle is its gate, so the dogleg must be taken there
+    columns = [Column(0.0, top="A", bottom="B"),
+               Column(0.6, top="A", bottom="A", poly=True),
+               Column(1.2, top="B", bottom="A")]
+    result = route(columns)
+
+    trunks = [trunk for trunk in result.trunks if trunk.net == "A"]
+    assert len(trunks) == 2
+    assert all(trunk.left <= 0.6 <= trunk.right for trunk in trunks)
+    low, high = sorted(trunk.y for trunk in trunks)
+    joints = [branch for branch in result.branches
+              if branch.net == "A" and branch.x == 0.6 and (branch.low, branch.high) == (low, high)]
+    assert [branch.layer for branch in joints] == ["poly"]
+    assert not [branch for branch in result.branches if branch.layer == "metal2"]
+
+
+def test_free_track_dogleg_is_drawn_on_metal2():
+    columns = [Column(0.0, top="A", bottom="B"),
+               Column(0.48, dogleg=True),
+               Column(1.2, top="B", bottom="A")]
+    result = route(columns)
+
+    jogs = [branch for branch in result.branches if branch.x == 0.48]
+    assert [branch.layer for branch in jogs] == ["metal2"]
+    with pytest.raises(RoutingError, match="cannot be broken"):
+        route([column for column in columns if not column.dogleg])
+
+
+# BRANCH LAYERS
+
+def test_crossed_diffusion_branch_is_metal2():
+    # A runs below B from 0.0 to 1.2, so B rising from the bottom at 0.6 crosses it
+    crossed = route([Column(0.0, bottom="A"), Column(0.6, bottom="B"),
+                     Column(1.2, top="B", bottom="A")])
+    clear = route([Column(0.6, bottom="B"), Column(1.2, top="B", bottom="A"),
+                   Column(1.8, bottom="A")])
+
+    (branch,) = [b for b in crossed.branches if b.net == "B" and b.x == 0.6]
+    assert branch.layer == "metal2"
+    (branch,) = [b for b in clear.branches if b.net == "B" and b.x == 0.6]
+    assert branch.layer == "metal1"
+
+
+def test_crossed_diffusion_branch_stands_on_a_vertical_track():
+    drawing = build.draw("rg_mux2_dh", ROUTES)
+
+    contacts = {(round((s.x0 + s.x1) / 2, 4), s.net) for s in drawing.on(tech.CONT)}
+    diffusion = [branch for half in drawing.routes for branch in half.branches
+                 if branch.layer == "metal2" and (round(branch.x, 4), branch.net) in contacts]
+    assert diffusion
+    for branch in diffusion:
+        assert on_vertical_track(branch.x), branch
+        assert [s for s in drawing.on(tech.METAL2, branch.net)
+                if abs((s.x0 + s.x1) / 2 - branch.x) < 1e-6]
+
+
+@pytest.mark.xfail(raises=AssertionError, strict=True,
+                   reason="the Via1 pad at the contact end of a crossed diffusion branch on "
+                          "track 2 comes 0.17 um from the trunk it crosses on track 3")
+def test_crossed_diffusion_branch_keeps_metal1_spacing():
+    drawing = build.draw("rg_mux2_dh", ROUTES)
+
+    shapes = drawing.on(tech.METAL1)
+    for index, first in enumerate(shapes):
+        for second in shapes[index + 1:]:
+            if first.net != second.net:
+                assert gap(first, second) >= RULES["M1.b"] - 1e-6, (first, second)
+
+
+# CHANNEL CAPACITY
+
+def nested(count):
+    """Nets stacked over the middle column, net k from x = -0.6 (k + 1) to 0.6 (k + 1)."""
+    columns = [Column(0.0, top="P", bottom="P")]
+    for index in range(count):
+        reach = round(0.6 * (index + 1), 4)
+        columns += [Column(-reach, top=f"N{index}"), Column(reach, bottom=f"N{index}")]
+    return sorted(columns, key=lambda column: column.x)
+
+
+def test_channel_holds_exactly_its_tracks():
+    result = route(nested(3))
+    assert result.tracks_used == 3
+
+
+def test_one_net_past_capacity_names_net_and_column():
+    with pytest.raises(RoutingError, match=r"^net N0 finds no track at column 5 "
+                                           r"\(x = 0\.600 um\): channel needs 4 tracks, has 3$"):
+        route(nested(4))
+
+
+def test_congested_cell_is_named():
+    with pytest.raises(cellgen.CellError, match=r"^rg_buf_bank: net \w+ finds no track at "
+                                                r"column \d+ \(x = [0-9.]+ um\): channel "
+                                                r"needs \d+ tracks, has 4$"):
+        build.draw("rg_buf_bank", MIXED)
+
+
+# SPLIT POLY
+
+def test_transmission_gate_has_split_poly():
+    drawing = build.draw("rg_mux2_dh", ROUTES)
+
+    # every column where S and SN gates meet is a transmission gate
+    gates = {net: [s for s in drawing.on(tech.GATPOLY, net)
+                   if round(s.x1 - s.x0, 4) == tech.GATE_LENGTH] for net in ("S", "SN")}
+    columns = sorted({round((s.x0 + s.x1) / 2, 4) for s in gates["S"]} &
+                     {round((s.x0 + s.x1) / 2, 4) for s in gates["SN"]})
+    assert len(columns) == 2
+    for x in columns:
+        near = {net: [s for s in drawing.on(tech.GATPOLY, net) if s.x0 <= x <= s.x1]
+                for net in ("S", "SN")}
+        assert near["S"] and near["SN"]
+        for first in near["S"]:
+            for second in near["SN"]:
+                assert gap(first, second) >= RULES["Gat.b"] - 1e-6, (x, first, second)
+
+
+# RECIPE CHAINS
+
+def test_chain_joining_two_nets_names_the_devices():
+    with pytest.raises(cellgen.CellError, match=r"^rg_mux2_joined: the diffusion shared by "
+                                                r"XN0 and XN1 "):
+        build.draw("rg_mux2_joined", MIXED)
+
+
+# PIN ACCESS
+
+@pytest.mark.xfail(raises=cellgen.CellError, strict=True,
+                   reason="PMOS contact straps block the top track near B1, so the Y dogleg "
+                          "around the B1 contact needs 5 tracks and the channel has 4")
+def test_input_gate_between_wired_columns_keeps_pin_access():
+    drawing = build.draw("rg_a21oi_row", CASES / "aoi")
+
+    for pin in ("A1", "A2", "B1"):
+        assert len(drawing.access[pin]) >= 2, pin
+
+
+# DOUBLE HEIGHT
+
+MISS_NOR2B = pytest.mark.xfail(
+    raises=cellgen.CellError, strict=True,
+    reason="the AN rail crossing takes the only vertical track between the Z columns of "
+           "the upper NAND, which its Z and AN cycle needs for a Metal2 dogleg")
+DOUBLE = [pytest.param(CASES / "double", "rg_nor2b_dh", marks=MISS_NOR2B),
+          (ROUTES, "rg_xor2_dh"),
+          (ROUTES, "rg_mux2_dh")]
+
+
+@pytest.mark.parametrize("folder, name", DOUBLE)
+def test_double_height_crosses_the_rail_on_metal2(folder, name):
+    drawing = build.draw(name, folder)
+
+    middle = tp.ROW_HEIGHT
+    assert drawing.height == tp.DOUBLE_HEIGHT == 7.56
+    rails = {(shape.net, round((shape.y0 + shape.y1) / 2, 4)) for shape in drawing.on(tech.METAL1)
+             if shape.x1 - shape.x0 >= drawing.width - 1e-6}
+    assert {("VSS", 0.0), ("VDDV", middle), ("VSS", 7.56)} <= rails
+
+    assert len(drawing.crossings) >= 2
+    for net, x in drawing.crossings.items():
+        across = [s for s in drawing.on(tech.METAL2, net) if s.y0 < middle < s.y1]
+        assert len(across) == 1, net
+        assert on_vertical_track((across[0].x0 + across[0].x1) / 2)
+        assert abs((across[0].x0 + across[0].x1) / 2 - x) < 1e-6
+
+    # no diffusion under the VDDV rail
+    half = tp.RAIL_WIDTH / 2
+    for shape in drawing.on(tech.ACTIV):
+        assert shape.y1 <= middle - half or shape.y0 >= middle + half, shape
+
+
+@pytest.mark.xfail(raises=AssertionError, strict=True,
+                   reason="PMOS diffusion reaches y = 3.51 below the VDDV rail and 4.05 above "
+                          "it, inside the keep-out band")
+@pytest.mark.parametrize("name", ["rg_xor2_dh", "rg_mux2_dh"])
+def test_double_height_keeps_diffusion_out_of_the_rail_band(name):
+    drawing = build.draw(name, ROUTES)
+
+    low, high = 3.39, 4.17
+    keep = RULES["Act.b"] / 2
+    for shape in drawing.on(tech.ACTIV):
+        assert shape.y1 <= low - keep + 1e-6 or shape.y0 >= high + keep - 1e-6, shape
+
+
+# BUILD FOLDER
+
+def test_build_lists_every_failed_cell(repo_root, tmp_path):
+    with pytest.raises(build.BuildError) as error:
+        build.main(["--out", str(tmp_path), "--cells-dir", str(MIXED)])
+
+    message = str(error.value)
+    assert message.startswith("2 of 3 cells failed")
+    assert "rg_buf_bank: " in message and "rg_mux2_joined: " in message
+    assert "rg_inv_1" not in message
+    assert sorted(p.name for p in (tmp_path / "gds").iterdir()) == ["rg_inv_1.gds"]
+    assert sorted(p.name for p in (tmp_path / "lef").iterdir()) == ["raft_guard_sites.lef",
+                                                                     "rg_inv_1.lef"]
