@@ -94,7 +94,7 @@ A contact column on a signal net keeps its Metal1 M1.b clear of the rail, so its
 Channel tracks
 --------------
 
-Three Metal1 tracks lie between the x1 contact rows. Trunks are 0.21 um wide, the width of a Via1 pad, and clear the contact straps by M1.b (1.155 - 0.97 = 0.185 um and 2.41 - 2.205 = 0.205 um).
+Four Metal1 tracks lie between the contact rows. Trunks are 0.21 um wide, the width of a Via1 pad, and clear the x1 contact straps by M1.b (1.155 - 0.97 = 0.185 um below track 3, and 2.81 - 2.625 = 0.185 um above track 6 where the first PMOS contact is at 2.94 um). A trunk is refused on any stretch of a track where it would come within M1.b of another net's strap, so the capacity follows the devices drawn. Tracks 2 and 7 are never free beside a signal contact column, because a signal strap must keep M1.b from its rail and then reaches within 0.075 um of them.
 
 .. list-table::
    :header-rows: 1
@@ -105,13 +105,31 @@ Three Metal1 tracks lie between the x1 contact rows. Trunks are 0.21 um wide, th
      - Use
    * - 3
      - 1.26
-     - Trunks. Gate contacts where the pad keeps Cnt.e (0.14 um) from the NMOS diffusion, which holds for x1 devices and not for a full band.
+     - Trunks. Gate contacts where the contact keeps Cnt.e (0.14 um) and its poly pad Gat.d (0.07 um) from every Activ shape, which holds for NMOS up to 0.77 um.
    * - 4
      - 1.68
      - Trunks and gate contacts in every cell.
    * - 5
      - 2.10
      - Trunks. Gate contacts where Cnt.e holds to the PMOS diffusion, as on track 3.
+   * - 6
+     - 2.52
+     - Trunks and gate contacts only beside PMOS of 0.725 um or less. Over the 1.12 um PMOS of an x1 output the first contact is at 2.54 um and the track is lost.
+
+Two-layer routing
+-----------------
+
+Each half of a cell is one channel. Gate columns branch on poly, which passes under every trunk, and every gate net takes a track of its own for its contact. A diffusion column branches on its own Metal1 strap, unless another net's trunk crosses that strap, in which case the branch goes to Metal2. The column is then moved right onto the next vertical track (x = 0.24 + 0.48k) and the half is placed and routed again, up to six times, so that no Metal2 lies off the block's track grid. A Metal2 segment shorter than 0.72 um (M2.d) is lengthened past its diffusion end.
+
+- A column whose NMOS and PMOS gates are different nets (a transmission gate) is drawn with split poly. Its two contacts stand at least two tracks apart, because two 0.31 um poly pads on neighbouring tracks would leave 0.11 um, under Gat.b.
+- A contacted gate stands at the contacted pitch (0.255 um) beside a diffusion column that carries a signal on one side only, and the router keeps the gate's contact above that column's NMOS net and below its PMOS net, so the contact never meets the column's branch. Beside a column whose signal runs across the channel the gate moves out to 0.405 um. A cell that does not route at these pitches is placed again with every wired column at 0.405 um.
+- A net may dogleg at one of its own columns (at a gate column the poly then carries a contact on each track, with the pads joined) or on a free vertical track between two of its columns, where the jog is a Metal2 segment with a Via1 on each trunk. Doglegs are taken first to break cycles of the vertical constraints and then to shorten the longest chain of them below the track count.
+- A failure names the cell, the net and the column, for example "net Y finds no track at column 3 (x = 0.720 um): channel needs 5 tracks, has 4".
+
+Double height
+-------------
+
+A double-height cell is 7.56 um tall on rg_site_dh. It has VSS rails at y = 0 and 7.56 um, the VDDV rail at 3.78 um with the VDD Metal3 line over it, and one NWell and one pSD band from 1.75 to 5.81 um. Each half is placed, drawn and routed as a single row in its own coordinates, and the upper half is mirrored about y = 3.78 um, so the straps and channel of each half are computed for that half. A net found in both halves gets one vertical track, chosen to need the least trunk extension in both halves and not under any diffusion column, and a Metal2 segment with a Via1 on each half's trunk crosses the rail. No poly crosses under the rail yet. The recipe of a double-height cell gives each half's chains (the note Cells, section Floorplan of rg_xedff_1).
 
 Poly straps
 -----------
@@ -179,7 +197,7 @@ A later run, `signoff run` within `.ci/run` on commit 5f03aaf, covered seven cel
 
 The following have not been exercised yet:
 
-- double-height cells and rows of rg_site_dh, since no double-height cell exists yet,
+- double-height cells and rows of rg_site_dh, since no double-height cell is in the library yet,
 - rows that place our cells beside cells of another library,
 - density rules, which the deck ran on no cell, and antenna rules, which it does not run.
 
@@ -190,4 +208,4 @@ The starting template is the table in raft-guard architecture, section Row templ
 
 - The NWell and pSD bands extend 0.205 um and 0.075 um past the left and right edges instead of stopping at the cell width. A cell at the end of a row has no neighbour to continue its bands, and NW.c and pSD.c need that much there.
 - No cell of this release draws diffusion under the rails, and source contacts do not land on the rail. The generator draws a contact column only as tall as the narrowest device beside it, so that a step in width keeps Gat.d to the narrower gate and Act.c past the wider one. The sources are therefore contacted on the band and strapped to the rail on Metal1. The limits of 0.11 um and 3.67 um stay in the template for cells that need them.
-- Track 4 is the only gate-contact track over a full band, as the starting template states, but x1 devices leave room for trunks and gate contacts on tracks 3, 4 and 5.
+- Track 4 is the only gate-contact track over a full band, as the starting template states, but x1 devices leave room for trunks and gate contacts on tracks 3, 4 and 5, and PMOS of 0.725 um or less on track 6.

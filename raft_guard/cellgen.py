@@ -8,7 +8,7 @@ from .technology import RULES, snap
 
 RAIL_NETS = {"n": "VSS", "p": "VDDV"}
 BODY_NETS = {"n": "VSS", "p": "VDD"}
-SUPPLIES = ("VDD", "VDDV", "VSS")
+SUPPLIES = frozenset({"VDD", "VDDV", "VSS"})
 
 CONTACT_TO_GATE = RULES["Cnt.a"] / 2 + RULES["Cnt.f"] + tech.GATE_LENGTH / 2   # 0.255
 TRUNK_END = RULES["V1.a"] / 2 + RULES["V1.c1"]                                 # 0.145
@@ -19,6 +19,7 @@ EDGE_TO_CONTACT = tp.KEEPOUT_ACTIV + RULES["Cnt.c"] + RULES["Cnt.a"] / 2     # 0
 CONTACT_PITCH = RULES["Cnt.a"] + RULES["Cnt.b"]                              # 0.34
 ISLAND_GAP = RULES["Cnt.a"] + 2 * RULES["Cnt.c"] + RULES["Act.b"]            # 0.51
 METAL2_LENGTH = round(RULES["M2.d"] / tp.METAL2_WIDTH, 4)                      # 0.72
+TRUNK_LENGTH = math.ceil(RULES["M1.d"] / tp.TRUNK_WIDTH / tech.GRID) * tech.GRID  # 0.43
 STRAP_CHOICES = 32   # contact choices tried in one strap placement before it is given up
 
 
@@ -93,8 +94,11 @@ def _mark_lone(halves, ports):
     seen = {}
     for half, columns in enumerate(halves):
         for index, column in enumerate(columns):
-            for net in _nets(column):
-                seen.setdefault(net, set()).add((half, index))
+            rows = (column.nmos, column.pmos) if column.kind == "D" else \
+                [side.device.gate if side else None for side in (column.nmos, column.pmos)]
+            for row, net in enumerate(rows):
+                if net is not None:
+                    seen.setdefault(net, set()).add((half, index, row))
     for columns in halves:
         for column in columns:
             column.lone = {net for net in _nets(column)
@@ -106,8 +110,11 @@ def _contacted(column):
     return column.kind == "G" and column.contact
 
 
-def _place_x(columns, snapped=frozenset()):
-    """Column x from the left edge; columns in snapped move right onto a vertical track."""
+def _place_x(columns, snapped=frozenset(), wide=False):
+    """Column x from the left edge; columns in snapped move right onto a vertical track.
+
+    A contacted gate stands at the contacted pitch beside a wired diffusion column unless
+    that column runs across the channel, or wide is set."""
     x = EDGE_TO_CONTACT
     previous = None
     for index, column in enumerate(columns):
@@ -115,7 +122,9 @@ def _place_x(columns, snapped=frozenset()):
             if previous.kind == "D" and column.kind == "D":
                 step = ISLAND_GAP
             elif (_through(previous) and _contacted(column)) or \
-                    (_through(column) and _contacted(previous)):
+                    (_through(column) and _contacted(previous)) or \
+                    (wide and ((_wired(previous) and _contacted(column)) or
+                               (_wired(column) and _contacted(previous)))):
                 step = CONTACT_TO_GATE_WIRED
             else:
                 step = CONTACT_TO_GATE
@@ -326,14 +335,29 @@ SNAP_PASSES = 6   # placements tried while Metal2 branches move onto vertical tr
 
 
 def _lay_out(name, subckt, halves, sites):
+    """The cell at the contacted gate pitch, or with wired columns moved out if that
+    placement does not route."""
+    _mark_lone(halves, set(subckt.ports))
+    try:
+        return _lay_out_at(name, subckt, halves, sites, wide=False)
+    except CellError as tight:
+        try:
+            return _lay_out_at(name, subckt, halves, sites, wide=True)
+        except CellError as wide:
+            if str(wide) == str(tight):
+                raise
+            raise CellError(f"{tight}; with wired columns moved out, "
+                            f"{str(wide).removeprefix(name + ': ')}") from None
+
+
+def _lay_out_at(name, subckt, halves, sites, wide):
     """Places, draws and routes each half, then joins the halves across the VDDV rail.
 
     A diffusion branch that the router sends to Metal2 must stand on a vertical track,
     so its column is snapped to one and the half is placed and routed again."""
-    _mark_lone(halves, set(subckt.ports))
     snapped = [set() for _ in halves]
     for _ in range(SNAP_PASSES):
-        extents = [_place_x(columns, frozenset(snapped[index]))
+        extents = [_place_x(columns, frozenset(snapped[index]), wide)
                    for index, columns in enumerate(halves)]
         needed = sites_for(max(extents))
         if sites is not None and sites < needed:
@@ -614,8 +638,8 @@ def _route(drawing, columns, rows, extents):
     route_columns = []
     for index, column in enumerate(columns):
         if column.kind == "D":
-            top = column.pmos if column.pmos not in SUPPLIES else None
-            bottom = column.nmos if column.nmos not in SUPPLIES else None
+            top = column.pmos if column.pmos not in SUPPLIES | column.lone else None
+            bottom = column.nmos if column.nmos not in SUPPLIES | column.lone else None
             if top or bottom:
                 low = _contact_ys("n", rows["n"][column.x], False)[0] if bottom else None
                 high = _contact_ys("p", rows["p"][column.x], False)[0] if top else None
@@ -670,12 +694,53 @@ def _route(drawing, columns, rows, extents):
                 drawing.rect(tech.GATPOLY, branch.x - pad, branch.low, branch.x + pad,
                              branch.high, branch.net)
         elif branch.layer == "metal1":
+            if branch.high - branch.low < tech.GRID:
+                continue
             half = tp.BRANCH_WIDTH / 2
             drawing.rect(tech.METAL1, branch.x - half, branch.low, branch.x + half, branch.high,
                          branch.net)
         else:
             _metal2_branch(drawing, branch, lands)
+
+    # a trunk that is its net's only Metal1 in this half must meet M1.d on its own
+    pieces = {}
+    for trunk in route.trunks:
+        pieces[trunk.net] = pieces.get(trunk.net, 0) + 1
+    for trunk in route.trunks:
+        if pieces[trunk.net] > 1 or trunk.net in extents:
+            left, right = _trunk_span(drawing, trunk)
+            if (left, right) != (trunk.left, trunk.right):
+                drawing.rect(tech.METAL1, left, trunk.y - tp.TRUNK_WIDTH / 2, right,
+                             trunk.y + tp.TRUNK_WIDTH / 2, trunk.net)
     return route
+
+
+def _trunk_span(drawing, trunk):
+    """A trunk shorter than M1.d allows is lengthened along its track where that is free.
+
+    Such a trunk (a gate contact whose net leaves the half on Metal2, or one end of a
+    dogleg) may have no other Metal1 of its net to make up the area."""
+    left, right = trunk.left, trunk.right
+    missing = TRUNK_LENGTH - (right - left)
+    if missing <= 1e-9:
+        return left, right
+    space = RULES["M1.b"]
+    low, high = trunk.y - tp.TRUNK_WIDTH / 2, trunk.y + tp.TRUNK_WIDTH / 2
+    room = {"left": left - tp.KEEPOUT_METAL1, "right": drawing.width - tp.KEEPOUT_METAL1 - right}
+    for shape in drawing.on(tech.METAL1):
+        if shape.net == trunk.net or shape.y1 <= low - space or shape.y0 >= high + space:
+            continue
+        if shape.x1 <= left:
+            room["left"] = min(room["left"], left - shape.x1 - space)
+        elif shape.x0 >= right:
+            room["right"] = min(room["right"], shape.x0 - right - space)
+    grow_left = min(max(room["left"], 0.0), missing / 2)
+    grow_right = min(max(room["right"], 0.0), missing - grow_left)
+    grow_left = min(max(room["left"], 0.0), missing - grow_right)
+    if grow_left + grow_right < missing - 1e-9:
+        raise CellError(f"{drawing.name}: the trunk of {trunk.net} at x = {trunk.left:.3f} to "
+                        f"{trunk.right:.3f} um is under M1.d and has no room to grow")
+    return snap(left - grow_left), snap(right + grow_right)
 
 
 def _metal2_branch(drawing, branch, lands):
@@ -692,10 +757,10 @@ def _metal2_branch(drawing, branch, lands):
             high += shortfall
     half = tp.METAL2_WIDTH / 2
     drawing.rect(tech.METAL2, branch.x - half, low, branch.x + half, high, branch.net)
+    # both Via1 pads lie along the row, so the one on the diffusion strap keeps M1.b
+    # from a trunk on the track next to the contact row
     for y in (branch.low, branch.high):
-        devices.via1(drawing, branch.x, y, branch.net, vertical=not lands(branch.net,
-                                                                            branch.x, y),
-                     metal2_vertical=True)
+        devices.via1(drawing, branch.x, y, branch.net, vertical=False, metal2_vertical=True)
 
 
 def _gate_tracks(drawing, column, tracks):

@@ -316,9 +316,13 @@ def _splits(piece, columns):
 
 def _best_split(groups, net_columns, columns, extents, end_extension, contact_tracks,
                 candidates, measure, current):
+    used = {index for net_groups in groups.values() for group in net_groups
+            for index in group if columns[index].dogleg}
     best = None
     for piece in candidates:
         for split, left_group, right_group in _splits(piece, columns):
+            if columns[split].dogleg and split in used:
+                continue
             trial = dict(groups)
             trial[piece.net] = tuple(sorted(
                 [group for group in groups[piece.net] if group != piece.columns]
@@ -486,6 +490,24 @@ def _metal_layer(net, x, low, high, trunks, reach):
     return "metal2" if _crosses_trunk(net, x, low, high, trunks, reach) else "metal1"
 
 
+# METAL2 ON ONE TRACK
+
+METAL2_REACH = 0.145 + 0.21   # a Via1 pad past the branch end, then M2.b
+
+
+def _check_metal2(branches, columns):
+    """Refuses two nets' Metal2 on one x that would come within M2.b of each other."""
+    found = [branch for branch in branches if branch.layer == "metal2"]
+    for first in found:
+        for second in found:
+            if first.net >= second.net or abs(first.x - second.x) > EPSILON:
+                continue
+            if first.low < second.high + METAL2_REACH and second.low < first.high + METAL2_REACH:
+                index = min(range(len(columns)), key=lambda i: abs(columns[i].x - first.x))
+                raise RoutingError(f"Metal2 of {first.net} and {second.net} meet at column "
+                                   f"{index} (x = {first.x:.3f} um)")
+
+
 # ROUTER
 
 def route_channel(columns, tracks, *, bottom_y, top_y, contact_tracks=None,
@@ -587,5 +609,6 @@ def route_channel(columns, tracks, *, bottom_y, top_y, contact_tracks=None,
         branches.append(Branch(net, column.x, low, high, layer))
 
     branches.sort(key=lambda branch: (branch.x, branch.low, branch.high, branch.net))
+    _check_metal2(branches, columns)
     return Route(trunks=tuple(trunks), branches=tuple(branches),
                  tracks_used=len({trunk.track for trunk in trunks}))
