@@ -228,3 +228,160 @@ signoff/pending until its part is built. The rules they set are:
 - rg_xedff_1 and rg_pedff_1 carry a removal check of ER against CW falling that includes
   the precharge time of the dynamic node, and the block is timed against it at both
   corners.
+
+rg_xedff_1 schematic
+--------------------
+
+rg_xedff_1 is a rising-edge transmission-gate master-slave flop with a footed dynamic detector and an error latch. The detector compares the four copies D, ND, NM and M in two pull-down branches (D with NM, ND with M), so DYN falls when D moves inside the window CW, and ER clears the latch while it is high. Every device is a single finger with L = 0.13 um. The layout is drawn from cells/rg_xedff_1.spice, and the widths below are the schematic's.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 39 39
+
+   * - Group
+     - NMOS (W in um)
+     - PMOS (W in um)
+   * - Clock inverters (CLKB, CLKI)
+     - XN0, XN1: 0.52
+     - XP0, XP1: 0.72
+   * - Input inverter (ND)
+     - XN2: 0.30
+     - XP2: 0.72
+   * - Delay (NDB, NDD)
+     - XN3, XN4: 0.30
+     - XP3: 0.30. XP4: 0.72
+   * - Master transmission gate
+     - XN5: 0.52
+     - XP5: 0.52
+   * - Master inverter (M)
+     - XN6: 0.74
+     - XP6: 0.62
+   * - Master feedback
+     - XN7, XN8: 0.30
+     - XP7, XP8: 0.30
+   * - Slave transmission gate and inverter (SB)
+     - XN9, XN10: 0.42
+     - XP9: 0.42. XP10: 0.62
+   * - Slave feedback
+     - XN11, XN12: 0.30
+     - XP11, XP12: 0.30
+   * - Output inverter (Q)
+     - XN13: 0.74
+     - XP13: 1.12
+   * - Detector
+     - footer XN14, branches XN15 to XN18: 0.74. DYNB inverter XN19: 0.30
+     - precharge XP14: 0.30. DYNB inverter XP15: 0.72. keeper XP16: 0.30
+   * - Error latch
+     - XN20, XN22: 0.42. XN21, XN23: 0.30
+     - XP17, XP18: 0.30. XP19, XP20: 0.72
+
+The DYNB inverter is skewed towards a high trip point and the keeper is at the smallest width allowed. Even so, a DC run at the slow corner with DYN held between 0.27 and 0.81 V gave 22 to 34 uA through the keeper against 42 to 55 uA through a branch of three 0.74 um devices. The Y half of the latch is narrow so that DYNB sees little load.
+
+Delay between ND and the master
+-------------------------------
+
+The master transmission gate takes ND through two inverters (NDB, NDD) and not directly. Without them, the overlap of a late D edge in its branch is one inverter and one transmission gate long, and a run of an earlier version of the testbench below (tau = 400 ps) on the first 41-transistor sizing left DYN at 0.55 V at the slow corner with no flag on either sharp pre-edge case. The delay lengthens the overlap by its own delay, which is also what it adds to the setup time of D.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - ND to NDD at 50 % (setup cost)
+     - typ (ps)
+     - slow (ps)
+   * - D rising (nd_delay_rise_ps)
+     - 84.6
+     - 139.6
+   * - D falling (nd_delay_fall_ps)
+     - 60.2
+     - 96.3
+
+The wide PMOS of the second inverter (XP4) drives the transmission gate, so the master settles quickly after CLK falls.
+
+Window floor
+------------
+
+The settle time is taken from the flop's CLK falling edge to the branch gate that was left high (NM after a rising D, M after a falling D) at 10 % of VDD, in the clean cycles of the testbench. It is 241 ps (rising D) and 255 ps (falling D) at the slow corner, and 155 ps and 164 ps at the typical corner. The floor of tau is the slowest settle time plus 50 ps of detector margin plus the 50 ps skew budget, which is 355 ps, and the testbench uses tau = 360 ps at both corners.
+
+Testbench
+---------
+
+benches/xedff.sp drives seven instances from ideal sources, each with 4 fF on Q and ERR. CW is an ideal copy of !CLK delayed by tau until rg_cwdly_1 exists. ER is released in the middle of the first CW low phase, and every case is checked in the second window or, for the clean cycles, in the second and third. The slow D edge is 300 ps from 20 to 80 %, a 500 ps linear ramp. The figures below were printed by `signoff sim signoff/raft_guard.toml xedff --schematic --corner typ` and `--corner slow` on commit 75958ce. The limits are the specification's.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 28 14 14 14
+
+   * - Figure (fraction of VDD)
+     - Case
+     - Limit
+     - typ
+     - slow
+   * - xedff.clean_err
+     - clean cycles, peak ERR
+     - at most 0.1
+     - 0.00034
+     - 0.00033
+   * - xedff.clean_q
+     - Q after capturing 1
+     - at least 0.9
+     - 1.000
+     - 1.000
+   * - xedff.clean_q
+     - Q after capturing 0
+     - at least 0.9
+     - 1.000
+     - 1.000
+   * - xedff.pre_rise_err
+     - sharp edge
+     - at least 0.9
+     - 1.000
+     - 1.000
+   * - xedff.pre_rise_err
+     - slow edge
+     - at least 0.9
+     - 1.000
+     - 1.000
+   * - xedff.pre_fall_err
+     - sharp edge
+     - at least 0.9
+     - 1.000
+     - 1.000
+   * - xedff.pre_fall_err
+     - slow edge
+     - at least 0.9
+     - 1.000
+     - 1.000
+   * - xedff.post_rise_err
+     - D edge at tau/2 after CLK
+     - at least 0.9
+     - 1.000
+     - 1.000
+   * - xedff.post_fall_err
+     - D edge at tau/2 after CLK
+     - at least 0.9
+     - 1.000
+     - 1.000
+
+Every row is met on the schematic at both corners. The rows still stand in signoff/pending, because they must hold on the extracted netlist and rg_xedff_1 has no layout yet.
+
+Margins
+-------
+
+We ran the same deck with one parameter changed to see how far each case is from failing.
+
+- The falling post-edge case is the tightest. At the slow corner it is flagged with the D edge 10 ps after tau/2 and missed at 20 ps after, so the detector needs between 160 and 170 ps of open window after a falling D edge. The same case is missed at tau = 300 ps.
+- The slow rising pre-edge case is the tightest slew. At the typical corner it is flagged at a slew of 350 ps and missed at 400 ps, so the max_transition of D can be 300 ps but not much more.
+- The clean cycles raised no flag at the slow corner even with tau at 260 ps, so the floor of 360 ps is not set by the clean case alone.
+
+Transistor count
+----------------
+
+rg_xedff_1 has 45 transistors: 24 in the flop, 9 in the detector, 8 in the error latch and 4 in the delay. Without the delay the topology has 41. The cross-edge flop of In Situ Error Detection Enabling Diverse Path Coverage is claimed at 31 transistors in its Table II, on another node.
+
+Open items
+----------
+
+- cells/rg_xedff_1.toml carries only kind = "flop" and height = 2. The layout generator does not know the kind yet, so `python3 -m raft_guard.build` stops on this recipe and the LEF unit test for rg_xedff_1 fails until it does.
+- The recipe has no [function] table, because the characteriser reads that table as the combinational function of a logic cell and a flop has none.
+- cells/rg_xedff_1.v carries no specify block. Its delays will come from the Liberty file.
