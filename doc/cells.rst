@@ -232,7 +232,7 @@ signoff/pending until its part is built. The rules they set are:
 rg_xedff_1 schematic
 --------------------
 
-rg_xedff_1 is a rising-edge transmission-gate master-slave flop with a footed dynamic detector and an error latch. The detector compares the four copies D, ND, NM and M in two pull-down branches (D with NM, ND with M), so DYN falls when D moves inside the window CW, and ER clears the latch while it is high. Every device is a single finger with L = 0.13 um. The layout is drawn from cells/rg_xedff_1.spice, and the widths below are the schematic's.
+rg_xedff_1 is a rising-edge transmission-gate master-slave flop with a footed dynamic detector and an error latch. The detector compares the four copies D, ND, NM and M in two pull-down branches (D with NM, ND with M), so DYN falls when D moves inside the window CW, and ER clears the latch while it is high. Every device is a single finger with L = 0.13 um. It has no layout yet (section Floorplan of rg_xedff_1), and the widths below are the schematic's.
 
 .. list-table::
    :header-rows: 1
@@ -306,7 +306,7 @@ The settle time is taken from the flop's CLK falling edge to the branch gate tha
 Testbench
 ---------
 
-benches/xedff.sp drives seven instances from ideal sources, each with 4 fF on Q and ERR. CW is an ideal copy of !CLK delayed by tau until rg_cwdly_1 exists. ER is released in the middle of the first CW low phase, and every case is checked in the second window or, for the clean cycles, in the second and third. The slow D edge is 300 ps from 20 to 80 %, a 500 ps linear ramp. The figures below were printed by `signoff sim signoff/raft_guard.toml xedff --schematic --corner typ` and `--corner slow` on commit 75958ce. The limits are the specification's.
+benches/xedff.sp drives seven instances from ideal sources, each with 4 fF on Q and ERR. CW is an ideal copy of !CLK delayed by tau until rg_cwdly_1 exists. ER is released in the middle of the first CW low phase, and every case is checked in the second window or, for the clean cycles, in the second and third. The slow D edge is 300 ps from 20 to 80 %, a 500 ps linear ramp. The figures below were printed by `signoff sim signoff/raft_guard.toml xedff --schematic --corner typ` and `--corner slow` on commit 75958ce, with rg_xedff_1 listed among the cells of [library], which `signoff sim` needs. The committed configuration leaves it out until the cell has a layout, because every drawn check would otherwise fail on the missing files. The limits are the specification's.
 
 .. list-table::
    :header-rows: 1
@@ -385,3 +385,32 @@ Open items
 - cells/rg_xedff_1.toml carries only kind = "flop" and height = 2. The layout generator does not know the kind yet, so `python3 -m raft_guard.build` stops on this recipe and the LEF unit test for rg_xedff_1 fails until it does.
 - The recipe has no [function] table, because the characteriser reads that table as the combinational function of a logic cell and a flop has none.
 - cells/rg_xedff_1.v carries no specify block. Its delays will come from the Liberty file.
+
+Floorplan of rg_xedff_1
+-----------------------
+
+The floorplan splits the flop by clock phase, so that every split-poly column of a half has its NMOS and PMOS gates on the same two clock nets in the same order. A half whose split columns alternate (a transmission gate on CLKB and CLKI beside a clocked inverter on CLKI and CLKB) needs five tracks for its constraints alone, because the two gate contacts of a split column must stand two tracks apart. The recipe is tests/cases/generator/floorplan/rg_xedff_1.toml.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 46 12 14 14
+
+   * - Half
+     - Chains
+     - Gate columns
+     - Split poly
+     - Width (um)
+   * - Lower
+     - clock inverters, slave output and SB inverter, slave feedback with the master inverter, input inverter with the first delay stage, second delay stage with the master transmission gate (CLKB on NMOS, CLKI on PMOS)
+     - 11
+     - 2
+     - 9.81
+   * - Upper
+     - slave transmission gate, master feedback with the footer, precharge, keeper and both detector branches, DYNB inverter with the error latch (CLKI on NMOS, CLKB on PMOS)
+     - 13
+     - 3
+     - 9.27
+
+Each half has four channel tracks. Seven nets cross the VDDV rail on Metal2 (CLKB, CLKI, D, ND, NM, M and S), each on its own vertical track. At the placement pitches the lower half sets the width at 9.81 um, which is 21 double-height sites (76.2 um2, 1.45 x sg13g2_dfrbp_1) against the 18 of the binding goal. Its gaps are 11 at the contacted pitch (0.255 um), 11 at 0.405 um beside a diffusion column whose net runs across the channel, and 4 island gaps (0.51 um). The 0.405 um pitch costs 1.65 um, about 4 sites. A sideways gate contact on a poly pad, which the plan allows and the generator does not draw yet, would bring the lower half to 8.16 um (17 sites).
+
+The recipe does not build. The schematic's 0.30 um devices on signal nets leave no room for a diffusion contact clear of the rail, since a signal contact must sit at y >= 0.53 um (NMOS) or <= 3.25 um (PMOS), which needs 0.41 um of diffusion. With those devices widened to 0.42 um in a scratch copy, the lower half needs 6 tracks against 4 at both pitches, first short for SB. The generator test test_cross_edge_flop_floorplan_routes keeps this as a listed miss. A fresh reviewer's annealing search of about 3,000 recipes over half assignment, order and pairing found none that routes either, and the best needed 5 to 7 tracks in a half. The area goal and every drawn check of rg_xedff_1 stay pending.

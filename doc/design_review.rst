@@ -11,6 +11,10 @@ Rows T1 to T6 are the findings of the review of the row template as drawn (the n
 
 Rows P1 to P4 are the findings of the review of the poly straps, which joined the generator with rg_buf_4 (the note Row template, section Poly straps). The straps were coded before that review, which is a departure from our rule. The reviewer had only the requirements, the plan and the change, and drew 55 cells of its own through the kit's DRC and LVS, all clean. It also found the strap's poly resistance (about 13 squares at up to 10.5 ohm each at 125 C) moved the delay of rg_buf_4 by less than 0.5 ps in ngspice, and that the strapped layout never had more pin or net capacitance than the one without straps in the eight cells it extracted both ways.
 
+Rows G1 to G5 are the findings of the review of the rewritten section Layout generator of the plan (Design review of the architecture, second table). Their fixes are in the plan, and the rows below say how far the generator of this release follows them.
+
+Rows R1 to R6 are the findings of a fresh review of that generator as coded, which again came after the code and not before it. The reviewer had the requirements, the plan, a description of the change with its departures from the plan, and the code. It ran the generator on netlists of its own, the router on 20,000 random channels, the kit's KLayout DRC on about ten cells, and an annealing search of about 3,000 flop recipes.
+
 .. list-table::
    :header-rows: 1
    :widths: 5 38 8 29 20
@@ -125,11 +129,66 @@ Rows P1 to P4 are the findings of the review of the poly straps, which joined th
      - low
      - The flow makes the tracks of every routing layer with an x offset of 0.24 um from the cell grid.
      - The block check tracks and its cases (tests/test_block.py), and signoff routed.
+   * - G1
+     - A gate contact at the contacted pitch meets its neighbour's Metal1 (rg_inv_1, the Y branch across tracks 3 to 5).
+     - high
+     - Partly followed. The contact stays at 0.255 um beside a column with a signal on one side only, and the router keeps the contact above that column's NMOS net and below its PMOS net. Beside a column whose net runs across the channel the gate moves out to 0.405 um. The sideways contact on a poly pad is not drawn yet, which costs rg_xedff_1 about 4 sites.
+     - signoff drc of every cell. The two double-height cases of tests/cases/generator passed the kit's DRC in a run of signoff on a scratch configuration (the note Row template, section Double height).
+   * - G2
+     - The channel capacity was overstated (tracks 2 and 7 beside signal straps, track 6 over wide PMOS).
+     - high
+     - A trunk is refused where it would come within M1.b of another net's strap, and tracks 2 and 7 are never used.
+     - The capacity tests of tests/test_router.py and tests/test_generator.py. The XOR and mux in one row stay listed misses (5 to 8 tracks needed).
+   * - G3
+     - Crossed diffusion branches became off-grid Metal2.
+     - high
+     - A crossed branch goes to Metal2 and its column is snapped onto a vertical track, then the half is placed and routed again. Segments under 0.72 um are lengthened.
+     - test_cell_routes_with_metal2_on_vertical_tracks and the crossed-branch tests of tests/test_generator.py.
+   * - G4
+     - One poly on a transmission-gate column shorts CLK to CLKB.
+     - high
+     - A column whose NMOS and PMOS gates differ is drawn as split poly, with its contacts two tracks apart.
+     - test_transmission_gate_has_split_poly in tests/test_generator.py. signoff lvs of rg_xedff_1 waits for its layout.
+   * - G5
+     - An input gate between two wired columns has no pin access (the AOI21 probe).
+     - high
+     - Not fixed. The placer does not score pin access yet.
+     - The AOI21 case stays a listed miss in tests/test_generator.py, for now on its channel (5 tracks needed).
+   * - R1
+     - A net in both rows of one diffusion column and nowhere else (the middle of two transmission gates in series) was taken as needing no branch, and the cell built with its NMOS and PMOS straps unjoined.
+     - high
+     - A net needs no branch only if it lies in one row of one column.
+     - LVS would have caught it. No unit case of ours yet.
+   * - R2
+     - Two nets could take a Metal2 dogleg on the same free vertical track with overlapping spans, which shorts them (55 of 20,000 random channels).
+     - high
+     - A free track takes one dogleg, and a route with two nets' Metal2 within M2.b on one x is refused, naming the nets and the column.
+     - No unit case of ours yet.
+   * - R3
+     - When both branches of one diffusion column go to Metal2 and their trunks are on neighbouring tracks, the via pads face each other 0.13 um apart, under M2.b (154 of 20,000 random channels).
+     - medium
+     - The route is refused, as in R2, so the cell fails loudly and is placed again with wider pitches. A weight-2 constraint for such columns is not coded.
+     - No unit case of ours yet.
+   * - R4
+     - A NOR2 whose first PMOS is 1.14 um or wider crashed with an empty rectangle, because its contact sits on track 6 and its branch had zero length. The build stopped with a traceback.
+     - medium
+     - Branches shorter than one grid step are not drawn.
+     - No unit case of ours yet.
+   * - R5
+     - The strap of a diffusion column whose net is in no other column (the middle of a stack) is under M1.d for narrow devices, because it only grows towards the rail.
+     - medium
+     - Not fixed. rg_xedff_1 has eight such nodes.
+     - The floorplan of rg_xedff_1 (listed miss), then signoff drc of rg_xedff_1.
+   * - R6
+     - A trunk that carries only a gate contact and a rail crossing, or one end of a dogleg, is under M1.d.
+     - medium
+     - Such a trunk is lengthened along its track where it is free, and the cell fails with a message where it is not. The strap and via pad under a Metal2 branch are not lengthened yet.
+     - The two double-height cases that passed the kit's DRC. rg_xor2_dh now fails with this message and is a listed miss.
    * - P1
      - The contact of a strap run was placed by a fixed order, with ties broken by column index, and a failure sent the whole cell to the layout without straps. A buffer with the input PMOS of sg13g2_buf_4 failed with one access point on A and was drawn in 10 sites, where 7 of the 8 contact choices of the same placement built in 9.
      - medium
      - The generator tries the other contact choices of each run, fewest departures first and 32 at most, and keeps the narrowest that builds. The case is drawn in 9 sites with no Metal2.
-     - test_split_input_buffer_takes_a_later_contact_choice and the contact order tests in tests/test_straps.py.
+     - The contact order tests in tests/test_straps.py. With the four-track channel the case builds with its first choice (test_split_input_buffer_builds_with_its_first_contact_choice), so no case of ours takes a later choice now.
    * - P2
      - The note Cells gave each X drain column of rg_buf_4 two NMOS contacts. The drawing has one, because a second at y = 0.50 um would bring the drain strap within M1.b of the VSS rail.
      - low
@@ -143,5 +202,5 @@ Rows P1 to P4 are the findings of the review of the poly straps, which joined th
    * - P4
      - The strap band is computed for one row (y = 1.68 um, bands 0.27 to 3.51 um). In a synthetic drawing of double height, a run in the upper half got its strap in the lower half's channel, where it would short gates of other nets.
      - low
-     - Not fixed yet, because the generator has no double-height path. The double-height placement of rg_xedff_1 is to pass each half's origin and flip to the strap code, or refuse straps.
-     - plan:review:strap_double_height, then signoff drc and lvs of rg_xedff_1.
+     - Each half of a double-height cell is drawn in its own coordinates and the upper half is mirrored into the cell, so the strap band is always that of its own half (the note Row template, section Double height).
+     - plan:review:strap_double_height, until a double-height cell with a strap passes signoff drc.

@@ -131,6 +131,8 @@ Double height
 
 A double-height cell is 7.56 um tall on rg_site_dh. It has VSS rails at y = 0 and 7.56 um, the VDDV rail at 3.78 um with the VDD Metal3 line over it, and one NWell and one pSD band from 1.75 to 5.81 um. Each half is placed, drawn and routed as a single row in its own coordinates, and the upper half is mirrored about y = 3.78 um, so the straps and channel of each half are computed for that half. A net found in both halves gets one vertical track, chosen to need the least trunk extension in both halves and not under any diffusion column, and a Metal2 segment with a Via1 on each half's trunk crosses the rail. No poly crosses under the rail yet. The recipe of a double-height cell gives each half's chains (the note Cells, section Floorplan of rg_xedff_1).
 
+No double-height cell is in the library yet. Two double-height cases of the generator tests (rg_mux2_dh, with split poly, and rg_nor2b_dh, from tests/cases/generator) were drawn on commit aec5dab with the later fixes of the working tree and run through `signoff run --only drc,lvs,lef,abutment` on a scratch configuration that listed them with rg_tap_1 and the library's settings. drc, lvs, lef and abutment passed. The same run had found M1.d on the short trunks of row R6 of the note Design review before they were lengthened, and rg_xor2_dh, which cannot lengthen one of them, is now refused by the generator.
+
 Poly straps
 -----------
 

@@ -627,7 +627,11 @@ def _draw_diffusion_contacts(drawing, columns, rows):
                 raise CellError(f"{drawing.name}: {net} on an {kind.upper()}MOS diffusion "
                                 f"at x = {column.x}")
             else:
-                ys = _contact_ys(kind, span, rail=False)
+                try:
+                    ys = _contact_ys(kind, span, rail=False)
+                except CellError as error:
+                    raise CellError(f"{drawing.name}: net {net} at x = {column.x:.3f} um: "
+                                    f"{error}") from None
                 limit = tp.RAIL_WIDTH / 2 + RULES["M1.b"]
                 grow = limit if kind == "n" else tp.ROW_HEIGHT - limit
                 devices.diffusion_contacts(drawing, column.x, ys, net, grow=grow)

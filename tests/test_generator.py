@@ -1,3 +1,4 @@
+import shutil
 from pathlib import Path
 
 import gdstk
@@ -261,3 +262,18 @@ def test_build_lists_every_failed_cell(repo_root, tmp_path):
     assert sorted(p.name for p in (tmp_path / "gds").iterdir()) == ["rg_inv_1.gds"]
     assert sorted(p.name for p in (tmp_path / "lef").iterdir()) == ["raft_guard_sites.lef",
                                                                      "rg_inv_1.lef"]
+
+
+# THE FLOP FLOORPLAN
+
+@pytest.mark.xfail(raises=cellgen.CellError, strict=True,
+                   reason="signal diffusions of 0.30 um leave no room for a contact clear of "
+                          "the rail, and with them widened to 0.42 um the lower half still "
+                          "needs 6 tracks against 4")
+def test_cross_edge_flop_floorplan_routes(repo_root, tmp_path):
+    shutil.copy(repo_root / "cells" / "rg_xedff_1.spice", tmp_path)
+    shutil.copy(CASES / "floorplan" / "rg_xedff_1.toml", tmp_path)
+    drawing = build.draw("rg_xedff_1", tmp_path)
+
+    assert drawing.height == tp.DOUBLE_HEIGHT
+    assert tp.sites(drawing.width) <= 18

@@ -23,8 +23,10 @@ doc/cells.rst.
 | rg_tap_1 | NWell tie to VDD, substrate tie to VSS | 2 |
 | rg_fill_1, rg_fill_2 | filler | 1, 2 |
 
-The flip-flops, window generator and header of the plan are not built yet.
-They stand in signoff/pending, one row each.
+The cross-edge flop rg_xedff_1 has its schematic, Verilog behaviour and testbench
+(benches/xedff.sp), which pass on the schematic at both corners, but no layout yet: the
+generator cannot route its floorplan (doc/cells.rst). The other flip-flops, the window
+generator and the header are not built yet. All of these stand in signoff/pending.
 
 ## Building and checking
 
