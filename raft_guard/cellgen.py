@@ -1,5 +1,5 @@
 import math
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 
 from . import devices, placer, router
 from . import technology as tech
@@ -268,8 +268,11 @@ def build_logic(name, subckt, sites=None):
 
 # CELLS FROM A FLOORPLAN
 
-def build_floorplan(name, subckt, halves, sites=None):
-    """A cell whose chains the recipe gives, one half or two (lower half first)."""
+def build_floorplan(name, subckt, halves, sites=None, homes=None):
+    """A cell whose chains the recipe gives, one half or two (lower half first).
+
+    homes names the half (lower or upper) that carries the trunk of a net found in both;
+    by default it is the half where the net spans further."""
     _check_devices(name, subckt)
     if not isinstance(halves, list) or len(halves) not in (1, 2):
         raise CellError(f"{name}: a floorplan recipe gives one or two [[half]] tables")
@@ -297,7 +300,11 @@ def build_floorplan(name, subckt, halves, sites=None):
         runs = placement.strap_runs()
         _assign_straps(columns, runs, (0,) * len(runs))
         rows.append(columns)
-    return _lay_out(name, subckt, rows, sites)
+    sides = {"lower": 0, "upper": 1}
+    homes = homes or {}
+    if any(side not in sides for side in homes.values()):
+        raise CellError(f"{name}: a home is lower or upper")
+    return _lay_out(name, subckt, rows, sites, {net: sides[side] for net, side in homes.items()})
 
 
 def contact_choices(sizes, limit):
@@ -334,23 +341,30 @@ def _build_logic(name, subckt, sites, placement, runs, ranks):
 SNAP_PASSES = 6   # placements tried while Metal2 branches move onto vertical tracks
 
 
-def _lay_out(name, subckt, halves, sites):
+def _lay_out(name, subckt, halves, sites, homes=None):
     """The cell at the contacted gate pitch, or with wired columns moved out if that
     placement does not route."""
     _mark_lone(halves, set(subckt.ports))
     try:
-        return _lay_out_at(name, subckt, halves, sites, wide=False)
+        return _lay_out_at(name, subckt, halves, sites, wide=False, homes=homes)
     except CellError as tight:
         try:
-            return _lay_out_at(name, subckt, halves, sites, wide=True)
+            return _lay_out_at(name, subckt, halves, sites, wide=True, homes=homes)
         except CellError as wide:
+            # a left-edge route can leave a pin without access where an exact one does not
+            for spread in (False, True):
+                try:
+                    return _lay_out_at(name, subckt, halves, sites, wide=spread, homes=homes,
+                                       exact=True)
+                except CellError:
+                    pass
             if str(wide) == str(tight):
-                raise
+                raise tight from None
             raise CellError(f"{tight}; with wired columns moved out, "
                             f"{str(wide).removeprefix(name + ': ')}") from None
 
 
-def _lay_out_at(name, subckt, halves, sites, wide):
+def _lay_out_at(name, subckt, halves, sites, wide, homes=None, exact=False):
     """Places, draws and routes each half, then joins the halves across the VDDV rail.
 
     A diffusion branch that the router sends to Metal2 must stand on a vertical track,
@@ -365,13 +379,13 @@ def _lay_out_at(name, subckt, halves, sites, wide):
         width = round((sites or needed) * tp.SITE_WIDTH, 4)
         for index, columns in enumerate(halves):
             _shift(columns, width, extents[index], bool(snapped[index]))
-        crossings = _rail_crossings(name, halves, width) if len(halves) == 2 else {}
+        crossings = _rail_crossings(name, halves, width, homes) if len(halves) == 2 else []
 
         parts, routes = [], []
-        for columns in halves:
+        for half, columns in enumerate(halves):
             part = devices.Drawing(name, width, tp.ROW_HEIGHT)
             try:
-                routes.append(_draw_half(part, columns, crossings))
+                routes.append(_draw_half(part, columns, crossings, half, exact))
             except router.RoutingError as error:
                 raise CellError(f"{name}: {'upper half: ' if parts else ''}{error}") from None
             parts.append(part)
@@ -393,8 +407,8 @@ def _lay_out_at(name, subckt, halves, sites, wide):
     psd_band(drawing)
     for index, part in enumerate(parts):
         _copy(part, drawing, mirror=index == 1)
-    for net, x in crossings.items():
-        _cross_rail(drawing, net, x, routes)
+    for crossing in crossings:
+        _cross_rail(drawing, crossing, routes)
     _pin_access(drawing, subckt)
     _close_notches(drawing)
     _label_pins(drawing, subckt)
@@ -417,13 +431,23 @@ def _on_metal2(route, x):
     return any(branch.layer == "metal2" and abs(branch.x - x) < 1e-6 for branch in route.branches)
 
 
-def _draw_half(drawing, columns, crossings):
+def _draw_half(drawing, columns, crossings, half, exact=False):
     rows = _draw_devices(drawing, columns)
     _draw_straps(drawing, columns)
     _draw_diffusion_contacts(drawing, columns, rows)
-    present = {net for column in columns for net in crossings if _carries(column, net)}
-    extents = {net: (crossings[net], crossings[net]) for net in present}
-    return _route(drawing, columns, rows, extents)
+    aliases, extents = {}, {}
+    for crossing in crossings:
+        alias = crossing.aliases[half]
+        if alias != crossing.net:
+            for index in crossing.members:
+                aliases.setdefault(index, {})[crossing.net] = alias
+        low, high = extents.get(alias, (crossing.x, crossing.x))
+        extents[alias] = (min(low, crossing.x), max(high, crossing.x))
+    route = _route(drawing, columns, rows, extents, aliases,
+                   reserved=[crossing.x for crossing in crossings], exact=exact)
+    drawing.shapes = [replace(shape, net=shape.net.split("~")[0]) if shape.net else shape
+                      for shape in drawing.shapes]
+    return route
 
 
 def _copy(part, drawing, mirror):
@@ -438,27 +462,63 @@ def _copy(part, drawing, mirror):
 
 # CROSSING THE VDDV RAIL
 
-def _rail_crossings(name, halves, width):
-    """A vertical track for each net of both halves, nearest both halves' columns.
+CLUSTER_GAP = 1.0   # um between a net's columns in its far half that starts a new crossing
 
+
+@dataclass(frozen=True)
+class Crossing:
+    net: str
+    x: float
+    aliases: tuple    # the net's name in the lower and in the upper half's router
+    members: tuple    # column indices of the far half that this crossing serves
+
+
+def _rail_crossings(name, halves, width, homes=None):
+    """Vertical tracks on which the nets of both halves cross the VDDV rail.
+
+    A net's home half keeps one trunk. In the other half its columns are grouped where
+    they stand close together, and each group gets its own trunk and its own crossing,
+    so a net that the home half carries anyway takes no long trunk in the far half.
     Tracks under a diffusion column are left to the channels' own Metal2 branches."""
     nets = [{net for column in columns for net in _nets(column)} for columns in halves]
     shared = sorted((nets[0] & nets[1]) - set(SUPPLIES))
     busy = {column.x for columns in halves for column in columns if column.kind == "D"}
     free = [x for x in tp.vertical_tracks(width)
             if all(abs(x - other) > 1e-6 for other in busy)]
-    chosen = {}
-    spans = {net: [_span(columns, net) for columns in halves] for net in shared}
-    for net in sorted(shared, key=lambda n: (sum(hi - lo for lo, hi in spans[n]), n)):
-        def cost(x):
-            reach = sum(max(0.0, lo - x) + max(0.0, x - hi) for lo, hi in spans[net])
-            centre = sum(lo + hi for lo, hi in spans[net]) / 4
-            return (round(reach, 6), abs(x - centre))
-        options = [x for x in free if x not in chosen.values()]
-        if not options:
-            raise CellError(f"{name}: no vertical track left for net {net} across the VDDV rail")
-        chosen[net] = min(options, key=cost)
-    return chosen
+    homes = homes or {}
+    crossings, taken = [], set()
+    for net in shared:
+        places = [[(column.x, index) for index, column in enumerate(columns)
+                   if net in _nets(column)] for columns in halves]
+        spans = [max(x for x, _ in found) - min(x for x, _ in found) for found in places]
+        home = 0 if (spans[0], len(places[0])) >= (spans[1], len(places[1])) else 1
+        if net in homes:
+            home = homes[net]
+        far = 1 - home
+        groups = [[places[far][0]]]
+        for place in places[far][1:]:
+            if place[0] - groups[-1][-1][0] > CLUSTER_GAP:
+                groups.append([])
+            groups[-1].append(place)
+        home_low = min(x for x, _ in places[home])
+        home_high = max(x for x, _ in places[home])
+        for number, group in enumerate(groups):
+            low, high = group[0][0], group[-1][0]
+
+            def cost(x):
+                reach = max(0.0, low - x) + max(0.0, x - high)
+                stretch = max(0.0, home_low - x) + max(0.0, x - home_high)
+                return (round(reach + stretch, 6), abs(x - (low + high) / 2))
+            options = [x for x in free if x not in taken]
+            if not options:
+                raise CellError(f"{name}: no vertical track left for net {net} across the "
+                                "VDDV rail")
+            x = min(options, key=cost)
+            taken.add(x)
+            alias = net if len(groups) == 1 else f"{net}~{number}"
+            aliases = (net, alias) if home == 0 else (alias, net)
+            crossings.append(Crossing(net, x, aliases, tuple(index for _, index in group)))
+    return crossings
 
 
 def _nets(column):
@@ -472,11 +532,12 @@ def _span(columns, net):
     return min(xs), max(xs)
 
 
-def _cross_rail(drawing, net, x, routes):
+def _cross_rail(drawing, crossing, routes):
+    net, x = crossing.net, crossing.x
     ys = []
     for index, route in enumerate(routes):
         found = [trunk.y for trunk in route.trunks
-                 if trunk.net == net and trunk.left <= x <= trunk.right]
+                 if trunk.net == crossing.aliases[index] and trunk.left <= x <= trunk.right]
         if not found:
             raise CellError(f"{drawing.name}: net {net} has no trunk at x = {x} in the "
                             f"{'upper' if index else 'lower'} half")
@@ -637,13 +698,16 @@ def _draw_diffusion_contacts(drawing, columns, rows):
                 devices.diffusion_contacts(drawing, column.x, ys, net, grow=grow)
 
 
-def _route(drawing, columns, rows, extents):
+def _route(drawing, columns, rows, extents, aliases=None, reserved=(), exact=False):
     tracks = [tp.track_y(k) for k in tp.CHANNEL_TRACKS]
+    aliases = aliases or {}
     route_columns = []
     for index, column in enumerate(columns):
+        rename = aliases.get(index, {})
         if column.kind == "D":
             top = column.pmos if column.pmos not in SUPPLIES | column.lone else None
             bottom = column.nmos if column.nmos not in SUPPLIES | column.lone else None
+            top, bottom = rename.get(top, top), rename.get(bottom, bottom)
             if top or bottom:
                 low = _contact_ys("n", rows["n"][column.x], False)[0] if bottom else None
                 high = _contact_ys("p", rows["p"][column.x], False)[0] if top else None
@@ -652,6 +716,7 @@ def _route(drawing, columns, rows, extents):
         elif column.contact:
             top = column.pmos.device.gate if column.pmos else None
             bottom = column.nmos.device.gate if column.nmos else None
+            top, bottom = rename.get(top, top), rename.get(bottom, bottom)
             beside = tuple(other.x for other in (columns[index - 1], columns[index + 1])
                            if _wired(other) and not _through(other)
                            and abs(other.x - column.x) < CONTACT_TO_GATE_WIRED - 1e-6)
@@ -659,7 +724,7 @@ def _route(drawing, columns, rows, extents):
                                                contact_tracks=_gate_tracks(drawing, column,
                                                                            tracks),
                                                beside=beside))
-    taken = [column.x for column in columns] + [x for x, _ in extents.values()]
+    taken = [column.x for column in columns] + list(reserved)
     for x in tp.vertical_tracks(drawing.width):
         if all(abs(x - other) > 1e-6 for other in taken):
             route_columns.append(router.Column(x, dogleg=True))
@@ -670,7 +735,7 @@ def _route(drawing, columns, rows, extents):
                                  top_y=tp.track_y(7), extents=extents,
                                  end_extension=TRUNK_END, branch_width=tp.BRANCH_WIDTH,
                                  spacing=RULES["M1.b"], obstacles=obstacles,
-                                 trunk_width=tp.TRUNK_WIDTH)
+                                 trunk_width=tp.TRUNK_WIDTH, exact=exact)
 
     gates = {column.x: column for column in columns if column.kind == "G"}
     landings = {}
@@ -797,6 +862,7 @@ def _poly_to(drawing, column, y, net):
     pad = RULES["Cnt.a"] / 2 + RULES["Cnt.d"]
     nmos_net = column.nmos.device.gate if column.nmos else None
     pmos_net = column.pmos.device.gate if column.pmos else None
+    net = net.split("~")[0]
     if low is not None and y + pad > low and (not split or net == nmos_net):
         devices.gate(drawing, column.x, low - 0.01, y + pad, net)
     if high is not None and y - pad < high and (not split or net == pmos_net):

@@ -1,4 +1,5 @@
 import math
+import re
 from dataclasses import dataclass
 
 # Absorbs float noise in micrometre sums, so an exact spacing still counts as legal
@@ -508,18 +509,164 @@ def _check_metal2(branches, columns):
                                    f"{index} (x = {first.x:.3f} um)")
 
 
-# ROUTER
+# EXACT TRACK ASSIGNMENT
 
-def route_channel(columns, tracks, *, bottom_y, top_y, contact_tracks=None,
-                  extents=None, end_extension=0.145, branch_width=0.16,
-                  spacing=0.18, obstacles=(), trunk_width=0.21) -> Route:
-    columns = list(columns)
-    tracks = [float(y) for y in tracks]
-    extents = dict(extents or {})
-    _check_inputs(columns, tracks, bottom_y, top_y, contact_tracks, extents,
-                  end_extension, branch_width, spacing)
-    if contact_tracks is not None:
-        contact_tracks = frozenset(contact_tracks)
+SOLVER_LIMIT = 20.0   # deterministic time units of CP-SAT for one channel, one worker
+
+
+@dataclass(frozen=True)
+class _Segment:
+    net: str
+    index: int        # position in the net's own list of segments
+    left: float       # the points it joins
+    right: float
+
+
+def _points(net, found, columns, extents):
+    """Where a net's trunk may change track: its own columns (not split poly), free
+    vertical tracks between them, and the ends of its extent."""
+    xs = {columns[index].x for index in found}
+    if net in extents:
+        xs |= set(extents[net])
+    low, high = min(xs), max(xs)
+    jogs = {columns[index].x for index in found if not columns[index].split}
+    for column in columns:
+        if column.dogleg and low < column.x < high:
+            xs.add(column.x)
+            jogs.add(column.x)
+    return sorted(xs), jogs
+
+
+class _Model:
+    """The channel as a constraint problem: one track variable per trunk segment."""
+
+    def __init__(self, columns, track_count, trunk_nets, net_columns, extents, contact_tracks,
+                 end_extension, spacing, blocked, contacts=True, doglegs=True):
+        from ortools.sat.python import cp_model
+        self.cp = cp_model
+        self.model = cp_model.CpModel()
+        self.columns = columns
+        self.segments = {}
+        self.levels = {}
+        self.jogs = []
+        model = self.model
+
+        for net in trunk_nets:
+            points, jogs = _points(net, net_columns[net], columns, extents)
+            if len(points) == 1:
+                points = points * 2
+            segments = []
+            for index in range(len(points) - 1):
+                segment = _Segment(net, index, points[index], points[index + 1])
+                allowed = [level for level in range(track_count)
+                           if not blocked(net, segment.left - end_extension,
+                                          segment.right + end_extension, level)]
+                variable = model.NewIntVarFromDomain(
+                    cp_model.Domain.FromValues(allowed), f"{net}_{index}")
+                segments.append(segment)
+                self.levels[segment] = variable
+            self.segments[net] = segments
+            for left, right in zip(segments, segments[1:]):
+                if not doglegs or right.left not in jogs:
+                    model.Add(self.levels[left] == self.levels[right])
+                else:
+                    changed = model.NewBoolVar(f"{net}_jog_{right.left}")
+                    model.Add(self.levels[left] != self.levels[right]).OnlyEnforceIf(changed)
+                    model.Add(self.levels[left] == self.levels[right]).OnlyEnforceIf(
+                        changed.Not())
+                    self.jogs.append((right.left, changed))
+
+        # segments of two nets that come within spacing on one track
+        flat = [segment for segments in self.segments.values() for segment in segments]
+        for first_index, first in enumerate(flat):
+            for second in flat[first_index + 1:]:
+                if first.net == second.net:
+                    continue
+                if (first.left - end_extension < second.right + end_extension + spacing - EPSILON
+                        and second.left - end_extension
+                        < first.right + end_extension + spacing - EPSILON):
+                    model.Add(self.levels[first] != self.levels[second])
+
+        # one Metal2 dogleg on each free vertical track
+        by_track = {}
+        for x, changed in self.jogs:
+            if any(abs(column.x - x) < EPSILON and column.dogleg for column in columns):
+                by_track.setdefault(x, []).append(changed)
+        for changes in by_track.values():
+            if len(changes) > 1:
+                model.Add(sum(changes) <= 1)
+
+        # vertical constraints, contact tracks and gate contacts beside a branch
+        position = {column.x: index for index, column in enumerate(columns)}
+        for index, column in enumerate(columns):
+            if column.top is not None and column.bottom is not None and \
+                    column.top != column.bottom:
+                self._order(column.top, column.x, column.bottom, column.x,
+                            2 if column.split else 1)
+            if column.poly and contacts:
+                allowed = column.contact_tracks if column.contact_tracks is not None \
+                    else contact_tracks
+                if allowed is not None:
+                    for net in {column.top, column.bottom} - {None}:
+                        for variable in self.at(net, column.x):
+                            model.AddAllowedAssignments([variable],
+                                                        [(level,) for level in sorted(allowed)])
+            for x in column.beside:
+                other = columns[position[x]]
+                for net in {column.top, column.bottom} - {None}:
+                    if other.bottom is not None:
+                        self._order(net, column.x, other.bottom, x, 1)
+                    if other.top is not None:
+                        self._order(other.top, x, net, column.x, 1)
+
+        if self.jogs:
+            model.Minimize(sum(changed for _, changed in self.jogs))
+
+    def at(self, net, x):
+        """Track variables of the net's segments that touch x."""
+        return [self.levels[segment] for segment in self.segments.get(net, ())
+                if segment.left - EPSILON <= x <= segment.right + EPSILON]
+
+    def _order(self, upper, upper_x, lower, lower_x, weight):
+        if upper == lower:
+            return
+        for high in self.at(upper, upper_x):
+            for low in self.at(lower, lower_x):
+                self.model.Add(high >= low + weight)
+
+    def solve(self):
+        solver = self.cp.CpSolver()
+        solver.parameters.num_workers = 1
+        solver.parameters.random_seed = 0
+        solver.parameters.max_deterministic_time = SOLVER_LIMIT
+        status = solver.Solve(self.model)
+        if status in (self.cp.OPTIMAL, self.cp.FEASIBLE):
+            return {segment: solver.Value(variable) for segment, variable in self.levels.items()}
+        if status == self.cp.INFEASIBLE:
+            return None
+        raise RoutingError("the track assignment was not decided within its limit")
+
+
+def _densest(columns, trunk_nets, net_columns, extents):
+    """The column crossed by the most trunks, and a net there."""
+    spans = {}
+    for net in trunk_nets:
+        xs = [columns[index].x for index in net_columns[net]] + list(extents.get(net, ()))
+        spans[net] = (min(xs), max(xs))
+    best = None
+    for index, column in enumerate(columns):
+        if column.dogleg:
+            continue
+        here = sorted(net for net, (low, high) in spans.items() if low <= column.x <= high)
+        if best is None or len(here) > len(best[1]):
+            best = (index, here)
+    return best
+
+
+# ROUTERS
+
+def _route_greedy(columns, tracks, *, bottom_y, top_y, contact_tracks, extents,
+                  end_extension, branch_width, spacing, obstacles, trunk_width) -> Route:
 
     # Net classes
     net_columns = _net_columns(columns)
@@ -612,3 +759,151 @@ def route_channel(columns, tracks, *, bottom_y, top_y, contact_tracks=None,
     _check_metal2(branches, columns)
     return Route(trunks=tuple(trunks), branches=tuple(branches),
                  tracks_used=len({trunk.track for trunk in trunks}))
+
+
+def _route_exact(columns, tracks, *, bottom_y, top_y, contact_tracks, extents,
+                 end_extension, branch_width, spacing, obstacles, trunk_width) -> Route:
+
+    # Net classes
+    net_columns = _net_columns(columns)
+    # every gate net takes a track, so its contact is placed with the trunks
+    trunk_nets = [net for net, found in net_columns.items()
+                  if len(found) > 1 or net in extents
+                  or any(columns[index].poly for index in found)]
+    straight_nets = [net for net, found in net_columns.items()
+                     if net not in trunk_nets
+                     and columns[found[0]].top == net and columns[found[0]].bottom == net]
+
+    def blocked(net, left, right, level):
+        low, high = tracks[level] - trunk_width / 2, tracks[level] + trunk_width / 2
+        for owner, x0, y0, x1, y1 in obstacles:
+            if owner != net and left < x1 + spacing - EPSILON and \
+                    x0 < right + spacing - EPSILON and \
+                    low < y1 + spacing - EPSILON and y0 < high + spacing - EPSILON:
+                return True
+        return False
+
+    def attempt(count, **options):
+        model = _Model(columns, count, trunk_nets, net_columns, extents, contact_tracks,
+                       end_extension, spacing,
+                       lambda net, left, right, level: level < len(tracks) and
+                       blocked(net, left, right, level), **options)
+        return model, model.solve()
+
+    # Track assignment
+    model, levels = attempt(len(tracks))
+    if levels is None:
+        index, crowd = _densest(columns, trunk_nets, net_columns, extents)
+        column = columns[index]
+        if attempt(len(tracks), contacts=False)[1] is not None:
+            poly = [net for net in crowd if any(columns[i].poly for i in net_columns[net])]
+            raise RoutingError(f"poly net {', '.join(poly) or crowd[0]} cannot reach a contact "
+                               f"track at column {index} (x = {column.x:.3f} um)")
+        for extra in range(1, 7):
+            if attempt(len(tracks) + extra)[1] is not None:
+                raise RoutingError(
+                    f"net {crowd[0]} finds no track at column {index} (x = {column.x:.3f} um): "
+                    f"channel needs {len(tracks) + extra} tracks, has {len(tracks)}")
+        graph = {}
+        for column in columns:
+            if column.top and column.bottom and column.top != column.bottom:
+                graph.setdefault(column.top, set()).add(column.bottom)
+                graph.setdefault(column.bottom, set())
+        cycle = _find_cycle({net: tuple(sorted(below)) for net, below in graph.items()}) or crowd
+        raise RoutingError(f"vertical constraint cycle through {', '.join(sorted(set(cycle)))} "
+                           f"cannot be broken by a dogleg")
+
+    # Trunks, one for each run of segments on one track
+    trunks = []
+    landing = {}
+    for net in trunk_nets:
+        segments = model.segments[net]
+        run = [segments[0]]
+        for segment in segments[1:] + [None]:
+            if segment is not None and levels[segment] == levels[run[0]]:
+                run.append(segment)
+                continue
+            level = levels[run[0]]
+            trunks.append(Trunk(net=net, track=level, y=tracks[level],
+                                left=run[0].left - end_extension,
+                                right=run[-1].right + end_extension))
+            run = [segment]
+        for segment in segments:
+            for x in (segment.left, segment.right):
+                landing.setdefault((net, x), set()).add(tracks[levels[segment]])
+    trunks.sort(key=lambda trunk: (trunk.track, trunk.left, trunk.net))
+
+    # Branches
+    reach = spacing + branch_width / 2
+    branches = []
+    for net in trunk_nets:
+        for index in net_columns[net]:
+            column = columns[index]
+            low = bottom_y if column.low is None else column.low
+            high = top_y if column.high is None else column.high
+            found = sorted(landing[(net, column.x)])
+            lowest, highest = found[0], found[-1]
+            if column.top == net:
+                layer = "poly" if column.poly else _metal_layer(
+                    net, column.x, highest, high, trunks, reach)
+                branches.append(Branch(net, column.x, highest, high, layer))
+            if column.bottom == net:
+                layer = "poly" if column.poly else _metal_layer(
+                    net, column.x, low, lowest, trunks, reach)
+                branches.append(Branch(net, column.x, low, lowest, layer))
+            if highest > lowest:
+                layer = "poly" if column.poly else _metal_layer(
+                    net, column.x, lowest, highest, trunks, reach)
+                branches.append(Branch(net, column.x, lowest, highest, layer))
+        for column in columns:
+            if column.dogleg and (net, column.x) in landing:
+                found = sorted(landing[(net, column.x)])
+                if found[-1] > found[0]:
+                    branches.append(Branch(net, column.x, found[0], found[-1], "metal2"))
+
+    for net in straight_nets:
+        column = columns[net_columns[net][0]]
+        low = bottom_y if column.low is None else column.low
+        high = top_y if column.high is None else column.high
+        layer = "poly" if column.poly else _metal_layer(
+            net, column.x, low, high, trunks, reach)
+        branches.append(Branch(net, column.x, low, high, layer))
+
+    branches.sort(key=lambda branch: (branch.x, branch.low, branch.high, branch.net))
+    _check_metal2(branches, columns)
+    return Route(trunks=tuple(trunks), branches=tuple(branches),
+                 tracks_used=len({trunk.track for trunk in trunks}))
+
+
+def route_channel(columns, tracks, *, bottom_y, top_y, contact_tracks=None,
+                  extents=None, end_extension=0.145, branch_width=0.16,
+                  spacing=0.18, obstacles=(), trunk_width=0.21, exact=False) -> Route:
+    """Left-edge tracks with greedy doglegs first, then an exact assignment.
+
+    The left-edge result is kept wherever it routes, because the row cells were drawn
+    with it and their pin access rests on where it puts the trunks. A channel it cannot
+    route goes to the exact assignment, and a failure of both reports the exact count.
+    exact skips the left-edge attempt, for a cell whose left-edge routing built no cell."""
+    columns = list(columns)
+    tracks = [float(y) for y in tracks]
+    extents = dict(extents or {})
+    _check_inputs(columns, tracks, bottom_y, top_y, contact_tracks, extents,
+                  end_extension, branch_width, spacing)
+    if contact_tracks is not None:
+        contact_tracks = frozenset(contact_tracks)
+    options = dict(bottom_y=bottom_y, top_y=top_y, contact_tracks=contact_tracks,
+                   extents=extents, end_extension=end_extension, branch_width=branch_width,
+                   spacing=spacing, obstacles=obstacles, trunk_width=trunk_width)
+    if exact:
+        return _route_exact(columns, tracks, **options)
+    try:
+        return _route_greedy(columns, tracks, **options)
+    except RoutingError as greedy:
+        try:
+            return _route_exact(columns, tracks, **options)
+        except RoutingError as exact:
+            # the same shortage keeps the left-edge message, which names where it ran out
+            counts = [re.search(r"needs (\d+) tracks", str(error)) for error in (greedy, exact)]
+            if all(counts) and counts[0].group(1) == counts[1].group(1):
+                raise greedy from None
+            raise exact from None

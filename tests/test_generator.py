@@ -209,9 +209,6 @@ def test_chain_joining_two_nets_names_the_devices():
 
 # PIN ACCESS
 
-@pytest.mark.xfail(raises=cellgen.CellError, strict=True,
-                   reason="PMOS contact straps block the top track near B1, so the Y dogleg "
-                          "around the B1 contact needs 5 tracks and the channel has 4")
 def test_input_gate_between_wired_columns_keeps_pin_access():
     drawing = build.draw("rg_a21oi_row", CASES / "aoi")
 
@@ -237,8 +234,10 @@ def test_double_height_crosses_the_rail_on_metal2(folder, name):
     assert {("VSS", 0.0), ("VDDV", middle), ("VSS", 7.56)} <= rails
 
     assert len(drawing.crossings) >= 2
-    for net, x in drawing.crossings.items():
-        across = [s for s in drawing.on(tech.METAL2, net) if s.y0 < middle < s.y1]
+    for crossing in drawing.crossings:
+        net, x = crossing.net, crossing.x
+        across = [s for s in drawing.on(tech.METAL2, net) if s.y0 < middle < s.y1
+                  and abs((s.x0 + s.x1) / 2 - x) < 1e-6]
         assert len(across) == 1, net
         assert on_vertical_track((across[0].x0 + across[0].x1) / 2)
         assert abs((across[0].x0 + across[0].x1) / 2 - x) < 1e-6

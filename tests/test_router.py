@@ -135,3 +135,38 @@ def test_metal2_area():
 def test_garbled_input(columns, tracks, extents):
     with pytest.raises(ValueError):
         route(columns, tracks=tracks, extents=extents)
+
+
+# EXACT TRACK ASSIGNMENT
+
+def left_edge_miss():
+    """Three tracks hold this channel, but the left-edge packing needs four."""
+    return [Column(0.0, top="D"), Column(0.6, top="A", bottom="A"),
+            Column(1.2, top="E", bottom="E"), Column(1.8, bottom="A"),
+            Column(2.4, top="D"), Column(3.0, top="E", bottom="C"),
+            Column(3.6, top="E", bottom="C")]
+
+
+def test_exact_assignment_routes_where_left_edge_does_not():
+    tracks = (1.0, 1.5, 2.0)
+    result = route(left_edge_miss(), tracks=tracks)
+
+    assert result.tracks_used <= 3
+    assert_constraints_hold(left_edge_miss(), result)
+    assert route(left_edge_miss(), tracks=tracks, exact=True) == result
+
+
+def test_exact_assignment_reports_its_shortage():
+    with pytest.raises(RoutingError, match="channel needs 3 tracks, has 2"):
+        route(left_edge_miss(), tracks=(1.0, 2.0), exact=True)
+
+
+def test_exact_assignment_keeps_one_dogleg_on_a_free_track():
+    # A and B cross over between their two columns, so one of them jogs at x = 0.6
+    columns = [Column(0.0, top="A", bottom="B"), Column(0.6, dogleg=True),
+               Column(1.2, top="B", bottom="A")]
+    result = route(columns, tracks=(1.0, 1.5, 2.0), exact=True)
+
+    jogs = [branch for branch in result.branches if branch.x == 0.6]
+    assert len(jogs) == 1 and jogs[0].layer == "metal2"
+    assert_constraints_hold([columns[0], columns[2]], result)

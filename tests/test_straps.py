@@ -238,22 +238,19 @@ def test_contact_choices_stop_at_the_limit():
 
 def test_failure_names_both_attempts():
     with pytest.raises(cellgen.CellError) as error:
-        build.draw("rg_nand2_2", CASES)
-    assert str(error.value).startswith("rg_nand2_2: with poly straps, ")
+        build.draw("rg_xor2_logic", CASES.parent / "generator" / "routes")
+    assert str(error.value).startswith("rg_xor2_logic: with poly straps, ")
     assert "; without them, " in str(error.value)
 
 
-@pytest.mark.xfail(raises=cellgen.CellError, strict=True,
-                   reason="neither placement leaves two access points on both inputs of a "
-                          "two-finger NAND, because the placer does not score pin access")
+@pytest.mark.xfail(raises=AssertionError, strict=True,
+                   reason="the two-finger NAND builds only with its wired columns moved out "
+                          "and an exact track assignment, in 7 sites")
 def test_two_finger_nand():
     drawing = build.draw("rg_nand2_2", CASES)
     assert tp.sites(drawing.width) <= 6
 
 
-@pytest.mark.xfail(raises=cellgen.CellError, strict=True,
-                   reason="full-band output gates take their contacts on track 4, and the "
-                          "x1 input gate beside them finds no other contact track")
 def test_full_band_output_buffer():
     drawing = build.draw("rg_buf_full_band", CASES)
     assert tp.sites(drawing.width) <= 7
