@@ -124,12 +124,14 @@ Each half of a cell is one channel. Gate columns branch on poly, which passes un
 - A column whose NMOS and PMOS gates are different nets (a transmission gate) is drawn with split poly. Its two contacts stand at least two tracks apart, because two 0.31 um poly pads on neighbouring tracks would leave 0.11 um, under Gat.b.
 - A contacted gate stands at the contacted pitch (0.255 um) beside a diffusion column that carries a signal on one side only, and the router keeps the gate's contact above that column's NMOS net and below its PMOS net, so the contact never meets the column's branch. Beside a column whose signal runs across the channel the gate moves out to 0.405 um. A cell that does not route at these pitches is placed again with every wired column at 0.405 um.
 - A net may dogleg at one of its own columns (at a gate column the poly then carries a contact on each track, with the pads joined) or on a free vertical track between two of its columns, where the jog is a Metal2 segment with a Via1 on each trunk. Doglegs are taken first to break cycles of the vertical constraints and then to shorten the longest chain of them below the track count.
-- A failure names the cell, the net and the column, for example "net Y finds no track at column 3 (x = 0.720 um): channel needs 5 tracks, has 4".
+- Tracks are first packed left-edge, with doglegs taken greedily. Where that fails, or where its cell fails later (a pin left without access), every trunk segment of the channel gets its track from an exact assignment: OR-Tools CP-SAT with one worker, seed 0 and a deterministic time limit, which a channel that it does not decide fails. It keeps every constraint above, allows one jog on each free vertical track, and takes the fewest jogs.
+- A failure names the cell, the net and the column, for example "net Y finds no track at column 3 (x = 0.720 um): channel needs 5 tracks, has 4". The count is the least with which the exact assignment routes.
+- A stack's middle node (a net of one diffusion column and one row only) gets no contact, because its two devices are joined in the diffusion.
 
 Double height
 -------------
 
-A double-height cell is 7.56 um tall on rg_site_dh. It has VSS rails at y = 0 and 7.56 um, the VDDV rail at 3.78 um with the VDD Metal3 line over it, and one NWell and one pSD band from 1.75 to 5.81 um. Each half is placed, drawn and routed as a single row in its own coordinates, and the upper half is mirrored about y = 3.78 um, so the straps and channel of each half are computed for that half. A net found in both halves gets one vertical track, chosen to need the least trunk extension in both halves and not under any diffusion column, and a Metal2 segment with a Via1 on each half's trunk crosses the rail. No poly crosses under the rail yet. The recipe of a double-height cell gives each half's chains (the note Cells, section Floorplan of rg_xedff_1).
+A double-height cell is 7.56 um tall on rg_site_dh. It has VSS rails at y = 0 and 7.56 um, the VDDV rail at 3.78 um with the VDD Metal3 line over it, and one NWell and one pSD band from 1.75 to 5.81 um. Each half is placed, drawn and routed as a single row in its own coordinates, and the upper half is mirrored about y = 3.78 um, so the straps and channel of each half are computed for that half. A net found in both halves has a home half, which keeps one trunk for it (the half where it spans further, unless the recipe names the home). In the other half its columns are grouped where they stand within 1.0 um of each other, and each group gets its own trunk. Each group crosses the rail on its own vertical track, chosen to need the least trunk extension and not under any diffusion column, as a Metal2 segment with a Via1 on the two trunks it joins. No poly crosses under the rail yet. The recipe of a double-height cell gives each half's chains (the note Cells, section Floorplan of rg_xedff_1).
 
 No double-height cell is in the library yet. Two double-height cases of the generator tests (rg_mux2_dh, with split poly, and rg_nor2b_dh, from tests/cases/generator) were drawn on commit aec5dab with the later fixes of the working tree and run through `signoff run --only drc,lvs,lef,abutment` on a scratch configuration that listed them with rg_tap_1 and the library's settings. drc, lvs, lef and abutment passed. The same run had found M1.d on the short trunks of row R6 of the note Design review before they were lengthened, and rg_xor2_dh, which cannot lengthen one of them, is now refused by the generator.
 

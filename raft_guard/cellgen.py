@@ -674,7 +674,8 @@ def _draw_diffusion_contacts(drawing, columns, rows):
         if column.kind != "D":
             continue
         for kind, net in (("n", column.nmos), ("p", column.pmos)):
-            if net is None:
+            if net is None or net in column.lone:
+                # the middle of a stack joins its two devices in the diffusion alone
                 continue
             span = rows[kind][column.x]
             if net == RAIL_NETS[kind]:

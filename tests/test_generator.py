@@ -276,3 +276,14 @@ def test_cross_edge_flop_floorplan_routes(repo_root, tmp_path):
 
     assert drawing.height == tp.DOUBLE_HEIGHT
     assert tp.sites(drawing.width) <= 18
+
+
+# NETS OF ONE COLUMN
+
+def test_net_in_both_rows_of_one_column_is_joined():
+    drawing = build.draw("rg_tg2", CASES / "series")
+
+    across = [shape for shape in drawing.shapes
+              if shape.net == "X" and shape.layer in (tech.METAL1, tech.METAL2)
+              and shape.y0 < 1.0 and shape.y1 > 2.6]
+    assert across
