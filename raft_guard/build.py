@@ -77,6 +77,10 @@ def main(argv=None):
                 raise
             failed.append(str(error))
             continue
+        except ValueError as error:
+            # a generator fault on one cell is reported with the others, not a crash
+            failed.append(f"{name}: generator fault: {error}")
+            continue
         write_gds(drawing, out / "gds" / f"{name}.gds")
         lef.write_cell(drawing, out / "lef" / f"{name}.lef")
         metal2 = drawing.area(technology.METAL2)

@@ -1,6 +1,8 @@
 import math
 from dataclasses import dataclass, field, replace
 
+import gdstk
+
 from . import devices, placer, router
 from . import technology as tech
 from . import template as tp
@@ -480,7 +482,14 @@ def _rail_crossings(name, halves, width, homes=None):
     they stand close together, and each group gets its own trunk and its own crossing,
     so a net that the home half carries anyway takes no long trunk in the far half.
     Tracks under a diffusion column are left to the channels' own Metal2 branches."""
-    nets = [{net for column in columns for net in _nets(column)} for columns in halves]
+    # only the columns the router sees: a strap gate without a contact is served by its
+    # strap's contact, and a stack's middle node has no branch
+    def visible(column):
+        if column.kind == "G":
+            return _nets(column) if column.contact else set()
+        return _nets(column) - column.lone
+
+    nets = [{net for column in columns for net in visible(column)} for columns in halves]
     shared = sorted((nets[0] & nets[1]) - set(SUPPLIES))
     busy = {column.x for columns in halves for column in columns if column.kind == "D"}
     free = [x for x in tp.vertical_tracks(width)
@@ -489,7 +498,7 @@ def _rail_crossings(name, halves, width, homes=None):
     crossings, taken = [], set()
     for net in shared:
         places = [[(column.x, index) for index, column in enumerate(columns)
-                   if net in _nets(column)] for columns in halves]
+                   if net in visible(column)] for columns in halves]
         spans = [max(x for x, _ in found) - min(x for x, _ in found) for found in places]
         home = 0 if (spans[0], len(places[0])) >= (spans[1], len(places[1])) else 1
         if net in homes:
@@ -831,6 +840,38 @@ def _metal2_branch(drawing, branch, lands):
     # from a trunk on the track next to the contact row
     for y in (branch.low, branch.high):
         devices.via1(drawing, branch.x, y, branch.net, vertical=False, metal2_vertical=True)
+        if not lands(branch.net, branch.x, y):
+            _strap_pad(drawing, branch.x, y, branch.net)
+
+
+def _strap_pad(drawing, x, y, net):
+    """A Via1 pad on a diffusion strap, made up to M1.d with a strip along the strap.
+
+    A one-contact strap under a Metal2 branch has no other Metal1 of its net. The strip
+    stays M1.b clear of the rail and of the nearest channel track."""
+    near = [shape for shape in drawing.on(tech.METAL1, net)
+            if shape.x0 <= x + 0.3 and shape.x1 >= x - 0.3 and shape.y0 <= y + 0.8 and
+            shape.y1 >= y - 0.8]
+    merged = gdstk.boolean([gdstk.rectangle((s.x0, s.y0), (s.x1, s.y1)) for s in near], [], "or")
+    if any(polygon.contain((x, y)) and polygon.area() >= RULES["M1.d"] - 1e-9
+           for polygon in merged):
+        return
+    width = tp.TRUNK_WIDTH
+    length = TRUNK_LENGTH
+    pad = RULES["V1.a"] / 2 + RULES["V1.c"]
+    rail = tp.RAIL_WIDTH / 2 + RULES["M1.b"]
+    trunk = tp.TRUNK_WIDTH / 2 + RULES["M1.b"]
+    if y < tp.ROW_HEIGHT / 2:
+        floor, ceiling = rail, tp.track_y(tp.CHANNEL_TRACKS[0]) - trunk
+        low = max(floor, y + pad - length)
+        if low > min(ceiling - length, y - pad) + 1e-9:
+            raise CellError(f"{drawing.name}: no room for the strap pad of {net} at x = {x}")
+    else:
+        floor, ceiling = tp.track_y(tp.CHANNEL_TRACKS[-1]) + trunk, tp.ROW_HEIGHT - rail
+        low = min(ceiling - length, y - pad)
+        if low < max(floor, y + pad - length) - 1e-9:
+            raise CellError(f"{drawing.name}: no room for the strap pad of {net} at x = {x}")
+    drawing.rect(tech.METAL1, x - width / 2, low, x + width / 2, low + length, net)
 
 
 def _gate_tracks(drawing, column, tracks):

@@ -512,6 +512,7 @@ def _check_metal2(branches, columns):
 # EXACT TRACK ASSIGNMENT
 
 SOLVER_LIMIT = 20.0   # deterministic time units of CP-SAT for one channel, one worker
+SHORTAGE_SOLVES = 3   # solves with more tracks that count a shortage for its message
 
 
 @dataclass(frozen=True)
@@ -799,7 +800,8 @@ def _route_exact(columns, tracks, *, bottom_y, top_y, contact_tracks, extents,
             poly = [net for net in crowd if any(columns[i].poly for i in net_columns[net])]
             raise RoutingError(f"poly net {', '.join(poly) or crowd[0]} cannot reach a contact "
                                f"track at column {index} (x = {column.x:.3f} um)")
-        for extra in range(1, 7):
+        # a few more solves only to word the error, so their count is kept small
+        for extra in range(1, SHORTAGE_SOLVES + 1):
             if attempt(len(tracks) + extra)[1] is not None:
                 raise RoutingError(
                     f"net {crowd[0]} finds no track at column {index} (x = {column.x:.3f} um): "
@@ -809,7 +811,12 @@ def _route_exact(columns, tracks, *, bottom_y, top_y, contact_tracks, extents,
             if column.top and column.bottom and column.top != column.bottom:
                 graph.setdefault(column.top, set()).add(column.bottom)
                 graph.setdefault(column.bottom, set())
-        cycle = _find_cycle({net: tuple(sorted(below)) for net, below in graph.items()}) or crowd
+        cycle = _find_cycle({net: tuple(sorted(below)) for net, below in graph.items()})
+        if cycle is None:
+            raise RoutingError(
+                f"net {crowd[0]} finds no track at column {index} (x = {column.x:.3f} um): "
+                f"channel needs more than {len(tracks) + SHORTAGE_SOLVES} tracks, "
+                f"has {len(tracks)}")
         raise RoutingError(f"vertical constraint cycle through {', '.join(sorted(set(cycle)))} "
                            f"cannot be broken by a dogleg")
 

@@ -287,3 +287,13 @@ def test_net_in_both_rows_of_one_column_is_joined():
               if shape.net == "X" and shape.layer in (tech.METAL1, tech.METAL2)
               and shape.y0 < 1.0 and shape.y1 > 2.6]
     assert across
+
+
+def test_upper_half_strap_stays_in_its_own_channel():
+    drawing = build.draw("rg_strapsplit", CASES / "double")
+
+    straps = [shape for shape in drawing.on(tech.GATPOLY) if shape.x1 - shape.x0 > 0.4]
+    assert straps
+    top = drawing.height
+    for shape in straps:
+        assert top - tp.PMOS_BAND[0] < shape.y0 and shape.y1 < top - tp.NMOS_BAND[1], shape
