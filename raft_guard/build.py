@@ -36,7 +36,8 @@ def draw(name, cells_dir=Path("cells")):
         drawing = cellgen.build_logic(name, subckt, settings.get("sites"))
     elif kind == "floorplan":
         drawing = cellgen.build_floorplan(name, subckt, settings.get("half"),
-                                          settings.get("sites"), settings.get("home"))
+                                          settings.get("sites"), settings.get("home"),
+                                          settings.get("align"))
     elif kind == "tap":
         drawing = cellgen.build_tap(name, settings["sites"])
     elif kind == "fill":

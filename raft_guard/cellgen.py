@@ -38,6 +38,8 @@ class Column:
     contact: bool = True    # G: carries its own gate contact
     strap: int | None = None  # G: index of its strap run
     lone: set = field(default_factory=set)  # D: nets found in no other column
+    linked: bool = False    # G: PMOS poly runs under the VDDV rail to the other half
+    fed: bool = False       # G: its PMOS gate takes no contact, the linked poly serves it
 
 
 # GEOMETRY OF ONE ROW PAIR
@@ -112,7 +114,7 @@ def _contacted(column):
     return column.kind == "G" and column.contact
 
 
-def _place_x(columns, snapped=frozenset(), wide=False):
+def _place_x(columns, snapped=frozenset(), wide=False, floors=None):
     """Column x from the left edge; columns in snapped move right onto a vertical track.
 
     A contacted gate stands at the contacted pitch beside a wired diffusion column unless
@@ -131,6 +133,8 @@ def _place_x(columns, snapped=frozenset(), wide=False):
             else:
                 step = CONTACT_TO_GATE
             x += step
+        if floors and index in floors:
+            x = max(x, floors[index])
         if index in snapped:
             x = _next_vertical(x)
         column.x = snap(x)
@@ -270,11 +274,13 @@ def build_logic(name, subckt, sites=None):
 
 # CELLS FROM A FLOORPLAN
 
-def build_floorplan(name, subckt, halves, sites=None, homes=None):
+def build_floorplan(name, subckt, halves, sites=None, homes=None, align=()):
     """A cell whose chains the recipe gives, one half or two (lower half first).
 
     homes names the half (lower or upper) that carries the trunk of a net found in both;
-    by default it is the half where the net spans further."""
+    by default it is the half where the net spans further. align pairs a PMOS of the lower
+    half with a PMOS of the upper half on the same gate net: their gate columns share x
+    and one poly runs between them under the VDDV rail."""
     _check_devices(name, subckt)
     if not isinstance(halves, list) or len(halves) not in (1, 2):
         raise CellError(f"{name}: a floorplan recipe gives one or two [[half]] tables")
@@ -306,7 +312,47 @@ def build_floorplan(name, subckt, halves, sites=None, homes=None):
     homes = homes or {}
     if any(side not in sides for side in homes.values()):
         raise CellError(f"{name}: a home is lower or upper")
-    return _lay_out(name, subckt, rows, sites, {net: sides[side] for net, side in homes.items()})
+    pairs = _link_columns(name, rows, align or ())
+    return _lay_out(name, subckt, rows, sites, {net: sides[side] for net, side in homes.items()},
+                    pairs)
+
+
+def _link_columns(name, rows, align):
+    """Gate column pairs (lower index, upper index) that share a poly under the rail.
+
+    The column of the half with fewer other columns of the net loses its contact, since
+    the poly serves it from the other half."""
+    if align and len(rows) != 2:
+        raise CellError(f"{name}: align needs two halves")
+    pairs = []
+    for pair in align:
+        if len(pair) != 2:
+            raise CellError(f"{name}: align takes pairs of PMOS device names")
+        found = []
+        for half, device in enumerate(pair):
+            index = next((i for i, column in enumerate(rows[half]) if column.kind == "G" and
+                          column.pmos is not None and column.pmos.device.name == device), None)
+            if index is None:
+                raise CellError(f"{name}: {device} is no PMOS gate of the "
+                                f"{('lower', 'upper')[half]} half")
+            found.append(index)
+        lower, upper = (rows[half][index] for half, index in enumerate(found))
+        net = lower.pmos.device.gate
+        if upper.pmos.device.gate != net:
+            raise CellError(f"{name}: {pair[0]} and {pair[1]} have different gate nets")
+        if lower.strap is not None or upper.strap is not None:
+            raise CellError(f"{name}: {pair[0]} or {pair[1]} is in a poly strap, which a "
+                            "linked column may not join")
+        counts = [sum(1 for column in columns if net in _nets(column)) for columns in rows]
+        far = 1 if counts[0] >= counts[1] else 0
+        column = rows[far][found[far]]
+        column.fed = True
+        if column.nmos is None or column.nmos.device.gate == net:
+            column.contact = False
+        for half, index in enumerate(found):
+            rows[half][index].linked = True
+        pairs.append(tuple(found))
+    return pairs
 
 
 def contact_choices(sizes, limit):
@@ -343,21 +389,21 @@ def _build_logic(name, subckt, sites, placement, runs, ranks):
 SNAP_PASSES = 6   # placements tried while Metal2 branches move onto vertical tracks
 
 
-def _lay_out(name, subckt, halves, sites, homes=None):
+def _lay_out(name, subckt, halves, sites, homes=None, pairs=()):
     """The cell at the contacted gate pitch, or with wired columns moved out if that
     placement does not route."""
     _mark_lone(halves, set(subckt.ports))
     try:
-        return _lay_out_at(name, subckt, halves, sites, wide=False, homes=homes)
+        return _lay_out_at(name, subckt, halves, sites, wide=False, homes=homes, pairs=pairs)
     except CellError as tight:
         try:
-            return _lay_out_at(name, subckt, halves, sites, wide=True, homes=homes)
+            return _lay_out_at(name, subckt, halves, sites, wide=True, homes=homes, pairs=pairs)
         except CellError as wide:
             # a left-edge route can leave a pin without access where an exact one does not
             for spread in (False, True):
                 try:
                     return _lay_out_at(name, subckt, halves, sites, wide=spread, homes=homes,
-                                       exact=True)
+                                       exact=True, pairs=pairs)
                 except CellError:
                     pass
             if str(wide) == str(tight):
@@ -366,21 +412,25 @@ def _lay_out(name, subckt, halves, sites, homes=None):
                             f"{str(wide).removeprefix(name + ': ')}") from None
 
 
-def _lay_out_at(name, subckt, halves, sites, wide, homes=None, exact=False):
+def _lay_out_at(name, subckt, halves, sites, wide, homes=None, exact=False, pairs=()):
     """Places, draws and routes each half, then joins the halves across the VDDV rail.
 
     A diffusion branch that the router sends to Metal2 must stand on a vertical track,
     so its column is snapped to one and the half is placed and routed again."""
     snapped = [set() for _ in halves]
     for _ in range(SNAP_PASSES):
-        extents = [_place_x(columns, frozenset(snapped[index]), wide)
-                   for index, columns in enumerate(halves)]
+        extents = _place_halves(name, halves, snapped, wide, pairs)
         needed = sites_for(max(extents))
         if sites is not None and sites < needed:
             raise CellError(f"{name}: needs {needed} sites, recipe gives {sites}")
         width = round((sites or needed) * tp.SITE_WIDTH, 4)
-        for index, columns in enumerate(halves):
-            _shift(columns, width, extents[index], bool(snapped[index]))
+        if pairs:
+            # one shift for both halves keeps the linked columns above each other
+            for columns in halves:
+                _shift(columns, width, max(extents), any(snapped))
+        else:
+            for index, columns in enumerate(halves):
+                _shift(columns, width, extents[index], bool(snapped[index]))
         crossings = _rail_crossings(name, halves, width, homes) if len(halves) == 2 else []
 
         parts, routes = [], []
@@ -418,6 +468,29 @@ def _lay_out_at(name, subckt, halves, sites, wide, homes=None, exact=False):
     drawing.routes = routes
     drawing.crossings = crossings
     return drawing
+
+
+ALIGN_PASSES = 50   # placements of both halves while linked columns line up
+
+
+def _place_halves(name, halves, snapped, wide, pairs):
+    """Both halves placed, each linked column moved right until its partner stands at
+    the same x."""
+    floors = [{} for _ in halves]
+    for _ in range(ALIGN_PASSES):
+        extents = [_place_x(columns, frozenset(snapped[index]), wide, floors[index])
+                   for index, columns in enumerate(halves)]
+        moved = False
+        for lower, upper in pairs:
+            xs = (halves[0][lower].x, halves[1][upper].x)
+            if abs(xs[0] - xs[1]) < 1e-6:
+                continue
+            behind = 0 if xs[0] < xs[1] else 1
+            floors[behind][(lower, upper)[behind]] = max(xs)
+            moved = True
+        if not moved:
+            return extents
+    raise CellError(f"{name}: linked columns did not line up after {ALIGN_PASSES} placements")
 
 
 def _shift(columns, width, extent, snapped):
@@ -486,7 +559,11 @@ def _rail_crossings(name, halves, width, homes=None):
     # strap's contact, and a stack's middle node has no branch
     def visible(column):
         if column.kind == "G":
-            return _nets(column) if column.contact else set()
+            if not column.contact:
+                return set()
+            if column.fed and column.pmos:
+                return {column.nmos.device.gate} if column.nmos else set()
+            return _nets(column)
         return _nets(column) - column.lone
 
     nets = [{net for column in columns for net in visible(column)} for columns in halves]
@@ -676,6 +753,9 @@ def _draw_gate(drawing, column, spans):
     column.poly_span = (spans["n"][1] + cap if "n" in spans else None,
                         spans["p"][0] - cap if "p" in spans else None)
     column.split = len(set(nets.values())) == 2
+    if column.linked:
+        # up to the mirror line, where the other half's poly meets it
+        devices.gate(drawing, column.x, spans["p"][1], tp.ROW_HEIGHT, nets["p"])
 
 
 def _draw_diffusion_contacts(drawing, columns, rows):
@@ -724,7 +804,7 @@ def _route(drawing, columns, rows, extents, aliases=None, reserved=(), exact=Fal
                 route_columns.append(router.Column(column.x, top=top, bottom=bottom,
                                                    low=low, high=high))
         elif column.contact:
-            top = column.pmos.device.gate if column.pmos else None
+            top = column.pmos.device.gate if column.pmos and not column.fed else None
             bottom = column.nmos.device.gate if column.nmos else None
             top, bottom = rename.get(top, top), rename.get(bottom, bottom)
             beside = tuple(other.x for other in (columns[index - 1], columns[index + 1])

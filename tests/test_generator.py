@@ -297,3 +297,18 @@ def test_upper_half_strap_stays_in_its_own_channel():
     top = drawing.height
     for shape in straps:
         assert top - tp.PMOS_BAND[0] < shape.y0 and shape.y1 < top - tp.NMOS_BAND[1], shape
+
+
+# POLY UNDER THE RAIL
+
+def test_linked_gates_share_one_poly_under_the_rail():
+    drawing = build.draw("rg_buf2_link", CASES / "linked")
+
+    assert drawing.crossings == []
+    middle = tp.ROW_HEIGHT
+    poly = [shape for shape in drawing.on(tech.GATPOLY)
+            if shape.net == "A" and shape.y0 < middle < shape.y1]
+    assert len({(shape.x0, shape.x1) for shape in poly}) == 1
+    low = min(shape.y0 for shape in drawing.on(tech.GATPOLY) if shape.x0 == poly[0].x0)
+    high = max(shape.y1 for shape in drawing.on(tech.GATPOLY) if shape.x0 == poly[0].x0)
+    assert low < tp.NMOS_BAND[0] and high > drawing.height - tp.NMOS_BAND[0]
