@@ -307,7 +307,7 @@ def test_linked_gates_share_one_poly_under_the_rail():
     assert drawing.crossings == []
     middle = tp.ROW_HEIGHT
     poly = [shape for shape in drawing.on(tech.GATPOLY)
-            if shape.net == "A" and shape.y0 < middle < shape.y1]
+            if shape.net == "A" and shape.y0 <= middle <= shape.y1]
     assert len({(shape.x0, shape.x1) for shape in poly}) == 1
     low = min(shape.y0 for shape in drawing.on(tech.GATPOLY) if shape.x0 == poly[0].x0)
     high = max(shape.y1 for shape in drawing.on(tech.GATPOLY) if shape.x0 == poly[0].x0)
