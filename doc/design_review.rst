@@ -13,6 +13,8 @@ Rows P1 to P4 are the findings of the review of the poly straps, which joined th
 
 Rows G1 to G5 are the findings of the review of the rewritten section Layout generator of the plan (Design review of the architecture, second table). Their fixes are in the plan, and the rows below say how far the generator of this release follows them.
 
+Rows F1 to F8 are the findings of a third fresh review, of the exact track assignment and the rail crossings by group (both coded before the review) and of a proposed five-track channel (not coded). The reviewer ran the kit's KLayout deck on rectangles of its own for the proposed geometry. The five-track channel was not adopted, so its rows stand as reasons against it.
+
 Rows R1 to R6 are the findings of a fresh review of that generator as coded, which again came after the code and not before it. The reviewer had the requirements, the plan, a description of the change with its departures from the plan, and the code. It ran the generator on netlists of its own, the router on 20,000 random channels, the kit's KLayout DRC on about ten cells, and an annealing search of about 3,000 flop recipes.
 
 .. list-table::
@@ -129,10 +131,50 @@ Rows R1 to R6 are the findings of a fresh review of that generator as coded, whi
      - low
      - The flow makes the tracks of every routing layer with an x offset of 0.24 um from the cell grid.
      - The block check tracks and its cases (tests/test_block.py), and signoff routed.
+   * - F1
+     - In the proposed five-track channel (0.16 um trunks at a 0.34 um pitch), a Via1 pad at the trunk end of a Metal2 diffusion branch comes 0.155 um from the trunk on the next track whenever that trunk is the one that crosses the branch (M1.b, shown with the kit's deck). The via exists only because of the assignment.
+     - high
+     - Not adopted. The channel keeps four 0.21 um tracks on the 0.42 um grid.
+     - The row template note, section Channel tracks.
+   * - F2
+     - A 0.24 um keep-off around such vias leaves two pads on neighbouring tracks 0.161 um apart.
+     - high
+     - Not adopted, as F1.
+     - As F1.
+   * - F3
+     - The obstacle check of a 0.16 um trunk allows the outer five-track tracks over NMOS of 0.62 um and under PMOS of 0.74 um, where a via pad comes within 0.175 um of a strap.
+     - medium
+     - Not adopted, as F1.
+     - As F1.
+   * - F4
+     - No 0.42 um grid line falls on the five-track trunks, so a pin between two other nets there got no access point.
+     - medium
+     - Not adopted, as F1.
+     - As F1.
+   * - F5
+     - A far-half group of a net made of a strap gate without its own contact had no pin for the router, which raised a ValueError that stopped the whole build (rg_strapsplit).
+     - medium
+     - Groups are made only of the columns the router sees (contacted gates and wired diffusion columns). A generator fault on one cell is listed with the other failed cells.
+     - test_upper_half_strap_stays_in_its_own_channel in tests/test_generator.py. rg_strapsplit passed the kit's DRC and LVS in the scratch run of the note Row template, section Double height.
+   * - F6
+     - TRUNK_LENGTH is derived from the 0.21 um trunk, too short for a 0.16 um trunk.
+     - medium
+     - Not adopted, as F1.
+     - As F1.
+   * - F7
+     - Off-grid trunks depart from the plan's row template.
+     - low
+     - Not adopted, as F1.
+     - As F1.
+   * - F8
+     - A cell can call the exact assignment many times (four layout attempts, six snap passes, two halves, and re-solves that only word an error), with no total budget.
+     - low
+     - The re-solves that count a shortage are capped at three. No budget per cell is kept yet. Each solve took 0.01 to 0.5 s in the runs made.
+     - None yet.
    * - G1
      - A gate contact at the contacted pitch meets its neighbour's Metal1 (rg_inv_1, the Y branch across tracks 3 to 5).
      - high
-     - Partly followed. The contact stays at 0.255 um beside a column with a signal on one side only, and the router keeps the contact above that column's NMOS net and below its PMOS net. Beside a column whose net runs across the channel the gate moves out to 0.405 um. The sideways contact on a poly pad is not drawn yet, which costs rg_xedff_1 about 4 sites.
+     - Partly followed. The contact stays at 0.255 um beside a column with a signal on one side only, and the router keeps the contact above that column's NMOS net and below its PMOS net. Beside a column whose net runs across the channel the gate moves out to 0.405 um. The sideways contact on a poly pad is not drawn yet, which costs the rg_xedff_1 floorplan about 4 sites.
      - signoff drc of every cell. The two double-height cases of tests/cases/generator passed the kit's DRC in a run of signoff on a scratch configuration (the note Row template, section Double height).
    * - G2
      - The channel capacity was overstated (tracks 2 and 7 beside signal straps, track 6 over wide PMOS).
@@ -152,18 +194,18 @@ Rows R1 to R6 are the findings of a fresh review of that generator as coded, whi
    * - G5
      - An input gate between two wired columns has no pin access (the AOI21 probe).
      - high
-     - Not fixed. The placer does not score pin access yet.
-     - The AOI21 case stays a listed miss in tests/test_generator.py, for now on its channel (5 tracks needed).
+     - Not fixed in the placer, which does not score pin access. A cell whose left-edge route leaves a pin without access is routed again with the exact assignment, and the AOI21 case now builds that way.
+     - test_input_gate_between_wired_columns_keeps_pin_access in tests/test_generator.py. rg_a21oi_row passed the kit's DRC and LVS in the scratch run of the note Row template, section Double height.
    * - R1
      - A net in both rows of one diffusion column and nowhere else (the middle of two transmission gates in series) was taken as needing no branch, and the cell built with its NMOS and PMOS straps unjoined.
      - high
      - A net needs no branch only if it lies in one row of one column.
-     - LVS would have caught it. No unit case of ours yet.
+     - test_net_in_both_rows_of_one_column_is_joined (rg_tg2) in tests/test_generator.py.
    * - R2
      - Two nets could take a Metal2 dogleg on the same free vertical track with overlapping spans, which shorts them (55 of 20,000 random channels).
      - high
      - A free track takes one dogleg, and a route with two nets' Metal2 within M2.b on one x is refused, naming the nets and the column.
-     - No unit case of ours yet.
+     - test_exact_assignment_keeps_one_dogleg_on_a_free_track in tests/test_router.py, for the exact assignment only.
    * - R3
      - When both branches of one diffusion column go to Metal2 and their trunks are on neighbouring tracks, the via pads face each other 0.13 um apart, under M2.b (154 of 20,000 random channels).
      - medium
@@ -177,13 +219,13 @@ Rows R1 to R6 are the findings of a fresh review of that generator as coded, whi
    * - R5
      - The strap of a diffusion column whose net is in no other column (the middle of a stack) is under M1.d for narrow devices, because it only grows towards the rail.
      - medium
-     - Not fixed. rg_xedff_1 has eight such nodes.
-     - The floorplan of rg_xedff_1 (listed miss), then signoff drc of rg_xedff_1.
+     - A stack's middle node (a net of one row of one diffusion column) now gets no contact and no strap.
+     - rg_tg2 and the other generator cases passed the kit's DRC in the scratch run of the note Row template, section Double height.
    * - R6
      - A trunk that carries only a gate contact and a rail crossing, or one end of a dogleg, is under M1.d.
      - medium
-     - Such a trunk is lengthened along its track where it is free, and the cell fails with a message where it is not. The strap and via pad under a Metal2 branch are not lengthened yet.
-     - The two double-height cases that passed the kit's DRC. rg_xor2_dh now fails with this message and is a listed miss.
+     - Such a trunk is lengthened along its track where it is free, and the cell fails with a message where it is not. A one-contact strap under a Metal2 branch gets a 0.21 um strip along it, clear of the rail and of the channel.
+     - The generator cases that passed the kit's DRC (rg_tg2 needed the strip). rg_xor2_dh fails with the message and is a listed miss.
    * - P1
      - The contact of a strap run was placed by a fixed order, with ties broken by column index, and a failure sent the whole cell to the layout without straps. A buffer with the input PMOS of sg13g2_buf_4 failed with one access point on A and was drawn in 10 sites, where 7 of the 8 contact choices of the same placement built in 9.
      - medium

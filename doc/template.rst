@@ -131,9 +131,15 @@ Each half of a cell is one channel. Gate columns branch on poly, which passes un
 Double height
 -------------
 
-A double-height cell is 7.56 um tall on rg_site_dh. It has VSS rails at y = 0 and 7.56 um, the VDDV rail at 3.78 um with the VDD Metal3 line over it, and one NWell and one pSD band from 1.75 to 5.81 um. Each half is placed, drawn and routed as a single row in its own coordinates, and the upper half is mirrored about y = 3.78 um, so the straps and channel of each half are computed for that half. A net found in both halves has a home half, which keeps one trunk for it (the half where it spans further, unless the recipe names the home). In the other half its columns are grouped where they stand within 1.0 um of each other, and each group gets its own trunk. Each group crosses the rail on its own vertical track, chosen to need the least trunk extension and not under any diffusion column, as a Metal2 segment with a Via1 on the two trunks it joins. No poly crosses under the rail yet. The recipe of a double-height cell gives each half's chains (the note Cells, section Floorplan of rg_xedff_1).
+A double-height cell is 7.56 um tall on rg_site_dh. It has VSS rails at y = 0 and 7.56 um, the VDDV rail at 3.78 um with the VDD Metal3 line over it, and one NWell and one pSD band from 1.75 to 5.81 um. Each half is placed, drawn and routed as a single row in its own coordinates, and the upper half is mirrored about y = 3.78 um, so the straps and channel of each half are computed for that half. A net found in both halves has a home half, which keeps one trunk for it (the half where it spans further, unless the recipe names the home). In the other half its columns are grouped where they stand within 1.0 um of each other, and each group gets its own trunk. Each group crosses the rail on its own vertical track, chosen to need the least trunk extension and not under any diffusion column, as a Metal2 segment with a Via1 on the two trunks it joins. The recipe of a double-height cell gives each half's chains (the note Cells, section Floorplan of rg_xedff_1).
 
-No double-height cell is in the library yet. Two double-height cases of the generator tests (rg_mux2_dh, with split poly, and rg_nor2b_dh, from tests/cases/generator) were drawn on commit aec5dab with the later fixes of the working tree and run through `signoff run --only drc,lvs,lef,abutment` on a scratch configuration that listed them with rg_tap_1 and the library's settings. drc, lvs, lef and abutment passed. The same run had found M1.d on the short trunks of row R6 of the note Design review before they were lengthened, and rg_xor2_dh, which cannot lengthen one of them, is now refused by the generator.
+A PMOS gate of the lower half and one of the upper half on the same net can share one poly column, which runs under the VDDV rail from one PMOS band to the other (the recipe's align pairs). Their columns stand at the same x, and the gate in the half with fewer other columns of the net takes no contact, because the poly serves it.
+
+No double-height cell is in the library yet. The generator cases of tests/cases/generator were drawn on the working tree after commit 692b028 and run through `signoff run --only drc,lvs,lef,abutment` on a scratch configuration (not committed) that listed them with rg_tap_1 and the library's settings:
+
+- rg_mux2_dh (split poly), rg_nor2b_dh, rg_strapsplit (a poly strap in the upper half), rg_buf2_link (a gate pair linked under the rail) and rg_a21oi_row (routed by the exact assignment) passed drc, lvs, lef and abutment.
+- rg_tg2 (two transmission gates in series) passed drc once one-contact straps under a Metal2 branch got their strip (row R6 of the note Design review). Its lvs item failed only on the port order, which that scratch configuration did not state.
+- Earlier runs found M1.d on short trunks before they were lengthened. rg_xor2_dh, which cannot lengthen one of them, is refused by the generator.
 
 Poly straps
 -----------
