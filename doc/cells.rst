@@ -232,7 +232,9 @@ signoff/pending until its part is built. The rules they set are:
 rg_xedff_1 schematic
 --------------------
 
-rg_xedff_1 is a rising-edge transmission-gate master-slave flop with a footed dynamic detector and an error latch. The detector compares the four copies D, ND, NM and M in two pull-down branches (D with NM, ND with M), so DYN falls when D moves inside the window CW, and ER clears the latch while it is high. Every device is a single finger with L = 0.13 um. It has no layout yet (section Floorplan of rg_xedff_1), and the widths below are the schematic's.
+rg_xedff_1 is a rising-edge transmission-gate master-slave flop with a footed dynamic detector and an error latch. The detector compares the four copies D, ND, NM and M in two pull-down branches (D with NM, ND with M), so DYN falls when D moves inside the window CW, and ER clears the latch while it is high. Every device is a single finger with L = 0.13 um. It has no layout yet (section Floorplan of rg_xedff_1).
+
+The widths follow the row template of the generator. Every device is at least 0.42 um wide, so that a signal contact fits clear of the rail (section Floorplan of rg_xedff_1). NMOS devices are at most 0.74 um and PMOS devices at most 0.72 um, except the Q output PMOS XP13 at 1.12 um.
 
 .. list-table::
    :header-rows: 1
@@ -242,40 +244,69 @@ rg_xedff_1 is a rising-edge transmission-gate master-slave flop with a footed dy
      - NMOS (W in um)
      - PMOS (W in um)
    * - Clock inverters (CLKB, CLKI)
-     - XN0, XN1: 0.52
-     - XP0, XP1: 0.72
+     - XN0: 0.52. XN1: 0.74
+     - XP0: 0.72. XP1: 0.52
    * - Input inverter (ND)
-     - XN2: 0.30
+     - XN2: 0.42
      - XP2: 0.72
    * - Delay (NDB, NDD)
-     - XN3, XN4: 0.30
-     - XP3: 0.30. XP4: 0.72
+     - XN3, XN4: 0.42
+     - XP3: 0.42. XP4: 0.72
    * - Master transmission gate
      - XN5: 0.52
-     - XP5: 0.52
+     - XP5: 0.72
    * - Master inverter (M)
      - XN6: 0.74
-     - XP6: 0.62
+     - XP6: 0.42
    * - Master feedback
-     - XN7, XN8: 0.30
-     - XP7, XP8: 0.30
+     - XN7, XN8: 0.42
+     - XP7, XP8: 0.42
    * - Slave transmission gate and inverter (SB)
      - XN9, XN10: 0.42
      - XP9: 0.42. XP10: 0.62
    * - Slave feedback
-     - XN11, XN12: 0.30
-     - XP11, XP12: 0.30
+     - XN11, XN12: 0.42
+     - XP11, XP12: 0.42
    * - Output inverter (Q)
      - XN13: 0.74
      - XP13: 1.12
    * - Detector
-     - footer XN14, branches XN15 to XN18: 0.74. DYNB inverter XN19: 0.30
-     - precharge XP14: 0.30. DYNB inverter XP15: 0.72. keeper XP16: 0.30
+     - footer XN14, branches XN15 to XN18: 0.74. DYNB inverter XN19: 0.42
+     - precharge XP14: 0.42. DYNB inverter XP15: 0.72. keeper XP16, XP21 in series: 0.42 each
    * - Error latch
-     - XN20, XN22: 0.42. XN21, XN23: 0.30
-     - XP17, XP18: 0.30. XP19, XP20: 0.72
+     - XN20 to XN23: 0.42
+     - XP17, XP18: 0.42. XP19, XP20: 0.72
 
-The DYNB inverter is skewed towards a high trip point and the keeper is at the smallest width allowed. Even so, a DC run at the slow corner with DYN held between 0.27 and 0.81 V gave 22 to 34 uA through the keeper against 42 to 55 uA through a branch of three 0.74 um devices. The Y half of the latch is narrow so that DYNB sees little load.
+The keeper is two PMOS devices in series (VDDV, XP21, KP, XP16, DYN), both gated by DYNB. A single keeper cannot be made weak enough at 0.42 um. A DC run at the slow corner with DYNB at 0 and DYN held at 0.27, 0.54 and 0.81 V gave the currents below, against a branch of three 0.74 um devices with their gates at VDD.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Device (uA at the slow corner)
+     - DYN 0.27 V
+     - DYN 0.54 V
+     - DYN 0.81 V
+   * - Single keeper, 0.30 um (earlier sizing)
+     - 33.6
+     - 30.3
+     - 22.2
+   * - Single keeper, 0.42 um
+     - 47.4
+     - 42.4
+     - 30.7
+   * - Series keeper, 0.42 um each
+     - 22.6
+     - 21.1
+     - 15.7
+   * - Branch
+     - 41.8
+     - 52.4
+     - 55.0
+
+A scratch copy of the schematic with one 0.42 um keeper in place of the pair, and the other widths of the table above, was run through the testbench below. It missed both slow pre-edge cases at both corners, and at the slow corner also the sharp falling pre-edge case and both post-edge cases. The DYNB inverter is skewed towards a high trip point, with XP15 at the largest and XN19 at the smallest width allowed. The Y half of the latch is at the smallest width so that DYNB sees little load.
+
+The master widths keep the settle time short now that the master feedback is wider. XP5 is at the largest PMOS width to pass a rising NDD to NM quickly, and the narrow XP6 lowers the trip point of the master inverter, so M starts to fall earlier after CLK falls. XP1 is narrow and XN1 wide to take load off CLKB and pull CLKI down sooner.
 
 Delay between ND and the master
 -------------------------------
@@ -290,23 +321,23 @@ The master transmission gate takes ND through two inverters (NDB, NDD) and not d
      - typ (ps)
      - slow (ps)
    * - D rising (nd_delay_rise_ps)
-     - 84.6
-     - 139.6
+     - 73.7
+     - 119.5
    * - D falling (nd_delay_fall_ps)
-     - 60.2
-     - 96.3
+     - 61.6
+     - 97.7
 
-The wide PMOS of the second inverter (XP4) drives the transmission gate, so the master settles quickly after CLK falls.
+Widening XN2, XP3 and XN4 to 0.42 um takes 11 ps (typ) and 20 ps (slow) off the rising delay, against 84.6 and 139.6 ps before the resize. The falling delay is 1.4 ps longer at both corners than the 60.2 and 96.3 ps before, mostly because the wider XP5 loads NDD. The wide PMOS of the second inverter (XP4) drives the transmission gate, so the master settles quickly after CLK falls.
 
 Window floor
 ------------
 
-The settle time is taken from the flop's CLK falling edge to the branch gate that was left high (NM after a rising D, M after a falling D) at 10 % of VDD, in the clean cycles of the testbench. It is 241 ps (rising D) and 255 ps (falling D) at the slow corner, and 155 ps and 164 ps at the typical corner. The floor of tau is the slowest settle time plus 50 ps of detector margin plus the 50 ps skew budget, which is 355 ps, and the testbench uses tau = 360 ps at both corners.
+The settle time is taken from the flop's CLK falling edge to the branch gate that was left high (NM after a rising D, M after a falling D) at 10 % of VDD, in the clean cycles of the testbench. It is 203 ps (rising D) and 246 ps (falling D) at the slow corner, and 132 ps and 159 ps at the typical corner, against 241, 255, 155 and 164 ps before the resize. The floor of tau is the slowest settle time plus 50 ps of detector margin plus the 50 ps skew budget, which is 346 ps. The testbench keeps tau = 360 ps at both corners.
 
 Testbench
 ---------
 
-benches/xedff.sp drives seven instances from ideal sources, each with 4 fF on Q and ERR. CW is an ideal copy of !CLK delayed by tau until rg_cwdly_1 exists. ER is released in the middle of the first CW low phase, and every case is checked in the second window or, for the clean cycles, in the second and third. The slow D edge is 300 ps from 20 to 80 %, a 500 ps linear ramp. The figures below were printed by `signoff sim signoff/raft_guard.toml xedff --schematic --corner typ` and `--corner slow` on commit 75958ce, with rg_xedff_1 listed among the cells of [library], which `signoff sim` needs. The committed configuration leaves it out until the cell has a layout, because every drawn check would otherwise fail on the missing files. The limits are the specification's.
+benches/xedff.sp drives seven instances from ideal sources, each with 4 fF on Q and ERR. CW is an ideal copy of !CLK delayed by tau until rg_cwdly_1 exists. ER is released in the middle of the first CW low phase, and every case is checked in the second window or, for the clean cycles, in the second and third. The slow D edge is 300 ps from 20 to 80 %, a 500 ps linear ramp. The figures below were printed by `signoff sim signoff/raft_guard.toml xedff --schematic --corner typ` and `--corner slow` on commit f63f30b, the resized schematic. `signoff sim` needs rg_xedff_1 among the cells of [library], so it was added there for these runs only. The committed configuration leaves it out until the cell has a layout, because every drawn check would otherwise fail on the missing files. The limits are the specification's.
 
 .. list-table::
    :header-rows: 1
@@ -320,8 +351,8 @@ benches/xedff.sp drives seven instances from ideal sources, each with 4 fF on Q 
    * - xedff.clean_err
      - clean cycles, peak ERR
      - at most 0.1
-     - 0.00034
-     - 0.00033
+     - 0.00037
+     - 0.00035
    * - xedff.clean_q
      - Q after capturing 1
      - at least 0.9
@@ -361,23 +392,32 @@ benches/xedff.sp drives seven instances from ideal sources, each with 4 fF on Q 
      - D edge at tau/2 after CLK
      - at least 0.9
      - 1.000
-     - 1.000
+     - 0.0000018 (missed)
 
-Every row is met on the schematic at both corners. The rows still stand in signoff/pending, because they must hold on the extracted netlist and rg_xedff_1 has no layout yet.
+Every row is met on the schematic at both corners except the falling post-edge case at the slow corner, which the resized schematic misses (section Margins). Before the resize every row was met. The rows still stand in signoff/pending, because they must hold on the extracted netlist and rg_xedff_1 has no layout yet.
 
 Margins
 -------
 
-We ran the same deck with one parameter changed to see how far each case is from failing.
+We ran the same deck with one parameter changed to see how far each case is from failing. The runs used `signoff sim` with `--at` on commit f63f30b, at the slow corner for post (3.17 to 3.2 ns) and tau (260 to 380 ps), and at the typical corner for slew (350 to 500 ps).
 
-- The falling post-edge case is the tightest. At the slow corner it is flagged with the D edge 10 ps after tau/2 and missed at 20 ps after, so the detector needs between 160 and 170 ps of open window after a falling D edge. The same case is missed at tau = 300 ps.
-- The slow rising pre-edge case is the tightest slew. At the typical corner it is flagged at a slew of 350 ps and missed at 400 ps, so the max_transition of D can be 300 ps but not much more.
-- The clean cycles raised no flag at the slow corner even with tau at 260 ps, so the floor of 360 ps is not set by the clean case alone.
+- The falling post-edge case is the tightest, and it now fails. At the slow corner it is missed with the D edge 10 and 20 ps after tau/2, as well as at tau/2 and 5 ps before it, and flagged only 10 ps before tau/2. The detector needs between 185 and 190 ps of open window after a falling D edge, against 160 to 170 ps before the resize. With the D edge at tau/2 the case is missed at tau = 370 ps and flagged at tau = 380 ps.
+- The slow rising pre-edge case is the tightest slew. At the typical corner it is flagged at a slew of 400 ps and missed at 450 ps, against 350 and 400 ps before the resize.
+- The clean cycles raised no flag at the slow corner even with tau at 260 ps, so the floor is not set by the clean case alone.
+
+The falling post-edge case lost its margin to widths that the template fixes. Runs of a copy of the deck that holds only that instance, searching the D edge to about 1 ps, put the last flagged edge about 5 ps before tau/2. Setting single groups to 0.30 um, below the template, moves it later as follows:
+
+- XP14, by about 9 ps, because a narrower precharge device loads DYN less and restores it more slowly after CW falls.
+- XN2, XN3 and XP3, by about 8 ps, because ND rises sooner with less load.
+- XN19, by about 6 ps, because the DYNB inverter trips at a higher DYN.
+- XP16 and XP21, by about 22 ps.
+
+No single width inside the template limits that we tried helps by more than about 4 ps. That one is XN15 at 0.42 um, and with it the slow rising pre-edge case is missed at the typical corner at the 300 ps slew, so XN15 stays at 0.74 um. The testbench keeps tau = 360 ps and the falling post-edge row stays failing at the slow corner.
 
 Transistor count
 ----------------
 
-rg_xedff_1 has 45 transistors: 24 in the flop, 9 in the detector, 8 in the error latch and 4 in the delay. Without the delay the topology has 41. The cross-edge flop of In Situ Error Detection Enabling Diverse Path Coverage is claimed at 31 transistors in its Table II, on another node.
+rg_xedff_1 has 46 transistors: 24 in the flop, 10 in the detector, 8 in the error latch and 4 in the delay. Without the delay and the second keeper device the topology has 41. The cross-edge flop of In Situ Error Detection Enabling Diverse Path Coverage is claimed at 31 transistors in its Table II, on another node.
 
 Open items
 ----------
@@ -385,6 +425,8 @@ Open items
 - cells/rg_xedff_1.toml carries only kind = "flop" and height = 2. The layout generator does not know the kind yet, so `python3 -m raft_guard.build` stops on this recipe and the LEF unit test for rg_xedff_1 fails until it does.
 - The recipe has no [function] table, because the characteriser reads that table as the combinational function of a logic cell and a flop has none.
 - cells/rg_xedff_1.v carries no specify block. Its delays will come from the Liberty file.
+- The falling post-edge case fails at the slow corner (section Margins).
+- The floorplan recipe does not place XP21 yet.
 
 Floorplan of rg_xedff_1
 -----------------------
@@ -413,4 +455,4 @@ The floorplan splits the flop by clock phase, so that every split-poly column of
 
 Each half has four channel tracks. Seven nets cross the VDDV rail on Metal2 (CLKB, CLKI, D, ND, NM, M and S), each on its own vertical track. At the placement pitches the lower half sets the width at 9.81 um, which is 21 double-height sites (76.2 um2, 1.45 x sg13g2_dfrbp_1) against the 18 of the binding goal. Its gaps are 11 at the contacted pitch (0.255 um), 11 at 0.405 um beside a diffusion column whose net runs across the channel, and 4 island gaps (0.51 um). The 0.405 um pitch costs 1.65 um, about 4 sites. A sideways gate contact on a poly pad, which the plan allows and the generator does not draw yet, would bring the lower half to 8.16 um (17 sites).
 
-The recipe does not build. The schematic's 0.30 um devices on signal nets leave no room for a diffusion contact clear of the rail, since a signal contact must sit at y >= 0.53 um (NMOS) or <= 3.25 um (PMOS), which needs 0.41 um of diffusion. With those devices widened to 0.42 um in a scratch copy, the lower half needs 6 tracks against 4 at both pitches, first short for SB. The generator test test_cross_edge_flop_floorplan_routes keeps this as a listed miss. A fresh reviewer's annealing search of about 3,000 recipes over half assignment, order and pairing found none that routes either, and the best needed 5 to 7 tracks in a half. The area goal and every drawn check of rg_xedff_1 stay pending.
+The recipe does not build. A signal contact must sit at y >= 0.53 um (NMOS) or <= 3.25 um (PMOS), which needs 0.41 um of diffusion, so the first schematic's 0.30 um devices on signal nets had no room for one. With those devices widened to 0.42 um in a scratch copy, the lower half needed 6 tracks against 4 at both pitches, first short for SB. The resized schematic has every device at 0.42 um or more and a second keeper device (XP21), which the recipe does not place yet, so the generator now stops there. The generator test test_cross_edge_flop_floorplan_routes keeps this as a listed miss. A fresh reviewer's annealing search of about 3,000 recipes over half assignment, order and pairing found none that routes either, and the best needed 5 to 7 tracks in a half. The area goal and every drawn check of rg_xedff_1 stay pending.
