@@ -455,4 +455,12 @@ The floorplan splits the flop by clock phase, so that every split-poly column of
 
 Each half has four channel tracks. Seven nets cross the VDDV rail on Metal2 (CLKB, CLKI, D, ND, NM, M and S), each on its own vertical track. At the placement pitches the lower half sets the width at 9.81 um, which is 21 double-height sites (76.2 um2, 1.45 x sg13g2_dfrbp_1) against the 18 of the binding goal. Its gaps are 11 at the contacted pitch (0.255 um), 11 at 0.405 um beside a diffusion column whose net runs across the channel, and 4 island gaps (0.51 um). The 0.405 um pitch costs 1.65 um, about 4 sites. A sideways gate contact on a poly pad, which the plan allows and the generator does not draw yet, would bring the lower half to 8.16 um (17 sites).
 
-The recipe does not build. A signal contact must sit at y >= 0.53 um (NMOS) or <= 3.25 um (PMOS), which needs 0.41 um of diffusion, so the first schematic's 0.30 um devices on signal nets had no room for one. With those devices widened to 0.42 um in a scratch copy, the lower half needed 6 tracks against 4 at both pitches, first short for SB. The resized schematic has every device at 0.42 um or more and a second keeper device (XP21), which the recipe does not place yet, so the generator now stops there. The generator test test_cross_edge_flop_floorplan_routes keeps this as a listed miss. A fresh reviewer's annealing search of about 3,000 recipes over half assignment, order and pairing found none that routes either, and the best needed 5 to 7 tracks in a half. The area goal and every drawn check of rg_xedff_1 stay pending.
+The recipe does not build. The first schematic's 0.30 um devices on signal nets had no room for a diffusion contact, which must sit at y >= 0.53 um (NMOS) or <= 3.25 um (PMOS) and so needs 0.41 um of diffusion. The resized schematic has every device at 0.42 um or more and a second keeper device (XP21), which the recipe places beside XP16. With it the lower half needs 7 tracks against 4 with its wired columns moved out, first short for CLKB, and the generator test test_cross_edge_flop_floorplan_routes keeps this as a listed miss.
+
+Three further kinds of floorplan were tried, none of them committed:
+
+- Annealing searches over the order of device groups, the half of each group, the home half of each net of both halves and the grouping gap of the rail crossings, scored by a density estimate and then by the exact track assignment. About 50,000 recipes were scored. The best placed at 21 to 23 double-height sites with one half routed and the other short by one track (5 against 4).
+- The master and slave with their clock transistors paired by clock net (the NMOS of one transmission gate with the PMOS of the other latch's feedback), which removes split poly from the clock columns but leaves the data nets of each latch on wired trunks. The best needed 5 tracks in one half.
+- The master in the lower half and the slave in the upper half with their clock PMOS linked under the rail (CLKI and CLKB each one poly through both halves). The clocks then took one short trunk or none in a half, but the detector's four inputs (D, ND, NM and M) crossed the channel of whichever half held it, and the best of these by hand needed 5 tracks.
+
+A fresh reviewer's own annealing search of about 3,000 recipes found none that routes either. The area goal and every drawn check of rg_xedff_1 stay pending.

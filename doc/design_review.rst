@@ -245,4 +245,4 @@ Rows R1 to R6 are the findings of a fresh review of that generator as coded, whi
      - The strap band is computed for one row (y = 1.68 um, bands 0.27 to 3.51 um). In a synthetic drawing of double height, a run in the upper half got its strap in the lower half's channel, where it would short gates of other nets.
      - low
      - Each half of a double-height cell is drawn in its own coordinates and the upper half is mirrored into the cell, so the strap band is always that of its own half (the note Row template, section Double height).
-     - plan:review:strap_double_height, until a double-height cell with a strap passes signoff drc.
+     - test_upper_half_strap_stays_in_its_own_channel in tests/test_generator.py, and rg_strapsplit in the scratch sign-off run of the note Row template, section Double height (drc and lvs passed).

@@ -266,9 +266,7 @@ def test_build_lists_every_failed_cell(repo_root, tmp_path):
 # THE FLOP FLOORPLAN
 
 @pytest.mark.xfail(raises=cellgen.CellError, strict=True,
-                   reason="signal diffusions of 0.30 um leave no room for a contact clear of "
-                          "the rail, and with them widened to 0.42 um the lower half still "
-                          "needs 6 tracks against 4")
+                   reason="the lower half needs 7 tracks against 4, first short for CLKB")
 def test_cross_edge_flop_floorplan_routes(repo_root, tmp_path):
     shutil.copy(repo_root / "cells" / "rg_xedff_1.spice", tmp_path)
     shutil.copy(CASES / "floorplan" / "rg_xedff_1.toml", tmp_path)

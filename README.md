@@ -24,8 +24,8 @@ doc/cells.rst.
 | rg_fill_1, rg_fill_2 | filler | 1, 2 |
 
 The cross-edge flop rg_xedff_1 has its schematic, Verilog behaviour and testbench
-(benches/xedff.sp), which pass on the schematic at both corners, but no layout yet: the
-generator cannot route its floorplan (doc/cells.rst). The other flip-flops, the window
+(benches/xedff.sp), run on the schematic at both corners (doc/cells.rst), but no layout
+yet: the generator cannot route its floorplan. The other flip-flops, the window
 generator and the header are not built yet. All of these stand in signoff/pending.
 
 ## Building and checking
