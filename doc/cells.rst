@@ -459,7 +459,7 @@ The recipe does not build. The first schematic's 0.30 um devices on signal nets 
 
 Three further kinds of floorplan were tried, none of them committed:
 
-- Annealing searches over the order of device groups, the half of each group, the home half of each net of both halves and the grouping gap of the rail crossings, scored by a density estimate and then by the exact track assignment. About 50,000 recipes were scored. The best placed at 21 to 23 double-height sites with one half routed and the other short by one track (5 against 4).
+- Annealing searches over the order of device groups, the half of each group, the home half of each net of both halves and the grouping gap of the rail crossings, scored by a density estimate and, where that came close, by the exact track assignment. Several hundred thousand recipes were scored by the estimate. The best placed at 21 to 23 double-height sites with one half routed and the other short by one track (5 against 4).
 - The master and slave with their clock transistors paired by clock net (the NMOS of one transmission gate with the PMOS of the other latch's feedback), which removes split poly from the clock columns but leaves the data nets of each latch on wired trunks. The best needed 5 tracks in one half.
 - The master in the lower half and the slave in the upper half with their clock PMOS linked under the rail (CLKI and CLKB each one poly through both halves). The clocks then took one short trunk or none in a half, but the detector's four inputs (D, ND, NM and M) crossed the channel of whichever half held it, and the best of these by hand needed 5 tracks.
 
