@@ -464,3 +464,30 @@ Three further kinds of floorplan were tried, none of them committed:
 - The master in the lower half and the slave in the upper half with their clock PMOS linked under the rail (CLKI and CLKB each one poly through both halves). The clocks then took one short trunk or none in a half, but the detector's four inputs (D, ND, NM and M) crossed the channel of whichever half held it, and the best of these by hand needed 5 tracks.
 
 A fresh reviewer's own annealing search of about 3,000 recipes found none that routes either. The area goal and every drawn check of rg_xedff_1 stay pending.
+
+Output drain against the kit
+----------------------------
+
+The output drain of rg_inv_1 and rg_buf_1 was compared with that of sg13g2_inv_1 and sg13g2_buf_1 in the netlists that `signoff extract signoff/raft_guard.toml` wrote on commit 487db54 (the kit cells extracted by the same command). Both our cells are drawn with the 0.405 um pitch between the input gate and the output column, because the output net runs across the channel and the sideways gate contact of row G1 of the note Design review is not drawn yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 17 17 18 18
+
+   * - Output drain (ad, um2)
+     - NMOS ours
+     - NMOS kit
+     - PMOS ours
+     - PMOS kit
+   * - rg_inv_1 against sg13g2_inv_1 (Y)
+     - 0.3626
+     - 0.2516
+     - 0.5488
+     - 0.3808
+   * - rg_buf_1 against sg13g2_buf_1 (X)
+     - 0.3626
+     - 0.2886
+     - 0.5488
+     - 0.4200
+
+The drain runs from the gate edge (0.065 um from the gate centre) to the end of the contact column's diffusion (0.15 um past the contact centre). At the 0.405 um pitch that is 0.405 - 0.065 + 0.15 = 0.49 um, so the NMOS drain of width 0.74 um is 0.49 x 0.74 = 0.3626 um2 and the PMOS drain of 1.12 um is 0.5488 um2, as extracted. At the contacted pitch of 0.255 um it would be 0.34 um long, which gives the kit inverter's 0.2516 and 0.3808 um2 exactly. The row cells keep their widths (3 and 4 sites) and their larger drains until the sideways contact is drawn.
