@@ -114,7 +114,7 @@ def _contacted(column):
     return column.kind == "G" and column.contact
 
 
-def _place_x(columns, snapped=frozenset(), wide=False, floors=None):
+def _place_x(columns, snapped=frozenset(), wide=False, floors=None, widened=frozenset()):
     """Column x from the left edge; columns in snapped move right onto a vertical track.
 
     A contacted gate stands at the contacted pitch beside a wired diffusion column unless
@@ -127,6 +127,7 @@ def _place_x(columns, snapped=frozenset(), wide=False, floors=None):
                 step = ISLAND_GAP
             elif (_through(previous) and _contacted(column)) or \
                     (_through(column) and _contacted(previous)) or \
+                    (index - 1, index) in widened or \
                     (wide and ((_wired(previous) and _contacted(column)) or
                                (_wired(column) and _contacted(previous)))):
                 step = CONTACT_TO_GATE_WIRED
@@ -418,8 +419,9 @@ def _lay_out_at(name, subckt, halves, sites, wide, homes=None, exact=False, pair
     A diffusion branch that the router sends to Metal2 must stand on a vertical track,
     so its column is snapped to one and the half is placed and routed again."""
     snapped = [set() for _ in halves]
+    widened = [set() for _ in halves]
     for _ in range(SNAP_PASSES):
-        extents = _place_halves(name, halves, snapped, wide, pairs)
+        extents = _place_halves(name, halves, snapped, wide, pairs, widened)
         needed = sites_for(max(extents))
         if sites is not None and sites < needed:
             raise CellError(f"{name}: needs {needed} sites, recipe gives {sites}")
@@ -445,10 +447,15 @@ def _lay_out_at(name, subckt, halves, sites, wide, homes=None, exact=False, pair
         fresh = [{index for index, column in enumerate(columns)
                   if column.kind == "D" and _on_metal2(route, column.x)} - snapped[half]
                  for half, (columns, route) in enumerate(zip(halves, routes))]
-        if not any(fresh):
+        # contact pitches the exact assignment gave up, which the placement now widens
+        wider = [_widened(columns, route) - widened[half]
+                 for half, (columns, route) in enumerate(zip(halves, routes))]
+        if not any(fresh) and not any(wider):
             break
         for half, found in enumerate(fresh):
             snapped[half] |= found
+        for half, found in enumerate(wider):
+            widened[half] |= found
     else:
         raise CellError(f"{name}: Metal2 branches did not settle on vertical tracks "
                         f"after {SNAP_PASSES} placements")
@@ -473,12 +480,14 @@ def _lay_out_at(name, subckt, halves, sites, wide, homes=None, exact=False, pair
 ALIGN_PASSES = 50   # placements of both halves while linked columns line up
 
 
-def _place_halves(name, halves, snapped, wide, pairs):
+def _place_halves(name, halves, snapped, wide, pairs, widened=None):
     """Both halves placed, each linked column moved right until its partner stands at
     the same x."""
     floors = [{} for _ in halves]
+    widened = widened or [set() for _ in halves]
     for _ in range(ALIGN_PASSES):
-        extents = [_place_x(columns, frozenset(snapped[index]), wide, floors[index])
+        extents = [_place_x(columns, frozenset(snapped[index]), wide, floors[index],
+                            widened[index])
                    for index, columns in enumerate(halves)]
         moved = False
         for lower, upper in pairs:
@@ -500,6 +509,18 @@ def _shift(columns, width, extent, snapped):
         offset = math.floor(round(offset / tp.VERTICAL_PITCH, 6)) * tp.VERTICAL_PITCH
     for column in columns:
         column.x = snap(column.x + offset)
+
+
+def _widened(columns, route):
+    """Adjacent column pairs, as index pairs, whose contact pitch a route gave up."""
+    position = {}
+    for index, column in enumerate(columns):
+        position[column.x] = index
+    found = set()
+    for gate, other in route.widened:
+        first, second = sorted((position[gate], position[other]))
+        found.add((first, second))
+    return found
 
 
 def _on_metal2(route, x):

@@ -54,6 +54,7 @@ class Route:
     trunks: tuple[Trunk, ...]
     branches: tuple[Branch, ...]
     tracks_used: int
+    widened: tuple = ()     # (gate x, neighbour x) whose contact pitch must grow
 
     def metal2_area(self, width: float) -> float:
         length = sum(branch.high - branch.low
@@ -513,6 +514,7 @@ def _check_metal2(branches, columns):
 
 SOLVER_LIMIT = 20.0   # deterministic time units of CP-SAT for one channel, one worker
 SHORTAGE_SOLVES = 3   # solves with more tracks that count a shortage for its message
+JOG_WEIGHT = 100      # one widened contact pitch against this many Metal2 jogs
 
 
 @dataclass(frozen=True)
@@ -542,7 +544,7 @@ class _Model:
     """The channel as a constraint problem: one track variable per trunk segment."""
 
     def __init__(self, columns, track_count, trunk_nets, net_columns, extents, contact_tracks,
-                 end_extension, spacing, blocked, contacts=True, doglegs=True):
+                 end_extension, spacing, blocked, contacts=True, doglegs=True, soft=False):
         from ortools.sat.python import cp_model
         self.cp = cp_model
         self.model = cp_model.CpModel()
@@ -550,6 +552,7 @@ class _Model:
         self.segments = {}
         self.levels = {}
         self.jogs = []
+        self.beside = []
         model = self.model
 
         for net in trunk_nets:
@@ -614,26 +617,34 @@ class _Model:
                                                         [(level,) for level in sorted(allowed)])
             for x in column.beside:
                 other = columns[position[x]]
+                kept = model.NewBoolVar(f"beside_{column.x}_{x}") if soft else None
+                if soft:
+                    self.beside.append((column.x, x, kept))
                 for net in {column.top, column.bottom} - {None}:
                     if other.bottom is not None:
-                        self._order(net, column.x, other.bottom, x, 1)
+                        self._order(net, column.x, other.bottom, x, 1, kept)
                     if other.top is not None:
-                        self._order(other.top, x, net, column.x, 1)
+                        self._order(other.top, x, net, column.x, 1, kept)
 
-        if self.jogs:
-            model.Minimize(sum(changed for _, changed in self.jogs))
+        # a dropped contact-pitch constraint costs the placement width, so it weighs most
+        cost = [changed for _, changed in self.jogs]
+        cost += [JOG_WEIGHT * kept.Not() for _, _, kept in self.beside]
+        if cost:
+            model.Minimize(sum(cost))
 
     def at(self, net, x):
         """Track variables of the net's segments that touch x."""
         return [self.levels[segment] for segment in self.segments.get(net, ())
                 if segment.left - EPSILON <= x <= segment.right + EPSILON]
 
-    def _order(self, upper, upper_x, lower, lower_x, weight):
+    def _order(self, upper, upper_x, lower, lower_x, weight, kept=None):
         if upper == lower:
             return
         for high in self.at(upper, upper_x):
             for low in self.at(lower, lower_x):
-                self.model.Add(high >= low + weight)
+                constraint = self.model.Add(high >= low + weight)
+                if kept is not None:
+                    constraint.OnlyEnforceIf(kept)
 
     def solve(self):
         solver = self.cp.CpSolver()
@@ -642,6 +653,8 @@ class _Model:
         solver.parameters.max_deterministic_time = SOLVER_LIMIT
         status = solver.Solve(self.model)
         if status in (self.cp.OPTIMAL, self.cp.FEASIBLE):
+            self.dropped = tuple((gate, other) for gate, other, kept in self.beside
+                                 if not solver.Value(kept))
             return {segment: solver.Value(variable) for segment, variable in self.levels.items()}
         if status == self.cp.INFEASIBLE:
             return None
@@ -791,8 +804,12 @@ def _route_exact(columns, tracks, *, bottom_y, top_y, contact_tracks, extents,
                        blocked(net, left, right, level), **options)
         return model, model.solve()
 
-    # Track assignment
+    # Track assignment, with the contact-pitch constraints given up where they must be
     model, levels = attempt(len(tracks))
+    widened = ()
+    if levels is None and any(column.beside for column in columns):
+        model, levels = attempt(len(tracks), soft=True)
+        widened = model.dropped if levels is not None else ()
     if levels is None:
         index, crowd = _densest(columns, trunk_nets, net_columns, extents)
         column = columns[index]
@@ -879,7 +896,7 @@ def _route_exact(columns, tracks, *, bottom_y, top_y, contact_tracks, extents,
     branches.sort(key=lambda branch: (branch.x, branch.low, branch.high, branch.net))
     _check_metal2(branches, columns)
     return Route(trunks=tuple(trunks), branches=tuple(branches),
-                 tracks_used=len({trunk.track for trunk in trunks}))
+                 tracks_used=len({trunk.track for trunk in trunks}), widened=widened)
 
 
 def route_channel(columns, tracks, *, bottom_y, top_y, contact_tracks=None,

@@ -170,3 +170,15 @@ def test_exact_assignment_keeps_one_dogleg_on_a_free_track():
     jogs = [branch for branch in result.branches if branch.x == 0.6]
     assert len(jogs) == 1 and jogs[0].layer == "metal2"
     assert_constraints_hold([columns[0], columns[2]], result)
+
+
+def test_contact_pitch_constraint_is_given_up_and_reported():
+    # the gate contact of A must sit above B beside it, while the last column puts B above A
+    columns = [Column(0.0, top="A", bottom="A", poly=True, beside=(0.255,)),
+               Column(0.255, bottom="B"), Column(1.2, top="B", bottom="A"),
+               Column(1.8, bottom="B")]
+    result = route(columns, tracks=(1.0, 1.5, 2.0), exact=True)
+
+    assert result.widened == ((0.0, 0.255),)
+    with pytest.raises(RoutingError):
+        route([columns[0]] + columns[1:3], tracks=(1.0,), exact=True)
