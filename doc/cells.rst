@@ -461,7 +461,7 @@ Three further kinds of floorplan were tried, none of them committed:
 
 - Annealing searches over the order of device groups, the half of each group, the home half of each net of both halves and the grouping gap of the rail crossings, scored by a density estimate and, where that came close, by the exact track assignment. Several hundred thousand recipes were scored by the estimate. The best placed at 21 to 23 double-height sites with one half routed and the other short by one track (5 against 4).
 - The master and slave with their clock transistors paired by clock net (the NMOS of one transmission gate with the PMOS of the other latch's feedback), which removes split poly from the clock columns but leaves the data nets of each latch on wired trunks. The best needed 5 tracks in one half.
-- The master in the lower half and the slave in the upper half with their clock PMOS linked under the rail (CLKI and CLKB each one poly through both halves). The clocks then took one short trunk or none in a half, but the detector's four inputs (D, ND, NM and M) crossed the channel of whichever half held it, and the best of these by hand needed 5 tracks.
+- The master in the lower half and the slave in the upper half with their clock PMOS linked under the rail (CLKI and CLKB each one poly through both halves). The clocks then took one short trunk or none in a half, but the detector's four inputs (D, ND, NM and M) crossed the channel of whichever half held it. With the contact pitches that the exact assignment gives up widened, the lower half of the best of these routed, and the upper half stayed one track short (5 against 4) for every choice of home half tried net by net.
 
 A fresh reviewer's own annealing search of about 3,000 recipes found none that routes either. The area goal and every drawn check of rg_xedff_1 stay pending.
 
