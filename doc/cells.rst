@@ -468,26 +468,38 @@ A fresh reviewer's own annealing search of about 3,000 recipes found none that r
 Output drain against the kit
 ----------------------------
 
-The output drain of rg_inv_1 and rg_buf_1 was compared with that of sg13g2_inv_1 and sg13g2_buf_1 in the netlists that `signoff extract signoff/raft_guard.toml` wrote on commit 487db54 (the kit cells extracted by the same command). Both our cells are drawn with the 0.405 um pitch between the input gate and the output column, because the output net runs across the channel and the sideways gate contact of row G1 of the note Design review is not drawn yet.
+The output drain of rg_inv_1 and rg_buf_1 was compared with that of sg13g2_inv_1 and sg13g2_buf_1 in the netlists that `signoff extract signoff/raft_guard.toml` wrote (the kit cells extracted by the same command), for our cells as drawn on commit 487db54 and again with the sideways gate contact of row G1 of the note Design review, drawn from the commit that follows this note's last change.
 
 .. list-table::
    :header-rows: 1
-   :widths: 30 17 17 18 18
+   :widths: 34 16 16 17 17
 
-   * - Output drain (ad, um2)
+   * - Drain (ad, um2)
      - NMOS ours
      - NMOS kit
      - PMOS ours
      - PMOS kit
-   * - rg_inv_1 against sg13g2_inv_1 (Y)
+   * - rg_inv_1 Y, at 0.405 um (487db54)
      - 0.3626
      - 0.2516
      - 0.5488
      - 0.3808
-   * - rg_buf_1 against sg13g2_buf_1 (X)
+   * - rg_inv_1 Y, sideways contact
+     - 0.2516
+     - 0.2516
+     - 0.3808
+     - 0.3808
+   * - rg_buf_1 X (either commit)
      - 0.3626
      - 0.2886
      - 0.5488
      - 0.4200
+   * - rg_buf_1 net1, sideways contact
+     - 0.187
+     - 0.187
+     - 0.2856
+     - 0.2856
 
-The drain runs from the gate edge (0.065 um from the gate centre) to the end of the contact column's diffusion (0.15 um past the contact centre). At the 0.405 um pitch that is 0.405 - 0.065 + 0.15 = 0.49 um, so the NMOS drain of width 0.74 um is 0.49 x 0.74 = 0.3626 um2 and the PMOS drain of 1.12 um is 0.5488 um2, as extracted. At the contacted pitch of 0.255 um it would be 0.34 um long, which gives the kit inverter's 0.2516 and 0.3808 um2 exactly. The row cells keep their widths (3 and 4 sites) and their larger drains until the sideways contact is drawn.
+A drain runs from the gate edge (0.065 um from the gate centre) to the end of its contact column's diffusion (0.15 um past the contact centre). At the 0.405 um pitch that is 0.49 um, so the NMOS drain of width 0.74 um is 0.49 x 0.74 = 0.3626 um2 and the PMOS drain of 1.12 um is 0.5488 um2, as extracted. At the contacted pitch of 0.255 um it is 0.34 um long, which gives the kit inverter's 0.2516 and 0.3808 um2 exactly.
+
+The gate of rg_inv_1 now stands at the contacted pitch beside Y, because its contact moves 0.15 um sideways on its poly pad towards the rail column on its other side. In rg_buf_1 both gates face the one rail column between them, and only one pad fits there, so A takes it (net1's drain is now the kit's) and the gate of net1 stays at 0.405 um beside X. Both cells keep their widths (3 and 4 sites).

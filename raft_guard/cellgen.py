@@ -19,6 +19,13 @@ TRUNK_END = RULES["V1.a"] / 2 + RULES["V1.c1"]                                 #
 CONTACT_TO_GATE_WIRED = TRUNK_END + RULES["M1.b"] + RULES["Cnt.a"] / 2         # 0.405
 EDGE_TO_CONTACT = tp.KEEPOUT_ACTIV + RULES["Cnt.c"] + RULES["Cnt.a"] / 2     # 0.255
 CONTACT_PITCH = RULES["Cnt.a"] + RULES["Cnt.b"]                              # 0.34
+# a gate contact moved sideways on its poly pad keeps its trunk end M1.b from the strap
+# of a column at the contacted pitch, and the next gate beyond keeps Gat.b from the pad
+SIDEWAYS = round(TRUNK_END + RULES["M1.b"] + RULES["Cnt.a"] / 2 - CONTACT_TO_GATE, 4)  # 0.15
+PAD_CLEARANCE = round(SIDEWAYS + RULES["Cnt.a"] / 2 + RULES["Cnt.d"] + RULES["Gat.b"]
+                      + tech.GATE_LENGTH / 2 - CONTACT_TO_GATE, 4)              # 0.29
+PAD_TO_PAD = round(SIDEWAYS + 2 * (RULES["Cnt.a"] / 2 + RULES["Cnt.d"]) + RULES["Gat.b"]
+                   - CONTACT_TO_GATE, 4)                                        # 0.375
 ISLAND_GAP = RULES["Cnt.a"] + 2 * RULES["Cnt.c"] + RULES["Act.b"]            # 0.51
 METAL2_LENGTH = round(RULES["M2.d"] / tp.METAL2_WIDTH, 4)                      # 0.72
 TRUNK_LENGTH = math.ceil(RULES["M1.d"] / tp.TRUNK_WIDTH / tech.GRID) * tech.GRID  # 0.43
@@ -40,6 +47,12 @@ class Column:
     lone: set = field(default_factory=set)  # D: nets found in no other column
     linked: bool = False    # G: PMOS poly runs under the VDDV rail to the other half
     fed: bool = False       # G: its PMOS gate takes no contact, the linked poly serves it
+    side: int = 0           # G: contact moved sideways, -1 left or +1 right
+
+    @property
+    def cx(self):
+        """Where the gate's contact stands."""
+        return snap(self.x + self.side * SIDEWAYS)
 
 
 # GEOMETRY OF ONE ROW PAIR
@@ -114,19 +127,46 @@ def _contacted(column):
     return column.kind == "G" and column.contact
 
 
+def _mark_sideways(columns, wide):
+    """Contacted gates between a column that runs across the channel and one with no
+    signal take their contact sideways onto a poly pad towards the quiet column."""
+    for index, column in enumerate(columns):
+        column.side = 0
+        if wide or column.kind != "G" or not _contacted(column) or column.strap is not None \
+                or column.linked or placer.gate_net((column.nmos, column.pmos)) is None:
+            continue
+        if index == 0 or index == len(columns) - 1:
+            continue
+        left, right = columns[index - 1], columns[index + 1]
+        claimed = index >= 2 and columns[index - 2].side == 1
+        if _through(left) and not _wired(right):
+            column.side = 1
+        elif _through(right) and not _wired(left) and not claimed:
+            # one pad in a quiet column, because two facing pads would come within Gat.b
+            column.side = -1
+
+
 def _place_x(columns, snapped=frozenset(), wide=False, floors=None, widened=frozenset()):
     """Column x from the left edge; columns in snapped move right onto a vertical track.
 
     A contacted gate stands at the contacted pitch beside a wired diffusion column unless
     that column runs across the channel, or wide is set."""
+    _mark_sideways(columns, wide)
     x = EDGE_TO_CONTACT
     previous = None
     for index, column in enumerate(columns):
         if previous is not None:
+            ahead = columns[index + 1] if index + 1 < len(columns) else None
+            behind = columns[index - 2] if index >= 2 else None
             if previous.kind == "D" and column.kind == "D":
                 step = ISLAND_GAP
-            elif (_through(previous) and _contacted(column)) or \
-                    (_through(column) and _contacted(previous)) or \
+            elif column.kind == "G" and behind is not None and behind.side == 1:
+                step = PAD_TO_PAD if _contacted(column) else PAD_CLEARANCE
+            elif column.kind == "D" and previous.kind == "G" and ahead is not None and \
+                    ahead.side == -1:
+                step = PAD_TO_PAD if _contacted(previous) else PAD_CLEARANCE
+            elif (_through(previous) and _contacted(column) and not column.side) or \
+                    (_through(column) and _contacted(previous) and not previous.side) or \
                     (index - 1, index) in widened or \
                     (wide and ((_wired(previous) and _contacted(column)) or
                                (_wired(column) and _contacted(previous)))):
@@ -831,11 +871,12 @@ def _route(drawing, columns, rows, extents, aliases=None, reserved=(), exact=Fal
             beside = tuple(other.x for other in (columns[index - 1], columns[index + 1])
                            if _wired(other) and not _through(other)
                            and abs(other.x - column.x) < CONTACT_TO_GATE_WIRED - 1e-6)
-            route_columns.append(router.Column(column.x, top=top, bottom=bottom, poly=True,
+            route_columns.append(router.Column(column.cx, top=top, bottom=bottom, poly=True,
                                                contact_tracks=_gate_tracks(drawing, column,
                                                                            tracks),
                                                beside=beside))
-    taken = [column.x for column in columns] + list(reserved)
+    taken = [column.x for column in columns] + \
+        [column.cx for column in columns if column.kind == "G"] + list(reserved)
     for x in tp.vertical_tracks(drawing.width):
         if all(abs(x - other) > 1e-6 for other in taken):
             route_columns.append(router.Column(x, dogleg=True))
@@ -848,7 +889,7 @@ def _route(drawing, columns, rows, extents, aliases=None, reserved=(), exact=Fal
                                  spacing=RULES["M1.b"], obstacles=obstacles,
                                  trunk_width=tp.TRUNK_WIDTH, exact=exact)
 
-    gates = {column.x: column for column in columns if column.kind == "G"}
+    gates = {column.cx: column for column in columns if column.kind == "G"}
     landings = {}
     for trunk in route.trunks:
         drawing.rect(tech.METAL1, trunk.left, trunk.y - tp.TRUNK_WIDTH / 2, trunk.right,
@@ -980,15 +1021,15 @@ def _gate_tracks(drawing, column, tracks):
     half = RULES["Cnt.a"] / 2
     pad = half + RULES["Cnt.d"]
     allowed = set()
+    x = column.cx
     for index, y in enumerate(tracks):
-        boxes = [(column.x - half - RULES["Cnt.e"], y - half - RULES["Cnt.e"],
-                  column.x + half + RULES["Cnt.e"], y + half + RULES["Cnt.e"]),
-                 (column.x - pad - RULES["Gat.d"], y - pad - RULES["Gat.d"],
-                  column.x + pad + RULES["Gat.d"], y + pad + RULES["Gat.d"])]
+        boxes = [(x - half - RULES["Cnt.e"], y - half - RULES["Cnt.e"],
+                  x + half + RULES["Cnt.e"], y + half + RULES["Cnt.e"]),
+                 (x - pad - RULES["Gat.d"], y - pad - RULES["Gat.d"],
+                  x + pad + RULES["Gat.d"], y + pad + RULES["Gat.d"])]
         if any(_touches(box, shape) for box in boxes for shape in drawing.on(tech.ACTIV)):
             continue
-        cover = (column.x - half - RULES["M1.c1"], y - half, column.x + half + RULES["M1.c1"],
-                 y + half)
+        cover = (x - half - RULES["M1.c1"], y - half, x + half + RULES["M1.c1"], y + half)
         if _clear(drawing, cover, None, tech.METAL1):
             allowed.add(index)
     return frozenset(allowed)
@@ -1010,7 +1051,7 @@ def _poly_to(drawing, column, y, net):
         devices.gate(drawing, column.x, low - 0.01, y + pad, net)
     if high is not None and y - pad < high and (not split or net == pmos_net):
         devices.gate(drawing, column.x, y - pad, high + 0.01, net)
-    devices.poly_contact(drawing, column.x, y, net)
+    devices.poly_contact(drawing, column.cx, y, net)
 
 
 # PIN ACCESS

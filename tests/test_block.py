@@ -253,8 +253,8 @@ def taps_case(tmp_path, placed):
 
 
 def hand_distance(site, rise):
-    # tap at site 0 with its ties at x = 0.30 to 0.66; the inverter's outer diffusion ends 1.20 into it
-    return math.hypot(0.48 * site + 1.20 - 0.66, rise)
+    # tap at site 0 with its ties at x = 0.30 to 0.66; the inverter's outer diffusion ends 1.125 into it
+    return math.hypot(0.48 * site + 1.125 - 0.66, rise)
 
 
 @pytest.mark.parametrize("site, passed", [(30, True), (31, False)])

@@ -89,16 +89,20 @@ def test_inverter_sites(repo_root):
 def test_strong_buffer_sites(repo_root):
     drawing = build.draw("rg_buf_4", "cells")
 
-    # net1 | A | rail | n1 | X | n1 | rail | n1 | X | n1 | rail, contact on the first n1 only
-    edge, rail_gate, signal_gate = 0.255, 0.255, 0.405
-    steps = [signal_gate, rail_gate, rail_gate, signal_gate] + [rail_gate] * 6
+    # net1 | A | rail | n1 | X | n1 | rail | n1 | X | n1 | rail, contact on the first n1 only;
+    # the contact of A moves sideways into the rail column, so the contact of n1 keeps Gat.b
+    # between the two pads
+    edge, rail_gate, pad_to_pad, signal_gate = 0.255, 0.255, 0.375, 0.405
+    steps = [rail_gate, rail_gate, pad_to_pad, signal_gate] + [rail_gate] * 6
     columns = [edge]
     for step in steps:
         columns.append(columns[-1] + step)
     extent = columns[-1] + edge
     sites = math.ceil(round(extent / tp.SITE_WIDTH, 6))
-    assert extent == pytest.approx(3.36)
+    assert extent == pytest.approx(3.33)
     assert sites == 7
+    shift = technology.snap((sites * tp.SITE_WIDTH - extent) / 2)
+    columns = [x + shift for x in columns]
 
     poly = [s for s in drawing.on(technology.GATPOLY) if s.y1 - s.y0 > 1.0]
     drawn = sorted({round((s.x0 + s.x1) / 2, 4) for s in poly})

@@ -175,7 +175,8 @@ def test_one_net_past_capacity_names_net_and_column():
 def test_congested_cell_is_named():
     with pytest.raises(cellgen.CellError, match=r"^rg_buf_bank: net \w+ finds no track at "
                                                 r"column \d+ \(x = [0-9.]+ um\): channel "
-                                                r"needs \d+ tracks, has 4$"):
+                                                r"needs \d+ tracks, has 4"
+                                                r"(; with wired columns moved out, .*)?$"):
         build.draw("rg_buf_bank", MIXED)
 
 

@@ -175,7 +175,7 @@ def test_strong_buffer_output_gates_share_one_strap(repo_root):
     assert len(straps) == 1 and drawing.straps == 1
     (strap,) = straps
     half = technology.GATE_LENGTH / 2
-    assert (strap.x0, strap.x1) == pytest.approx((1.17 - half, 2.85 + half))
+    assert (strap.x0, strap.x1) == pytest.approx((1.155 - half, 2.835 + half))
     assert len(poly_contacts(drawing, "net1")) == 1
     assert drawing.area(technology.METAL2) == 0.0
     for activ in drawing.on(technology.ACTIV):

@@ -8,6 +8,6 @@ module rg_buf_1 (A, X);
   buf (X, A);
 
   specify
-    (A => X) = (0.088, 0.090);
+    (A => X) = (0.087, 0.088);
   endspecify
 endmodule

@@ -8,6 +8,6 @@ module rg_buf_4 (A, X);
   buf (X, A);
 
   specify
-    (A => X) = (0.108, 0.117);
+    (A => X) = (0.107, 0.116);
   endspecify
 endmodule

@@ -8,6 +8,6 @@ module rg_inv_1 (A, Y);
   not (Y, A);
 
   specify
-    (A => Y) = (0.060, 0.056);
+    (A => Y) = (0.059, 0.055);
   endspecify
 endmodule
