@@ -174,8 +174,8 @@ Rows R1 to R6 are the findings of a fresh review of that generator as coded, whi
    * - G1
      - A gate contact at the contacted pitch meets its neighbour's Metal1 (rg_inv_1, the Y branch across tracks 3 to 5).
      - high
-     - Partly followed. The contact stays at 0.255 um beside a column with a signal on one side only, and the router keeps the contact above that column's NMOS net and below its PMOS net. Beside a column whose net runs across the channel the gate moves out to 0.405 um. The sideways contact on a poly pad is not drawn yet, which costs the rg_xedff_1 floorplan about 4 sites.
-     - signoff drc of every cell. The two double-height cases of tests/cases/generator passed the kit's DRC in a run of signoff on a scratch configuration (the note Row template, section Double height).
+     - The contact stays at 0.255 um beside a column with a signal on one side only, and the router keeps the contact above that column's NMOS net and below its PMOS net. Beside a column whose net runs across the channel the contact moves 0.15 um sideways on a poly pad towards a rail column, one pad to a column, and the next gate keeps Gat.b from the pad. Elsewhere the gate moves out to 0.405 um, which still costs the rg_xedff_1 floorplan sites, and the exact assignment may give up a 0.255 um constraint, whose gate the placement then moves out.
+     - signoff drc, lvs and abutment of every cell (rg_inv_1, rg_buf_1 and rg_buf_4 use sideways contacts), the generator cases of the scratch run in the note Row template, section Double height, and the pitch tests of tests/test_build.py and tests/test_straps.py.
    * - G2
      - The channel capacity was overstated (tracks 2 and 7 beside signal straps, track 6 over wide PMOS).
      - high
