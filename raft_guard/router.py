@@ -236,6 +236,19 @@ def _tangle(graph, counts):
     return sum(count for (upper, lower), count in counts.items() if upper in reach[lower])
 
 
+def _net_classes(columns, extents):
+    """The columns of each net, the nets that take a trunk (every gate net does, so its
+    contact is placed with the trunks), and the nets of one column from NMOS to PMOS."""
+    net_columns = _net_columns(columns)
+    trunk_nets = [net for net, found in net_columns.items()
+                  if len(found) > 1 or net in extents
+                  or any(columns[index].poly for index in found)]
+    straight_nets = [net for net, found in net_columns.items()
+                     if net not in trunk_nets
+                     and columns[found[0]].top == net and columns[found[0]].bottom == net]
+    return net_columns, trunk_nets, straight_nets
+
+
 def _find_cycle(graph):
     state = {key: 0 for key in graph}  # 0 unseen, 1 on path, 2 done
     path = []
@@ -492,6 +505,46 @@ def _metal_layer(net, x, low, high, trunks, reach):
     return "metal2" if _crosses_trunk(net, x, low, high, trunks, reach) else "metal1"
 
 
+def _branches(columns, trunk_nets, straight_nets, net_columns, landing, trunks, bottom_y,
+              top_y, reach):
+    """Branches from each pin to its net's trunks, and Metal2 jogs on free tracks.
+
+    landing gives the sorted trunk y of a net at a column index."""
+    branches = []
+    for net in trunk_nets:
+        for index in net_columns[net]:
+            column = columns[index]
+            low = bottom_y if column.low is None else column.low
+            high = top_y if column.high is None else column.high
+            found = landing(net, index)
+            lowest, highest = found[0], found[-1]
+            if column.top == net:
+                layer = "poly" if column.poly else _metal_layer(
+                    net, column.x, highest, high, trunks, reach)
+                branches.append(Branch(net, column.x, highest, high, layer))
+            if column.bottom == net:
+                layer = "poly" if column.poly else _metal_layer(
+                    net, column.x, low, lowest, trunks, reach)
+                branches.append(Branch(net, column.x, low, lowest, layer))
+            if highest > lowest:
+                layer = "poly" if column.poly else _metal_layer(
+                    net, column.x, lowest, highest, trunks, reach)
+                branches.append(Branch(net, column.x, lowest, highest, layer))
+        for index, column in enumerate(columns):
+            if column.dogleg:
+                found = landing(net, index)
+                if found and found[-1] > found[0]:
+                    branches.append(Branch(net, column.x, found[0], found[-1], "metal2"))
+
+    for net in straight_nets:
+        column = columns[net_columns[net][0]]
+        low = bottom_y if column.low is None else column.low
+        high = top_y if column.high is None else column.high
+        layer = "poly" if column.poly else _metal_layer(net, column.x, low, high, trunks, reach)
+        branches.append(Branch(net, column.x, low, high, layer))
+    return branches
+
+
 # METAL2 ON ONE TRACK
 
 METAL2_REACH = 0.145 + 0.21   # a Via1 pad past the branch end, then M2.b
@@ -682,15 +735,7 @@ def _densest(columns, trunk_nets, net_columns, extents):
 def _route_greedy(columns, tracks, *, bottom_y, top_y, contact_tracks, extents,
                   end_extension, branch_width, spacing, obstacles, trunk_width) -> Route:
 
-    # Net classes
-    net_columns = _net_columns(columns)
-    # every gate net takes a track, so its contact is placed with the trunks
-    trunk_nets = [net for net, found in net_columns.items()
-                  if len(found) > 1 or net in extents
-                  or any(columns[index].poly for index in found)]
-    straight_nets = [net for net, found in net_columns.items()
-                     if net not in trunk_nets
-                     and columns[found[0]].top == net and columns[found[0]].bottom == net]
+    net_columns, trunk_nets, straight_nets = _net_classes(columns, extents)
 
     # Constraint graph and doglegs
     groups = {net: (net_columns[net],) for net in trunk_nets}
@@ -728,46 +773,12 @@ def _route_greedy(columns, tracks, *, bottom_y, top_y, contact_tracks, extents,
     trunks.sort(key=lambda trunk: (trunk.track, trunk.left, trunk.net))
 
     # Branches
-    reach = spacing + branch_width / 2
-    branches = []
-    for net in trunk_nets:
-        for index in net_columns[net]:
-            column = columns[index]
-            low = bottom_y if column.low is None else column.low
-            high = top_y if column.high is None else column.high
-            landing = sorted(piece_y[piece.key] for piece in pieces
-                             if piece.net == net and index in piece.columns)
-            lowest, highest = landing[0], landing[-1]
-            if column.top == net:
-                layer = "poly" if column.poly else _metal_layer(
-                    net, column.x, highest, high, trunks, reach)
-                branches.append(Branch(net, column.x, highest, high, layer))
-            if column.bottom == net:
-                layer = "poly" if column.poly else _metal_layer(
-                    net, column.x, low, lowest, trunks, reach)
-                branches.append(Branch(net, column.x, low, lowest, layer))
-            if highest > lowest:
-                layer = "poly" if column.poly else _metal_layer(
-                    net, column.x, lowest, highest, trunks, reach)
-                branches.append(Branch(net, column.x, lowest, highest, layer))
+    def landing(net, index):
+        return sorted(piece_y[piece.key] for piece in pieces
+                      if piece.net == net and index in piece.columns)
 
-    for piece in pieces:
-        for index in piece.columns:
-            if not columns[index].dogleg or index != piece.columns[-1]:
-                continue
-            landing = sorted(piece_y[other.key] for other in pieces
-                             if other.net == piece.net and index in other.columns)
-            if landing[-1] > landing[0]:
-                branches.append(Branch(piece.net, columns[index].x, landing[0], landing[-1],
-                                       "metal2"))
-
-    for net in straight_nets:
-        column = columns[net_columns[net][0]]
-        low = bottom_y if column.low is None else column.low
-        high = top_y if column.high is None else column.high
-        layer = "poly" if column.poly else _metal_layer(
-            net, column.x, low, high, trunks, reach)
-        branches.append(Branch(net, column.x, low, high, layer))
+    branches = _branches(columns, trunk_nets, straight_nets, net_columns, landing, trunks,
+                         bottom_y, top_y, spacing + branch_width / 2)
 
     branches.sort(key=lambda branch: (branch.x, branch.low, branch.high, branch.net))
     _check_metal2(branches, columns)
@@ -778,15 +789,7 @@ def _route_greedy(columns, tracks, *, bottom_y, top_y, contact_tracks, extents,
 def _route_exact(columns, tracks, *, bottom_y, top_y, contact_tracks, extents,
                  end_extension, branch_width, spacing, obstacles, trunk_width) -> Route:
 
-    # Net classes
-    net_columns = _net_columns(columns)
-    # every gate net takes a track, so its contact is placed with the trunks
-    trunk_nets = [net for net, found in net_columns.items()
-                  if len(found) > 1 or net in extents
-                  or any(columns[index].poly for index in found)]
-    straight_nets = [net for net, found in net_columns.items()
-                     if net not in trunk_nets
-                     and columns[found[0]].top == net and columns[found[0]].bottom == net]
+    net_columns, trunk_nets, straight_nets = _net_classes(columns, extents)
 
     def blocked(net, left, right, level):
         low, high = tracks[level] - trunk_width / 2, tracks[level] + trunk_width / 2
@@ -858,40 +861,9 @@ def _route_exact(columns, tracks, *, bottom_y, top_y, contact_tracks, extents,
     trunks.sort(key=lambda trunk: (trunk.track, trunk.left, trunk.net))
 
     # Branches
-    reach = spacing + branch_width / 2
-    branches = []
-    for net in trunk_nets:
-        for index in net_columns[net]:
-            column = columns[index]
-            low = bottom_y if column.low is None else column.low
-            high = top_y if column.high is None else column.high
-            found = sorted(landing[(net, column.x)])
-            lowest, highest = found[0], found[-1]
-            if column.top == net:
-                layer = "poly" if column.poly else _metal_layer(
-                    net, column.x, highest, high, trunks, reach)
-                branches.append(Branch(net, column.x, highest, high, layer))
-            if column.bottom == net:
-                layer = "poly" if column.poly else _metal_layer(
-                    net, column.x, low, lowest, trunks, reach)
-                branches.append(Branch(net, column.x, low, lowest, layer))
-            if highest > lowest:
-                layer = "poly" if column.poly else _metal_layer(
-                    net, column.x, lowest, highest, trunks, reach)
-                branches.append(Branch(net, column.x, lowest, highest, layer))
-        for column in columns:
-            if column.dogleg and (net, column.x) in landing:
-                found = sorted(landing[(net, column.x)])
-                if found[-1] > found[0]:
-                    branches.append(Branch(net, column.x, found[0], found[-1], "metal2"))
-
-    for net in straight_nets:
-        column = columns[net_columns[net][0]]
-        low = bottom_y if column.low is None else column.low
-        high = top_y if column.high is None else column.high
-        layer = "poly" if column.poly else _metal_layer(
-            net, column.x, low, high, trunks, reach)
-        branches.append(Branch(net, column.x, low, high, layer))
+    branches = _branches(columns, trunk_nets, straight_nets, net_columns,
+                         lambda net, index: sorted(landing.get((net, columns[index].x), ())),
+                         trunks, bottom_y, top_y, spacing + branch_width / 2)
 
     branches.sort(key=lambda branch: (branch.x, branch.low, branch.high, branch.net))
     _check_metal2(branches, columns)

@@ -49,6 +49,11 @@ SIGNOFF PASS from `signoff run` is signed off. While items stand in signoff/pend
 run ends in SIGNOFF OPEN, which is not a sign-off. CI runs `.ci/run`, which installs the
 system packages it uses, prints the pending list and calls `make check`.
 
+The Python packages are pinned in requirements.txt and installed into .venv by `make`:
+gdstk draws the layouts, OR-Tools' CP-SAT solver gives the exact track assignment of a
+channel that the left-edge router cannot route (doc/template.rst), and pytest runs the
+unit tests.
+
 ## Layout
 
 | Folder | Contents |
