@@ -209,13 +209,13 @@ Rows R1 to R6 are the findings of a fresh review of that generator as coded, whi
    * - R3
      - When both branches of one diffusion column go to Metal2 and their trunks are on neighbouring tracks, the via pads face each other 0.13 um apart, under M2.b (154 of 20,000 random channels).
      - medium
-     - The route is refused, as in R2, so the cell fails loudly and is placed again with wider pitches. A weight-2 constraint for such columns is not coded.
-     - No unit case of ours yet.
+     - The route is refused, as in R2, so the cell fails loudly and is placed again with wider pitches. The refusal first counted one via pad where the two branches each have one, and let such a pair through on neighbouring tracks; it now keeps 0.5 um between the ends of two nets' Metal2 on one x. A weight-2 constraint for such columns is not coded.
+     - test_two_nets_metal2_on_one_column_keep_their_spacing in tests/test_router.py.
    * - R4
      - A NOR2 whose first PMOS is 1.14 um or wider crashed with an empty rectangle, because its contact sits on track 6 and its branch had zero length. The build stopped with a traceback.
      - medium
      - Branches shorter than one grid step are not drawn.
-     - No unit case of ours yet.
+     - test_branch_of_no_length_is_not_drawn (rg_nor2_wide) in tests/test_generator.py.
    * - R5
      - The strap of a diffusion column whose net is in no other column (the middle of a stack) is under M1.d for narrow devices, because it only grows towards the rail.
      - medium

@@ -547,7 +547,7 @@ def _branches(columns, trunk_nets, straight_nets, net_columns, landing, trunks, 
 
 # METAL2 ON ONE TRACK
 
-METAL2_REACH = 0.145 + 0.21   # a Via1 pad past the branch end, then M2.b
+METAL2_REACH = 2 * 0.145 + 0.21   # a Via1 pad past each branch end, and M2.b between them
 
 
 def _check_metal2(branches, columns):

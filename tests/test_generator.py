@@ -311,3 +311,12 @@ def test_linked_gates_share_one_poly_under_the_rail():
     low = min(shape.y0 for shape in drawing.on(tech.GATPOLY) if shape.x0 == poly[0].x0)
     high = max(shape.y1 for shape in drawing.on(tech.GATPOLY) if shape.x0 == poly[0].x0)
     assert low < tp.NMOS_BAND[0] and high > drawing.height - tp.NMOS_BAND[0]
+
+
+def test_branch_of_no_length_is_not_drawn():
+    # the first PMOS contact of a 1.20 um device sits on the top channel track itself
+    drawing = build.draw("rg_nor2_wide", CASES / "wide")
+
+    assert tp.sites(drawing.width) == 4
+    for shape in drawing.on(tech.METAL1):
+        assert shape.x1 > shape.x0 and shape.y1 > shape.y0, shape

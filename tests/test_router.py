@@ -182,3 +182,12 @@ def test_contact_pitch_constraint_is_given_up_and_reported():
     assert result.widened == ((0.0, 0.255),)
     with pytest.raises(RoutingError):
         route([columns[0]] + columns[1:3], tracks=(1.0,), exact=True)
+
+
+def test_two_nets_metal2_on_one_column_keep_their_spacing():
+    # at x = 1.2 both branches go to Metal2, and their trunks land on neighbouring tracks
+    columns = [Column(0.0, top="C", bottom="B"), Column(0.6, top="D", bottom="C"),
+               Column(1.2, top="C", bottom="A"), Column(1.8, top="A", bottom="B"),
+               Column(2.4, top="D", bottom="A")]
+    with pytest.raises(RoutingError, match=r"Metal2 of A and C meet at column 2 \(x = 1\.200"):
+        route_channel(columns, (1.26, 1.68, 2.10, 2.52), bottom_y=0.84, top_y=2.94)
