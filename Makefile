@@ -3,7 +3,8 @@ VENV := .venv
 PY := $(VENV)/bin/python
 SIGNOFF_CONFIG := signoff/raft_guard.toml
 
-.PHONY: all layouts extract liberty verilog block views check test signoff views-update lef-update clean
+.PHONY: all layouts extract liberty verilog block views check test signoff views-update lef-update clean \
+	generator-cases generator-signoff
 
 all: views
 
@@ -45,6 +46,24 @@ block: layouts
 
 views: layouts liberty verilog block
 
+# GENERATOR TEST CELLS
+# they are no library cells, so only the drawn checks are run on them
+GENERATOR_CASES := routes/rg_mux2_dh double/rg_nor2b_dh double/rg_strapsplit series/rg_tg2 \
+	aoi/rg_a21oi_row linked/rg_buf2_link wide/rg_nor2_wide
+
+generator-cases: layouts
+	@start=$$(date +%s); \
+	for case in $(GENERATOR_CASES); do \
+		$(PY) -m raft_guard.build $$(basename $$case) --cells-dir tests/cases/generator/$$(dirname $$case) \
+			--out build/generator_cases || exit 1; \
+	done; \
+	echo "step generator cases: $$(( $$(date +%s) - start )) s"
+
+generator-signoff: generator-cases
+	@start=$$(date +%s); \
+	signoff run signoff/generator_cases.toml --only drc,lvs,lef,abutment; status=$$?; \
+	echo "step generator cases signoff: $$(( $$(date +%s) - start )) s"; exit $$status
+
 # committed LEF, Liberty and Verilog are generated views; refresh them after a change
 views-update: views
 	cp build/lef/*.lef lef/
@@ -65,7 +84,7 @@ signoff: views
 	signoff run $(SIGNOFF_CONFIG); status=$$?; \
 	echo "step signoff run: $$(( $$(date +%s) - start )) s"; exit $$status
 
-check: views test signoff
+check: views test signoff generator-signoff
 
 clean:
 	rm -rf build

@@ -155,7 +155,7 @@ Rows R1 to R6 are the findings of a fresh review of that generator as coded, whi
      - A far-half group of a net made of a strap gate without its own contact had no pin for the router, which raised a ValueError that stopped the whole build (rg_strapsplit).
      - medium
      - Groups are made only of the columns the router sees (contacted gates and wired diffusion columns). A generator fault on one cell is listed with the other failed cells.
-     - test_upper_half_strap_stays_in_its_own_channel in tests/test_generator.py. rg_strapsplit passed the kit's DRC and LVS in the scratch run of the note Row template, section Double height.
+     - test_upper_half_strap_stays_in_its_own_channel in tests/test_generator.py. rg_strapsplit in the generator cases' sign-off run (make generator-signoff).
    * - F6
      - TRUNK_LENGTH is derived from the 0.21 um trunk, too short for a 0.16 um trunk.
      - medium
@@ -175,7 +175,7 @@ Rows R1 to R6 are the findings of a fresh review of that generator as coded, whi
      - A gate contact at the contacted pitch meets its neighbour's Metal1 (rg_inv_1, the Y branch across tracks 3 to 5).
      - high
      - The contact stays at 0.255 um beside a column with a signal on one side only, and the router keeps the contact above that column's NMOS net and below its PMOS net. Beside a column whose net runs across the channel the contact moves 0.15 um sideways on a poly pad towards a rail column, one pad to a column, and the next gate keeps Gat.b from the pad. Elsewhere the gate moves out to 0.405 um, which still costs the rg_xedff_1 floorplan sites, and the exact assignment may give up a 0.255 um constraint, whose gate the placement then moves out.
-     - signoff drc, lvs and abutment of every cell (rg_inv_1, rg_buf_1 and rg_buf_4 use sideways contacts), the generator cases of the scratch run in the note Row template, section Double height, and the pitch tests of tests/test_build.py and tests/test_straps.py.
+     - signoff drc, lvs and abutment of every cell (rg_inv_1, rg_buf_1 and rg_buf_4 use sideways contacts), the generator cases' sign-off run (make generator-signoff, the note Row template, section Double height), and the pitch tests of tests/test_build.py and tests/test_straps.py.
    * - G2
      - The channel capacity was overstated (tracks 2 and 7 beside signal straps, track 6 over wide PMOS).
      - high
@@ -195,7 +195,7 @@ Rows R1 to R6 are the findings of a fresh review of that generator as coded, whi
      - An input gate between two wired columns has no pin access (the AOI21 probe).
      - high
      - Not fixed in the placer, which does not score pin access. A cell whose left-edge route leaves a pin without access is routed again with the exact assignment, and the AOI21 case now builds that way.
-     - test_input_gate_between_wired_columns_keeps_pin_access in tests/test_generator.py. rg_a21oi_row passed the kit's DRC and LVS in the scratch run of the note Row template, section Double height.
+     - test_input_gate_between_wired_columns_keeps_pin_access in tests/test_generator.py. rg_a21oi_row in the generator cases' sign-off run (make generator-signoff).
    * - R1
      - A net in both rows of one diffusion column and nowhere else (the middle of two transmission gates in series) was taken as needing no branch, and the cell built with its NMOS and PMOS straps unjoined.
      - high
@@ -220,7 +220,7 @@ Rows R1 to R6 are the findings of a fresh review of that generator as coded, whi
      - The strap of a diffusion column whose net is in no other column (the middle of a stack) is under M1.d for narrow devices, because it only grows towards the rail.
      - medium
      - A stack's middle node (a net of one row of one diffusion column) now gets no contact and no strap.
-     - rg_tg2 and the other generator cases passed the kit's DRC in the scratch run of the note Row template, section Double height.
+     - rg_tg2 and the other generator cases in their sign-off run (make generator-signoff).
    * - R6
      - A trunk that carries only a gate contact and a rail crossing, or one end of a dogleg, is under M1.d.
      - medium
@@ -245,4 +245,4 @@ Rows R1 to R6 are the findings of a fresh review of that generator as coded, whi
      - The strap band is computed for one row (y = 1.68 um, bands 0.27 to 3.51 um). In a synthetic drawing of double height, a run in the upper half got its strap in the lower half's channel, where it would short gates of other nets.
      - low
      - Each half of a double-height cell is drawn in its own coordinates and the upper half is mirrored into the cell, so the strap band is always that of its own half (the note Row template, section Double height).
-     - test_upper_half_strap_stays_in_its_own_channel in tests/test_generator.py, and rg_strapsplit in the scratch sign-off run of the note Row template, section Double height (drc and lvs passed).
+     - test_upper_half_strap_stays_in_its_own_channel in tests/test_generator.py, and rg_strapsplit in the generator cases' sign-off run (make generator-signoff, the note Row template, section Double height).

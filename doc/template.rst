@@ -135,7 +135,7 @@ A double-height cell is 7.56 um tall on rg_site_dh. It has VSS rails at y = 0 an
 
 A PMOS gate of the lower half and one of the upper half on the same net can share one poly column, which runs under the VDDV rail from one PMOS band to the other (the recipe's align pairs). Their columns stand at the same x, and the gate in the half with fewer other columns of the net takes no contact, because the poly serves it.
 
-No double-height cell is in the library yet. The generator cases of tests/cases/generator were drawn with the generator of commit 3b5a418 and run through `signoff run --only drc,lvs,lef,abutment` on a scratch configuration (not committed) that listed them with rg_tap_1 and the library's settings:
+No double-height cell is in the library yet. The generator cases of tests/cases/generator that build are drawn by `make generator-cases` and held to the kit's drawn checks by `signoff run signoff/generator_cases.toml --only drc,lvs,lef,abutment`, which `make check` runs after the library's own sign-off. They are not library cells, so no other check applies to them. On commit 3b5a418 that run passed:
 
 - rg_mux2_dh (split poly), rg_nor2b_dh, rg_strapsplit (a poly strap in the upper half), rg_buf2_link (a gate pair linked under the rail), rg_a21oi_row (routed by the exact assignment), rg_tg2 (two transmission gates in series) and rg_nor2_wide (a 1.20 um PMOS) passed drc, lvs, lef and abutment.
 - rg_tg2 passed drc only once one-contact straps under a Metal2 branch got their strip (row R6 of the note Design review).

@@ -33,7 +33,8 @@ generator and the header are not built yet. All of these stand in signoff/pendin
 Two commands do all set-up on a fresh machine:
 
     make          # Python packages, layouts, LEF, Liberty, Verilog and the routed block into build/
-    make check    # the above, the unit tests, then signoff run signoff/raft_guard.toml
+    make check    # the above, the unit tests, signoff run signoff/raft_guard.toml, then the
+                  # kit's drawn checks on the generator's test cells (signoff/generator_cases.toml)
 
 `make` extracts every cell with `signoff extract` and characterises the extracted netlists in
 ngspice at the typical and slow corners of the specification (doc/characterisation.rst). The
