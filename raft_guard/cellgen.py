@@ -54,6 +54,12 @@ class Column:
         """Where the gate's contact stands."""
         return snap(self.x + self.side * SIDEWAYS)
 
+    @property
+    def split(self):
+        """A gate column whose NMOS and PMOS gates are different nets."""
+        return self.kind == "G" and self.nmos is not None and self.pmos is not None and \
+            self.nmos.device.gate != self.pmos.device.gate
+
 
 # GEOMETRY OF ONE ROW PAIR
 
@@ -132,8 +138,8 @@ def _mark_sideways(columns, wide):
     signal take their contact sideways onto a poly pad towards the quiet column."""
     for index, column in enumerate(columns):
         column.side = 0
-        if wide or column.kind != "G" or not _contacted(column) or column.strap is not None \
-                or column.linked or placer.gate_net((column.nmos, column.pmos)) is None:
+        if wide or not _contacted(column) or column.strap is not None or column.linked \
+                or column.split or (column.nmos is None and column.pmos is None):
             continue
         if index == 0 or index == len(columns) - 1:
             continue
@@ -813,7 +819,6 @@ def _draw_gate(drawing, column, spans):
                          nets[kind])
     column.poly_span = (spans["n"][1] + cap if "n" in spans else None,
                         spans["p"][0] - cap if "p" in spans else None)
-    column.split = len(set(nets.values())) == 2
     if column.linked:
         # up to the mirror line, where the other half's poly meets it
         devices.gate(drawing, column.x, spans["p"][1], tp.ROW_HEIGHT, nets["p"])
@@ -1042,14 +1047,13 @@ def _touches(box, shape):
 
 def _poly_to(drawing, column, y, net):
     low, high = column.poly_span
-    split = getattr(column, "split", False)
     pad = RULES["Cnt.a"] / 2 + RULES["Cnt.d"]
     nmos_net = column.nmos.device.gate if column.nmos else None
     pmos_net = column.pmos.device.gate if column.pmos else None
     net = net.split("~")[0]
-    if low is not None and y + pad > low and (not split or net == nmos_net):
+    if low is not None and y + pad > low and (not column.split or net == nmos_net):
         devices.gate(drawing, column.x, low - 0.01, y + pad, net)
-    if high is not None and y - pad < high and (not split or net == pmos_net):
+    if high is not None and y - pad < high and (not column.split or net == pmos_net):
         devices.gate(drawing, column.x, y - pad, high + 0.01, net)
     devices.poly_contact(drawing, column.cx, y, net)
 
