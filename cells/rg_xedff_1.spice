@@ -44,11 +44,14 @@ XP13 Q SB VDDV VDD sg13_lv_pmos w=1.12u l=0.13u ng=1
 
 * DETECTOR
 XP14 DYN CW VDDV VDD sg13_lv_pmos w=0.42u l=0.13u ng=1
-XN14 FOOT CW VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1
+* Each branch has a footer of its own, so the DYN drains can sit at both ends of one
+* diffusion with the footers sharing VSS in its middle.
+XN14 F1 CW VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1
 XN15 DYN D X1 VSS sg13_lv_nmos w=0.74u l=0.13u ng=1
-XN16 X1 NM FOOT VSS sg13_lv_nmos w=0.74u l=0.13u ng=1
+XN16 X1 NM F1 VSS sg13_lv_nmos w=0.74u l=0.13u ng=1
+XN24 F2 CW VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1
 XN17 DYN ND X2 VSS sg13_lv_nmos w=0.74u l=0.13u ng=1
-XN18 X2 M FOOT VSS sg13_lv_nmos w=0.74u l=0.13u ng=1
+XN18 X2 M F2 VSS sg13_lv_nmos w=0.74u l=0.13u ng=1
 XN19 DYNB DYN VSS VSS sg13_lv_nmos w=0.42u l=0.13u ng=1
 XP15 DYNB DYN VDDV VDD sg13_lv_pmos w=0.72u l=0.13u ng=1
 * Two keeper devices in series, because a single one at the smallest contacted width is

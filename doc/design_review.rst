@@ -17,6 +17,8 @@ Rows F1 to F8 are the findings of a third fresh review, of the exact track assig
 
 Rows R1 to R6 are the findings of a fresh review of that generator as coded, which again came after the code and not before it. The reviewer had the requirements, the plan, a description of the change with its departures from the plan, and the code. It ran the generator on netlists of its own, the router on 20,000 random channels, the kit's KLayout DRC on about ten cells, and an annealing search of about 3,000 flop recipes.
 
+Rows O1 to O5 are the findings of a fresh review of the outer tracks and of rail contacts at the rail end of the diffusion (the note Row template, section Channel tracks). The change was coded as a probe on the flop first, and the review ran while rg_xedff_1 was being drawn with it, so it too came after the code. The reviewer had only the requirements, the plan and a description of the change, and ran the kit's KLayout deck four times on rectangles of its own.
+
 .. list-table::
    :header-rows: 1
    :widths: 5 38 8 29 20
@@ -246,3 +248,28 @@ Rows R1 to R6 are the findings of a fresh review of that generator as coded, whi
      - low
      - Each half of a double-height cell is drawn in its own coordinates and the upper half is mirrored into the cell, so the strap band is always that of its own half (the note Row template, section Double height).
      - test_upper_half_strap_stays_in_its_own_channel in tests/test_generator.py, and rg_strapsplit in the generator cases' sign-off run (make generator-signoff, the note Row template, section Double height).
+   * - O1
+     - The rail column of the 1.12 um PMOS keeps two contacts (3.36 and 3.02 um), so its strap reaches down to 2.89 um and covers track 7 (2.835 to 3.045 um). A trunk of another net there would short to VDDV, which DRC does not report.
+     - medium
+     - A trunk is allowed on a track only where it keeps M1.b from every Metal1 shape of another net drawn before routing, rail straps included, so track 7 is refused over that column. The note says that tracks 2 and 7 are free only over rail columns with one contact.
+     - test_outer_track_routes_a_row_that_four_tracks_cannot in tests/test_generator.py (spacing of every outer trunk). signoff lvs and drc of rg_xedff_1, whose XP13 is 1.12 um wide.
+   * - O2
+     - A Via1 pad across the track (0.21 um wide, 0.29 um tall) on track 2 over an NMOS rail column comes 0.145 um from the strap, and 0.17 um from Metal1 on the next track. M1.b fired in the reviewer's runs.
+     - medium
+     - Every Via1 that the router draws on a trunk has its pad along the track. Pin access pads take either orientation only where the pad keeps M1.b from every other net's Metal1.
+     - test_via_pads_on_outer_tracks_lie_along_the_track in tests/test_generator.py. signoff drc of rg_xedff_1 and of the generator cases.
+   * - O3
+     - The plan puts source diffusion under the rails with the contacts on the rail, and the change keeps the diffusion inside the band with the contacts at its rail end.
+     - low
+     - None. The template note already records that no cell of this release draws diffusion under the rails, and why (Gat.d to a narrower gate beside a contact column), and now says where the rail contacts sit.
+     - test_rail_contacts_sit_at_the_rail_end in tests/test_generator.py.
+   * - O4
+     - Moving the rail contacts frees track 6 over the rail column of every PMOS with two rail contacts (the strap of rg_inv_1 now ends at 2.89 um, not 2.75 um), so cells that routed before do not route the same way. The description of the change claimed they would.
+     - low
+     - Every library cell was rebuilt, extracted, characterised and signed off again, and its views were committed again. The input contact of rg_inv_1 moved from track 4 to track 6, for example.
+     - signoff rebuilt, lef, drc, lvs, logic, arcs and routed in `make check`.
+   * - O5
+     - The description's example, a 2-input NOR joining its Y drains on track 2, cannot happen, because a NOR2 routes on tracks 3 to 6 and the outer tracks are tried only after that.
+     - low
+     - The generator case of the outer tracks is rg_master_row, one row holding the master latch, the clock inverters and the error latch of rg_xedff_1, which does not route on tracks 3 to 6.
+     - test_four_tracks_alone_do_not_route_the_outer_case and test_outer_track_routes_a_row_that_four_tracks_cannot in tests/test_generator.py. rg_master_row in the generator cases' sign-off run (make generator-signoff).

@@ -89,12 +89,14 @@ Diffusion and devices
      - 2.54, 2.88 and 3.22
      - The first at 2.39 plus Cnt.c plus Cnt.a/2. Pitch 0.34 um.
 
-A contact column on a signal net keeps its Metal1 M1.b clear of the rail, so its NMOS contacts stop at 0.84 and its PMOS contacts run from 2.54 to 3.22. A column on a rail drops the contact nearest the channel, which leaves room for pin pads on the vertical tracks beside it. Its remaining contacts (0.50 on NMOS, 2.88 and 3.22 on PMOS) reach the rail through a Metal1 strap.
+A contact column on a signal net keeps its Metal1 M1.b clear of the rail, so its NMOS contacts stop at 0.84 and its PMOS contacts run from 2.54 to 3.22. A column on a rail has one contact fewer than fit, and at least one, placed from the rail end of its diffusion: the first at 0.15 um inside the band (0.42 on NMOS, 3.36 on PMOS) and the next 0.34 um further in. Its Metal1 strap runs to the rail and ends at 0.55 um (NMOS) or 3.23 um (PMOS) wherever the column has one contact, so a trunk on track 2 or 7 keeps M1.b (0.185 um) over it. The 1.12 um PMOS of an x1 output keeps two rail contacts (3.36 and 3.02), and its strap blocks track 7.
 
 Channel tracks
 --------------
 
-Four Metal1 tracks lie between the contact rows. Trunks are 0.21 um wide, the width of a Via1 pad, and clear the x1 contact straps by M1.b (1.155 - 0.97 = 0.185 um below track 3, and 2.81 - 2.625 = 0.185 um above track 6 where the first PMOS contact is at 2.94 um). A trunk is refused on any stretch of a track where it would come within M1.b of another net's strap, so the capacity follows the devices drawn. Tracks 2 and 7 are never free beside a signal contact column, because a signal strap must keep M1.b from its rail and then reaches within 0.075 um of them.
+Four Metal1 tracks lie between the contact rows. Trunks are 0.21 um wide, the width of a Via1 pad, and clear the x1 contact straps by M1.b (1.155 - 0.97 = 0.185 um below track 3, and 2.81 - 2.625 = 0.185 um above track 6 where the first PMOS contact is at 2.94 um). A trunk is refused on any stretch of a track where it would come within M1.b of another net's Metal1 drawn before routing (the straps of every contact column), so the capacity follows the devices drawn.
+
+Tracks 2 and 7 run over the diffusion. They are never free over or beside another net's signal contact column, because a signal strap must keep M1.b from its rail and then reaches within 0.075 um of them, but they are free over gate columns, stack middles and rail columns with one contact. A half that does not route on tracks 3 to 6 is routed once more by the exact assignment with all six tracks. A net on track 2 reaches its own NMOS contacts directly and its other pins through its own diffusion column or a Metal2 jog. A gate contact lands on track 2 or 7 only where it keeps Cnt.e from every Activ shape, which holds only in a column with no device in that band, so these tracks add room for trunks and rarely for contacts. Every Via1 on a trunk has its Metal1 pad along the track (0.29 um long, 0.21 um across), because a pad across track 2 or 7 would come 0.145 um from a rail strap and 0.17 um from the next track.
 
 .. list-table::
    :header-rows: 1
@@ -115,6 +117,9 @@ Four Metal1 tracks lie between the contact rows. Trunks are 0.21 um wide, the wi
    * - 6
      - 2.52
      - Trunks and gate contacts only beside PMOS of 0.725 um or less. Over the 1.12 um PMOS of an x1 output the first contact is at 2.54 um and the track is lost.
+   * - 2 and 7
+     - 0.84, 2.94
+     - Trunks in the second routing of a half, away from other nets' signal contact columns and from rail columns with more than one contact.
 
 Two-layer routing
 -----------------
@@ -124,8 +129,8 @@ Each half of a cell is one channel. Gate columns branch on poly, which passes un
 - A column whose NMOS and PMOS gates are different nets (a transmission gate) is drawn with split poly. Its two contacts stand at least two tracks apart, because two 0.31 um poly pads on neighbouring tracks would leave 0.11 um, under Gat.b.
 - A contacted gate stands at the contacted pitch (0.255 um) beside a diffusion column that carries a signal on one side only, and the router keeps the gate's contact above that column's NMOS net and below its PMOS net, so the contact never meets the column's branch. Beside a column whose signal runs across the channel, the gate's contact moves 0.15 um sideways on its poly pad towards its other neighbour where that neighbour carries no signal (a rail column), and the gate keeps the contacted pitch. The next gate beyond that column then stands 0.29 um from it, or 0.375 um where it has a pad of its own, to keep Gat.b between the poly shapes, and only one pad moves into any one column. Elsewhere the gate moves out to 0.405 um. Where the exact assignment (below) can meet every track constraint but these, it gives up the fewest of them and names the gate and column of each, the placement moves those gates out to 0.405 um, and the half is routed again. A cell that still does not route is placed again with every wired column at 0.405 um.
 - A net may dogleg at one of its own columns (at a gate column the poly then carries a contact on each track, with the pads joined) or on a free vertical track between two of its columns, where the jog is a Metal2 segment with a Via1 on each trunk. Doglegs are taken first to break cycles of the vertical constraints and then to shorten the longest chain of them below the track count.
-- Tracks are first packed left-edge, with doglegs taken greedily. Where that fails, or where its cell fails later (a pin left without access), every trunk segment of the channel gets its track from an exact assignment: OR-Tools CP-SAT with one worker, seed 0 and a deterministic time limit, which a channel that it does not decide fails. It keeps every constraint above, allows one jog on each free vertical track, and takes the fewest jogs.
-- A failure names the cell, the net and the column, for example "net Y finds no track at column 3 (x = 0.720 um): channel needs 5 tracks, has 4". The count is the least with which the exact assignment routes.
+- Tracks are first packed left-edge, with doglegs taken greedily. Where that fails, or where its cell fails later (a pin left without access), every trunk segment of the channel gets its track from an exact assignment: OR-Tools CP-SAT with one worker, seed 0 and a deterministic time limit, which a channel that it does not decide fails. It keeps every constraint above and allows one jog on each free vertical track. It minimises a weighted count: 150 for each diffusion branch crossed by another net's trunk (the branch goes to Metal2 and its column moves onto a vertical track, which can cost up to a site), 100 for each contact-pitch constraint given up, and 1 for each jog.
+- A failure names the cell, the net and the column, for example "net Y finds no track at column 3 (x = 0.720 um): channel needs 5 tracks, has 4". The count is the least with which the exact assignment routes. A cell that fails with tracks 2 and 7 as well gets that message appended.
 - A stack's middle node (a net of one diffusion column and one row only) gets no contact, because its two devices are joined in the diffusion.
 
 Double height
@@ -135,7 +140,7 @@ A double-height cell is 7.56 um tall on rg_site_dh. It has VSS rails at y = 0 an
 
 A PMOS gate of the lower half and one of the upper half on the same net can share one poly column, which runs under the VDDV rail from one PMOS band to the other (the recipe's align pairs). Their columns stand at the same x, and the gate in the half with fewer other columns of the net takes no contact, because the poly serves it.
 
-No double-height cell is in the library yet. The generator cases of tests/cases/generator that build are drawn by `make generator-cases` and held to the kit's drawn checks by `signoff run signoff/generator_cases.toml --only drc,lvs,lef,abutment`, which `make check` runs after the library's own sign-off. They are not library cells, so no other check applies to them. On commit 3b5a418 that run passed:
+rg_xedff_1 is the first double-height cell of the library (the note Cells, section Floorplan of rg_xedff_1). The generator cases of tests/cases/generator that build are drawn by `make generator-cases` and held to the kit's drawn checks by `signoff run signoff/generator_cases.toml --only drc,lvs,lef,abutment`, which `make check` runs after the library's own sign-off. They are not library cells, so no other check applies to them. On commit 3b5a418 that run passed:
 
 - rg_mux2_dh (split poly), rg_nor2b_dh, rg_strapsplit (a poly strap in the upper half), rg_buf2_link (a gate pair linked under the rail), rg_a21oi_row (routed by the exact assignment), rg_tg2 (two transmission gates in series) and rg_nor2_wide (a 1.20 um PMOS) passed drc, lvs, lef and abutment.
 - rg_tg2 passed drc only once one-contact straps under a Metal2 branch got their strip (row R6 of the note Design review).
@@ -217,5 +222,5 @@ Changes from the starting template
 The starting template is the table in raft-guard architecture, section Row template. Three items are drawn differently.
 
 - The NWell and pSD bands extend 0.205 um and 0.075 um past the left and right edges instead of stopping at the cell width. A cell at the end of a row has no neighbour to continue its bands, and NW.c and pSD.c need that much there.
-- No cell of this release draws diffusion under the rails, and source contacts do not land on the rail. The generator draws a contact column only as tall as the narrowest device beside it, so that a step in width keeps Gat.d to the narrower gate and Act.c past the wider one. The sources are therefore contacted on the band and strapped to the rail on Metal1. The limits of 0.11 um and 3.67 um stay in the template for cells that need them.
+- No cell of this release draws diffusion under the rails, and source contacts do not land on the rail. The generator draws a contact column only as tall as the narrowest device beside it, so that a step in width keeps Gat.d to the narrower gate and Act.c past the wider one. The sources are therefore contacted at the rail end of the band and strapped to the rail on Metal1. The limits of 0.11 um and 3.67 um stay in the template for cells that need them.
 - Track 4 is the only gate-contact track over a full band, as the starting template states, but x1 devices leave room for trunks and gate contacts on tracks 3, 4 and 5, and PMOS of 0.725 um or less on track 6.

@@ -48,6 +48,13 @@ def draw(name, cells_dir=Path("cells")):
     return drawing
 
 
+def blocked_tracks(drawing):
+    """Vertical tracks that the cell's Metal2 covers anywhere along its height."""
+    shapes = drawing.on(technology.METAL2)
+    return [x for x in template.vertical_tracks(drawing.width)
+            if any(shape.x0 < x < shape.x1 for shape in shapes)]
+
+
 def write_gds(drawing, path):
     library = gdstk.Library("raft_guard", unit=1e-6, precision=1e-9)
     library.add(drawing.gds_cell())
@@ -85,8 +92,10 @@ def main(argv=None):
         write_gds(drawing, out / "gds" / f"{name}.gds")
         lef.write_cell(drawing, out / "lef" / f"{name}.lef")
         metal2 = drawing.area(technology.METAL2)
+        tracks = template.vertical_tracks(drawing.width)
         print(f"{name}: {drawing.width:.2f} x {drawing.height:.2f} um, "
-              f"{template.sites(drawing.width)} sites, Metal2 {metal2:.3f} um2, "
+              f"{template.sites(drawing.width)} sites, Metal2 {metal2:.3f} um2 on "
+              f"{len(blocked_tracks(drawing))} of {len(tracks)} vertical tracks, "
               f"{time.process_time() - start:.2f} s")
     lef.write_sites(out / "lef" / "raft_guard_sites.lef")
     if failed:

@@ -229,6 +229,13 @@ def _contact_ys(kind, span, rail):
     return ys
 
 
+def _rail_contact_ys(kind, span, count):
+    margin = RULES["Cnt.a"] / 2 + RULES["Cnt.c"]
+    if kind == "n":
+        return [snap(span[0] + margin + step * CONTACT_PITCH) for step in range(count)]
+    return [snap(span[1] - margin - step * CONTACT_PITCH) for step in range(count)]
+
+
 # CELL FRAME
 
 def frame(drawing):
@@ -447,19 +454,23 @@ def _lay_out(name, subckt, halves, sites, homes=None, pairs=()):
             return _lay_out_at(name, subckt, halves, sites, wide=True, homes=homes, pairs=pairs)
         except CellError as wide:
             # a left-edge route can leave a pin without access where an exact one does not
-            for spread in (False, True):
-                try:
-                    return _lay_out_at(name, subckt, halves, sites, wide=spread, homes=homes,
-                                       exact=True, pairs=pairs)
-                except CellError:
-                    pass
-            if str(wide) == str(tight):
-                raise tight from None
-            raise CellError(f"{tight}; with wired columns moved out, "
-                            f"{str(wide).removeprefix(name + ': ')}") from None
+            found = []
+            for outer in (False, True):
+                for spread in (False, True):
+                    try:
+                        return _lay_out_at(name, subckt, halves, sites, wide=spread,
+                                           homes=homes, exact=True, pairs=pairs, outer=outer)
+                    except CellError as error:
+                        found.append(error)
+            message = str(tight)
+            if str(wide) != str(tight):
+                message += f"; with wired columns moved out, {str(wide).removeprefix(name + ': ')}"
+            message += f"; with tracks 2 and 7, {str(found[2]).removeprefix(name + ': ')}"
+            raise CellError(message) from None
 
 
-def _lay_out_at(name, subckt, halves, sites, wide, homes=None, exact=False, pairs=()):
+def _lay_out_at(name, subckt, halves, sites, wide, homes=None, exact=False, pairs=(),
+                outer=False):
     """Places, draws and routes each half, then joins the halves across the VDDV rail.
 
     A diffusion branch that the router sends to Metal2 must stand on a vertical track,
@@ -485,7 +496,7 @@ def _lay_out_at(name, subckt, halves, sites, wide, homes=None, exact=False, pair
         for half, columns in enumerate(halves):
             part = devices.Drawing(name, width, tp.ROW_HEIGHT)
             try:
-                routes.append(_draw_half(part, columns, crossings, half, exact))
+                routes.append(_draw_half(part, columns, crossings, half, exact, outer))
             except router.RoutingError as error:
                 raise CellError(f"{name}: {'upper half: ' if parts else ''}{error}") from None
             parts.append(part)
@@ -573,7 +584,7 @@ def _on_metal2(route, x):
     return any(branch.layer == "metal2" and abs(branch.x - x) < 1e-6 for branch in route.branches)
 
 
-def _draw_half(drawing, columns, crossings, half, exact=False):
+def _draw_half(drawing, columns, crossings, half, exact=False, outer=False):
     rows = _draw_devices(drawing, columns)
     _draw_straps(drawing, columns)
     _draw_diffusion_contacts(drawing, columns, rows)
@@ -586,7 +597,7 @@ def _draw_half(drawing, columns, crossings, half, exact=False):
         low, high = extents.get(alias, (crossing.x, crossing.x))
         extents[alias] = (min(low, crossing.x), max(high, crossing.x))
     route = _route(drawing, columns, rows, extents, aliases,
-                   reserved=[crossing.x for crossing in crossings], exact=exact)
+                   reserved=[crossing.x for crossing in crossings], exact=exact, outer=outer)
     drawing.shapes = [replace(shape, net=shape.net.split("~")[0]) if shape.net else shape
                       for shape in drawing.shapes]
     return route
@@ -834,12 +845,12 @@ def _draw_diffusion_contacts(drawing, columns, rows):
                 continue
             span = rows[kind][column.x]
             if net == RAIL_NETS[kind]:
-                # rail columns keep their contacts out of the channel, so pins can reach
-                # the vertical tracks beside them
-                ys = _contact_ys(kind, span, rail=True)
-                keep = ys[1:] if len(ys) > 1 else ys
+                # rail contacts sit at the rail end of the diffusion, so that a trunk on
+                # track 2 or 7 can pass over the column
+                count = max(len(_contact_ys(kind, span, rail=True)) - 1, 1)
                 reach = 0.0 if kind == "n" else tp.ROW_HEIGHT
-                devices.diffusion_contacts(drawing, column.x, keep, net, reach=reach)
+                devices.diffusion_contacts(drawing, column.x, _rail_contact_ys(kind, span, count),
+                                           net, reach=reach)
             elif net in SUPPLIES:
                 raise CellError(f"{drawing.name}: {net} on an {kind.upper()}MOS diffusion "
                                 f"at x = {column.x}")
@@ -854,8 +865,9 @@ def _draw_diffusion_contacts(drawing, columns, rows):
                 devices.diffusion_contacts(drawing, column.x, ys, net, grow=grow)
 
 
-def _route(drawing, columns, rows, extents, aliases=None, reserved=(), exact=False):
-    tracks = [tp.track_y(k) for k in tp.CHANNEL_TRACKS]
+def _route(drawing, columns, rows, extents, aliases=None, reserved=(), exact=False,
+           outer=False):
+    tracks = [tp.track_y(k) for k in (tp.OUTER_TRACKS if outer else tp.CHANNEL_TRACKS)]
     aliases = aliases or {}
     route_columns = []
     for index, column in enumerate(columns):
@@ -888,8 +900,8 @@ def _route(drawing, columns, rows, extents, aliases=None, reserved=(), exact=Fal
     route_columns.sort(key=lambda column: column.x)
     obstacles = [(shape.net, shape.x0, shape.y0, shape.x1, shape.y1)
                  for shape in drawing.on(tech.METAL1)]
-    route = router.route_channel(route_columns, tracks, bottom_y=tp.track_y(2),
-                                 top_y=tp.track_y(7), extents=extents,
+    route = router.route_channel(route_columns, tracks, bottom_y=tp.RAIL_WIDTH / 2,
+                                 top_y=tp.ROW_HEIGHT - tp.RAIL_WIDTH / 2, extents=extents,
                                  end_extension=TRUNK_END, branch_width=tp.BRANCH_WIDTH,
                                  spacing=RULES["M1.b"], obstacles=obstacles,
                                  trunk_width=tp.TRUNK_WIDTH, exact=exact)

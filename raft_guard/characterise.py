@@ -302,11 +302,24 @@ def _internal(point, cell, side, pin, leakage):
 
 # MAIN
 
+CHARACTERISED = ("logic", "tap", "fill")
+
+
+def characterised(cells):
+    """Cells of the kinds characterised so far, and the names of the rest.
+
+    Sequential cells have no characterisation yet, so they stay out of the Liberty."""
+    kept = [cell for cell in cells if cell.kind in CHARACTERISED]
+    return kept, sorted(cell.name for cell in cells if cell.kind not in CHARACTERISED)
+
 def characterise(names, corner, out, cells_dir="cells", lef_dir="build/lef",
                  extracted_dir="build/extracted", work="build/characterise", workers=None):
     workers = workers or len(os.sched_getaffinity(0))
     start = time.monotonic()
-    cells = [describe(name, cells_dir, lef_dir, extracted_dir) for name in names]
+    cells, left_out = characterised([describe(name, cells_dir, lef_dir, extracted_dir)
+                                     for name in names])
+    if left_out:
+        print(f"characterise {corner.name}: not characterised {', '.join(left_out)}")
     jobs = [job for cell in cells if cell.kind == "logic" for job in jobs_for(cell, corner)]
     results = run_jobs(jobs, Path(work) / corner.name, workers)
     figures = {cell.name: tables(cell, results, corner.vdd)

@@ -568,6 +568,7 @@ def _check_metal2(branches, columns):
 SOLVER_LIMIT = 20.0   # deterministic time units of CP-SAT for one channel, one worker
 SHORTAGE_SOLVES = 3   # solves with more tracks that count a shortage for its message
 JOG_WEIGHT = 100      # one widened contact pitch against this many Metal2 jogs
+CROSSING_WEIGHT = 150  # a crossed diffusion branch moves its column onto a vertical track
 
 
 @dataclass(frozen=True)
@@ -597,7 +598,8 @@ class _Model:
     """The channel as a constraint problem: one track variable per trunk segment."""
 
     def __init__(self, columns, track_count, trunk_nets, net_columns, extents, contact_tracks,
-                 end_extension, spacing, blocked, contacts=True, doglegs=True, soft=False):
+                 end_extension, spacing, blocked, contacts=True, doglegs=True, soft=False,
+                 branch_width=0.16):
         from ortools.sat.python import cp_model
         self.cp = cp_model
         self.model = cp_model.CpModel()
@@ -679,9 +681,35 @@ class _Model:
                     if other.top is not None:
                         self._order(other.top, x, net, column.x, 1, kept)
 
+        # diffusion columns whose branch another net's trunk crosses, so it goes to Metal2
+        self.crossed = []
+        reach = end_extension + spacing + branch_width / 2
+        for column in columns:
+            if column.poly or column.dogleg or column.top == column.bottom:
+                continue
+            crossed = None
+            for net, below in ((column.bottom, True), (column.top, False)):
+                own = self.at(net, column.x) if net is not None else []
+                for other, segments in self.segments.items():
+                    if other == net or not own:
+                        continue
+                    for segment in segments:
+                        if not segment.left - reach < column.x < segment.right + reach:
+                            continue
+                        if crossed is None:
+                            crossed = model.NewBoolVar(f"crossed_{column.x}")
+                            self.crossed.append((column.x, crossed))
+                        for level in own:
+                            passing = self.levels[segment]
+                            if below:
+                                model.Add(passing > level).OnlyEnforceIf(crossed.Not())
+                            else:
+                                model.Add(passing < level).OnlyEnforceIf(crossed.Not())
+
         # a dropped contact-pitch constraint costs the placement width, so it weighs most
         cost = [changed for _, changed in self.jogs]
         cost += [JOG_WEIGHT * kept.Not() for _, _, kept in self.beside]
+        cost += [CROSSING_WEIGHT * crossed for _, crossed in self.crossed]
         if cost:
             model.Minimize(sum(cost))
 
@@ -804,7 +832,7 @@ def _route_exact(columns, tracks, *, bottom_y, top_y, contact_tracks, extents,
         model = _Model(columns, count, trunk_nets, net_columns, extents, contact_tracks,
                        end_extension, spacing,
                        lambda net, left, right, level: level < len(tracks) and
-                       blocked(net, left, right, level), **options)
+                       blocked(net, left, right, level), branch_width=branch_width, **options)
         return model, model.solve()
 
     # Track assignment, with the contact-pitch constraints given up where they must be

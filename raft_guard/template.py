@@ -35,6 +35,7 @@ PMOS_BAND = (2.06, 3.51)
 # SIGNAL TRACKS
 SIGNAL_TRACKS = (2, 3, 4, 5, 6, 7)
 CHANNEL_TRACKS = (3, 4, 5, 6)   # trunks and gate contacts; 6 only over narrow PMOS
+OUTER_TRACKS = (2, 3, 4, 5, 6, 7)   # 2 and 7 only where no other net's contact lies below
 CONTACT_ROWS = (2, 6)        # track of the contact nearest the channel, NMOS and PMOS
 
 # TAP TIES, x from the tap centre

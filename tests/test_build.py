@@ -109,3 +109,16 @@ def test_strong_buffer_sites(repo_root):
     assert drawn == pytest.approx(columns[1::2])
     assert drawing.width == 3.36 == round(sites * tp.SITE_WIDTH, 4)
     assert drawing.width * drawing.height == pytest.approx(12.7008)
+
+
+def test_blocked_tracks_are_those_under_metal2(repo_root):
+    assert build.blocked_tracks(build.draw("rg_inv_1")) == []
+    tap = build.draw("rg_tap_1")
+    assert build.blocked_tracks(tap) == [tp.vertical_x(1)]
+
+    flop = build.draw("rg_xedff_1")
+    found = build.blocked_tracks(flop)
+    assert found and all(any(abs(x - track) < 1e-6 for track in tp.vertical_tracks(flop.width))
+                         for x in found)
+    for shape in flop.on(technology.METAL2):
+        assert any(shape.x0 < x < shape.x1 for x in found), shape

@@ -191,3 +191,12 @@ def test_library_recipes_name_their_functions(repo_root):
             pytest.fail(f"no extracted netlist of {name}; run make first")
         if cell.kind == "logic":
             assert cell.outputs and cell.inputs or cell.name == "rg_tie_1"
+
+
+def test_floorplan_cells_stay_out_of_the_liberty():
+    cells = [characterise.Cell("rg_xedff_1", "floorplan", ("CLK", "D", "Q"), 1.0, {}),
+             characterise.Cell("rg_tap_1", "tap", (), 1.0, {}),
+             characterise.Cell("rg_inv_1", "logic", ("A", "Y"), 1.0, {})]
+    kept, left_out = characterise.characterised(cells)
+    assert [cell.name for cell in kept] == ["rg_tap_1", "rg_inv_1"]
+    assert left_out == ["rg_xedff_1"]

@@ -176,7 +176,9 @@ def test_congested_cell_is_named():
     with pytest.raises(cellgen.CellError, match=r"^rg_buf_bank: net \w+ finds no track at "
                                                 r"column \d+ \(x = [0-9.]+ um\): channel "
                                                 r"needs \d+ tracks, has 4"
-                                                r"(; with wired columns moved out, .*)?$"):
+                                                r"(; with wired columns moved out, .*)?"
+                                                r"; with tracks 2 and 7, net \w+ finds no track "
+                                                r"at column \d+ .* has 6$"):
         build.draw("rg_buf_bank", MIXED)
 
 
@@ -267,14 +269,92 @@ def test_build_lists_every_failed_cell(repo_root, tmp_path):
 # THE FLOP FLOORPLAN
 
 @pytest.mark.xfail(raises=cellgen.CellError, strict=True,
-                   reason="the lower half needs 7 tracks against 4, first short for CLKB")
-def test_cross_edge_flop_floorplan_routes(repo_root, tmp_path):
-    shutil.copy(repo_root / "cells" / "rg_xedff_1.spice", tmp_path)
+                   reason="the lower half needs 7 tracks against 4 (8 against 6 with tracks "
+                          "2 and 7), first short for CLKB")
+def test_cross_edge_flop_floorplan_routes(tmp_path):
+    # the first floorplan, on the 46-transistor schematic it was drawn for
+    shutil.copy(CASES / "floorplan" / "rg_xedff_1.spice", tmp_path)
     shutil.copy(CASES / "floorplan" / "rg_xedff_1.toml", tmp_path)
     drawing = build.draw("rg_xedff_1", tmp_path)
 
     assert drawing.height == tp.DOUBLE_HEIGHT
     assert tp.sites(drawing.width) <= 18
+
+
+@pytest.mark.xfail(strict=True, reason="rg_xedff_1 routes at 27 sites against the goal of 18")
+def test_cross_edge_flop_meets_its_area_goal(repo_root):
+    drawing = build.draw("rg_xedff_1", repo_root / "cells")
+
+    assert drawing.height == tp.DOUBLE_HEIGHT
+    assert tp.sites(drawing.width) <= 18
+
+
+# OUTER TRACKS
+
+def test_rail_contacts_sit_at_the_rail_end(repo_root):
+    drawing = build.draw("rg_inv_1", repo_root / "cells")
+
+    def centres(net):
+        return [(shape.y0 + shape.y1) / 2 for shape in drawing.on(tech.CONT, net)]
+
+    assert min(centres("VSS")) == pytest.approx(tp.NMOS_BAND[0] + 0.15)
+    assert max(centres("VDDV")) == pytest.approx(tp.PMOS_BAND[1] - 0.15)
+    straps = [shape for shape in drawing.on(tech.METAL1, "VSS") if 0.3 < shape.y1 < 1.0]
+    assert straps and all(shape.y1 <= tp.track_y(2) - tp.TRUNK_WIDTH / 2 - RULES["M1.b"] + 1e-9
+                          for shape in straps)
+
+
+def test_outer_track_routes_a_row_that_four_tracks_cannot():
+    drawing = build.draw("rg_master_row", CASES / "outer")
+
+    outer = [trunk for trunk in drawing.route.trunks
+             if trunk.y in (tp.track_y(2), tp.track_y(7))]
+    assert outer
+    # every outer trunk keeps M1.b from the Metal1 of other nets
+    for trunk in outer:
+        box = (trunk.left, trunk.y - tp.TRUNK_WIDTH / 2, trunk.right,
+               trunk.y + tp.TRUNK_WIDTH / 2)
+        for shape in drawing.on(tech.METAL1):
+            if shape.net in (trunk.net, None):
+                continue
+            dx = max(box[0] - shape.x1, shape.x0 - box[2], 0.0)
+            dy = max(box[1] - shape.y1, shape.y0 - box[3], 0.0)
+            assert (dx * dx + dy * dy) ** 0.5 >= RULES["M1.b"] - 1e-9, (trunk, shape)
+
+
+def test_via_pads_on_outer_tracks_lie_along_the_track(repo_root):
+    # a pad across the track would come within M1.b of the rail strap and the next track
+    drawing = build.draw("rg_xedff_1", repo_root / "cells")
+    ys = {round(tp.track_y(k), 4) for k in (2, 7)}
+    ys |= {round(drawing.height - y, 4) for y in ys}
+    found = 0
+    for via in drawing.on(tech.VIA1):
+        y = round((via.y0 + via.y1) / 2, 4)
+        if y not in ys:
+            continue
+        found += 1
+        across = RULES["V1.a"] + 2 * RULES["V1.c1"]
+        pads = [shape for shape in drawing.on(tech.METAL1, via.net)
+                if shape.x0 <= via.x0 and via.x1 <= shape.x1 and shape.y0 <= via.y0
+                and via.y1 <= shape.y1 and abs(shape.y1 - shape.y0 - across) < 1e-6
+                and shape.x1 - shape.x0 < across - 1e-6]
+        assert not pads, via
+    assert found
+
+
+def test_four_tracks_alone_do_not_route_the_outer_case(monkeypatch):
+    subckt = build.netlist.read_subckt(CASES / "outer" / "rg_master_row.spice", "rg_master_row")
+    recipe = build.recipe("rg_master_row", CASES / "outer")
+    original = cellgen._lay_out_at
+
+    def inner_only(*args, **options):
+        if options.get("outer"):
+            raise cellgen.CellError("outer tracks refused by this test")
+        return original(*args, **options)
+
+    monkeypatch.setattr(cellgen, "_lay_out_at", inner_only)
+    with pytest.raises(cellgen.CellError):
+        cellgen.build_floorplan("rg_master_row", subckt, recipe["half"])
 
 
 # NETS OF ONE COLUMN

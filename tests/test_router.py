@@ -191,3 +191,28 @@ def test_two_nets_metal2_on_one_column_keep_their_spacing():
                Column(2.4, top="D", bottom="A")]
     with pytest.raises(RoutingError, match=r"Metal2 of A and C meet at column 2 \(x = 1\.200"):
         route_channel(columns, (1.26, 1.68, 2.10, 2.52), bottom_y=0.84, top_y=2.94)
+
+
+# CROSSED DIFFUSION BRANCHES
+
+def crossing_case():
+    # B's two NMOS pins lie inside A's span, so A must run above B to leave them on Metal1
+    return [Column(0.0, bottom="A"), Column(0.6, bottom="B"), Column(1.2, bottom="B"),
+            Column(1.8, top="A")]
+
+
+def test_exact_assignment_avoids_crossing_a_diffusion_branch():
+    result = route(crossing_case(), exact=True)
+
+    assert trunk_y(result, "A") > trunk_y(result, "B")
+    assert not [branch for branch in result.branches if branch.layer == "metal2"]
+
+
+def test_exact_assignment_crosses_a_branch_where_it_must():
+    # a gate contact of A between B's pins, allowed only on the lower track, puts A under B
+    columns = crossing_case()
+    columns.insert(2, Column(0.9, bottom="A", poly=True, contact_tracks=frozenset({0})))
+    result = route(columns, exact=True)
+
+    assert trunk_y(result, "A") < trunk_y(result, "B")
+    assert {branch.x for branch in result.branches if branch.layer == "metal2"} == {0.6, 1.2}

@@ -187,6 +187,16 @@ def test_verilog_refuses_unknown_cells_and_sources(tmp_path):
         verilog.generate("rg_inv_1", source, library, "two_cells.lib")
 
 
+def test_verilog_of_an_uncharacterised_cell_keeps_no_delays(tmp_path):
+    library = liberty.read(open(f"{CASES}/liberty/two_cells.lib").read())
+    source = tmp_path / "rg_buf_1.v"
+    source.write_text("// Buffer.\nmodule rg_buf_1 (A, X);\n  buf (X, A);\nendmodule\n")
+    text = verilog.generate("rg_buf_1", source, library, "two_cells.lib", uncharacterised=True)
+    assert "specify" not in text
+    assert "without delays" in text.splitlines()[0]
+    assert "buf (X, A);" in text
+
+
 def test_committed_verilog_delays_come_from_the_typical_liberty(repo_root):
     library = liberty.read(open(TYPICAL).read())
     checked = 0
