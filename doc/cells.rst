@@ -1,12 +1,12 @@
 Cells
 =====
 
-The first release has seven single-height cells on rg_site so far: an inverter, a buffer, a strong buffer, a tie cell, a tap and two fillers. Logic runs between VDDV and VSS, and every PMOS body is the NWell on VDD. Only rg_tap_1 ties the wells. The row template and the tap policy are given in the note Row template.
+The first release has eight cells so far: seven single-height cells on rg_site (an inverter, a buffer, a strong buffer, a tie cell, a tap and two fillers) and the double-height cross-edge flop rg_xedff_1 on rg_site_dh, which is drawn and not yet characterised. Logic runs between VDDV and VSS, and every PMOS body is the NWell on VDD. Only rg_tap_1 ties the wells. The row template and the tap policy are given in the note Row template.
 
 Ports
 -----
 
-VSS and VDDV are the Metal1 rails and VDD is the Metal3 rail, each marked SHAPE ABUTMENT in the LEF. Signal pins are Metal1 with at least two Via1 access points each. The areas are the figures CELL.area_um2 of the sign-off run `signoff run signoff/raft_guard.toml` on commit a83f4b4, and for rg_buf_4 of the same run, called by `make check`, on commit 1d36332.
+VSS and VDDV are the Metal1 rails and VDD is the Metal3 rail, each marked SHAPE ABUTMENT in the LEF. Signal pins are Metal1 with at least two Via1 access points each. The areas are the figures CELL.area_um2 of the sign-off run `signoff run signoff/raft_guard.toml` on commit a83f4b4, for rg_buf_4 of the same run, called by `make check`, on commit 1d36332, and for rg_xedff_1 of the run on commit dcde790.
 
 .. list-table::
    :header-rows: 1
@@ -52,6 +52,11 @@ VSS and VDDV are the Metal1 rails and VDD is the Metal3 rail, each marked SHAPE 
      - Filler with rails, wells and implants
      - 2
      - 3.6288
+   * - rg_xedff_1
+     - CLK, D, CW, ER (inputs), Q, ERR (outputs), VDD, VDDV, VSS
+     - Q takes D on the rising CLK edge. ERR is set by a D edge inside the CW window and cleared while ER is high
+     - 25, double height
+     - 90.72
 
 Transistors
 -----------
@@ -232,7 +237,9 @@ signoff/pending until its part is built. The rules they set are:
 rg_xedff_1 schematic
 --------------------
 
-rg_xedff_1 is a rising-edge transmission-gate master-slave flop with a footed dynamic detector and an error latch. The detector compares the four copies D, ND, NM and M in two pull-down branches (D with NM, ND with M), so DYN falls when D moves inside the window CW, and ER clears the latch while it is high. Every device is a single finger with L = 0.13 um. It has no layout yet (section Floorplan of rg_xedff_1).
+rg_xedff_1 is a rising-edge transmission-gate master-slave flop with a footed dynamic detector and an error latch. The detector compares the four copies D, ND, NM and M in two pull-down branches (D with NM, ND with M), so DYN falls when D moves inside the window CW, and ER clears the latch while it is high. Every device is a single finger with L = 0.13 um. Its layout is described in section Floorplan of rg_xedff_1.
+
+Each branch has a footer of its own, XN14 under D with NM and XN24 under ND with M, both gated by CW. With one footer shared by both branches, FOOT would have to be contacted at both ends of the detector's diffusion. With two, the diffusion runs from one DYN drain through the branches and footers to the other DYN drain with VSS in its middle, and only DYN needs a wire. The testbench on the schematic gave the same results with one footer and with two.
 
 The widths follow the row template of the generator. Every device is at least 0.42 um wide, so that a signal contact fits clear of the rail (section Floorplan of rg_xedff_1). NMOS devices are at most 0.74 um and PMOS devices at most 0.72 um, except the Q output PMOS XP13 at 1.12 um.
 
@@ -271,7 +278,7 @@ The widths follow the row template of the generator. Every device is at least 0.
      - XN13: 0.74
      - XP13: 1.12
    * - Detector
-     - footer XN14, branches XN15 to XN18: 0.74. DYNB inverter XN19: 0.42
+     - footers XN14 and XN24, branches XN15 to XN18: 0.74. DYNB inverter XN19: 0.42
      - precharge XP14: 0.42. DYNB inverter XP15: 0.72. keeper XP16, XP21 in series: 0.42 each
    * - Error latch
      - XN20 to XN23: 0.42
@@ -337,7 +344,7 @@ The settle time is taken from the flop's CLK falling edge to the branch gate tha
 Testbench
 ---------
 
-benches/xedff.sp drives seven instances from ideal sources, each with 4 fF on Q and ERR. CW is an ideal copy of !CLK delayed by tau until rg_cwdly_1 exists. ER is released in the middle of the first CW low phase, and every case is checked in the second window or, for the clean cycles, in the second and third. The slow D edge is 300 ps from 20 to 80 %, a 500 ps linear ramp. The figures below were printed by `signoff sim signoff/raft_guard.toml xedff --schematic --corner typ` and `--corner slow` on commit f63f30b, the resized schematic. `signoff sim` needs rg_xedff_1 among the cells of [library], so it was added there for these runs only. The committed configuration leaves it out until the cell has a layout, because every drawn check would otherwise fail on the missing files. The limits are the specification's.
+benches/xedff.sp drives seven instances from ideal sources, each with 4 fF on Q and ERR. CW is an ideal copy of !CLK delayed by tau until rg_cwdly_1 exists. ER is released in the middle of the first CW low phase, and every case is checked in the second window or, for the clean cycles, in the second and third. The slow D edge is 300 ps from 20 to 80 %, a 500 ps linear ramp. The figures below were printed by `signoff sim signoff/raft_guard.toml xedff --schematic --corner typ` and `--corner slow` on commit f63f30b, the resized schematic with one footer, at a time when rg_xedff_1 was among the cells of [library] for these runs only. The schematic with two footers, as committed in a236b59 and run the same way from a scratch configuration, gave clean_err 0.00033 (typ) and 0.00032 (slow), the same figures as the table for every other row, and the same miss of the falling post-edge case at the slow corner (0.0000018). The limits are the specification's.
 
 .. list-table::
    :header-rows: 1
@@ -394,7 +401,48 @@ benches/xedff.sp drives seven instances from ideal sources, each with 4 fF on Q 
      - 1.000
      - 0.0000018 (missed)
 
-Every row is met on the schematic at both corners except the falling post-edge case at the slow corner, which the resized schematic misses (section Margins). Before the resize every row was met. The rows still stand in signoff/pending, because they must hold on the extracted netlist and rg_xedff_1 has no layout yet.
+Every row is met on the schematic at both corners except the falling post-edge case at the slow corner, which the resized schematic misses (section Margins). Before the resize every row was met.
+
+On the extracted netlist, which is what the sign-off judges, the clean and pre-edge rows are met at both corners and both post-edge rows are missed at the slow corner. The figures below were printed by `signoff sim signoff/raft_guard.toml xedff --corner typ` and `--corner slow` on commit dcde790, with tau = 360 ps.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure, extracted
+     - Limit
+     - typ
+     - slow
+   * - xedff.clean_err (fraction of VDD)
+     - at most 0.1
+     - 0.0012
+     - 0.0012
+   * - xedff.clean_q, worst (fraction of VDD)
+     - at least 0.9
+     - 1.000
+     - 0.996
+   * - xedff.pre_rise_err and pre_fall_err
+     - at least 0.9
+     - 1.000
+     - 1.000
+   * - xedff.post_rise_err
+     - at least 0.9
+     - 1.000
+     - 0.000 (missed)
+   * - xedff.post_fall_err
+     - at least 0.9
+     - 1.000
+     - 0.000 (missed)
+   * - settle time, rising and falling D (ps)
+     - none
+     - 219, 277
+     - 346, 450
+   * - ND to NDD, rising and falling D (ps)
+     - none
+     - 156, 129
+     - 259, 210
+
+The wiring of the drawn cell almost doubles the settle time and the delay from ND to NDD against the schematic (132 and 159 ps settle, 74 and 62 ps delay at typ). The largest wire loads in the extracted netlist are M (6.3 fF), NM (4.9 fF), NDB (4.3 fF), CLKI and CLKB (4.2 and 3.8 fF), DYNB (3.4 fF) and DYN (3.0 fF), where a 0.42 um gate is about 0.6 fF. With the slowest settle time at 450 ps the floor of tau is about 550 ps at the slow corner, not 346 ps. Runs with `--at tau=...` at the slow corner on the same commit met the rising post-edge row from tau = 440 ps and the falling one from 600 ps (missed at 560 ps). In a run of the falling case at tau = 360 ps with the inner nodes printed, ND rose 80 ps after D fell and DYN had reached only 0.5 V when CW fell, so DYNB never switched. tau is set with rg_cwdly_1, and the two post-edge rows stay in signoff/pending until then.
 
 Margins
 -------
@@ -417,53 +465,68 @@ No single width inside the template limits that we tried helps by more than abou
 Transistor count
 ----------------
 
-rg_xedff_1 has 46 transistors: 24 in the flop, 10 in the detector, 8 in the error latch and 4 in the delay. Without the delay and the second keeper device the topology has 41. The cross-edge flop of In Situ Error Detection Enabling Diverse Path Coverage is claimed at 31 transistors in its Table II, on another node.
+rg_xedff_1 has 47 transistors: 24 in the flop, 11 in the detector, 8 in the error latch and 4 in the delay. Without the delay, the second keeper device and the second footer the topology has 41. The cross-edge flop of In Situ Error Detection Enabling Diverse Path Coverage is claimed at 31 transistors in its Table II, on another node.
 
 Open items
 ----------
 
-- cells/rg_xedff_1.toml carries only kind = "flop" and height = 2. The layout generator does not know the kind yet, so `python3 -m raft_guard.build` stops on this recipe and the LEF unit test for rg_xedff_1 fails until it does.
-- The recipe has no [function] table, because the characteriser reads that table as the combinational function of a logic cell and a flop has none.
-- cells/rg_xedff_1.v carries no specify block. Its delays will come from the Liberty file.
-- The falling post-edge case fails at the slow corner (section Margins).
-- The floorplan recipe does not place XP21 yet.
+- The characteriser leaves rg_xedff_1 out, so neither Liberty file has it, and verilog/rg_xedff_1.v is cells/rg_xedff_1.v without delays. The sign-off's logic check passed on the extracted netlist at both corners against that model.
+- Both post-edge rows fail on the extracted netlist at the slow corner at tau = 360 ps (section Testbench).
+- The area is 90.72 um2 against the goal of 65.78 um2 (section Floorplan of rg_xedff_1).
+- The routed block does not place the flop yet.
 
 Floorplan of rg_xedff_1
 -----------------------
 
-The floorplan splits the flop by clock phase, so that every split-poly column of a half has its NMOS and PMOS gates on the same two clock nets in the same order. A half whose split columns alternate (a transmission gate on CLKB and CLKI beside a clocked inverter on CLKI and CLKB) needs five tracks for its constraints alone, because the two gate contacts of a split column must stand two tracks apart. The recipe is tests/cases/generator/floorplan/rg_xedff_1.toml.
+rg_xedff_1 is drawn by the generator from cells/rg_xedff_1.toml, 25 double-height sites wide (12.00 x 7.56 um). The slave, the detector and the input stage are in the lower half, and the master, the clock inverters, the DYNB inverter and the error latch in the upper half. Each transmission gate shares its clock columns with the feedback of the same latch, so that every clock column has the same net on its NMOS and PMOS gate, and the slave's two clock columns stand under the master's. The PMOS gates of each pair are one poly through the VDDV rail, so CLKB is a single poly line through XN11, XP9, XP8 and XN5, and CLKI one through XN9, XP12, XP5 and XN7. Each clock takes one contact, in the upper half beside the clock inverters, and no clock crosses the rail on Metal2.
 
 .. list-table::
    :header-rows: 1
-   :widths: 14 46 12 14 14
+   :widths: 12 52 36
 
    * - Half
-     - Chains
-     - Gate columns
-     - Split poly
-     - Width (um)
+     - Chains, left to right
+     - Shared diffusions and tracks
    * - Lower
-     - clock inverters, slave output and SB inverter, slave feedback with the master inverter, input inverter with the first delay stage, second delay stage with the master transmission gate (CLKB on NMOS, CLKI on PMOS)
-     - 11
-     - 2
-     - 9.81
+     - detector (XN17, XN18, footer XN24, footer XN14, XN16, XN15) under the keeper (XP16, XP21) and the precharge XP14, then the first delay stage and the input inverter, then the slave (SB inverter, slave feedback and transmission gate) and the output inverter
+     - DYN ends both sides of the detector diffusion and is joined on track 2 over the footers and the VSS column between them
    * - Upper
-     - slave transmission gate, master feedback with the footer, precharge, keeper and both detector branches, DYNB inverter with the error latch (CLKI on NMOS, CLKB on PMOS)
-     - 13
-     - 3
-     - 9.27
+     - DYNB inverter, the error latch (two NOR2 on one diffusion), the clock inverters, then the second delay stage and the master (feedback, transmission gate and inverter)
+     - Y and ERR of the latch use tracks 2 and 7 over its rail columns
 
-Each half has four channel tracks. Seven nets cross the VDDV rail on Metal2 (CLKB, CLKI, D, ND, NM, M and S), each on its own vertical track. At the placement pitches the lower half sets the width at 9.81 um, which is 21 double-height sites (76.2 um2, 1.45 x sg13g2_dfrbp_1) against the 18 of the binding goal. Its gaps are 11 at the contacted pitch (0.255 um), 11 at 0.405 um beside a diffusion column whose net runs across the channel, and 4 island gaps (0.51 um). The 0.405 um pitch costs 1.65 um, about 4 sites. A sideways gate contact on a poly pad, which the plan allows and the generator does not draw yet, would bring the lower half to 8.16 um (17 sites).
+Five nets cross the rail on Metal2, each on a vertical track of its own: DYN and DYNB between the detector and its inverter, NDB from the first delay stage to the second, NM to the detector, and M to the detector and the slave (two crossings, one for each group of its lower-half columns). Both halves use all six tracks (2 to 7), and neither routes on tracks 3 to 6 alone.
 
-The recipe does not build. The first schematic's 0.30 um devices on signal nets had no room for a diffusion contact, which must sit at y >= 0.53 um (NMOS) or <= 3.25 um (PMOS) and so needs 0.41 um of diffusion. The resized schematic has every device at 0.42 um or more and a second keeper device (XP21), which the recipe places beside XP16. With it the lower half needs 7 tracks against 4 with its wired columns moved out, first short for CLKB, and the generator test test_cross_edge_flop_floorplan_routes keeps this as a listed miss.
+The width is set as follows. The lower half at its own pitches is 9.57 um (20 sites): 23 gaps at the contacted pitch (0.255 um), 2 gaps of 0.375 um beside a sideways contact pad, 1 gap of 0.405 um, 4 island gaps of 0.51 um between diffusions and 0.51 um of edge margin. The island gaps cost 1.02 um and the wider pitches 0.39 um over the contacted pitch. Lining the slave's clock columns up under the master's moves the upper half's master right, which makes the cell 9.99 um (21 sites). The router then sends the branches of 9 diffusion columns to Metal2, because another net's trunk crosses them, and each such column moves right onto a vertical track. With two more columns that moved in an earlier pass of the placement and ended on Metal1, 11 columns stand on vertical tracks, which brings the cell to 11.90 um and 25 sites. The other 8 Metal2 segments are doglegs on free tracks. That last step is where the generator departs from the plan, which reaches the vertical track with a Metal1 jog and leaves the column where it is.
 
-Three further kinds of floorplan were tried, none of them committed:
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 40
 
-- Annealing searches over the order of device groups, the half of each group, the home half of each net of both halves and the grouping gap of the rail crossings, scored by a density estimate and, where that came close, by the exact track assignment. Several hundred thousand recipes were scored by the estimate. The best placed at 21 to 23 double-height sites with one half routed and the other short by one track (5 against 4).
-- The master and slave with their clock transistors paired by clock net (the NMOS of one transmission gate with the PMOS of the other latch's feedback), which removes split poly from the clock columns but leaves the data nets of each latch on wired trunks. The best needed 5 tracks in one half.
-- The master in the lower half and the slave in the upper half with their clock PMOS linked under the rail (CLKI and CLKB each one poly through both halves). The clocks then took one short trunk or none in a half, but the detector's four inputs (D, ND, NM and M) crossed the channel of whichever half held it. With the contact pitches that the exact assignment gives up widened, the lower half of the best of these routed, and the upper half stayed one track short (5 against 4) for every choice of home half tried net by net.
+   * - Figure
+     - Value
+     - Source
+   * - Area
+     - 90.72 um2
+     - rg_xedff_1.area_um2 of the sign-off run on commit dcde790
+   * - Against sg13g2_dfrbp_1 (52.62 um2)
+     - 1.72
+     - rg_xedff_1_stretch_ratio of the same run; the binding goal is 1.25 (18 sites)
+   * - Metal2
+     - 12.00 um2 on 20 of 25 vertical tracks
+     - `python3 -m raft_guard.build rg_xedff_1` on commit dcde790
+   * - Generator time
+     - 2.9 s
+     - `python3 -m raft_guard.build rg_xedff_1` on commit dcde790 (process time)
+   * - Transistors
+     - 47
+     - cells/rg_xedff_1.spice; the cross-edge flop of In Situ Error Detection Enabling Diverse Path Coverage is claimed at 31 in its Table II, on another node
 
-A fresh reviewer's own annealing search of about 3,000 recipes found none that routes either. The area goal and every drawn check of rg_xedff_1 stay pending.
+On each of the 20 tracks the Metal2 covers between 1.55 and 5.75 um of the 7.56 um height, 60.0 um of track in all. At the 0.20 um Metal2 width that is 12.0 um2, which agrees with the 12.002 um2 that the build prints for the union of the shapes. The area of the cell is 25 x 0.48 x 7.56 = 90.72 um2, as the sign-off measured. The routed block does not place the flop yet, so what the Metal2 costs the block router is not known.
+
+Earlier floorplans
+------------------
+
+The first floorplan, tests/cases/generator/floorplan/rg_xedff_1.toml on the 46-transistor schematic of that time, split the flop by clock phase and needs 7 tracks against 4 in its lower half (8 against 6 with tracks 2 and 7). The generator test test_cross_edge_flop_floorplan_routes keeps it as a listed miss. Annealing searches of several hundred thousand recipes over four-track channels, including the linked clock columns above, found none that routes: the best were one track short in one half. The drawn floorplan came from an annealing search over the order, half and orientation of eight groups of devices, scored by the generator itself with tracks 2 and 7. It is a scratch script and not committed.
 
 Output drain against the kit
 ----------------------------
