@@ -242,7 +242,7 @@ Rows O1 to O5 are the findings of a fresh review of the outer tracks and of rail
      - Where both layouts failed, only the strapped attempt's error was raised, which hid the reason of the other (a two-finger NAND reported pin A, where the layout without straps failed on pin B).
      - low
      - The error names the reason with straps and the reason without them.
-     - test_failure_names_both_attempts. The two-finger NAND itself stays a listed miss (test_two_finger_nand).
+     - test_failure_names_both_attempts. The two-finger NAND, long a listed miss, builds in 6 sites since crossed diffusion branches reach their track on a Metal1 jog (test_two_finger_nand).
    * - P4
      - The strap band is computed for one row (y = 1.68 um, bands 0.27 to 3.51 um). In a synthetic drawing of double height, a run in the upper half got its strap in the lower half's channel, where it would short gates of other nets.
      - low

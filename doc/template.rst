@@ -124,7 +124,11 @@ Tracks 2 and 7 run over the diffusion. They are never free over or beside anothe
 Two-layer routing
 -----------------
 
-Each half of a cell is one channel. Gate columns branch on poly, which passes under every trunk, and every gate net takes a track of its own for its contact. A diffusion column branches on its own Metal1 strap, unless another net's trunk crosses that strap, in which case the branch goes to Metal2. The column is then moved right onto the next vertical track (x = 0.24 + 0.48k) and the half is placed and routed again, up to six times, so that no Metal2 lies off the block's track grid. A Metal2 segment shorter than 0.72 um (M2.d) is lengthened past its diffusion end.
+Each half of a cell is one channel. Gate columns branch on poly, which passes under every trunk, and every gate net takes a track of its own for its contact. A diffusion column branches on its own Metal1 strap, unless another net's trunk crosses that strap, in which case the branch goes to Metal2 on a vertical track (x = 0.24 + 0.48k), so that no Metal2 lies off the block's track grid. A Metal2 segment shorter than 0.72 um (M2.d) is lengthened past its diffusion end.
+
+- The branch reaches the nearest vertical track on a Metal1 jog along its contact row, with its Via1 pad on the track and a Via1 on the trunk, which is lengthened to the track where it stops short. The jog and pads must keep M1.b from every other net and the Metal2 M2.b, and a one-contact strap gets its strip for M1.d.
+- Where no jog fits, the column moves right until a track lies within 0.105 um of it, the distance at which the pad clears the strap of the next diffusion column at the contacted pitch (0.51 - 0.145 - 0.18 - 0.08 um), and the half is placed and routed again. Where the jog still fails there, the column moves onto the track. Up to six placements are made.
+- Moving columns changes the gate pitches and the constraints of the exact assignment, so a placement with jogs can fail where one with every such column on its track routes. The exact assignment is therefore tried with jogs first and then without them.
 
 - A column whose NMOS and PMOS gates are different nets (a transmission gate) is drawn with split poly. Its two contacts stand at least two tracks apart, because two 0.31 um poly pads on neighbouring tracks would leave 0.11 um, under Gat.b.
 - A contacted gate stands at the contacted pitch (0.255 um) beside a diffusion column that carries a signal on one side only, and the router keeps the gate's contact above that column's NMOS net and below its PMOS net, so the contact never meets the column's branch. Beside a column whose signal runs across the channel, the gate's contact moves 0.15 um sideways on its poly pad towards its other neighbour where that neighbour carries no signal (a rail column), and the gate keeps the contacted pitch. The next gate beyond that column then stands 0.29 um from it, or 0.375 um where it has a pad of its own, to keep Gat.b between the poly shapes, and only one pad moves into any one column. Elsewhere the gate moves out to 0.405 um. Where the exact assignment (below) can meet every track constraint but these, it gives up the fewest of them and names the gate and column of each, the placement moves those gates out to 0.405 um, and the half is routed again. A cell that still does not route is placed again with every wired column at 0.405 um.

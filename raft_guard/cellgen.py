@@ -152,8 +152,9 @@ def _mark_sideways(columns, wide):
             column.side = -1
 
 
-def _place_x(columns, snapped=frozenset(), wide=False, floors=None, widened=frozenset()):
-    """Column x from the left edge; columns in snapped move right onto a vertical track.
+def _place_x(columns, snapped=None, wide=False, floors=None, widened=frozenset()):
+    """Column x from the left edge; a column in snapped moves right onto a vertical track
+    (ON) or to within a Metal1 jog of one (NEAR).
 
     A contacted gate stands at the contacted pitch beside a wired diffusion column unless
     that column runs across the channel, or wide is set."""
@@ -182,11 +183,27 @@ def _place_x(columns, snapped=frozenset(), wide=False, floors=None, widened=froz
             x += step
         if floors and index in floors:
             x = max(x, floors[index])
-        if index in snapped:
+        if (snapped or {}).get(index) == ON:
             x = _next_vertical(x)
+        elif (snapped or {}).get(index) == NEAR:
+            x = _near_vertical(x)
         column.x = snap(x)
         previous = column
     return x + EDGE_TO_CONTACT
+
+
+ON, NEAR = "on", "near"
+# a jog's Via1 pad on the track keeps M1.b from the strap of the next diffusion column
+# at the contacted pitch
+JOG_NEAR = round(2 * CONTACT_TO_GATE - (RULES["V1.a"] / 2 + RULES["V1.c1"]) - RULES["M1.b"]
+                 - tp.BRANCH_WIDTH / 2, 4)                                     # 0.105
+
+
+def _near_vertical(x):
+    below = tp.vertical_x(math.floor(round((x - tp.VERTICAL_OFFSET) / tp.VERTICAL_PITCH, 6)))
+    if x - below <= JOG_NEAR + 1e-9:
+        return x
+    return max(x, snap(below + tp.VERTICAL_PITCH - JOG_NEAR))
 
 
 def _next_vertical(x):
@@ -454,28 +471,33 @@ def _lay_out(name, subckt, halves, sites, homes=None, pairs=()):
             return _lay_out_at(name, subckt, halves, sites, wide=True, homes=homes, pairs=pairs)
         except CellError as wide:
             # a left-edge route can leave a pin without access where an exact one does not
+            # jogs keep columns off the track grid, but the placement they leave can route
+            # worse than the one with every Metal2 column moved, so both are tried
             found = []
             for outer in (False, True):
                 for spread in (False, True):
-                    try:
-                        return _lay_out_at(name, subckt, halves, sites, wide=spread,
-                                           homes=homes, exact=True, pairs=pairs, outer=outer)
-                    except CellError as error:
-                        found.append(error)
+                    for jogs in (True, False):
+                        try:
+                            return _lay_out_at(name, subckt, halves, sites, wide=spread,
+                                               homes=homes, exact=True, pairs=pairs,
+                                               outer=outer, jogs=jogs)
+                        except CellError as error:
+                            found.append(error)
             message = str(tight)
             if str(wide) != str(tight):
                 message += f"; with wired columns moved out, {str(wide).removeprefix(name + ': ')}"
-            message += f"; with tracks 2 and 7, {str(found[2]).removeprefix(name + ': ')}"
+            message += f"; with tracks 2 and 7, {str(found[4]).removeprefix(name + ': ')}"
             raise CellError(message) from None
 
 
 def _lay_out_at(name, subckt, halves, sites, wide, homes=None, exact=False, pairs=(),
-                outer=False):
+                outer=False, jogs=True):
     """Places, draws and routes each half, then joins the halves across the VDDV rail.
 
-    A diffusion branch that the router sends to Metal2 must stand on a vertical track,
-    so its column is snapped to one and the half is placed and routed again."""
-    snapped = [set() for _ in halves]
+    A diffusion branch that the router sends to Metal2 must stand on a vertical track.
+    Where no Metal1 jog reaches one, its column moves near a track (NEAR) and the half is
+    placed and routed again, and onto the track (ON) where the jog still fails."""
+    snapped = [{} for _ in halves]
     widened = [set() for _ in halves]
     for _ in range(SNAP_PASSES):
         extents = _place_halves(name, halves, snapped, wide, pairs, widened)
@@ -496,21 +518,23 @@ def _lay_out_at(name, subckt, halves, sites, wide, homes=None, exact=False, pair
         for half, columns in enumerate(halves):
             part = devices.Drawing(name, width, tp.ROW_HEIGHT)
             try:
-                routes.append(_draw_half(part, columns, crossings, half, exact, outer))
+                routes.append(_draw_half(part, columns, crossings, half, exact, outer, jogs))
             except router.RoutingError as error:
                 raise CellError(f"{name}: {'upper half: ' if parts else ''}{error}") from None
             parts.append(part)
 
         fresh = [{index for index, column in enumerate(columns)
-                  if column.kind == "D" and _on_metal2(route, column.x)} - snapped[half]
-                 for half, (columns, route) in enumerate(zip(halves, routes))]
+                  if column.kind == "D" and _on_metal2(route, column.x)
+                  and column.x not in part.jogged and snapped[half].get(index) != ON}
+                 for half, (columns, route, part) in enumerate(zip(halves, routes, parts))]
         # contact pitches the exact assignment gave up, which the placement now widens
         wider = [_widened(columns, route) - widened[half]
                  for half, (columns, route) in enumerate(zip(halves, routes))]
         if not any(fresh) and not any(wider):
             break
         for half, found in enumerate(fresh):
-            snapped[half] |= found
+            for index in found:
+                snapped[half][index] = NEAR if jogs and index not in snapped[half] else ON
         for half, found in enumerate(wider):
             widened[half] |= found
     else:
@@ -543,8 +567,7 @@ def _place_halves(name, halves, snapped, wide, pairs, widened=None):
     floors = [{} for _ in halves]
     widened = widened or [set() for _ in halves]
     for _ in range(ALIGN_PASSES):
-        extents = [_place_x(columns, frozenset(snapped[index]), wide, floors[index],
-                            widened[index])
+        extents = [_place_x(columns, snapped[index], wide, floors[index], widened[index])
                    for index, columns in enumerate(halves)]
         moved = False
         for lower, upper in pairs:
@@ -584,7 +607,7 @@ def _on_metal2(route, x):
     return any(branch.layer == "metal2" and abs(branch.x - x) < 1e-6 for branch in route.branches)
 
 
-def _draw_half(drawing, columns, crossings, half, exact=False, outer=False):
+def _draw_half(drawing, columns, crossings, half, exact=False, outer=False, jogs=True):
     rows = _draw_devices(drawing, columns)
     _draw_straps(drawing, columns)
     _draw_diffusion_contacts(drawing, columns, rows)
@@ -597,7 +620,8 @@ def _draw_half(drawing, columns, crossings, half, exact=False, outer=False):
         low, high = extents.get(alias, (crossing.x, crossing.x))
         extents[alias] = (min(low, crossing.x), max(high, crossing.x))
     route = _route(drawing, columns, rows, extents, aliases,
-                   reserved=[crossing.x for crossing in crossings], exact=exact, outer=outer)
+                   reserved=[crossing.x for crossing in crossings], exact=exact, outer=outer,
+                   jogs=jogs)
     drawing.shapes = [replace(shape, net=shape.net.split("~")[0]) if shape.net else shape
                       for shape in drawing.shapes]
     return route
@@ -866,7 +890,7 @@ def _draw_diffusion_contacts(drawing, columns, rows):
 
 
 def _route(drawing, columns, rows, extents, aliases=None, reserved=(), exact=False,
-           outer=False):
+           outer=False, jogs=True):
     tracks = [tp.track_y(k) for k in (tp.OUTER_TRACKS if outer else tp.CHANNEL_TRACKS)]
     aliases = aliases or {}
     route_columns = []
@@ -937,8 +961,16 @@ def _route(drawing, columns, rows, extents, aliases=None, reserved=(), exact=Fal
             half = tp.BRANCH_WIDTH / 2
             drawing.rect(tech.METAL1, branch.x - half, branch.low, branch.x + half, branch.high,
                          branch.net)
-        else:
+        elif _on_track(drawing, branch.x):
             _metal2_branch(drawing, branch, lands)
+
+    # crossed diffusion branches off the track grid reach a track on a Metal1 jog, once
+    # every other wire of the half is drawn; the rest move their column in the next pass
+    drawing.jogged = set()
+    for branch in route.branches:
+        if jogs and branch.layer == "metal2" and not _on_track(drawing, branch.x):
+            if _jog_branch(drawing, branch, lands, reserved):
+                drawing.jogged.add(branch.x)
 
     # a trunk that is its net's only Metal1 in this half must meet M1.d on its own
     pieces = {}
@@ -981,10 +1013,77 @@ def _trunk_span(drawing, trunk):
     return snap(left - grow_left), snap(right + grow_right)
 
 
+def _on_track(drawing, x):
+    return any(abs(x - track) < 1e-6 for track in tp.vertical_tracks(drawing.width))
+
+
+JOG_REACH = tp.VERTICAL_PITCH / 2   # the nearest vertical track is never further
+
+
+def _jog_branch(drawing, branch, lands, reserved):
+    """A crossed diffusion branch on Metal2 on the nearest vertical track that a Metal1
+    jog from its column reaches, or False where none is clear.
+
+    A pin end gets a jog along the contact row to the track, and a trunk end a Via1 on
+    the trunk, which is lengthened to the track where it stops short."""
+    net, x = branch.net, branch.x
+    pad = RULES["V1.a"] / 2 + RULES["V1.c1"]
+    half = tp.TRUNK_WIDTH / 2
+    candidates = sorted((abs(track - x), track) for track in tp.vertical_tracks(drawing.width)
+                        if abs(track - x) <= JOG_REACH + 1e-6)
+    for _, track in candidates:
+        if any(abs(track - other) < 1e-6 for other in reserved):
+            continue
+        metal1 = []
+        for y in (branch.low, branch.high):
+            if lands(net, x, y):
+                if not lands(net, track, y):
+                    metal1.append((min(x, track) - pad, y - half, max(x, track) + pad, y + half))
+            else:
+                metal1.append((min(x, track) - tp.BRANCH_WIDTH / 2 if track > x else track - pad,
+                               y - half,
+                               max(x, track) + tp.BRANCH_WIDTH / 2 if track < x else track + pad,
+                               y + half))
+        metal1 += [(track - pad, y - half, track + pad, y + half) for y in (branch.low, branch.high)]
+        low, high = branch.low, branch.high
+        shortfall = METAL2_LENGTH - (high - low)
+        if shortfall > 0:
+            if lands(net, x, high):
+                low -= shortfall
+            else:
+                high += shortfall
+        side = tp.METAL2_WIDTH / 2
+        metal2 = (track - side, low - pad, track + side, high + pad)
+        if not all(_inside(drawing, box) and _clear(drawing, box, net, tech.METAL1)
+                   for box in metal1):
+            continue
+        if not _clear(drawing, metal2, net, tech.METAL2, RULES["M2.b"]):
+            continue
+        drawn = len(drawing.shapes)
+        for box in metal1:
+            drawing.rect(tech.METAL1, *box, net)
+        drawing.rect(tech.METAL2, track - side, low, track + side, high, net)
+        for y in (branch.low, branch.high):
+            devices.via1(drawing, track, y, net, vertical=False, metal2_vertical=True)
+        # a one-contact strap and its jog can stay under M1.d, so the strap gets its strip
+        try:
+            for y in (branch.low, branch.high):
+                if not lands(net, x, y):
+                    _strap_pad(drawing, x, y, net)
+        except CellError:
+            del drawing.shapes[drawn:]
+            continue
+        strips = [shape for shape in drawing.shapes[drawn:] if shape.layer == tech.METAL1]
+        if all(_inside(drawing, (shape.x0, shape.y0, shape.x1, shape.y1)) and
+               _clear(drawing, (shape.x0, shape.y0, shape.x1, shape.y1), net, tech.METAL1)
+               for shape in strips):
+            return True
+        del drawing.shapes[drawn:]
+    return False
+
+
 def _metal2_branch(drawing, branch, lands):
     """A diffusion branch on Metal2, on the vertical track its column was snapped to."""
-    if all(abs(branch.x - x) > 1e-6 for x in tp.vertical_tracks(drawing.width)):
-        return
     low, high = branch.low, branch.high
     shortfall = METAL2_LENGTH - (high - low)
     if shortfall > 0:

@@ -127,17 +127,40 @@ def test_crossed_diffusion_branch_is_metal2():
     assert branch.layer == "metal1"
 
 
-def test_crossed_diffusion_branch_stands_on_a_vertical_track():
-    drawing = build.draw("rg_mux2_dh", ROUTES)
+@pytest.mark.parametrize("folder, name", [(ROUTES, "rg_mux2_dh"), (CASES / "double", "rg_nor2b_dh")])
+def test_crossed_diffusion_branch_stands_on_a_vertical_track(folder, name):
+    drawing = build.draw(name, folder)
 
     contacts = {(round((s.x0 + s.x1) / 2, 4), s.net) for s in drawing.on(tech.CONT)}
     diffusion = [branch for half in drawing.routes for branch in half.branches
                  if branch.layer == "metal2" and (round(branch.x, 4), branch.net) in contacts]
     assert diffusion
     for branch in diffusion:
-        assert on_vertical_track(branch.x), branch
+        # on the column's own track, or on one that a Metal1 jog reaches
         assert [s for s in drawing.on(tech.METAL2, branch.net)
-                if abs((s.x0 + s.x1) / 2 - branch.x) < 1e-6]
+                if on_vertical_track((s.x0 + s.x1) / 2)
+                and abs((s.x0 + s.x1) / 2 - branch.x) <= cellgen.JOG_REACH + 1e-6], branch
+    for shape in drawing.on(tech.METAL2):
+        assert on_vertical_track((shape.x0 + shape.x1) / 2), shape
+
+
+def test_column_moves_only_to_within_a_jog_of_a_track():
+    track = tp.vertical_x(3)
+    assert cellgen.JOG_NEAR == pytest.approx(0.105)
+    assert cellgen._near_vertical(track) == track
+    assert cellgen._near_vertical(track + 0.105) == pytest.approx(track + 0.105)
+    assert cellgen._near_vertical(track + 0.11) == pytest.approx(track + 0.48 - 0.105)
+    assert cellgen._near_vertical(track - 0.105) == pytest.approx(track - 0.105)
+    assert cellgen._near_vertical(track - 0.11) == pytest.approx(track - 0.105)
+
+
+def test_jog_keeps_a_crossed_column_off_the_track_grid():
+    drawing = build.draw("rg_nor2b_dh", CASES / "double")
+
+    jogged = [branch for half in drawing.routes for branch in half.branches
+              if branch.layer == "metal2" and not on_vertical_track(branch.x)]
+    assert jogged
+    assert tp.sites(drawing.width) == 5
 
 
 def test_crossed_diffusion_branch_keeps_metal1_spacing():

@@ -243,9 +243,6 @@ def test_failure_names_both_attempts():
     assert "; without them, " in str(error.value)
 
 
-@pytest.mark.xfail(raises=AssertionError, strict=True,
-                   reason="the two-finger NAND builds only with its wired columns moved out "
-                          "and an exact track assignment, in 7 sites")
 def test_two_finger_nand():
     drawing = build.draw("rg_nand2_2", CASES)
     assert tp.sites(drawing.width) <= 6
