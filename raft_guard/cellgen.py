@@ -966,11 +966,15 @@ def _route(drawing, columns, rows, extents, aliases=None, reserved=(), exact=Fal
 
     # crossed diffusion branches off the track grid reach a track on a Metal1 jog, once
     # every other wire of the half is drawn; the rest move their column in the next pass
-    drawing.jogged = set()
+    jogged, missed = set(), set()
     for branch in route.branches:
         if jogs and branch.layer == "metal2" and not _on_track(drawing, branch.x):
             if _jog_branch(drawing, branch, lands, reserved):
-                drawing.jogged.add(branch.x)
+                jogged.add(branch.x)
+            else:
+                missed.add(branch.x)
+    # a column counts as jogged only when every branch of it is
+    drawing.jogged = jogged - missed
 
     # a trunk that is its net's only Metal1 in this half must meet M1.d on its own
     pieces = {}

@@ -127,19 +127,27 @@ def test_crossed_diffusion_branch_is_metal2():
     assert branch.layer == "metal1"
 
 
-@pytest.mark.parametrize("folder, name", [(ROUTES, "rg_mux2_dh"), (CASES / "double", "rg_nor2b_dh")])
+@pytest.mark.parametrize("folder, name", [(ROUTES, "rg_mux2_dh"), (CASES / "double", "rg_nor2b_dh"),
+                                          (CASES / "jogs", "rg_xedff_jog")])
 def test_crossed_diffusion_branch_stands_on_a_vertical_track(folder, name):
     drawing = build.draw(name, folder)
 
     contacts = {(round((s.x0 + s.x1) / 2, 4), s.net) for s in drawing.on(tech.CONT)}
-    diffusion = [branch for half in drawing.routes for branch in half.branches
-                 if branch.layer == "metal2" and (round(branch.x, 4), branch.net) in contacts]
-    assert diffusion
-    for branch in diffusion:
-        # on the column's own track, or on one that a Metal1 jog reaches
-        assert [s for s in drawing.on(tech.METAL2, branch.net)
-                if on_vertical_track((s.x0 + s.x1) / 2)
-                and abs((s.x0 + s.x1) / 2 - branch.x) <= cellgen.JOG_REACH + 1e-6], branch
+    for half, route in enumerate(drawing.routes):
+        diffusion = [branch for branch in route.branches if branch.layer == "metal2"
+                     and (round(branch.x, 4), branch.net.split("~")[0]) in contacts]
+        if half == 0:
+            assert diffusion
+        for branch in diffusion:
+            # on the column's own track, or on one that a Metal1 jog reaches, over the
+            # branch's whole length
+            low, high = branch.low, branch.high
+            if half:
+                low, high = drawing.height - high, drawing.height - low
+            assert [s for s in drawing.on(tech.METAL2, branch.net.split("~")[0])
+                    if on_vertical_track((s.x0 + s.x1) / 2)
+                    and abs((s.x0 + s.x1) / 2 - branch.x) <= cellgen.JOG_REACH + 1e-6
+                    and s.y0 <= low + 1e-6 and high <= s.y1 + 1e-6], (half, branch)
     for shape in drawing.on(tech.METAL2):
         assert on_vertical_track((shape.x0 + shape.x1) / 2), shape
 
