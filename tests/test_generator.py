@@ -312,7 +312,7 @@ def test_cross_edge_flop_floorplan_routes(tmp_path):
     assert tp.sites(drawing.width) <= 18
 
 
-@pytest.mark.xfail(strict=True, reason="rg_xedff_1 routes at 25 sites against the goal of 18")
+@pytest.mark.xfail(strict=True, reason="rg_xedff_1 routes at 24 sites against the goal of 18")
 def test_cross_edge_flop_meets_its_area_goal(repo_root):
     drawing = build.draw("rg_xedff_1", repo_root / "cells")
 
