@@ -6,7 +6,7 @@ The first release has eight cells so far: seven single-height cells on rg_site (
 Ports
 -----
 
-VSS and VDDV are the Metal1 rails and VDD is the Metal3 rail, each marked SHAPE ABUTMENT in the LEF. Signal pins are Metal1 with at least two Via1 access points each. The areas are the figures CELL.area_um2 of the sign-off run `signoff run signoff/raft_guard.toml` on commit a83f4b4, for rg_buf_4 of the same run, called by `make check`, on commit 1d36332, and for rg_xedff_1 of the run on commit dcde790.
+VSS and VDDV are the Metal1 rails and VDD is the Metal3 rail, each marked SHAPE ABUTMENT in the LEF. Signal pins are Metal1 with at least two Via1 access points each. The areas are the figures CELL.area_um2 of the sign-off run `signoff run signoff/raft_guard.toml` on commit a83f4b4, for rg_buf_4 of the same run, called by `make check`, on commit 1d36332, and for rg_xedff_1 of the run on commit 2c72641.
 
 .. list-table::
    :header-rows: 1
@@ -55,8 +55,8 @@ VSS and VDDV are the Metal1 rails and VDD is the Metal3 rail, each marked SHAPE 
    * - rg_xedff_1
      - CLK, D, CW, ER (inputs), Q, ERR (outputs), VDD, VDDV, VSS
      - Q takes D on the rising CLK edge. ERR is set by a D edge inside the CW window and cleared while ER is high
-     - 25, double height
-     - 90.72
+     - 24, double height
+     - 87.0912
 
 Transistors
 -----------
@@ -403,7 +403,7 @@ benches/xedff.sp drives seven instances from ideal sources, each with 4 fF on Q 
 
 Every row is met on the schematic at both corners except the falling post-edge case at the slow corner, which the resized schematic misses (section Margins). Before the resize every row was met.
 
-On the extracted netlist, which is what the sign-off judges, the clean and pre-edge rows are met at both corners and both post-edge rows are missed at the slow corner. The figures below were printed by `signoff sim signoff/raft_guard.toml xedff --corner typ` and `--corner slow` on commit dcde790, with tau = 360 ps.
+On the extracted netlist, which is what the sign-off judges, the clean and pre-edge rows are met at both corners and both post-edge rows are missed at the slow corner. The figures below were printed by `signoff sim signoff/raft_guard.toml xedff --corner typ` and `--corner slow` on commit 2c72641, with tau = 360 ps.
 
 .. list-table::
    :header-rows: 1
@@ -415,8 +415,8 @@ On the extracted netlist, which is what the sign-off judges, the clean and pre-e
      - slow
    * - xedff.clean_err (fraction of VDD)
      - at most 0.1
-     - 0.0012
-     - 0.0012
+     - 0.0059
+     - 0.0057
    * - xedff.clean_q, worst (fraction of VDD)
      - at least 0.9
      - 1.000
@@ -435,14 +435,14 @@ On the extracted netlist, which is what the sign-off judges, the clean and pre-e
      - 0.000 (missed)
    * - settle time, rising and falling D (ps)
      - none
-     - 219, 277
-     - 346, 450
+     - 215, 277
+     - 336, 450
    * - ND to NDD, rising and falling D (ps)
      - none
-     - 156, 129
-     - 259, 210
+     - 161, 130
+     - 266, 213
 
-The wiring of the drawn cell almost doubles the settle time and the delay from ND to NDD against the schematic (132 and 159 ps settle, 74 and 62 ps delay at typ). The largest wire loads in the extracted netlist are M (6.3 fF), NM (4.9 fF), NDB (4.3 fF), CLKI and CLKB (4.2 and 3.8 fF), DYNB (3.4 fF) and DYN (3.0 fF), where a 0.42 um gate is about 0.6 fF. With the slowest settle time at 450 ps the floor of tau is about 550 ps at the slow corner, not 346 ps. Runs with `--at tau=...` at the slow corner on the same commit met the rising post-edge row from tau = 440 ps and the falling one from 600 ps (missed at 560 ps). In a run of the falling case at tau = 360 ps with the inner nodes printed, ND rose 80 ps after D fell and DYN had reached only 0.5 V when CW fell, so DYNB never switched. tau is set with rg_cwdly_1, and the two post-edge rows stay in signoff/pending until then.
+The wiring of the drawn cell almost doubles the settle time and the delay from ND to NDD against the schematic (132 and 159 ps settle, 74 and 62 ps delay at typ). The largest wire loads in the extracted netlist are M (6.2 fF), NM (5.1 fF), NDB (5.1 fF), CLKB and CLKI (3.7 and 3.4 fF), DYNB (3.6 fF) and DYN (3.1 fF), where a 0.42 um gate is about 0.6 fF. With the slowest settle time at 450 ps the floor of tau is about 550 ps at the slow corner, not 346 ps. Runs with `--at tau=...` at the slow corner on the same commit met the rising post-edge row at tau = 440 ps and above and the falling one from 600 ps (missed at 560 ps). In a run of the falling case at tau = 360 ps on the 25-site layout of commit dcde790, with the inner nodes printed, ND rose 80 ps after D fell and DYN had reached only 0.5 V when CW fell, so DYNB never switched. tau is set with rg_cwdly_1, and the two post-edge rows stay in signoff/pending until then.
 
 Margins
 -------
@@ -472,13 +472,13 @@ Open items
 
 - The characteriser leaves rg_xedff_1 out, so neither Liberty file has it, and verilog/rg_xedff_1.v is cells/rg_xedff_1.v without delays. The sign-off's logic check passed on the extracted netlist at both corners against that model.
 - Both post-edge rows fail on the extracted netlist at the slow corner at tau = 360 ps (section Testbench).
-- The area is 90.72 um2 against the goal of 65.78 um2 (section Floorplan of rg_xedff_1).
+- The area is 87.09 um2 against the goal of 65.78 um2 (section Floorplan of rg_xedff_1).
 - The routed block does not place the flop yet.
 
 Floorplan of rg_xedff_1
 -----------------------
 
-rg_xedff_1 is drawn by the generator from cells/rg_xedff_1.toml, 25 double-height sites wide (12.00 x 7.56 um). The slave, the detector and the input stage are in the lower half, and the master, the clock inverters, the DYNB inverter and the error latch in the upper half. Each transmission gate shares its clock columns with the feedback of the same latch, so that every clock column has the same net on its NMOS and PMOS gate, and the slave's two clock columns stand under the master's. The PMOS gates of each pair are one poly through the VDDV rail, so CLKB is a single poly line through XN11, XP9, XP8 and XN5, and CLKI one through XN9, XP12, XP5 and XN7. Each clock takes one contact, in the upper half beside the clock inverters, and no clock crosses the rail on Metal2.
+rg_xedff_1 is drawn by the generator from cells/rg_xedff_1.toml, 24 double-height sites wide (11.52 x 7.56 um). The slave, the detector and the input stage are in the lower half, and the master, the clock inverters and the error latch in the upper half. Each transmission gate shares its clock columns with the feedback of the same latch, so that every clock column has the same net on its NMOS and PMOS gate, and the slave's two clock columns stand under the master's. The PMOS gates of each pair are one poly through the VDDV rail, so CLKB is a single poly line through XN11, XP9, XP8 and XN5, and CLKI one through XN9, XP12, XP5 and XN7. Each clock takes one contact, in the upper half beside the clock inverters, and no clock crosses the rail on Metal2.
 
 .. list-table::
    :header-rows: 1
@@ -488,15 +488,15 @@ rg_xedff_1 is drawn by the generator from cells/rg_xedff_1.toml, 25 double-heigh
      - Chains, left to right
      - Shared diffusions and tracks
    * - Lower
-     - detector (XN17, XN18, footer XN24, footer XN14, XN16, XN15) under the keeper (XP16, XP21) and the precharge XP14, then the first delay stage and the input inverter, then the slave (SB inverter, slave feedback and transmission gate) and the output inverter
+     - the first delay stage with the input inverter, the DYNB inverter, the detector (XN17, XN18, footer XN24, footer XN14, XN16, XN15) under the keeper (XP16, XP21) and the precharge XP14, then the slave (SB inverter, slave feedback and transmission gate) and the output inverter
      - DYN ends both sides of the detector diffusion and is joined on track 2 over the footers and the VSS column between them
    * - Upper
-     - DYNB inverter, the error latch (two NOR2 on one diffusion), the clock inverters, then the second delay stage and the master (feedback, transmission gate and inverter)
+     - the error latch (two NOR2), the clock inverters, then the second delay stage and the master (feedback, transmission gate and inverter)
      - Y and ERR of the latch use tracks 2 and 7 over its rail columns
 
-Five nets cross the rail on Metal2, each on a vertical track of its own: DYN and DYNB between the detector and its inverter, NDB from the first delay stage to the second, NM to the detector, and M to the detector and the slave (two crossings, one for each group of its lower-half columns). Both halves use all six tracks (2 to 7), and neither routes on tracks 3 to 6 alone.
+Four nets cross the rail on Metal2, each on a vertical track of its own: DYNB to the error latch, NDB from the first delay stage to the second, NM to the detector, and M to the detector and the slave (two crossings, one for each group of its lower-half columns). Both halves use all six tracks (2 to 7), and neither routes on tracks 3 to 6 alone.
 
-The width is set as follows. The lower half at its own pitches is 9.57 um (20 sites): 23 gaps at the contacted pitch (0.255 um), 2 gaps of 0.375 um beside a sideways contact pad, 1 gap of 0.405 um, 4 island gaps of 0.51 um between diffusions and 0.51 um of edge margin. The island gaps cost 1.02 um and the wider pitches 0.39 um over the contacted pitch. Lining the slave's clock columns up under the master's moves the upper half's master right, which makes the cell 9.99 um (21 sites). The router then sends the branches of 9 diffusion columns to Metal2, because another net's trunk crosses them, and each such column moves right onto a vertical track. With two more columns that moved in an earlier pass of the placement and ended on Metal1, 11 columns stand on vertical tracks, which brings the cell to 11.90 um and 25 sites. The other 8 Metal2 segments are doglegs on free tracks. That last step is where the generator departs from the plan, which reaches the vertical track with a Metal1 jog and leaves the column where it is.
+The width is set as follows. The lower half at its own pitches is 10.59 um: 25 gaps at the contacted pitch (0.255 um), 2 gaps of 0.375 um beside a sideways contact pad, 1 gap of 0.405 um, 5 island gaps of 0.51 um between diffusions and 0.51 um of edge margin. The island gaps cost 1.28 um and the wider pitches 0.39 um over the contacted pitch. Lining the slave's clock columns up under the master's moves both halves, and the cell becomes 11.01 um (23 sites). The router sends the branches of 9 diffusion columns to Metal2, because another net's trunk crosses them. Seven reach a vertical track on a Metal1 jog, three of them after their column moved right by up to 0.135 um to bring a track within 0.105 um, and two columns move onto a track. That brings the cell to 11.49 um and 24 sites. The other 9 Metal2 segments are doglegs on free tracks.
 
 .. list-table::
    :header-rows: 1
@@ -506,27 +506,27 @@ The width is set as follows. The lower half at its own pitches is 9.57 um (20 si
      - Value
      - Source
    * - Area
-     - 90.72 um2
-     - rg_xedff_1.area_um2 of the sign-off run on commit dcde790
+     - 87.09 um2
+     - rg_xedff_1.area_um2 of the sign-off run on commit 2c72641
    * - Against sg13g2_dfrbp_1 (52.62 um2)
-     - 1.72
+     - 1.66
      - rg_xedff_1_stretch_ratio of the same run; the binding goal is 1.25 (18 sites)
    * - Metal2
-     - 12.00 um2 on 20 of 25 vertical tracks
-     - `python3 -m raft_guard.build rg_xedff_1` on commit dcde790
+     - 11.49 um2 on 17 of 24 vertical tracks
+     - `python3 -m raft_guard.build rg_xedff_1` on commit 2c72641
    * - Generator time
-     - 2.9 s
-     - `python3 -m raft_guard.build rg_xedff_1` on commit dcde790 (process time)
+     - 3.0 s
+     - `python3 -m raft_guard.build rg_xedff_1` on commit 2c72641 (process time)
    * - Transistors
      - 47
      - cells/rg_xedff_1.spice; the cross-edge flop of In Situ Error Detection Enabling Diverse Path Coverage is claimed at 31 in its Table II, on another node
 
-On each of the 20 tracks the Metal2 covers between 1.55 and 5.75 um of the 7.56 um height, 60.0 um of track in all. At the 0.20 um Metal2 width that is 12.0 um2, which agrees with the 12.002 um2 that the build prints for the union of the shapes. The area of the cell is 25 x 0.48 x 7.56 = 90.72 um2, as the sign-off measured. The routed block does not place the flop yet, so what the Metal2 costs the block router is not known.
+On each of the 17 tracks the Metal2 covers between 0.86 and 5.33 um of the 7.56 um height, 57.5 um of track in all. At the 0.20 um Metal2 width that is 11.49 um2, the area that the build prints for the union of the shapes. The area of the cell is 24 x 0.48 x 7.56 = 87.09 um2, as the sign-off measured. The routed block does not place the flop yet, so what the Metal2 costs the block router is not known.
 
 Earlier floorplans
 ------------------
 
-The first floorplan, tests/cases/generator/floorplan/rg_xedff_1.toml on the 46-transistor schematic of that time, split the flop by clock phase and needs 7 tracks against 4 in its lower half (8 against 6 with tracks 2 and 7). The generator test test_cross_edge_flop_floorplan_routes keeps it as a listed miss. Annealing searches of several hundred thousand recipes over four-track channels, including the linked clock columns above, found none that routes: the best were one track short in one half. The drawn floorplan came from an annealing search over the order, half and orientation of eight groups of devices, scored by the generator itself with tracks 2 and 7. It is a scratch script and not committed.
+The first floorplan, tests/cases/generator/floorplan/rg_xedff_1.toml on the 46-transistor schematic of that time, split the flop by clock phase and needs 7 tracks against 4 in its lower half (8 against 6 with tracks 2 and 7). The generator test test_cross_edge_flop_floorplan_routes keeps it as a listed miss. Annealing searches of several hundred thousand recipes over four-track channels, including the linked clock columns above, found none that routes: the best were one track short in one half. The drawn floorplan came from annealing searches over the order, half and orientation of nine groups of devices and the home half of each shared net, scored by the generator itself with tracks 2 and 7 and, in the last runs, with Metal1 jogs. They went from 27 to 25 and then 24 sites. The searches are scratch scripts and not committed.
 
 Output drain against the kit
 ----------------------------
