@@ -41,23 +41,25 @@ def gap(first, second):
 
 MISS_XOR_LOGIC = pytest.mark.xfail(
     raises=cellgen.CellError, strict=True,
-    reason="the placed XOR needs 6 tracks with poly straps and 7 without, the channel has 4")
+    reason="the placed XOR needs more than 7 tracks with poly straps and 7 without, the "
+           "channel has 4, and 8 against 6 with tracks 2 and 7")
 MISS_MUX_LOGIC = pytest.mark.xfail(
     raises=cellgen.CellError, strict=True,
-    reason="the placed mux needs 6 tracks with poly straps and 8 without, the channel has 4")
+    reason="the placed mux needs 5 tracks with poly straps and with wired columns moved "
+           "out, the channel has 4, and 9 against 6 with tracks 2 and 7")
 MISS_XOR_ROW = pytest.mark.xfail(
     raises=cellgen.CellError, strict=True,
     reason="the A and AN cycle across the two split gates finds no free vertical track, "
            "the only one between them is under the Y contact column")
 MISS_MUX_ROW = pytest.mark.xfail(
     raises=cellgen.CellError, strict=True,
-    reason="with both transmission gates on split poly the channel needs 6 tracks for "
-           "net S and has 4")
+    reason="with both transmission gates on split poly the S and SN cycle finds no dogleg, "
+           "with tracks 2 and 7 as well")
 
 MISS_XOR_DH = pytest.mark.xfail(
     raises=cellgen.CellError, strict=True,
     reason="a one-column trunk of A, left by a dogleg in the upper half, is under M1.d and "
-           "has no room to grow along its track")
+           "has no room to grow along its track (of B with tracks 2 and 7)")
 ROUTED = [pytest.param("rg_xor2_logic", marks=MISS_XOR_LOGIC),
           pytest.param("rg_xor2_row", marks=MISS_XOR_ROW),
           pytest.param("rg_xor2_dh", marks=MISS_XOR_DH),
