@@ -133,7 +133,7 @@ Each half of a cell is one channel. Gate columns branch on poly, which passes un
 - A column whose NMOS and PMOS gates are different nets (a transmission gate) is drawn with split poly. Its two contacts stand at least two tracks apart, because two 0.31 um poly pads on neighbouring tracks would leave 0.11 um, under Gat.b.
 - A contacted gate stands at the contacted pitch (0.255 um) beside a diffusion column that carries a signal on one side only, and the router keeps the gate's contact above that column's NMOS net and below its PMOS net, so the contact never meets the column's branch. Beside a column whose signal runs across the channel, the gate's contact moves 0.15 um sideways on its poly pad towards its other neighbour where that neighbour carries no signal (a rail column), and the gate keeps the contacted pitch. The next gate beyond that column then stands 0.29 um from it, or 0.375 um where it has a pad of its own, to keep Gat.b between the poly shapes, and only one pad moves into any one column. Elsewhere the gate moves out to 0.405 um. Where the exact assignment (below) can meet every track constraint but these, it gives up the fewest of them and names the gate and column of each, the placement moves those gates out to 0.405 um, and the half is routed again. A cell that still does not route is placed again with every wired column at 0.405 um.
 - A net may dogleg at one of its own columns (at a gate column the poly then carries a contact on each track, with the pads joined) or on a free vertical track between two of its columns, where the jog is a Metal2 segment with a Via1 on each trunk. Doglegs are taken first to break cycles of the vertical constraints and then to shorten the longest chain of them below the track count.
-- Tracks are first packed left-edge, with doglegs taken greedily. Where that fails, or where its cell fails later (a pin left without access), every trunk segment of the channel gets its track from an exact assignment: OR-Tools CP-SAT with one worker, seed 0 and a deterministic time limit, which a channel that it does not decide fails. It keeps every constraint above and allows one jog on each free vertical track. It minimises a weighted count: 150 for each diffusion branch crossed by another net's trunk (the branch goes to Metal2 and its column moves onto a vertical track, which can cost up to a site), 100 for each contact-pitch constraint given up, and 1 for each jog.
+- Tracks are first packed left-edge, with doglegs taken greedily. Where that fails, or where its cell fails later (a pin left without access), every trunk segment of the channel gets its track from an exact assignment: OR-Tools CP-SAT with one worker, seed 0 and a deterministic time limit, which a channel that it does not decide fails. It keeps every constraint above and allows one jog on each free vertical track. It minimises a weighted count: 150 for each diffusion branch crossed by another net's trunk (the branch goes to Metal2, and where no jog reaches a track its column moves, which can cost up to a site), 100 for each contact-pitch constraint given up, and 1 for each jog.
 - A failure names the cell, the net and the column, for example "net Y finds no track at column 3 (x = 0.720 um): channel needs 5 tracks, has 4". The count is the least with which the exact assignment routes. A cell that fails with tracks 2 and 7 as well gets that message appended.
 - A stack's middle node (a net of one diffusion column and one row only) gets no contact, because its two devices are joined in the diffusion.
 

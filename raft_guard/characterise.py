@@ -312,6 +312,7 @@ def characterised(cells):
     kept = [cell for cell in cells if cell.kind in CHARACTERISED]
     return kept, sorted(cell.name for cell in cells if cell.kind not in CHARACTERISED)
 
+
 def characterise(names, corner, out, cells_dir="cells", lef_dir="build/lef",
                  extracted_dir="build/extracted", work="build/characterise", workers=None):
     workers = workers or len(os.sched_getaffinity(0))

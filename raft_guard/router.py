@@ -568,7 +568,7 @@ def _check_metal2(branches, columns):
 SOLVER_LIMIT = 20.0   # deterministic time units of CP-SAT for one channel, one worker
 SHORTAGE_SOLVES = 3   # solves with more tracks that count a shortage for its message
 JOG_WEIGHT = 100      # one widened contact pitch against this many Metal2 jogs
-CROSSING_WEIGHT = 150  # a crossed diffusion branch moves its column onto a vertical track
+CROSSING_WEIGHT = 150  # a crossed diffusion branch goes to Metal2, which can widen the cell
 
 
 @dataclass(frozen=True)
@@ -706,7 +706,8 @@ class _Model:
                             else:
                                 model.Add(passing < level).OnlyEnforceIf(crossed.Not())
 
-        # a dropped contact-pitch constraint costs the placement width, so it weighs most
+        # a crossed branch and a dropped contact-pitch constraint cost placement width, so
+        # they weigh most
         cost = [changed for _, changed in self.jogs]
         cost += [JOG_WEIGHT * kept.Not() for _, _, kept in self.beside]
         cost += [CROSSING_WEIGHT * crossed for _, crossed in self.crossed]
