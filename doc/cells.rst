@@ -489,12 +489,12 @@ rg_xedff_1 is drawn by the generator from cells/rg_xedff_1.toml, 24 double-heigh
      - Shared diffusions and tracks
    * - Lower
      - the first delay stage with the input inverter, the DYNB inverter, the detector (XN17, XN18, footer XN24, footer XN14, XN16, XN15) under the keeper (XP16, XP21) and the precharge XP14, then the slave (SB inverter, slave feedback and transmission gate) and the output inverter
-     - DYN ends both sides of the detector diffusion and is joined on track 2 over the footers and the VSS column between them
+     - Track 2 carries NDB over the input stage, SFN across the island gap in the slave and Q at the output. DYN, at both ends of the detector diffusion, runs on tracks 3 and 7, joined on Metal2
    * - Upper
      - the error latch (two NOR2), the clock inverters, then the second delay stage and the master (feedback, transmission gate and inverter)
-     - Y and ERR of the latch use tracks 2 and 7 over its rail columns
+     - Track 2 carries ERR over the latch's VSS column, NDD, and NM along the master over its rail and stack columns. Track 7 carries CLKI and a piece of Y
 
-Four nets cross the rail on Metal2, each on a vertical track of its own: DYNB to the error latch, NDB from the first delay stage to the second, NM to the detector, and M to the detector and the slave (two crossings, one for each group of its lower-half columns). Both halves use all six tracks (2 to 7), and neither routes on tracks 3 to 6 alone.
+doc/rg_xedff_1_channels.txt lists every trunk by track and every Metal2 branch with its track, as `make channels-update` generates it. Four nets cross the rail on Metal2, each on a vertical track of its own: DYNB to the error latch, NDB from the first delay stage to the second, NM to the detector, and M to the detector and the slave (two crossings, one for each group of its lower-half columns). Both halves use all six tracks (2 to 7), and the cell does not route on tracks 3 to 6 alone.
 
 The width is set as follows. The lower half at its own pitches is 10.59 um: 25 gaps at the contacted pitch (0.255 um), 2 gaps of 0.375 um beside a sideways contact pad, 1 gap of 0.405 um, 5 island gaps of 0.51 um between diffusions and 0.51 um of edge margin. The island gaps cost 1.28 um and the wider pitches 0.39 um over the contacted pitch. Lining the slave's clock columns up under the master's moves both halves, and the cell becomes 11.01 um (23 sites). The router sends the branches of 9 diffusion columns to Metal2, because another net's trunk crosses them. Seven reach a vertical track on a Metal1 jog, three of them after their column moved right by up to 0.135 um to bring a track within 0.105 um, and two columns move onto a track. That brings the cell to 11.49 um and 24 sites. The other 9 Metal2 segments are doglegs on free tracks.
 

@@ -55,6 +55,37 @@ def blocked_tracks(drawing):
             if any(shape.x0 < x < shape.x1 for shape in shapes)]
 
 
+def channel_report(drawing):
+    """The trunks of each channel by track and the Metal2 of each half, as text lines.
+
+    The upper half of a double-height cell is given in its own coordinates, with y from
+    its outer VSS rail, as the router saw it."""
+    lines = [f"{drawing.name}: {drawing.width:.2f} x {drawing.height:.2f} um, "
+             f"{template.sites(drawing.width)} sites"]
+    routes = getattr(drawing, "routes", [drawing.route])
+    for half, route in enumerate(routes):
+        if len(routes) == 2:
+            lines.append(f"{('lower', 'upper')[half]} half")
+        for y in sorted({trunk.y for trunk in route.trunks}):
+            trunks = sorted((trunk for trunk in route.trunks if trunk.y == y),
+                            key=lambda trunk: trunk.left)
+            pieces = ", ".join(f"{trunk.net.split('~')[0]} {trunk.left:.3f} to {trunk.right:.3f}"
+                               for trunk in trunks)
+            lines.append(f"  track {round(y / template.TRACK_PITCH)} (y = {y:.2f}): {pieces}")
+        jogs = drawing.jogs[half] if hasattr(drawing, "jogs") else {}
+        metal2 = sorted((branch for branch in route.branches if branch.layer == "metal2"),
+                        key=lambda branch: (branch.x, branch.low))
+        pieces = ", ".join(f"{branch.net.split('~')[0]} at x = {jogs.get(branch, branch.x):.2f}"
+                           + (f" jogged from {branch.x:.3f}" if branch in jogs else "")
+                           + f" (y = {branch.low:.2f} to {branch.high:.2f})" for branch in metal2)
+        lines.append(f"  Metal2 branches: {pieces or 'none'}")
+    crossings = getattr(drawing, "crossings", [])
+    if crossings:
+        lines.append("rail crossings: " + ", ".join(f"{crossing.net} at x = {crossing.x:.2f}"
+                                                    for crossing in crossings))
+    return lines
+
+
 def write_gds(drawing, path):
     library = gdstk.Library("raft_guard", unit=1e-6, precision=1e-9)
     library.add(drawing.gds_cell())
@@ -68,6 +99,8 @@ def main(argv=None):
     parser.add_argument("--kit", default=technology.KIT)
     parser.add_argument("--out", default="build")
     parser.add_argument("--cells-dir", default="cells")
+    parser.add_argument("--report", action="store_true",
+                        help="print each cell's channel tracks and Metal2 branches")
     args = parser.parse_args(argv)
     technology.pdk_root(args.kit)
 
@@ -97,6 +130,8 @@ def main(argv=None):
               f"{template.sites(drawing.width)} sites, Metal2 {metal2:.3f} um2 on "
               f"{len(blocked_tracks(drawing))} of {len(tracks)} vertical tracks, "
               f"{time.process_time() - start:.2f} s")
+        if args.report:
+            print("\n".join(channel_report(drawing)))
     lef.write_sites(out / "lef" / "raft_guard_sites.lef")
     if failed:
         raise BuildError(f"{len(failed)} of {len(names)} cells failed:\n  " +

@@ -554,6 +554,7 @@ def _lay_out_at(name, subckt, halves, sites, wide, homes=None, exact=False, pair
     _label_pins(drawing, subckt)
     drawing.route = routes[0]
     drawing.routes = routes
+    drawing.jogs = [part.jogs for part in parts]
     drawing.crossings = crossings
     return drawing
 
@@ -966,15 +967,17 @@ def _route(drawing, columns, rows, extents, aliases=None, reserved=(), exact=Fal
 
     # crossed diffusion branches off the track grid reach a track on a Metal1 jog, once
     # every other wire of the half is drawn; the rest move their column in the next pass
-    jogged, missed = set(), set()
+    drawing.jogs = {}
+    missed = set()
     for branch in route.branches:
         if jogs and branch.layer == "metal2" and not _on_track(drawing, branch.x):
-            if _jog_branch(drawing, branch, lands, reserved):
-                jogged.add(branch.x)
-            else:
+            track = _jog_branch(drawing, branch, lands, reserved)
+            if track is None:
                 missed.add(branch.x)
+            else:
+                drawing.jogs[branch] = track
     # a column counts as jogged only when every branch of it is
-    drawing.jogged = jogged - missed
+    drawing.jogged = {branch.x for branch in drawing.jogs} - missed
 
     # a trunk that is its net's only Metal1 in this half must meet M1.d on its own
     pieces = {}
@@ -1026,7 +1029,7 @@ JOG_REACH = tp.VERTICAL_PITCH / 2   # the nearest vertical track is never furthe
 
 def _jog_branch(drawing, branch, lands, reserved):
     """A crossed diffusion branch on Metal2 on the nearest vertical track that a Metal1
-    jog from its column reaches, or False where none is clear.
+    jog from its column reaches; returns that track, or None where none is clear.
 
     A pin end gets a jog along the contact row to the track, and a trunk end a Via1 on
     the trunk, which is lengthened to the track where it stops short."""
@@ -1081,9 +1084,9 @@ def _jog_branch(drawing, branch, lands, reserved):
         if all(_inside(drawing, (shape.x0, shape.y0, shape.x1, shape.y1)) and
                _clear(drawing, (shape.x0, shape.y0, shape.x1, shape.y1), net, tech.METAL1)
                for shape in strips):
-            return True
+            return track
         del drawing.shapes[drawn:]
-    return False
+    return None
 
 
 def _metal2_branch(drawing, branch, lands):

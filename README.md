@@ -43,7 +43,9 @@ ngspice at the typical and slow corners of the specification (doc/characterisati
 Verilog models take their specify delays from the typical Liberty. `make views-update` copies
 the rebuilt LEF, Liberty and Verilog into lef/, lib/ and verilog/, which are committed and
 compared with the rebuilt views at every sign-off run. `make block` places and routes the test
-block with OpenROAD and streams its GDS with KLayout (doc/block.rst).
+block with OpenROAD and streams its GDS with KLayout (doc/block.rst). `make channels-update`
+writes the channel tracks and Metal2 of rg_xedff_1 to doc/rg_xedff_1_channels.txt, which a
+unit test compares with the rebuilt cell.
 
 The project needs these tools on the machine: `signoff` (the sign-off command), KLayout,
 Magic, Netgen, ngspice and OpenROAD, the IHP SG13G2 kit under `$PDK_ROOT`, and a Python
