@@ -245,6 +245,15 @@ def test_chain_joining_two_nets_names_the_devices():
 
 # PIN ACCESS
 
+@pytest.mark.xfail(raises=cellgen.CellError, strict=True,
+                   reason="the automatic placer does not score pin access (review row G5), and "
+                          "its AOI21 leaves A1 with one access point in every attempt")
+def test_placed_aoi21_keeps_pin_access():
+    drawing = build.draw("rg_a21oi_auto", CASES / "aoi")
+
+    assert all(len(points) >= 2 for points in drawing.access.values())
+
+
 def test_input_gate_between_wired_columns_keeps_pin_access():
     drawing = build.draw("rg_a21oi_row", CASES / "aoi")
 

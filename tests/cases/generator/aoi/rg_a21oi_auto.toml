@@ -1,0 +1,4 @@
+kind = "logic"
+
+[function]
+Y = "!(A1 & A2 | B1)"
