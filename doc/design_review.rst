@@ -196,8 +196,8 @@ Rows O1 to O5 are the findings of a fresh review of the outer tracks and of rail
    * - G5
      - An input gate between two wired columns has no pin access (the AOI21 probe).
      - high
-     - Not fixed in the placer, which does not score pin access. A cell whose left-edge route leaves a pin without access is routed again with the exact assignment, and the AOI21 case now builds that way.
-     - test_input_gate_between_wired_columns_keeps_pin_access in tests/test_generator.py. rg_a21oi_row in the generator cases' sign-off run (make generator-signoff).
+     - Not fixed in the placer, which does not score pin access. A cell whose left-edge route leaves a pin without access is routed again with the exact assignment, and the AOI21 in a given device order builds that way. The placer now hands over its four best placements of a logic cell (no mirror images), and the generator draws the next where one does not build. The AOI21 placed by the placer builds in its second placement.
+     - test_input_gate_between_wired_columns_keeps_pin_access and test_placed_aoi21_keeps_pin_access in tests/test_generator.py. rg_a21oi_row and rg_a21oi_auto in the generator cases' sign-off run (make generator-signoff).
    * - R1
      - A net in both rows of one diffusion column and nowhere else (the middle of two transmission gates in series) was taken as needing no branch, and the cell built with its NMOS and PMOS straps unjoined.
      - high

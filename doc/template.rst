@@ -160,7 +160,7 @@ Gate columns on one net that stand next to each other, with only contact columns
 - The other gates of the run carry no Metal1, so a contact column beside them stands at 0.255 um (Cnt.f) even where it carries a signal, and its strap may cross the channel.
 - The placer counts only the contacted gate of each run when it ranks orders of equal islands by width.
 
-The placer does not yet score pin access, and a strap placement can leave an input gate with fewer than two access points. The generator therefore tries the other contact choices of the runs, fewest departures from the first choice first and 32 at most, and draws the cell a second time without straps. It keeps the narrowest layout that builds (the one with less Metal2 at equal width, and the first in that order at equal Metal2). Where no layout builds, the error names the reason with straps and the reason without them. rg_buf_4 is the first cell with a strap (the note Cells, section Width of rg_buf_4). The sign-off run on commit 1d36332 passed drc, abutment, lvs and lef on it, and no strap has yet been drawn in a double-height cell.
+The placer does not yet score pin access, and a strap placement can leave an input gate with fewer than two access points. The generator therefore tries the other contact choices of the runs, fewest departures from the first choice first and 32 at most, then the next of the placer's four best placements (mirror images left out) where none of them builds, and draws the cell a second time without straps. It keeps the narrowest layout that builds (the one with less Metal2 at equal width, and the first in that order at equal Metal2). Where no layout builds, the error names the reason with straps and the reason without them. rg_buf_4 is the first cell with a strap (the note Cells, section Width of rg_buf_4). The sign-off run on commit 1d36332 passed drc, abutment, lvs and lef on it, and no strap has yet been drawn in a double-height cell.
 
 Side keep-outs
 --------------

@@ -30,6 +30,7 @@ ISLAND_GAP = RULES["Cnt.a"] + 2 * RULES["Cnt.c"] + RULES["Act.b"]            # 0
 METAL2_LENGTH = round(RULES["M2.d"] / tp.METAL2_WIDTH, 4)                      # 0.72
 TRUNK_LENGTH = math.ceil(RULES["M1.d"] / tp.TRUNK_WIDTH / tech.GRID) * tech.GRID  # 0.43
 STRAP_CHOICES = 32   # contact choices tried in one strap placement before it is given up
+PLACEMENTS = 4       # placements of a logic cell tried, best first, until one builds
 
 
 class CellError(RuntimeError):
@@ -326,13 +327,18 @@ def build_logic(name, subckt, sites=None):
     _check_devices(name, subckt)
     drawings, errors = [], {}
     for straps in (True, False):
-        placement = placer.place(subckt.devices, rails=SUPPLIES, straps=straps)
-        runs = placement.strap_runs() if straps else []
-        for ranks in contact_choices([len(run) for run in runs], STRAP_CHOICES):
-            try:
-                drawings.append(_build_logic(name, subckt, sites, placement, runs, ranks))
-            except (CellError, router.RoutingError) as error:
-                errors.setdefault(straps, error)
+        # the next placement is drawn only where none before it built
+        for placement in placer.placements(subckt.devices, rails=SUPPLIES, straps=straps,
+                                           count=PLACEMENTS):
+            runs = placement.strap_runs() if straps else []
+            built = len(drawings)
+            for ranks in contact_choices([len(run) for run in runs], STRAP_CHOICES):
+                try:
+                    drawings.append(_build_logic(name, subckt, sites, placement, runs, ranks))
+                except (CellError, router.RoutingError) as error:
+                    errors.setdefault(straps, error)
+            if len(drawings) > built:
+                break
         if drawings and not runs:
             break
     if not drawings:

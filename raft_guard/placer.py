@@ -149,30 +149,49 @@ def _wired_sides(order, rails, complete=True, straps=True):
 
 
 def place(devices, rails=(), straps=True):
+    return placements(devices, rails, straps, 1)[0]
+
+
+def placements(devices, rails=(), straps=True, count=1):
+    """The count best placements, fewest diffusion islands first and then fewest wired
+    contact sides. A mirror image of a placement kept is not kept again."""
     if not devices:
         raise PlacementError("no devices to place")
     units = pair_devices(devices)
     choices = [list(product(_orientations(n), _orientations(p))) for n, p in units]
 
-    best = {"cost": None, "order": None}
+    kept = []   # (cost, key, order), best first
     visited = 0
 
     def cost_of(order, complete):
         islands = _row_islands([n for n, _ in order]) + _row_islands([p for _, p in order])
         return (islands, _wired_sides(order, rails, complete, straps))
 
+    def key_of(order):
+        def names(sequence):
+            return tuple(tuple((side.device.name, side.left, side.right) if side else ("",)
+                               for side in pair) for pair in sequence)
+        mirrored = [tuple(Side(side.device, side.right, side.left) if side else None
+                          for side in pair) for pair in reversed(order)]
+        return min(names(order), names(mirrored))
+
     def search(order, remaining):
         nonlocal visited
         visited += 1
-        if visited > SEARCH_LIMIT and best["order"] is not None:
+        if visited > SEARCH_LIMIT and kept:
             return
         if remaining:
-            if best["cost"] is not None and cost_of(order, False) >= best["cost"]:
+            if len(kept) == count and cost_of(order, False) >= kept[-1][0]:
                 return
         else:
             total = cost_of(order, True)
-            if best["cost"] is None or total < best["cost"]:
-                best["cost"], best["order"] = total, list(order)
+            key = key_of(order)
+            if any(key == other for _, other, _ in kept):
+                return
+            if len(kept) < count or total < kept[-1][0]:
+                kept.append((total, key, list(order)))
+                kept.sort(key=lambda item: item[0])
+                del kept[count:]
             return
         for index in sorted(remaining):
             for choice in choices[index]:
@@ -181,7 +200,7 @@ def place(devices, rails=(), straps=True):
                 order.pop()
 
     search([], frozenset(range(len(units))))
-    return _placement(best["order"], best["cost"][0])
+    return [_placement(order, cost[0]) for cost, _, order in kept]
 
 
 def _placement(order, islands):

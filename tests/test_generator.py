@@ -4,7 +4,7 @@ from pathlib import Path
 import gdstk
 import pytest
 
-from raft_guard import build, cellgen
+from raft_guard import build, cellgen, placer
 from raft_guard import template as tp
 from raft_guard import technology as tech
 from raft_guard.router import Column, RoutingError, route_channel
@@ -245,13 +245,17 @@ def test_chain_joining_two_nets_names_the_devices():
 
 # PIN ACCESS
 
-@pytest.mark.xfail(raises=cellgen.CellError, strict=True,
-                   reason="the automatic placer does not score pin access (review row G5), and "
-                          "its AOI21 leaves A1 with one access point in every attempt")
 def test_placed_aoi21_keeps_pin_access():
-    drawing = build.draw("rg_a21oi_auto", CASES / "aoi")
+    # the best placement leaves A1 one access point, so the next one is drawn
+    subckt = build.netlist.read_subckt(CASES / "aoi" / "rg_a21oi_auto.spice", "rg_a21oi_auto")
+    first = placer.place(subckt.devices, rails=cellgen.SUPPLIES)
+    with pytest.raises(cellgen.CellError, match="pin A1 has 1 access points"):
+        cellgen._build_logic("rg_a21oi_auto", subckt, None, first, first.strap_runs(),
+                             (0,) * len(first.strap_runs()))
 
+    drawing = build.draw("rg_a21oi_auto", CASES / "aoi")
     assert all(len(points) >= 2 for points in drawing.access.values())
+    assert tp.sites(drawing.width) == 5
 
 
 def test_input_gate_between_wired_columns_keeps_pin_access():

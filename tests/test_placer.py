@@ -93,3 +93,29 @@ def test_split_driver_takes_least_width():
     extent = edge + signal + rail + rail + signal + edge
     assert extent == pytest.approx(1.83)
     assert cellgen.build_logic("split", subckt).width == 1.92
+
+
+# PLACEMENTS BEYOND THE BEST
+
+def test_placements_come_best_first_without_mirror_images():
+    from raft_guard.placer import placements
+
+    found = placements(nand2(), rails=RAILS, count=6)
+    assert len(found) >= 2
+    assert found[0].gates == place(nand2(), rails=RAILS).gates
+    costs = [placement.islands for placement in found]
+    assert costs == sorted(costs)
+
+    def shape(gates, mirror):
+        def side(item):
+            if item is None:
+                return None
+            ends = (item.right, item.left) if mirror else (item.left, item.right)
+            return (item.device.name, *ends)
+        order = reversed(gates) if mirror else gates
+        return tuple((side(gate.nmos), side(gate.pmos)) for gate in order)
+
+    for first in range(len(found)):
+        for second in range(first + 1, len(found)):
+            assert shape(found[second].gates, False) != shape(found[first].gates, True)
+            assert shape(found[second].gates, False) != shape(found[first].gates, False)
