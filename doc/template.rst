@@ -148,7 +148,7 @@ rg_xedff_1 is the first double-height cell of the library (the note Cells, secti
 
 - rg_mux2_dh (split poly), rg_nor2b_dh, rg_strapsplit (a poly strap in the upper half), rg_buf2_link (a gate pair linked under the rail), rg_a21oi_row (routed by the exact assignment), rg_tg2 (two transmission gates in series) and rg_nor2_wide (a 1.20 um PMOS) passed drc, lvs, lef and abutment.
 - rg_tg2 passed drc only once one-contact straps under a Metal2 branch got their strip (row R6 of the note Design review).
-- rg_master_row (a row that routes only with tracks 2 and 7) and rg_xedff_jog (a floorplan of the flop whose branches reach their tracks on Metal1 jogs) were added later, and the run of `make generator-signoff` on commit 3d6468c passed all ten cells. Their first runs found a strap left under M1.d beside a jog, and a column with two branches on Metal2, one jogged and one not, whose second branch was never drawn (an open net in LVS). Both are fixed, and the second is a case of test_crossed_diffusion_branch_stands_on_a_vertical_track.
+- rg_master_row (a row that routes only with tracks 2 and 7), rg_xedff_jog (a floorplan of the flop whose branches reach their tracks on Metal1 jogs) and rg_a21oi_auto (the AOI21 placed by the placer) were added later, and the run of `make generator-signoff` on commit d26b5e5 passed all eleven cells. Their first runs found a strap left under M1.d beside a jog, and a column with two branches on Metal2, one jogged and one not, whose second branch was never drawn (an open net in LVS). Both are fixed, and the second is a case of test_crossed_diffusion_branch_stands_on_a_vertical_track.
 - Earlier runs found M1.d on short trunks before they were lengthened. rg_xor2_dh, which cannot lengthen one of them, is refused by the generator.
 
 Poly straps
