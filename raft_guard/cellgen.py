@@ -184,9 +184,10 @@ def _place_x(columns, snapped=None, wide=False, floors=None, widened=frozenset()
             x += step
         if floors and index in floors:
             x = max(x, floors[index])
-        if (snapped or {}).get(index) == ON:
+        mode = (snapped or {}).get(index)
+        if mode == ON:
             x = _next_vertical(x)
-        elif (snapped or {}).get(index) == NEAR:
+        elif mode == NEAR:
             x = _near_vertical(x)
         column.x = snap(x)
         previous = column
@@ -1058,13 +1059,7 @@ def _jog_branch(drawing, branch, lands, reserved):
                                max(x, track) + tp.BRANCH_WIDTH / 2 if track < x else track + pad,
                                y + half))
         metal1 += [(track - pad, y - half, track + pad, y + half) for y in (branch.low, branch.high)]
-        low, high = branch.low, branch.high
-        shortfall = METAL2_LENGTH - (high - low)
-        if shortfall > 0:
-            if lands(net, x, high):
-                low -= shortfall
-            else:
-                high += shortfall
+        low, high = _metal2_ends(branch, lands)
         side = tp.METAL2_WIDTH / 2
         metal2 = (track - side, low - pad, track + side, high + pad)
         if not all(_inside(drawing, box) and _clear(drawing, box, net, tech.METAL1)
@@ -1095,16 +1090,22 @@ def _jog_branch(drawing, branch, lands, reserved):
     return None
 
 
-def _metal2_branch(drawing, branch, lands):
-    """A diffusion branch on Metal2, on the vertical track its column was snapped to."""
+def _metal2_ends(branch, lands):
+    """The ends of a branch's Metal2, lengthened to M2.d past its diffusion end, where only
+    the strap lies below."""
     low, high = branch.low, branch.high
     shortfall = METAL2_LENGTH - (high - low)
     if shortfall > 0:
-        # lengthen past the diffusion end, where only the strap lies below
         if lands(branch.net, branch.x, high):
             low -= shortfall
         else:
             high += shortfall
+    return low, high
+
+
+def _metal2_branch(drawing, branch, lands):
+    """A diffusion branch on Metal2, on the vertical track its column was snapped to."""
+    low, high = _metal2_ends(branch, lands)
     half = tp.METAL2_WIDTH / 2
     drawing.rect(tech.METAL2, branch.x - half, low, branch.x + half, high, branch.net)
     # both Via1 pads lie along the row, so the one on the diffusion strap keeps M1.b
