@@ -27,6 +27,7 @@ layouts: $(VENV)/ready
 extract: layouts
 	@start=$$(date +%s); \
 	signoff extract $(SIGNOFF_CONFIG) && \
+	signoff extract $(SIGNOFF_CONFIG) sg13g2_dfrbp_1 && \
 	echo "step extraction: $$(( $$(date +%s) - start )) s"
 
 liberty: extract
