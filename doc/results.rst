@@ -1,0 +1,243 @@
+Results
+=======
+
+Power beside sg13g2_dfrbp_1
+---------------------------
+
+We compare rg_xedff_1 with the kit's sg13g2_dfrbp_1 in one testbench, benches/power.sp, which runs both flops as extracted under the same stimulus. The bench instantiates sg13g2_dfrbp_1 by name, and signoff supplies the netlist that `signoff extract` writes for it, the same netlist as build/extracted/sg13g2_dfrbp_1.spice from `make extract`. Every figure is a recorded row of signoff/raft_guard.toml (stretch rows with no limit), so the sign-off report and its spec/values.csv carry it at both corners.
+
+The stimulus is the same for both flops.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Item
+     - Value
+   * - Clock
+     - 200 MHz (5 ns period), 50 % duty cycle
+   * - Edges of CLK, CW and D
+     - 80 ps from 20 to 80 % (a 133 ps linear ramp)
+   * - Load
+     - 4 fF on Q, and on ERR of rg_xedff_1. Q_N of sg13g2_dfrbp_1 is open
+   * - CW of rg_xedff_1
+     - ideal !CLK delayed by tau, 360 ps at typ and 600 ps at slow
+   * - ER of rg_xedff_1, RESET_B of sg13g2_dfrbp_1
+     - ER high until the middle of the first CW low phase, then low. RESET_B high
+   * - D toggling
+     - D moves once a cycle, in the middle of the part of the CLK high phase where CW is low, as in the clean cycles of the xedff testbench
+
+Three instances of each flop hold D low, hold D high and toggle D. Each instance is fed through zero-volt sources of its own, so its supply and input currents are measured apart. The figures are defined as follows.
+
+- Leakage is an operating point with D at the stored value and ER low, once with CLK low and CW high and once with CLK high and CW low (CW as it stands in normal use at each CLK level). It is the sum of V times I over every source of the instance, the driven inputs included. Nodesets on the storage nodes pick the stored state. A transient is not used, because the stack nodes settle over microseconds: in a scratch copy of the deck with a 400 ns hold, the leakage 5 ns after a CLK edge read up to ten times the operating point and still stood above it between 200 and 400 ns.
+- Supply energy is the energy from VDD and VDDV (VDD alone for sg13g2_dfrbp_1) over two whole periods after two captured cycles, divided by two. It includes charging the Q load.
+- Input energy is VDD times the charge that the pin takes from the start of its rising edge to the start of its falling edge, which is what a CMOS driver draws from its own supply. CLK and CW are averaged over two periods, and D, which rises once in two cycles, is halved. CW is shown on its own, because in a block it comes from a shared rg_cwdly_1 whose share is added later.
+- The total is the supply energy with D toggling plus the CLK and D input energy, without CW.
+
+Figures
+~~~~~~~
+
+The figures were printed by `signoff run signoff/raft_guard.toml --only spec` on commit 381c162 and read from build/signoff/raft_guard/spec/values.csv. Energies are per clock cycle. The ratio is rg_xedff_1 over sg13g2_dfrbp_1.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 12 12 9 12 12 9
+
+   * - Figure
+     - typ, ours
+     - typ, kit
+     - ratio
+     - slow, ours
+     - slow, kit
+     - ratio
+   * - Leakage, CLK low, Q 0 (nW)
+     - 0.615
+     - 0.462
+     - 1.33
+     - 2.62
+     - 2.36
+     - 1.11
+   * - Leakage, CLK low, Q 1 (nW)
+     - 0.607
+     - 0.568
+     - 1.07
+     - 2.78
+     - 2.90
+     - 0.96
+   * - Leakage, CLK high, Q 0 (nW)
+     - 0.516
+     - 0.467
+     - 1.11
+     - 2.47
+     - 2.26
+     - 1.09
+   * - Leakage, CLK high, Q 1 (nW)
+     - 0.524
+     - 0.585
+     - 0.90
+     - 2.82
+     - 3.00
+     - 0.94
+   * - Supply energy, D low (fJ)
+     - 23.2
+     - 21.4
+     - 1.08
+     - 18.8
+     - 17.4
+     - 1.08
+   * - Supply energy, D high (fJ)
+     - 23.2
+     - 21.5
+     - 1.08
+     - 18.8
+     - 17.4
+     - 1.08
+   * - Supply energy, D toggling (fJ)
+     - 72.0
+     - 57.4
+     - 1.25
+     - 58.6
+     - 46.5
+     - 1.26
+   * - Input energy through CLK (fJ)
+     - 3.56
+     - 4.78
+     - 0.75
+     - 2.79
+     - 3.73
+     - 0.75
+   * - Input energy through D (fJ)
+     - 3.24
+     - 1.48
+     - 2.19
+     - 2.58
+     - 1.17
+     - 2.22
+   * - Input energy through CW (fJ)
+     - 4.65
+     -
+     -
+     - 3.66
+     -
+     -
+   * - Total, D toggling (fJ)
+     - 78.8
+     - 63.6
+     - 1.24
+     - 64.0
+     - 51.4
+     - 1.24
+
+With D held, both flops spend their energy on the two internal clock nets, and rg_xedff_1 draws 8 % more. With D toggling it draws about 25 % more from the supplies. A D edge in rg_xedff_1 also moves ND and the two delay inverters (NDB, NDD), and its master nets carry the long wires listed in the note Cells, section Testbench, which we take to be most of the difference. The split by net was not measured. The D pin costs 2.2 times the kit's, since D drives the detector branch XN15 besides the input inverter and couples to DYN and DYNB. The CLK pin costs 0.75 times the kit's, whose clock inverter is wider. Adding the CW pin to the total gives 83.4 fJ at typ and 67.7 fJ at slow, 1.31 and 1.32 times sg13g2_dfrbp_1, before any share of rg_cwdly_1. The leakage of the two flops is within 33 % of each other in every state at both corners.
+
+For orientation only, Efficient In Situ Error Detection Enabling Diverse Path Coverage (section III, Flexible Cross-Edge Checking) reports 13 % more static power and 25 % more total power than a conventional flip-flop at a switching activity of 1, on another node and against a flop without reset.
+
+Against the plan
+~~~~~~~~~~~~~~~~
+
+Area is the first figure of merit and power the second. rg_xedff_1 is 87.09 um2, 1.66 times sg13g2_dfrbp_1, against the binding goal of 1.25 (65.78 um2), and that goal stands in signoff/pending (the note Cells, section Floorplan of rg_xedff_1). The plan sets no bound on power, so the figures above are recorded and none is pending against a limit. Two items of the comparison stay open in signoff/pending: CW comes from an ideal source until rg_cwdly_1 is built, and rg_pedff_1 and rg_rdff_1 are not in the bench because they are not built.
+
+rg_xedff_1 has 47 transistors in cells/rg_xedff_1.spice (24 in the flop, 11 in the detector, 8 in the error latch and 4 in the delay). The cross-edge flop of Efficient In Situ Error Detection Enabling Diverse Path Coverage is claimed at 31 transistors in its Table II, on another node.
+
+Hand calculation
+~~~~~~~~~~~~~~~~
+
+With D held, only the two internal clock nets of each flop swing rail to rail. A scratch copy of the deck at typ showed every other node of the D held instances moving by at most 0.5 V. Each clock net rises once a cycle, so the supply energy is close to the capacitance of both nets times VDD squared. The parts below were summed from the netlists that `make extract` wrote on commit 381c162 by a scratch script, which is not committed.
+
+- Gates take 1.483 fF per um of gate width. This is the typical pin capacitance of rg_inv_1 in our Liberty (3.214 fF) less the 0.455 fF of wiring on its A net, over its 1.86 um of gate.
+- Drain junctions are zero-bias values from the extracted ad and pd with the kit's cjorbot (0.976 and 0.863 fF/um2) and cjorsti (0.0253 and 0.0319 fF/um) for NMOS and PMOS.
+- The gate-drain overlap of the inverter that drives the net counts twice, at 0.314 and 0.287 fF per um of width for NMOS and PMOS (toxovo 2.24 and 1.97 nm, lov 20.4 and 16.4 nm after extraction).
+- Wiring is the extracted capacitance of the net. The coupling to the other clock net counts twice, and so does the coupling to CLK on the first clock net, which falls as CLK rises. The coupling of the second clock net to CLK, which moves with it, does not count.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 36 16 16 16 16
+
+   * - Part (fF)
+     - CLKB
+     - CLKI
+     - clkneg
+     - clkpos
+   * - Gates (um of width)
+     - 4.51 (3.04)
+     - 2.94 (1.98)
+     - 6.11 (4.12)
+     - 2.97 (2.00)
+   * - Drain junctions
+     - 0.50
+     - 0.70
+     - 0.75
+     - 0.73
+   * - Overlap of the driving inverter, twice
+     - 0.74
+     - 0.76
+     - 1.11
+     - 1.11
+   * - Wiring
+     - 4.49
+     - 3.93
+     - 2.61
+     - 2.66
+   * - Sum
+     - 10.23
+     - 8.33
+     - 10.58
+     - 7.46
+
+The same rules give the input figures, with the pin's gates and wiring alone.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure at typ
+     - Hand (fJ)
+     - Bench (fJ)
+     - Hand over bench
+   * - rg_xedff_1 supply, D held (18.57 fF)
+     - 26.7
+     - 23.2
+     - 1.15
+   * - sg13g2_dfrbp_1 supply, D held (18.04 fF)
+     - 26.0
+     - 21.4
+     - 1.21
+   * - rg_xedff_1 CLK (2.53 fF)
+     - 3.64
+     - 3.56
+     - 1.02
+   * - sg13g2_dfrbp_1 CLK (3.42 fF)
+     - 4.92
+     - 4.78
+     - 1.03
+   * - rg_xedff_1 D (5.28 fF, halved)
+     - 3.80
+     - 3.24
+     - 1.17
+   * - sg13g2_dfrbp_1 D (2.06 fF, halved)
+     - 1.48
+     - 1.48
+     - 1.00
+   * - rg_xedff_1 CW (3.63 fF)
+     - 5.23
+     - 4.65
+     - 1.12
+
+Every hand figure lies within 21 % of the bench, so a factor of two would stand out. The supply figures read high because the junctions are taken at zero bias and every gate at the inverter value, although a transmission-gate device whose channel ends sit at the rail that holds it off presents little more than its overlap. A bench that counted the falling edge of a pin instead of the rising one would give a figure near zero or negative.
+
+Second checks
+~~~~~~~~~~~~~
+
+The figures of sg13g2_dfrbp_1 were also compared with the kit's own Liberty files (sg13g2_stdcell, typ 1.20 V 25 C and slow 1.08 V 125 C).
+
+- The kit's leakage in the four states with RESET_B high is 517.6, 630.5, 522.0 and 649.1 pW at typ (CLK low Q 0, CLK low Q 1, CLK high Q 0, CLK high Q 1), and the bench gives 0.89 to 0.90 of each. At slow the kit gives 2393, 2938, 2298 and 3038 pW, and the bench 0.985 to 0.986 of each.
+- The kit's CLK internal energy with D and Q low, rise plus fall at its 0.0966 ns slew point, is 20.8 fJ at typ and 16.7 fJ at slow. The bench gives a supply energy with D low of 21.4 and 17.4 fJ, 1.03 and 1.04 times the kit's.
+
+The transient is held to a 5 ps step. Against a scratch run of the deck at typ with a 2 ps step and reltol 1e-5, the supply, CLK, D and CW figures agree within 0.1 %, and a 20 ps step read the D low supply energy of sg13g2_dfrbp_1 3 % low.
+
+Two bound rows of our own keep the bench honest: power_state (every stored Q and DYN within 0.1 of VDD of its intended level, in the operating points and the energy window) and power_clean_err (ERR of every rg_xedff_1 at most 0.1 of VDD). Both passed at both corners in the run above, with ERR at most 0.0058 of VDD.
+
+Run time
+~~~~~~~~
+
+The bench is one deck for each corner on one thread. `signoff sim signoff/raft_guard.toml power --corner slow` took 35 s on commit 381c162, and the spec check of the whole configuration took 35 s with both corners run side by side.
