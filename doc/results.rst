@@ -128,7 +128,7 @@ The figures were printed by `signoff run signoff/raft_guard.toml --only spec` on
      - 51.4
      - 1.24
 
-With D held, both flops spend their energy on the two internal clock nets, and rg_xedff_1 draws 8 % more. With D toggling it draws about 25 % more from the supplies. A D edge in rg_xedff_1 also moves ND and the two delay inverters (NDB, NDD), and its master nets carry the long wires listed in the note Cells, section Testbench, which we take to be most of the difference. The split by net was not measured. The D pin costs 2.2 times the kit's, since D drives the detector branch XN15 besides the input inverter and couples to DYN and DYNB. The CLK pin costs 0.75 times the kit's, whose clock inverter is wider. Adding the CW pin to the total gives 83.4 fJ at typ and 67.7 fJ at slow, 1.31 and 1.32 times sg13g2_dfrbp_1, before any share of rg_cwdly_1. The leakage of the two flops is within 33 % of each other in every state at both corners.
+With D held, both flops spend their energy on the two internal clock nets, and rg_xedff_1 draws 8 % more. With D toggling it draws about 25 % more from the supplies. A D edge in rg_xedff_1 also moves ND and the two delay inverters (NDB, NDD), and its master nets carry the long wires listed in the note Cells, section Testbench, which we take to be most of the difference. The split by net was not measured. The D pin costs 2.2 times the kit's, since D drives the detector branch XN15 besides the input inverter and couples to DYN and DYNB. The CLK pin costs 0.75 times the kit's, whose clock inverter is wider. Adding the CW pin to the total gives 83.4 fJ at typ and 67.7 fJ at slow, 1.31 and 1.32 times sg13g2_dfrbp_1, before any share of rg_cwdly_1. The leakage of the two flops is within 33 % of each other in every state at both corners. Note that sg13g2_dfrbp_1 carries an asynchronous reset and a Q_N output, which rg_xedff_1 has not.
 
 For orientation only, Efficient In Situ Error Detection Enabling Diverse Path Coverage (section III, Flexible Cross-Edge Checking) reports 13 % more static power and 25 % more total power than a conventional flip-flop at a switching activity of 1, on another node and against a flop without reset.
 
