@@ -50,7 +50,8 @@ views: layouts liberty verilog block
 # GENERATOR TEST CELLS
 # they are no library cells, so only the drawn checks are run on them
 GENERATOR_CASES := routes/rg_mux2_dh double/rg_nor2b_dh double/rg_strapsplit series/rg_tg2 \
-	aoi/rg_a21oi_row aoi/rg_a21oi_auto linked/rg_buf2_link wide/rg_nor2_wide outer/rg_master_row jogs/rg_xedff_jog
+	aoi/rg_a21oi_row aoi/rg_a21oi_auto linked/rg_buf2_link wide/rg_nor2_wide outer/rg_master_row jogs/rg_xedff_jog \
+	stacks/rg_stack3
 
 generator-cases: layouts
 	@start=$$(date +%s); \

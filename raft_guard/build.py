@@ -33,7 +33,10 @@ def draw(name, cells_dir=Path("cells")):
     subckt = netlist.read_subckt(Path(cells_dir) / f"{name}.spice", name)
     kind = settings.get("kind")
     if kind == "logic":
-        drawing = cellgen.build_logic(name, subckt, settings.get("sites"))
+        tight = settings.get("tight_stacks", False)
+        if not isinstance(tight, bool):
+            raise cellgen.CellError(f"{name}: tight_stacks must be true or false")
+        drawing = cellgen.build_logic(name, subckt, settings.get("sites"), tight)
     elif kind == "floorplan":
         drawing = cellgen.build_floorplan(name, subckt, settings.get("half"),
                                           settings.get("sites"), settings.get("home"),

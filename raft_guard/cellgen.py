@@ -27,6 +27,8 @@ PAD_CLEARANCE = round(SIDEWAYS + RULES["Cnt.a"] / 2 + RULES["Cnt.d"] + RULES["Ga
 PAD_TO_PAD = round(SIDEWAYS + 2 * (RULES["Cnt.a"] / 2 + RULES["Cnt.d"]) + RULES["Gat.b"]
                    - CONTACT_TO_GATE, 4)                                        # 0.375
 ISLAND_GAP = RULES["Cnt.a"] + 2 * RULES["Cnt.c"] + RULES["Act.b"]            # 0.51
+# two gates of one strap run that share an uncontacted diffusion stand Gat.b apart
+STACK_PITCH = round(RULES["Gat.b"] + tech.GATE_LENGTH, 4)                    # 0.31
 METAL2_LENGTH = round(RULES["M2.d"] / tp.METAL2_WIDTH, 4)                      # 0.72
 TRUNK_LENGTH = math.ceil(RULES["M1.d"] / tp.TRUNK_WIDTH / tech.GRID) * tech.GRID  # 0.43
 STRAP_CHOICES = 32   # contact choices tried in one strap placement before it is given up
@@ -49,6 +51,7 @@ class Column:
     linked: bool = False    # G: PMOS poly runs under the VDDV rail to the other half
     fed: bool = False       # G: its PMOS gate takes no contact, the linked poly serves it
     side: int = 0           # G: contact moved sideways, -1 left or +1 right
+    tight: bool = False     # D: may stand at the stack pitch between its two gates
 
     @property
     def cx(self):
@@ -134,6 +137,35 @@ def _contacted(column):
     return column.kind == "G" and column.contact
 
 
+def _mark_tight(columns):
+    """Diffusion columns between two gates of one strap run with the same devices.
+
+    Equal widths keep every Activ edge of the stack straight, so no step comes within
+    Gat.d of a gate."""
+    for index in range(1, len(columns) - 1):
+        left, column, right = columns[index - 1], columns[index], columns[index + 1]
+        if column.kind != "D" or left.kind != "G" or right.kind != "G":
+            continue
+        if left.strap is None or left.strap != right.strap:
+            continue
+        column.tight = all(
+            (a is None) == (b is None) and (a is None or abs(a.device.width - b.device.width) < 1e-6)
+            for a, b in ((left.nmos, right.nmos), (left.pmos, right.pmos)))
+
+
+def _stacked(column):
+    """A tight diffusion column that carries no contact, only the middle of a stack."""
+    return column.kind == "D" and column.tight and all(
+        net is None or net in column.lone for net in (column.nmos, column.pmos))
+
+
+def _stack_neighbours(columns, column):
+    """Gates that stand at the stack pitch beside a gate, as x."""
+    index = next(i for i, other in enumerate(columns) if other is column)
+    return [columns[index + 2 * step].x for step in (-1, 1)
+            if 0 <= index + 2 * step < len(columns) and _stacked(columns[index + step])]
+
+
 def _mark_sideways(columns, wide):
     """Contacted gates between a column that runs across the channel and one with no
     signal take their contact sideways onto a poly pad towards the quiet column."""
@@ -168,6 +200,8 @@ def _place_x(columns, snapped=None, wide=False, floors=None, widened=frozenset()
             behind = columns[index - 2] if index >= 2 else None
             if previous.kind == "D" and column.kind == "D":
                 step = ISLAND_GAP
+            elif _stacked(previous) or _stacked(column):
+                step = STACK_PITCH / 2
             elif column.kind == "G" and behind is not None and behind.side == 1:
                 step = PAD_TO_PAD if _contacted(column) else PAD_CLEARANCE
             elif column.kind == "D" and previous.kind == "G" and ahead is not None and \
@@ -319,12 +353,13 @@ def _check_devices(name, subckt):
             raise CellError(f"{name}: {device.name} length {device.length} is not drawn")
 
 
-def build_logic(name, subckt, sites=None):
+def build_logic(name, subckt, sites=None, tight=False):
     """The narrowest of the cell drawn with poly straps and drawn without them.
 
     A strap placement is chosen for width alone and can leave an input gate with no pin
     access, so the other contact choices of its runs are tried next, and the layout
-    without straps stays as the fallback."""
+    without straps stays as the fallback. With tight set, the gates of a strap run that
+    share an uncontacted diffusion stand at the stack pitch."""
     _check_devices(name, subckt)
     drawings, errors = [], {}
     for straps in (True, False):
@@ -335,7 +370,8 @@ def build_logic(name, subckt, sites=None):
             built = len(drawings)
             for ranks in contact_choices([len(run) for run in runs], STRAP_CHOICES):
                 try:
-                    drawings.append(_build_logic(name, subckt, sites, placement, runs, ranks))
+                    drawings.append(_build_logic(name, subckt, sites, placement, runs, ranks,
+                                                 tight))
                 except (CellError, router.RoutingError) as error:
                     errors.setdefault(straps, error)
             if len(drawings) > built:
@@ -453,9 +489,11 @@ def _ranks_with_sum(sizes, total):
     return found
 
 
-def _build_logic(name, subckt, sites, placement, runs, ranks):
+def _build_logic(name, subckt, sites, placement, runs, ranks, tight=False):
     columns = _row_columns(placement)
     _assign_straps(columns, runs, ranks)
+    if tight:
+        _mark_tight(columns)
     drawing = _lay_out(name, subckt, [columns], sites)
     drawing.placement = placement
     drawing.straps = len(runs)
@@ -920,9 +958,10 @@ def _route(drawing, columns, rows, extents, aliases=None, reserved=(), exact=Fal
             beside = tuple(other.x for other in (columns[index - 1], columns[index + 1])
                            if _wired(other) and not _through(other)
                            and abs(other.x - column.x) < CONTACT_TO_GATE_WIRED - 1e-6)
+            reach = _stack_neighbours(columns, column)
             route_columns.append(router.Column(column.cx, top=top, bottom=bottom, poly=True,
                                                contact_tracks=_gate_tracks(drawing, column,
-                                                                           tracks),
+                                                                           tracks, reach),
                                                beside=beside))
     taken = [column.x for column in columns] + \
         [column.cx for column in columns if column.kind == "G"] + list(reserved)
@@ -956,7 +995,7 @@ def _route(drawing, columns, rows, extents, aliases=None, reserved=(), exact=Fal
             ends = [y for y in (branch.low, branch.high) if lands(branch.net, branch.x, y)]
             for y in ends:
                 if (branch.x, y) not in contacts:
-                    _poly_to(drawing, column, y, branch.net)
+                    _poly_to(drawing, column, y, branch.net, _stack_neighbours(columns, column))
                     contacts.add((branch.x, y))
             if len(ends) == 2:
                 # a dogleg on one poly column: the two pads are joined to avoid a notch
@@ -1146,17 +1185,20 @@ def _strap_pad(drawing, x, y, net):
     drawing.rect(tech.METAL1, x - width / 2, low, x + width / 2, low + length, net)
 
 
-def _gate_tracks(drawing, column, tracks):
-    """Tracks where a contact on this gate keeps Cnt.e, and its pad Gat.d, from Activ."""
+def _gate_tracks(drawing, column, tracks, reach=()):
+    """Tracks where a contact on this gate keeps Cnt.e, and its pad Gat.d, from Activ.
+
+    reach gives the gates at the stack pitch whose poly the pad is joined to."""
     half = RULES["Cnt.a"] / 2
     pad = half + RULES["Cnt.d"]
     allowed = set()
     x = column.cx
+    left, right = min([x - pad, *reach]), max([x + pad, *reach])
     for index, y in enumerate(tracks):
         boxes = [(x - half - RULES["Cnt.e"], y - half - RULES["Cnt.e"],
                   x + half + RULES["Cnt.e"], y + half + RULES["Cnt.e"]),
-                 (x - pad - RULES["Gat.d"], y - pad - RULES["Gat.d"],
-                  x + pad + RULES["Gat.d"], y + pad + RULES["Gat.d"])]
+                 (left - RULES["Gat.d"], y - pad - RULES["Gat.d"],
+                  right + RULES["Gat.d"], y + pad + RULES["Gat.d"])]
         if any(_touches(box, shape) for box in boxes for shape in drawing.on(tech.ACTIV)):
             continue
         cover = (x - half - RULES["M1.c1"], y - half, x + half + RULES["M1.c1"], y + half)
@@ -1170,7 +1212,7 @@ def _touches(box, shape):
             box[1] < shape.y1 - 1e-9 and shape.y0 < box[3] - 1e-9)
 
 
-def _poly_to(drawing, column, y, net):
+def _poly_to(drawing, column, y, net, reach=()):
     low, high = column.poly_span
     pad = RULES["Cnt.a"] / 2 + RULES["Cnt.d"]
     nmos_net = column.nmos.device.gate if column.nmos else None
@@ -1181,6 +1223,10 @@ def _poly_to(drawing, column, y, net):
     if high is not None and y - pad < high and (not column.split or net == pmos_net):
         devices.gate(drawing, column.x, y - pad, high + 0.01, net)
     devices.poly_contact(drawing, column.cx, y, net)
+    for other in reach:
+        # the pad comes within Gat.b of a gate at the stack pitch, so the gap is filled
+        drawing.rect(tech.GATPOLY, min(column.x, other), y - pad, max(column.x, other), y + pad,
+                     net)
 
 
 # PIN ACCESS

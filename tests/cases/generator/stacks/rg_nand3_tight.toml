@@ -1,0 +1,5 @@
+kind = "logic"
+tight_stacks = true
+
+[function]
+Y = "!(A&B&C)"

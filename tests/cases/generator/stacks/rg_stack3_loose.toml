@@ -1,0 +1,4 @@
+kind = "logic"
+
+[function]
+Y = "!A"
