@@ -35,6 +35,7 @@ class Cell:
     functions: dict = field(default_factory=dict)   # output -> logic.Function
     drive: int = 1
     netlist: Path | None = None
+    settle: float = 0.0     # ns added to every arc window, from the recipe's settle_ns
 
     @property
     def inputs(self):
@@ -88,6 +89,10 @@ def describe(name, cells_dir="cells", lef_dir="build/lef", extracted_dir="build/
                 raise CharacteriseError(f"{name}: {pin} uses {', '.join(sorted(unknown))}, "
                                         "which are no inputs")
         cell.drive = drive_of(schematic, cell.outputs)
+        cell.settle = recipe.get("settle_ns", 0.0)
+        if isinstance(cell.settle, bool) or not isinstance(cell.settle, (int, float)) \
+                or cell.settle < 0:
+            raise CharacteriseError(f"{recipe_path}: settle_ns must be a number of ns, 0 or more")
         cell.netlist = Path(extracted_dir) / f"{name}.spice"
         if not cell.netlist.is_file():
             raise CharacteriseError(f"no extracted netlist {cell.netlist}")
@@ -109,10 +114,12 @@ def _instance(cell):
             "vvdd vdd 0 {vdd}", "vvddv vddv 0 {vdd}", "vvss vss 0 0"]
 
 
-def arc_timeline(slew, load, drive):
-    """Edge start times, window length and time step of one arc deck, in ns."""
+def arc_timeline(slew, load, drive, extra=0.0):
+    """Edge start times, window length and time step of one arc deck, in ns.
+
+    extra lengthens the window for a cell whose own delay is long, such as a delay line."""
     ramp = slew / (UPPER - LOWER)
-    settle = 0.3 + 25 * SETTLE_RESISTANCE / drive * load
+    settle = 0.3 + extra + 25 * SETTLE_RESISTANCE / drive * load
     window = ramp + settle
     rise = 0.1
     fall = rise + window
@@ -122,7 +129,7 @@ def arc_timeline(slew, load, drive):
 
 
 def arc_deck(cell, corner, pin, output, side, slew, load):
-    timeline = arc_timeline(slew, load, cell.drive)
+    timeline = arc_timeline(slew, load, cell.drive, cell.settle)
     vdd = corner.vdd
     lines = spice.header(f"{cell.name} {pin} to {output}, slew {slew} ns, load {load} pF, "
                          f"{corner.name}", corner)

@@ -101,6 +101,31 @@ def test_timeline_grows_with_load_and_slew():
     assert large["step"] == pytest.approx(0.01)
 
 
+def test_settle_allowance_lengthens_every_window():
+    plain = characterise.arc_timeline(0.01, 0.0005, 1)
+    longer = characterise.arc_timeline(0.01, 0.0005, 1, 1.0)
+    assert longer["window"] == pytest.approx(plain["window"] + 1.0)
+    assert longer["fall"] == pytest.approx(plain["fall"] + 1.0)
+    assert longer["step"] == pytest.approx(plain["step"])
+
+
+@pytest.mark.parametrize("value, accepted", [("1.0", True), ("0", True), ("-0.001", False),
+                                             ('"1 ns"', False), ("true", False)])
+def test_settle_allowance_from_the_recipe(tmp_path, value, accepted):
+    (tmp_path / "rg_inv_1.toml").write_text(f'kind = "logic"\nsettle_ns = {value}\n'
+                                            '[function]\nY = "!A"\n')
+    (tmp_path / "rg_inv_1.spice").write_text(
+        open(f"{CASES}/recipes/good/rg_inv_1.spice").read())
+    (tmp_path / "rg_inv_1.lef").write_text("  SIZE 1.44 BY 3.78 ;\n")
+    (tmp_path / "rg_inv_1.spice").touch()
+    if accepted:
+        cell = characterise.describe("rg_inv_1", tmp_path, tmp_path, tmp_path)
+        assert cell.settle == pytest.approx(float(value))
+    else:
+        with pytest.raises(CharacteriseError, match="settle_ns"):
+            characterise.describe("rg_inv_1", tmp_path, tmp_path, tmp_path)
+
+
 # TABLES
 
 def fake_point(charge_rise, charge_fall):
