@@ -15,6 +15,7 @@ SUPPLIES = {"VDD", "VDDV", "VSS"}
 PATHS = {"fast": (8, 2), "moderate": (8, 12), "critical": (4, 40)}
 FANOUT = 16
 CONSTANT_STAGES = 4
+WINDOW_LOADS = 8  # CW inputs that one window generator serves through its buffer
 
 
 class NetlistError(Exception):
@@ -26,7 +27,7 @@ class Cell:
     name: str
     inputs: list
     outputs: list
-    function: str  # inverter, buffer or tie
+    function: str  # inverter, buffer, tie or window
     drive: int
 
 
@@ -95,6 +96,9 @@ def logic_cells(cells_dir, lef_dir):
                                f"and the function {recipe.get('function')}")
         if kind == "tie":
             outputs = sorted(outputs, key=lambda pin: str(recipe["function"][pin]).strip() != "1")  # high first
+        if kind == "inverter" and outputs == ["CW"]:
+            # a window generator is an inverter by function, but its delay belongs on a CW net
+            kind = "window"
         drive = re.search(r"_(\d+)$", name)
         found.append(Cell(name, inputs, outputs, kind, int(drive[1]) if drive else 1))
     if not found:
@@ -142,6 +146,15 @@ def generate(cells):
         cell = leaves[leaf % len(leaves)]
         block.outputs.append(f"fan_out_{leaf}")
         stage(cell, "fan", f"fan_out_{leaf}")
+
+    # checking windows, each buffered to its CW loads
+    for number, window in enumerate(cell for cell in cells if cell.function == "window"):
+        block.inputs.append(f"window_clk_{number}")
+        stage(window, f"window_clk_{number}", f"window_cw_{number}")
+        stage(driver, f"window_cw_{number}", f"window_buf_{number}")
+        for load in range(WINDOW_LOADS):
+            block.outputs.append(f"window_out_{number}_{load}")
+            stage(leaves[load % len(leaves)], f"window_buf_{number}", f"window_out_{number}_{load}")
 
     # constants
     tie = ties[0]

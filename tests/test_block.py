@@ -55,6 +55,32 @@ def test_fanout_driver_is_the_strongest_buffer(repo_root):
     assert sum(1 for _, _, pins in block.instances if "fan" in pins.values()) == netlist.FANOUT + 1
 
 
+def test_window_generator_drives_its_own_cw_net(repo_root):
+    cells = netlist.logic_cells("cells", "lef")
+    windows = [cell for cell in cells if cell.function == "window"]
+    assert [cell.name for cell in windows] == ["rg_cwdly_1"]
+    block = netlist.generate(cells)
+    placed = [pins for cell, _, pins in block.instances if cell.name == "rg_cwdly_1"]
+    assert placed == [{"CLK": "window_clk_0", "CW": "window_cw_0"}]
+    loads = [cell.name for cell, _, pins in block.instances if "window_cw_0" in pins.values()]
+    assert sorted(loads) == ["rg_buf_4", "rg_cwdly_1"]
+    assert sum(1 for _, _, pins in block.instances
+               if pins.get("A") == "window_buf_0") == netlist.WINDOW_LOADS
+
+
+def test_only_an_inverter_onto_cw_is_a_window(tmp_path):
+    (tmp_path / "cells").mkdir()
+    for name, pins in (("rg_dly_1", ("CLK", "CW")), ("rg_inv_2", ("A", "Y"))):
+        (tmp_path / "cells" / f"{name}.toml").write_text(
+            f'kind = "logic"\n\n[function]\n{pins[1]} = "!{pins[0]}"\n')
+        (tmp_path / f"{name}.lef").write_text(
+            f"MACRO {name}\n  PIN {pins[0]}\n    DIRECTION INPUT ;\n  END {pins[0]}\n"
+            f"  PIN {pins[1]}\n    DIRECTION OUTPUT ;\n  END {pins[1]}\nEND {name}\n")
+    cells = netlist.logic_cells(tmp_path / "cells", tmp_path)
+    assert {cell.name: cell.function for cell in cells} == {"rg_dly_1": "window",
+                                                            "rg_inv_2": "inverter"}
+
+
 def test_logic_cell_without_a_role_fails(tmp_path, repo_root):
     (tmp_path / "cells").mkdir()
     (tmp_path / "cells" / "rg_nand2_1.toml").write_text('kind = "logic"\nsites = 4\n\n[function]\nY = "!(A&B)"\n')
