@@ -10,7 +10,7 @@ Netlist
 -------
 
 block/netlist.py writes build/block/rg_block.v from the recipes in cells/. Every recipe of
-kind logic must be an inverter, a buffer or a tie cell according to its [function] table, or
+kind logic must be an inverter, a buffer, a tie cell or a window generator according to its [function] table, or
 the generator stops, and every logic cell must appear in the block. Chains use the weakest
 inverters and buffers in turn.
 
@@ -38,12 +38,16 @@ inverters and buffers in turn.
      - 16
      - 2
      - fan_in drives the strongest buffer, whose output net feeds 16 inverters to fan_out_k
+   * - window
+     - 8
+     - 3
+     - window_clk_0 drives rg_cwdly_1, whose CW net feeds the strongest buffer and then 8 inverters to window_out_0_k
    * - constants
      - 2
      - 4
      - two rg_tie_1 cells drive const_hi and const_lo directly and feed a chain each (const_chain, const_chain_lo)
 
-rg_buf_4 drives the fan-out net, and the chains stay on the x1 cells.
+rg_buf_4 drives the fan-out net, and the chains stay on the x1 cells. An inverter whose output is CW is a window generator, so rg_cwdly_1 drives a CW net of its own and never joins a chain.
 
 Floorplan and supplies
 ----------------------

@@ -1,12 +1,12 @@
 Cells
 =====
 
-The first release has eight cells so far: seven single-height cells on rg_site (an inverter, a buffer, a strong buffer, a tie cell, a tap and two fillers) and the double-height cross-edge flop rg_xedff_1 on rg_site_dh, which is drawn and not yet characterised. Logic runs between VDDV and VSS, and every PMOS body is the NWell on VDD. Only rg_tap_1 ties the wells. The row template and the tap policy are given in the note Row template.
+The first release has nine cells so far: eight single-height cells on rg_site (an inverter, a buffer, a strong buffer, the window generator rg_cwdly_1, a tie cell, a tap and two fillers) and the double-height cross-edge flop rg_xedff_1 on rg_site_dh, which is drawn and not yet characterised. Logic runs between VDDV and VSS, and every PMOS body is the NWell on VDD. Only rg_tap_1 ties the wells. The row template and the tap policy are given in the note Row template.
 
 Ports
 -----
 
-VSS and VDDV are the Metal1 rails and VDD is the Metal3 rail, each marked SHAPE ABUTMENT in the LEF. Signal pins are Metal1 with at least two Via1 access points each. The areas are the figures CELL.area_um2 of the sign-off run `signoff run signoff/raft_guard.toml` on commit a83f4b4, for rg_buf_4 of the same run, called by `make check`, on commit 1d36332, and for rg_xedff_1 of the run on commit 2c72641.
+VSS and VDDV are the Metal1 rails and VDD is the Metal3 rail, each marked SHAPE ABUTMENT in the LEF. Signal pins are Metal1 with at least two Via1 access points each. The areas are the figures CELL.area_um2 of the sign-off run `signoff run signoff/raft_guard.toml` on commit a83f4b4, for rg_buf_4 of the same run, called by `make check`, on commit 1d36332, for rg_xedff_1 of the run on commit 2c72641, and for rg_cwdly_1 of `signoff run signoff/raft_guard.toml --only drc,abutment,lvs,pex,lef,original,routed,liberty,arcs,logic,rebuilt` on commit 695954c.
 
 .. list-table::
    :header-rows: 1
@@ -32,6 +32,11 @@ VSS and VDDV are the Metal1 rails and VDD is the Metal3 rail, each marked SHAPE 
      - X = A, two inverting stages, four times the drive of rg_buf_1
      - 7
      - 12.7008
+   * - rg_cwdly_1
+     - CLK (input), CW (output), VDD, VDDV, VSS
+     - CW = !CLK delayed by tau, three inverting stages
+     - 9
+     - 16.3296
    * - rg_tie_1
      - HI (output), LO (output), VDD, VDDV, VSS
      - HI = 1 (pulled up to VDDV), LO = 0
@@ -61,7 +66,7 @@ VSS and VDDV are the Metal1 rails and VDD is the Metal3 rail, each marked SHAPE 
 Transistors
 -----------
 
-All devices are sg13_lv_nmos and sg13_lv_pmos with L = 0.13 um, and all are single-finger but the output stage of rg_buf_4. NMOS sources and bodies are on VSS. PMOS sources are on VDDV and bodies on VDD.
+All devices are sg13_lv_nmos and sg13_lv_pmos with L = 0.13 um, and all are single-finger but the output stages of rg_buf_4 and rg_cwdly_1. NMOS sources and bodies are on VSS. PMOS sources are on VDDV and bodies on VDD.
 
 .. list-table::
    :header-rows: 1
@@ -79,6 +84,9 @@ All devices are sg13_lv_nmos and sg13_lv_pmos with L = 0.13 um, and all are sing
    * - rg_buf_4
      - XN0 (input stage), 0.74. XN1 (output), 2.96 in four fingers of 0.74
      - XP0 (input stage), 1.12. XP1 (output), 4.48 in four fingers of 1.12
+   * - rg_cwdly_1
+     - XN0 to XN2 (first stage, in series), 0.42. XN3 to XN5 (second stage, in series), 1.17. XN6 (output), 2.34 in two fingers of 1.17
+     - XP0 to XP2 (first stage, in series), 0.60. XP3 to XP5 (second stage, in series), 1.12. XP6 (output), 2.90 in two fingers of 1.45
    * - rg_tie_1
      - XN0, 0.74, drain LO, gate HI
      - XP0, 1.12, drain HI, gate LO
@@ -118,6 +126,12 @@ The kit's sizes are the SIZE lines of its standard-cell LEF, all 3.78 um tall li
      - sg13g2_buf_4
      - 8
      - 14.5152
+   * - rg_cwdly_1
+     - 9
+     - 16.3296
+     - sg13g2_dlygate4sd3_1, a non-inverting delay gate
+     - 9
+     - 16.3296
    * - rg_tie_1
      - 4
      - 7.2576
@@ -143,7 +157,7 @@ The kit's sizes are the SIZE lines of its standard-cell LEF, all 3.78 um tall li
      - 2
      - 3.6288
 
-The inverter, buffer and fillers match the kit, and rg_buf_4 is one site narrower than sg13g2_buf_4 with the same output devices. rg_tie_1 gives both constants in the space of one kit tie cell. rg_tap_1 has no kit counterpart because the kit's cells carry their own ties.
+The inverter, buffer and fillers match the kit, and rg_buf_4 is one site narrower than sg13g2_buf_4 with the same output devices. rg_tie_1 gives both constants in the space of one kit tie cell. rg_tap_1 has no kit counterpart because the kit's cells carry their own ties. The kit has no inverting delay cell. Its delay gate of the same size reaches its delay with 0.5 um gates, which our generator does not draw.
 
 Width of rg_inv_1
 -----------------
@@ -203,6 +217,9 @@ Every Metal2 shape in a cell blocks Metal2 tracks of the block router. `make lay
    * - rg_inv_1, rg_buf_1, rg_buf_4, rg_tie_1
      - 0
      - Routed on poly and Metal1 only.
+   * - rg_cwdly_1
+     - 0.394
+     - The CW drain branch on the vertical track at x = 2.16 um, because the D1 trunk crosses the CW drain column.
    * - rg_tap_1
      - 0.254
      - The VDD stack from the N+ tie to the Metal3 rail.
@@ -228,11 +245,103 @@ signoff/pending until its part is built. The rules they set are:
   flop while RET is high, once with VDDV up and once during its ramp. A fault patch that
   disconnects RET from the slave clock gating must fail both rows.
 - cwdly_tau and the clean rows of both error-detecting flops hold at the lightest allowed
-  CW load as well as at the rated one, because tau is shortest there. The routed block is
-  checked at each flop for CW rising later than CLK falls by the settle time plus margin.
+  CW load as well as at the rated one, because tau is shortest there. For rg_xedff_1 these
+  are the rows cwdly_tau_light, xedff_clean_light and xedff_clean_q_light (section Window
+  generator rg_cwdly_1). The routed block is still to be checked at each flop for CW rising
+  later than CLK falls by the settle time plus margin.
 - rg_xedff_1 and rg_pedff_1 carry a removal check of ER against CW falling that includes
   the precharge time of the dynamic node, and the block is timed against it at both
   corners.
+
+Window generator rg_cwdly_1
+---------------------------
+
+rg_cwdly_1 makes the checking window CW of a group of error-detecting flops. CW is CLK inverted and delayed by tau. We call the delay from CLK falling to CW rising tau_open and the delay from CLK rising to CW falling tau_close, both at 50 % of VDD. tau_open sets how long after CLK falls the window opens, so it must outlast the settle time of the master. tau_close is the post-edge part of the window, so it must be long enough for the detector to catch an edge at tau/2, and it is the hold constraint on every path into the flop.
+
+The cell has three inverting stages. The first two are stacks of three devices in series on each side, and the output stage has two fingers as wide as the diffusion bands. tau_close runs through the first-stage NMOS stack, the second-stage PMOS stack and the output NMOS, and tau_open through the other three.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 26 26 26
+
+   * - Stage
+     - NMOS (W in um)
+     - PMOS (W in um)
+     - Drives
+   * - First (CLK to D1)
+     - XN0 to XN2 in series, 0.42 each
+     - XP0 to XP2 in series, 0.60 each
+     - 6.9 um of second-stage gate
+   * - Second (D1 to D2)
+     - XN3 to XN5 in series, 1.17 each
+     - XP3 to XP5 in series, 1.12 each
+     - 5.2 um of output gate
+   * - Output (D2 to CW)
+     - XN6, two fingers of 1.17
+     - XP6, two fingers of 1.45
+     - the CW net
+
+The narrow first-stage NMOS stack pulls D1 down slowly into the wide second stage, which gives most of tau_close. The first-stage PMOS width trims tau_open. A stronger output stage would need a third finger, which does not fit in 9 sites.
+
+The rated CW load is eight rg_xedff_1 CW pins and 20 fF of wire. The lightest allowed load is one rg_xedff_1 and no wire, where tau is shortest. A scratch deck that drove the CW pin of one extracted rg_xedff_1 with a 100 ps edge measured 3.0 fF (slow) and 3.2 fF (typ), so the rated load is about 44 fF.
+
+Layout of rg_cwdly_1
+--------------------
+
+rg_cwdly_1 is drawn by the automatic placer in 9 sites (4.32 x 3.78 um), with the recipe key tight_stacks, so that the gates of each stack stand at the stack pitch of 0.31 um (the note Row template, section Stacks). From left to right it has the D1 drain column, the first-stage stack, a rail column, the two output fingers around the CW drain column, a rail column, the second-stage stack and the D2 drain column. The columns need 0.255 um at each of the nine contacted steps and edges, 0.31 um at each of the four stack steps and 0.405 um beside the CW column, where the contacted output gate stands. That is 9 x 0.255 + 4 x 0.31 + 0.405 = 3.94 um, and the generator draws the gates at x = 0.70, 1.01, 1.32, 1.83, 2.49, 3.00, 3.31 and 3.62 um. At the contacted pitch the four stack steps would take 0.80 um more, 4.74 um or 10 sites.
+
+D1 runs on track 5 from the left edge to the second stage and D2 on track 4 from the right edge to the output gates. The D1 trunk crosses the CW drain column, so the CW branch is on Metal2 (0.394 um2 on one vertical track, reached by a Metal1 jog). The area is 16.3296 um2, the goal of 9 sites. drc, abutment, lvs, pex, lef, original, routed, liberty, arcs, logic and rebuilt passed on rg_cwdly_1 in `signoff run signoff/raft_guard.toml --only drc,abutment,lvs,pex,lef,original,routed,liberty,arcs,logic,rebuilt` on commit 695954c.
+
+The characteriser adds settle_ns = 1.0 from the recipe to each arc window of the cell, because tau alone outlasts the base window at small loads (the note Characterisation).
+
+tau of rg_cwdly_1
+-----------------
+
+Three floors bound tau, and the third one sets tau_open.
+
+- Settle floor. tau_open less the slowest settle time of the flops on CW must be at least 50 ps (cwdly_tau), and the clean cycles must raise no flag with the flop's CLK 50 ps late, the skew budget (xedff_clean).
+- Detector floor. A post-edge D edge at tau/2 after the rising CLK edge is caught only if it comes at least the detector latency before CW falls, so tau_close must be at least twice that latency (xedff_post_rise and xedff_post_fall).
+- Load floor. tau may move by less than 15 % between the lightest allowed and the rated load. The output stage moves tau by 57 to 59 ps (typ) and 87 to 93 ps (slow) over that range, so tau must be at least about 390 ps (typ) and 620 ps (slow) at the rated load.
+
+We design for 50 ps of tau over the floor of the tightest row at each corner. For cwdly_tau that is a figure of at least 100 ps. For the post-edge rows it means that tau_close is 50 ps above the shortest tau_close that still catches an edge at tau/2, which is the same as catching the edge 25 ps after tau/2. tau_open is held by the load floor, not by the settle floor, and lands well above its design margin. It moves no hold constraint.
+
+The figures below were printed by `signoff sim signoff/raft_guard.toml xedff cwdly cwdly_light --corner typ,slow` on commit c18155b. The rated load is that of benches/cwdly.sp and the lightest that of benches/cwdly_light.sp. The settle times are those of the clean cycles of benches/xedff.sp, measured in benches/cwdly.sp beside tau. Only rg_xedff_1 is counted, because rg_pedff_1 is not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Figure (ps)
+     - typ, rated
+     - typ, lightest
+     - slow, rated
+     - slow, lightest
+   * - tau_open
+     - 432.6
+     - 375.6
+     - 668.3
+     - 581.0
+   * - tau_close
+     - 425.5
+     - 366.7
+     - 673.2
+     - 580.2
+   * - settle time, rising and falling D
+     - 214.5, 277.3
+     - 214.6, 277.4
+     - 357.1, 440.4
+     - 344.0, 441.9
+   * - tau_margin_ps (limit at least 50)
+     - 155.3
+     - 98.2
+     - 227.9
+     - 139.2
+
+tau_open moves by 13.2 % (typ) and 13.1 % (slow) between the two loads, and tau_close by 13.8 % at both corners, all under the 15 % that the output stage must hold. tau_margin_ps keeps the 50 ps we design for over its limit everywhere but at the lightest load and the typical corner, where it keeps 48 ps. The clean cycles raised at most 0.0059 of VDD on ERR at both loads and both corners, and Q reached at least 0.996 of its level.
+
+The post-edge rows were run with the D edge later than tau/2 by `--at late=...` at the rated load on the same commit. The falling case is the tighter one. It was flagged at 28 ps and missed at 31 ps at the typical corner, and flagged at 30 ps and missed at 33 ps at the slow corner, while the rising case was flagged at every delay we ran. tau_close therefore lies 56 to 62 ps (typ) and 60 to 66 ps (slow) above its floor, against the 50 ps we design for.
+
+At the lightest load the window closes earlier, but the detector latency stays the same. A scratch copy of benches/xedff.sp with one flop and no wire on CW, on the same commit, missed the falling post-edge case with the D edge at tau/2 at the slow corner and flagged it 10 ps earlier, and at the typical corner it flagged it at tau/2 and missed it 10 ps later. The rising case was flagged at both corners. No row holds the post-edge cases at the lightest load, and the miss stands in signoff/pending.
 
 rg_xedff_1 schematic
 --------------------
@@ -339,12 +448,58 @@ Widening XN2, XP3 and XN4 to 0.42 um takes 11 ps (typ) and 20 ps (slow) off the 
 Window floor
 ------------
 
-The settle time is taken from the flop's CLK falling edge to the branch gate that was left high (NM after a rising D, M after a falling D) at 10 % of VDD, in the clean cycles of the testbench. It is 203 ps (rising D) and 246 ps (falling D) at the slow corner, and 132 ps and 159 ps at the typical corner, against 241, 255, 155 and 164 ps before the resize. The floor of tau is the slowest settle time plus 50 ps of detector margin plus the 50 ps skew budget, which is 346 ps. The testbench keeps tau = 360 ps at both corners.
+The settle time is taken from the flop's CLK falling edge to the branch gate that was left high (NM after a rising D, M after a falling D) at 10 % of VDD, in the clean cycles of the testbench. On the extracted netlist, with CW from rg_cwdly_1 at its rated load, it is 214.5 ps (rising D) and 277.3 ps (falling D) at the typical corner and 357.0 ps and 440.4 ps at the slow corner (section Testbench). The clean D edge sits in the middle of the part of the CLK high phase where CW is low, so it comes later as tau_close grows, and the rising settle time at the slow corner is 21 ps longer than with the ideal window of tau = 360 ps. rg_cwdly_1 opens the window 155 ps (typ) and 228 ps (slow) after the slowest settle time (section tau of rg_cwdly_1).
+
+On the schematic, before the layout, the settle time was 203 ps (rising D) and 246 ps (falling D) at the slow corner, and 132 ps and 159 ps at the typical corner.
 
 Testbench
 ---------
 
-benches/xedff.sp drives seven instances from ideal sources, each with 4 fF on Q and ERR. CW is an ideal copy of !CLK delayed by tau until rg_cwdly_1 exists. ER is released in the middle of the first CW low phase, and every case is checked in the second window or, for the clean cycles, in the second and third. The slow D edge is 300 ps from 20 to 80 %, a 500 ps linear ramp. The figures below were printed by `signoff sim signoff/raft_guard.toml xedff --schematic --corner typ` and `--corner slow` on commit f63f30b, the resized schematic with one footer, at a time when rg_xedff_1 was among the cells of [library] for these runs only. The schematic with two footers, as committed in a236b59 and run the same way from a scratch configuration, gave clean_err 0.00033 (typ) and 0.00032 (slow), the same figures as the table for every other row, and the same miss of the falling post-edge case at the slow corner (0.0000018). The limits are the specification's.
+benches/xedff.sp drives seven instances from ideal sources, each with 4 fF on Q and ERR. CW comes from an extracted rg_cwdly_1, driven by the CLK of the window and loaded by the rated load: the seven flops under test, one held flop and 20 fF. A first run measures tau_open and tau_close, and the control block of the deck runs it again with every event placed against them. ER is released in the middle of the first CW low phase. The pre-edge D edges sit in the middle of the pre-edge part of the second window (CW rising to CLK rising), the post-edge edges tau_close/2 after the rising CLK edge, and the clean D edges in the middle of the part of the CLK high phase where CW is low. The clean flop sees CLK 50 ps late. Every case is checked in the second window or, for the clean cycles, in the second and third. Besides the sharp edge, each pre-edge case runs D at its max_transition of 1.0 ns from 20 to 80 % (section Margins).
+
+The figures below were printed by `signoff sim signoff/raft_guard.toml xedff --corner typ,slow` on commit c18155b. Every row is met at both corners.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure, extracted, CW from rg_cwdly_1
+     - Limit
+     - typ
+     - slow
+   * - tau_open and tau_close of the window (ps)
+     - none
+     - 432.6, 425.2
+     - 668.3, 672.5
+   * - xedff.clean_err (fraction of VDD)
+     - at most 0.1
+     - 0.0059
+     - 0.0057
+   * - xedff.clean_q, worst (fraction of VDD)
+     - at least 0.9
+     - 1.000
+     - 0.996
+   * - xedff.pre_rise_err and pre_fall_err, sharp and at max_transition
+     - at least 0.9
+     - 1.000
+     - 1.000
+   * - xedff.post_rise_err and post_fall_err
+     - at least 0.9
+     - 1.000
+     - 1.000
+   * - settle time, rising and falling D (ps)
+     - none
+     - 214.5, 277.3
+     - 357.0, 440.4
+   * - ND to NDD, rising and falling D (ps)
+     - none
+     - 160.8, 129.6
+     - 269.3, 195.1
+
+Earlier runs
+------------
+
+Before rg_cwdly_1 existed, CW was an ideal copy of !CLK delayed by tau = 360 ps at both corners, and the slow D edge was 300 ps from 20 to 80 %. The figures below were printed by `signoff sim signoff/raft_guard.toml xedff --schematic --corner typ` and `--corner slow` on commit f63f30b, the resized schematic with one footer, at a time when rg_xedff_1 was among the cells of [library] for these runs only. The schematic with two footers, as committed in a236b59 and run the same way from a scratch configuration, gave clean_err 0.00033 (typ) and 0.00032 (slow), the same figures as the table for every other row, and the same miss of the falling post-edge case at the slow corner (0.0000018). The limits are the specification's.
 
 .. list-table::
    :header-rows: 1
@@ -403,7 +558,7 @@ benches/xedff.sp drives seven instances from ideal sources, each with 4 fF on Q 
 
 Every row is met on the schematic at both corners except the falling post-edge case at the slow corner, which the resized schematic misses (section Margins). Before the resize every row was met.
 
-On the extracted netlist, which is what the sign-off judges, the clean and pre-edge rows are met at both corners and both post-edge rows are missed at the slow corner. The figures below were printed by `signoff sim signoff/raft_guard.toml xedff --corner typ` and `--corner slow` on commit 2c72641, with tau = 360 ps.
+On the extracted netlist with that ideal window, the clean and pre-edge rows were met at both corners and both post-edge rows were missed at the slow corner. The figures below were printed by `signoff sim signoff/raft_guard.toml xedff --corner typ` and `--corner slow` on commit 2c72641, with tau = 360 ps.
 
 .. list-table::
    :header-rows: 1
@@ -442,12 +597,19 @@ On the extracted netlist, which is what the sign-off judges, the clean and pre-e
      - 161, 130
      - 266, 213
 
-The wiring of the drawn cell almost doubles the settle time and the delay from ND to NDD against the schematic (132 and 159 ps settle, 74 and 62 ps delay at typ). The largest wire loads in the extracted netlist are M (6.2 fF), NM (5.1 fF), NDB (5.1 fF), CLKB and CLKI (3.7 and 3.4 fF), DYNB (3.6 fF) and DYN (3.1 fF), where a 0.42 um gate is about 0.6 fF. With the slowest settle time at 450 ps the floor of tau is about 550 ps at the slow corner, not 346 ps. Runs with `--at tau=...` at the slow corner on the same commit met the rising post-edge row at tau = 440 ps and above and the falling one from 600 ps (missed at 560 ps). In a run of the falling case at tau = 360 ps on the 25-site layout of commit dcde790, with the inner nodes printed, ND rose 80 ps after D fell and DYN had reached only 0.5 V when CW fell, so DYNB never switched. tau is set with rg_cwdly_1, and the two post-edge rows stay in signoff/pending until then.
+The wiring of the drawn cell almost doubles the settle time and the delay from ND to NDD against the schematic (132 and 159 ps settle, 74 and 62 ps delay at typ). The largest wire loads in the extracted netlist are M (6.2 fF), NM (5.1 fF), NDB (5.1 fF), CLKB and CLKI (3.7 and 3.4 fF), DYNB (3.6 fF) and DYN (3.1 fF), where a 0.42 um gate is about 0.6 fF. Runs with `--at tau=...` at the slow corner on the same commit met the rising post-edge row at tau = 440 ps and above and the falling one from 600 ps (missed at 560 ps). In a run of the falling case at tau = 360 ps on the 25-site layout of commit dcde790, with the inner nodes printed, ND rose 80 ps after D fell and DYN had reached only 0.5 V when CW fell, so DYNB never switched. These runs set the floors of tau that rg_cwdly_1 was designed to.
 
 Margins
 -------
 
-We ran the same deck with one parameter changed to see how far each case is from failing. The runs used `signoff sim` with `--at` on commit f63f30b, at the slow corner for post (3.17 to 3.2 ns) and tau (260 to 380 ps), and at the typical corner for slew (350 to 500 ps).
+With CW from rg_cwdly_1 we ran benches/xedff.sp with one parameter changed, by `signoff sim signoff/raft_guard.toml xedff --corner typ,slow --at ...` on commit c18155b.
+
+- The falling post-edge case is the tightest. It was flagged with the D edge 28 ps after tau/2 and missed at 31 ps at the typical corner, and flagged at 30 ps and missed at 33 ps at the slow corner. The rising case was flagged at every delay we ran, up to 70 ps.
+- The D edge at max_transition. The pre-edge cases were flagged at every 20 to 80 % slew from 300 ps to 1.4 ns at both corners. At 1.5 ns the rising case was flagged at the typical corner and missed at the slow corner, and from 1.6 ns it was missed at both. The falling case was flagged up to 3 ns and missed at 4 ns at the slow corner. We set the max_transition of D to 1.0 ns, which leaves 40 % of slew to the last flagged edge at the slow corner, and the pre-edge rows run D at that slew.
+
+A D ramp this slow spans the rising CLK edge, so part of what flags it is the post-edge mismatch. The limit above is that of the rows as the plan places them, not of the pre-edge overlap alone.
+
+The runs below were made with the ideal window, by `signoff sim` with `--at` on commit f63f30b, at the slow corner for post (3.17 to 3.2 ns) and tau (260 to 380 ps), and at the typical corner for slew (350 to 500 ps).
 
 - The falling post-edge case is the tightest, and it now fails. At the slow corner it is missed with the D edge 10 and 20 ps after tau/2, as well as at tau/2 and 5 ps before it, and flagged only 10 ps before tau/2. The detector needs between 185 and 190 ps of open window after a falling D edge, against 160 to 170 ps before the resize. With the D edge at tau/2 the case is missed at tau = 370 ps and flagged at tau = 380 ps.
 - The slow rising pre-edge case is the tightest slew. At the typical corner it is flagged at a slew of 400 ps and missed at 450 ps, against 350 and 400 ps before the resize.
@@ -471,7 +633,7 @@ Open items
 ----------
 
 - The characteriser leaves rg_xedff_1 out, so neither Liberty file has it, and verilog/rg_xedff_1.v is cells/rg_xedff_1.v without delays. The sign-off's logic check passed on the extracted netlist at both corners against that model.
-- Both post-edge rows fail on the extracted netlist at the slow corner at tau = 360 ps (section Testbench).
+- At the lightest allowed CW load the falling post-edge case at tau/2 is missed at the slow corner (section tau of rg_cwdly_1).
 - The area is 87.09 um2 against the goal of 65.78 um2 (section Floorplan of rg_xedff_1).
 - The routed block does not place the flop yet.
 

@@ -5,7 +5,7 @@ Every change to the architecture gets a fresh review before design work on it st
 
 Rows 1 to 11 are the findings of the first review of the plan (Design review of the architecture). They were shown with pre-layout ngspice decks of stand-in circuits at tt, 1.20 V, 25 C and ss, 1.08 V, 125 C, and every fix is now in the plan (raft-guard architecture).
 
-Rows S1 to S4 are the four cases of the second review (Cases from a second review of the plan). They were found by reading the plan, and nothing has been simulated for them yet.
+Rows S1 to S4 are the four cases of the second review (Cases from a second review of the plan). They were found by reading the plan. S3 is now held by rows of our own, and nothing has been simulated for the other three yet.
 
 Rows T1 to T6 are the findings of the review of the row template as drawn (the note Row template) and of the design decisions taken with the first six cells. The reviewer had only the requirements, the plan and that change. T1, T2, T3, T5 and T6 were shown with OpenROAD runs of a stand-in LEF that copies the template, T4 by reasoning on an assumed rg_xedff_1 netlist with the stacked-gate pitches measured in the kit's deck. The reviewer also worked the template's rule arithmetic, abutment in both flips, the tap, the start-up of rg_tie_1 as VDDV ramps (simulated at both corners, HI always reached VDDV) and power-down, and found no fault there.
 
@@ -32,7 +32,7 @@ Rows O1 to O5 are the findings of a fresh review of the outer tracks and of rail
      - D moves while CLK is high, driven from a short path. The master reloads only 140 ps (tt) or 220 ps (ss) after CLK falls, and the end of the M1 to M3 chain of rg_pedff_1 settles after 260 ps and 420 ps. With tau at 100 ps (tt) DYN dipped to the latch trip point, and at ss with tau at 130 ps the flag was set. Skew between the CLK of rg_cwdly_1 and that of its flops makes it worse.
      - high
      - tau has a floor of the slowest settle time in the group plus detector margin plus a 50 ps skew budget, and rg_cwdly_1 takes CLK from its flops' leaf (raft-guard architecture, section Window generator).
-     - xedff_clean, pedff_clean and their Q rows with the flop CLK 50 ps late, and cwdly_tau. Pending as raft_guard:spec:xedff_clean, raft_guard:spec:pedff_clean and raft_guard:spec:cwdly_tau.
+     - xedff_clean, pedff_clean and their Q rows with the flop CLK 50 ps late, and cwdly_tau. xedff_clean and cwdly_tau pass with CW from rg_cwdly_1 (the note Cells, section tau of rg_cwdly_1). cwdly_tau counts rg_xedff_1 only, pending as plan:cwdly:pedff_settle, and pedff_clean is pending as raft_guard:spec:pedff_clean.
    * - 2
      - A Q-to-D path through zero to two inverters has a CLK-to-Q delay of 190 ps (tt) and 293 ps (ss), so D moves inside a post-edge window of 250 to 450 ps. STA sees only setup and hold against CLK, so a block that is clean in timing flags an error on every toggle.
      - high
@@ -82,7 +82,7 @@ Rows O1 to O5 are the findings of a fresh review of the outer tracks and of rail
      - With the added delay between ND and the transfer gate, a D slew of 1.6 ns at tt left DYN at 0.55 V and the error was missed (from 2.5 ns at ss). The kit's tables run to 2.5 ns.
      - medium
      - D carries a max_transition at the largest slew detected with margin at both corners, and D-to-ERR is characterised only up to it.
-     - xedff_pre_rise and xedff_pre_fall at that slew, pending as raft_guard:spec:xedff_pre_rise and raft_guard:spec:xedff_pre_fall.
+     - xedff_pre_rise and xedff_pre_fall run D at its max_transition of 1.0 ns, and pass at both corners. The rising case was flagged up to 1.4 ns at both corners and missed from 1.5 ns at ss and 1.6 ns at tt (the note Cells, section Margins). The Liberty of rg_xedff_1 is to carry the same max_transition.
    * - S1
      - RET and SLEEP must stay valid while VDDV is off, but rg_buf_1 and rg_buf_4 run from VDDV and the library has no always-on buffer. An rg_buf_4 on RET lets RET fall as VDDV collapses, and the slaves are then open to clock glitches at wake. An rg_buf_4 on SLEEP loses its output with VDDV, so the headers turn back on and the domain cannot stay off. DRC, LVS, STA and logic simulation accept both netlists, and the cell benches drive these pins directly.
      - high
@@ -96,8 +96,8 @@ Rows O1 to O5 are the findings of a fresh review of the outer tracks and of rail
    * - S3
      - cwdly_tau holds the margin only at the full CW load of eight flops, where tau is longest. At ss rg_pedff_1 settles in about 420 ps, so tau = 470 ps passes with 50 ps. A group of four may give a tau 15% shorter, about 400 ps, so CW opens 20 ps before the M1 to M3 chain has settled, or 70 ps before with the 50 ps skew budget, and a clean cycle can raise ERR. OpenSTA times only the upper bound of tau.
      - high
-     - Not fixed yet, because rg_cwdly_1 is not built. cwdly_tau and the clean rows are to run at the lightest allowed CW load as well, and the block is to check at each flop that CW rises later than CLK falls by the settle time plus margin.
-     - plan:review:tau_light_load.
+     - cwdly_tau and the clean rows of rg_xedff_1 run at the lightest allowed CW load (one flop, no wire) as well. The output stage of rg_cwdly_1 keeps tau within 14 % between the two loads. The block check that CW rises later than CLK falls by the settle time plus margin at each flop is not written yet.
+     - cwdly_tau_light, xedff_clean_light and xedff_clean_q_light (benches/cwdly_light.sp). The block check is pending as plan:review:tau_light_load.
    * - S4
      - After wake CLK is low, CW is high and DYN may be low. A controller flop releases ER at the first rising CLK edge and ER falls about 250 ps later, while at ss CW falls at least 470 ps after that edge. DYN is still low, so ERR is set again. Liberty has only a recovery check of ER against CW rising, which OpenSTA times against the next CW rise more than half a cycle later, so the block passes timing and wakes with a false error.
      - high

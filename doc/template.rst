@@ -162,6 +162,15 @@ Gate columns on one net that stand next to each other, with only contact columns
 
 The placer does not yet score pin access, and a strap placement can leave an input gate with fewer than two access points. The generator therefore tries the other contact choices of the runs, fewest departures from the first choice first and 32 at most, then the next of the placer's four best placements (mirror images left out) where none of them builds, and draws the cell a second time without straps. It keeps the narrowest layout that builds (the one with less Metal2 at equal width, and the first in that order at equal Metal2). Where no layout builds, the error names the reason with straps and the reason without them. rg_buf_4 is the first cell with a strap (the note Cells, section Width of rg_buf_4). The sign-off run on commit 1d36332 passed drc, abutment, lvs and lef on it, and no strap has yet been drawn in a double-height cell.
 
+Stacks
+------
+
+A stack's middle node carries no contact, so the two gates beside it need not stand twice the contacted pitch (0.51 um) apart. A recipe with tight_stacks = true puts two gates of one strap run that share such a column at the stack pitch, Gat.b plus the gate length, 0.31 um. A column qualifies only where both gates carry devices of equal width in each row, so that every Activ edge of the stack stays straight and no width step comes within Gat.d of a gate. Gates of different nets, as in a NAND stack, keep the contacted pitch, because each takes a contact pad of its own.
+
+The run's gate contact has a 0.30 um poly pad, which comes 0.095 um from a gate at the stack pitch, under Gat.b. The pad is therefore joined to that gate with poly over the pad's own height, inside the channel, and the check of the contact track keeps Gat.d from Activ over the whole joined width.
+
+rg_cwdly_1 is the only library cell drawn with the key (the note Cells, section Layout of rg_cwdly_1), and every other cell is drawn as before. rg_stack3, an inverter with three devices in series on each side, is held to the kit's drawn checks among the generator cases, and the unit tests of tests/test_stacks.py cover the pitch, the width step, the NAND stack and the joined pad. `make generator-signoff` passed all twelve cells on the commit that added the key (6a4968f).
+
 Side keep-outs
 --------------
 

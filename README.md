@@ -22,13 +22,13 @@ doc/cells.rst.
 | rg_tie_1 | HI = 1, LO = 0 | 4 |
 | rg_tap_1 | NWell tie to VDD, substrate tie to VSS | 2 |
 | rg_fill_1, rg_fill_2 | filler | 1, 2 |
+| rg_cwdly_1 | CW = !CLK delayed by tau, the checking window of up to eight error-detecting flops | 9 |
 | rg_xedff_1 | D flip-flop with a cross-edge error detector (double height) | 24 |
 
-rg_xedff_1 passes the drawn checks, extraction and the logic check, but is not
-characterised yet, is 87.09 um2 against its goal of 65.78 um2, and misses both
-post-edge rows at the slow corner with the testbench's tau (doc/cells.rst). The other
-flip-flops, the window generator and the header are not built yet. All of these stand
-in signoff/pending.
+rg_xedff_1 passes the drawn checks, extraction, the logic check and its testbench rows at
+both corners with CW from rg_cwdly_1, but is not characterised yet and is 87.09 um2 against
+its goal of 65.78 um2 (doc/cells.rst). The other flip-flops and the header are not built
+yet. All of these stand in signoff/pending.
 
 ## Building and checking
 
