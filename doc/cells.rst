@@ -290,7 +290,7 @@ Layout of rg_cwdly_1
 
 rg_cwdly_1 is drawn by the automatic placer in 9 sites (4.32 x 3.78 um), with the recipe key tight_stacks, so that the gates of each stack stand at the stack pitch of 0.31 um (the note Row template, section Stacks). From left to right it has the D1 drain column, the first-stage stack, a rail column, the two output fingers around the CW drain column, a rail column, the second-stage stack and the D2 drain column. The columns need 0.255 um at each of the nine contacted steps and edges, 0.31 um at each of the four stack steps and 0.405 um beside the CW column, where the contacted output gate stands. That is 9 x 0.255 + 4 x 0.31 + 0.405 = 3.94 um, and the generator draws the gates at x = 0.70, 1.01, 1.32, 1.83, 2.49, 3.00, 3.31 and 3.62 um. At the contacted pitch the four stack steps would take 0.80 um more, 4.74 um or 10 sites.
 
-D1 runs on track 5 from the left edge to the second stage and D2 on track 4 from the right edge to the output gates. The D1 trunk crosses the CW drain column, so the CW branch is on Metal2 (0.394 um2 on one vertical track, reached by a Metal1 jog). The area is 16.3296 um2, the goal of 9 sites. drc, abutment, lvs, pex, lef, original, routed, liberty, arcs, logic and rebuilt passed on rg_cwdly_1 in `signoff run signoff/raft_guard.toml --only drc,abutment,lvs,pex,lef,original,routed,liberty,arcs,logic,rebuilt` on commit 695954c.
+D1 runs on track 5 from the left edge to the second stage and D2 on track 4 from the right edge to the output gates. The D1 trunk crosses the CW drain column, so the CW branch is on Metal2 on the vertical track at x = 2.16 um, reached by a Metal1 jog from the column at x = 2.085 um. It runs between its Via1 at y = 0.84 and 2.52 um and ends 0.145 um past each, so its area is 0.20 x (2.52 - 0.84 + 2 x 0.145) = 0.394 um2, the figure that `make layouts` prints. The area is 16.3296 um2, the goal of 9 sites. drc, abutment, lvs, pex, lef, original, routed, liberty, arcs, logic and rebuilt passed on rg_cwdly_1 in `signoff run signoff/raft_guard.toml --only drc,abutment,lvs,pex,lef,original,routed,liberty,arcs,logic,rebuilt` on commit 695954c.
 
 The characteriser adds settle_ns = 1.0 from the recipe to each arc window of the cell, because tau alone outlasts the base window at small loads (the note Characterisation).
 

@@ -79,3 +79,33 @@ twice the plan's 0.5 s, because the decks of the larger loads run for tens of na
 10 ps step. At that rate 3,600 flop decks would take about 32 minutes on two cores, against the
 15 minutes the plan allows, so the deck length must come down before the flops are
 characterised. That stays in the pending list.
+
+With rg_cwdly_1
+---------------
+
+rg_cwdly_1 added its characterisation decks, three spec benches and four fault entries. The times below come from `make check` in the development worktree on commit e2f2296, held to three cores by `taskset -c 0-2`, so they are not the two-core figures of the table above.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 14 40
+
+   * - Step
+     - Time
+     - Note
+   * - Layouts and LEF
+     - 11 s
+     - nine cells
+   * - Characterisation
+     - 174 s
+     - 205 decks per corner on 3 workers. The 51 decks of rg_cwdly_1 at each corner take about 2.3 s each on one core, because every window is 1.0 ns longer
+   * - Unit tests
+     - 142 s
+     - 299 passed, 8 listed misses (xfail)
+   * - `signoff run signoff/raft_guard.toml`
+     - 347 s
+     - spec 141 s and faults 204 s, which overlap the other checks. Ended SIGNOFF OPEN, with every item that failed in the pending list
+   * - generator cases and their sign-off
+     - 86 s
+     - twelve cells, drc, lvs, lef and abutment passed
+
+One run of each new deck on one core took 37 s (xedff, slow corner, seven flops under test and one held flop on CW), 32 s (cwdly, eight flops) and 4 s (cwdly_light, one flop). xedff and cwdly run once to measure tau and once more with the D edges placed against it, and the first run stops at 4 ns of the 6.9 to 7.6 ns of the second. The spec rows take six such runs. Each fault entry remakes rg_xedff_1 and its extraction and runs xedff at both corners, so the faults add four remakes and eight xedff runs, which took 204 s on three cores.

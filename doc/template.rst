@@ -169,7 +169,7 @@ A stack's middle node carries no contact, so the two gates beside it need not st
 
 The run's gate contact has a 0.30 um poly pad, which comes 0.095 um from a gate at the stack pitch, under Gat.b. The pad is therefore joined to that gate with poly over the pad's own height, inside the channel, and the check of the contact track keeps Gat.d from Activ over the whole joined width.
 
-rg_cwdly_1 is the only library cell drawn with the key (the note Cells, section Layout of rg_cwdly_1), and every other cell is drawn as before. rg_stack3, an inverter with three devices in series on each side, is held to the kit's drawn checks among the generator cases, and the unit tests of tests/test_stacks.py cover the pitch, the width step, the NAND stack and the joined pad. `make generator-signoff` passed all twelve cells on the commit that added the key (6a4968f).
+rg_cwdly_1 is the only library cell drawn with the key (the note Cells, section Layout of rg_cwdly_1), and every other cell is drawn as before. rg_stack3, an inverter with three devices in series on each side, is held to the kit's drawn checks among the generator cases, and the unit tests of tests/test_stacks.py cover the pitch, the width step, the NAND stack and the joined pad. `make generator-signoff`, called by `make check` on commit e2f2296, passed drc, lvs, lef and abutment on all twelve cells.
 
 Side keep-outs
 --------------
