@@ -8,7 +8,7 @@ from dataclasses import dataclass, field
 from itertools import product
 from pathlib import Path
 
-from . import build, liberty, logic, netlist, spice
+from . import build, liberty, logic, netlist, spice, timing
 from . import waveform as wave
 
 SUPPLIES = ("VDD", "VDDV", "VSS")
@@ -20,6 +20,16 @@ X1_PMOS_WIDTH = 1.12       # um, output PMOS of a drive-1 cell
 SETTLE_RESISTANCE = 8.0    # kohm at drive 1, above the slow corner's pull-up
 SETTLE_TOLERANCE = 0.02    # of the supply, at the end of each window
 CAPACITANCE_POINT = (3, 3)  # slew and load index where pin capacitance is taken
+
+# SEQUENTIAL CELLS
+SHARP = 0.02             # ns, 0 to 100 %, of every edge that is not measured
+START = 0.05             # ns, operating point before the first step
+MAX_STEP = 0.005         # ns, largest time step of a sequence deck that measures delays
+MAX_STEP_POWER = 0.05    # ns, and of one that measures an input's own energy
+PUSH_OUT = 0.10          # of the reference delay, the most a setup or recovery may add
+GLITCH = 0.10            # of the supply, the most an output that stands may move
+BISECTION_STEPS = 6
+WIDENINGS = 4            # brackets moved out before a search gives up
 
 
 class CharacteriseError(RuntimeError):
@@ -35,14 +45,19 @@ class Cell:
     functions: dict = field(default_factory=dict)   # output -> logic.Function
     drive: int = 1
     netlist: Path | None = None
+    description: timing.Description | None = None
 
     @property
     def inputs(self):
+        if self.description:
+            return self.description.inputs
         outputs = set(self.functions)
         return tuple(p for p in self.ports if p not in SUPPLIES and p not in outputs)
 
     @property
     def outputs(self):
+        if self.description:
+            return self.description.outputs
         return tuple(p for p in self.ports if p in self.functions)
 
     def loads(self):
@@ -79,7 +94,15 @@ def describe(name, cells_dir="cells", lef_dir="build/lef", extracted_dir="build/
             raise CharacteriseError(f"{name}: function given for {pin}, which is no port")
     cell = Cell(name, kind, schematic.ports, lef_area(Path(lef_dir) / f"{name}.lef"),
                 functions)
-    if kind == "logic":
+    if timing.exists(name, cells_dir):
+        if functions:
+            raise CharacteriseError(f"{name}: a cell with a timing description takes its "
+                                    "functions from it, not from its recipe")
+        cell.description = timing.read(name, schematic.ports, cells_dir)
+        cell.netlist = Path(extracted_dir) / f"{name}.spice"
+        if not cell.netlist.is_file():
+            raise CharacteriseError(f"no extracted netlist {cell.netlist}")
+    elif kind == "logic":
         if not functions:
             raise CharacteriseError(f"{recipe_path}: a logic cell needs a [function] table")
         for pin, function in functions.items():
@@ -142,14 +165,22 @@ def arc_deck(cell, corner, pin, output, side, slew, load):
     return lines, timeline
 
 
-def leakage_deck(cell, corner, state):
+def leakage_deck(cell, corner, state, nets=None):
     lines = spice.header(f"{cell.name} leakage {logic.when(state, cell.inputs) or 'static'}, "
                          f"{corner.name}", corner)
     lines += [line.format(vdd=corner.vdd) for line in _instance(cell)]
     for name in cell.inputs:
         lines.append(f"vin_{name.lower()} {name.lower()} 0 {corner.vdd if state[name] else 0}")
+    if nets:
+        lines.append(".nodeset " + _node_levels(cell, nets, corner.vdd))
     lines += spice.control(["op", *[f"print i({name})" for name in leakage_sources(cell)]])
     return lines
+
+
+def _node_levels(cell, nets, vdd):
+    """Levels of cell nets in the deck's node names: a port is a node of the deck itself."""
+    return " ".join(f"v({net.lower() if net in cell.ports else f'xdut.{net.lower()}'})="
+                    f"{vdd if level else 0}" for net, level in nets.items())
 
 
 def leakage_sources(cell):
@@ -162,6 +193,258 @@ def source_power(cell, corner, state, currents):
     levels.update({f"vin_{name.lower()}": corner.vdd if state[name] else 0.0
                    for name in cell.inputs})
     return -sum(levels[name] * currents[f"i({name})"] for name in levels)
+
+
+# SEQUENCE DECKS
+
+def sequence_timeline(case, inputs, windows, slew=None, window=None, constrained_slew=None,
+                      offset=None, before=False):
+    """Edges of every input and the bounds of every step of a case, in ns.
+
+    A step's sharp edges start with it. Its measured edge follows them at the given slew, and
+    a constrained edge lies offset before (setup, recovery) or after it, 50 % to 50 %."""
+    levels = dict(case.start)
+    edges = {pin: [] for pin in inputs}
+    steps = []
+    time_now = START
+    for step in case.steps:
+        for pin, level in step.levels.items():
+            if levels[pin] != level:
+                edges[pin].append((time_now, SHARP, level))
+                levels[pin] = level
+        if step.related is None:
+            length = windows["step"] if step.wait is None else step.wait
+            steps.append({"start": time_now, "stop": time_now + length})
+            time_now += length
+            continue
+        ramp = slew / (UPPER - LOWER)
+        begin = time_now + (SHARP if step.levels else 0.0)
+        pin, level = step.related
+        if step.constrained:
+            constrained_ramp = constrained_slew / (UPPER - LOWER)
+            shift = -offset if before else offset
+            middle = begin + max(ramp / 2, constrained_ramp / 2 - shift)
+            other, other_level = step.constrained
+            edges[other].append((middle + shift - constrained_ramp / 2, constrained_ramp,
+                                 other_level))
+            levels[other] = other_level
+            end = max(middle + ramp / 2, middle + shift + constrained_ramp / 2)
+        else:
+            middle = begin + ramp / 2
+            end = middle + ramp / 2
+        edges[pin].append((middle - ramp / 2, ramp, level))
+        levels[pin] = level
+        stop = end + window
+        steps.append({"start": time_now, "stop": stop, "middle": middle, "pin": pin,
+                      "rising": level == 1})
+        time_now = stop
+    return edges, steps
+
+
+def _pwl(start, edges, vdd):
+    points = [(0.0, start)]
+    for begin, ramp, level in edges:
+        points += [(begin, points[-1][1]), (begin + ramp, level)]
+    return "pwl(" + " ".join(f"{t:.6g}n {vdd if level else 0}" for t, level in points) + ")"
+
+
+def sequence_deck(cell, corner, case, loads, title, max_step=None, **placement):
+    """A deck that plays one case, with its waveform columns and step bounds."""
+    description = cell.description
+    edges, steps = sequence_timeline(case, cell.inputs, description.windows, **placement)
+    vdd = corner.vdd
+    lines = spice.header(f"{cell.name} {title}, {corner.name}", corner)
+    lines += [line.format(vdd=vdd) for line in _instance(cell)]
+    for pin in cell.inputs:
+        lines.append(f"vin_{pin.lower()} {pin.lower()} 0 "
+                     f"{_pwl(case.start[pin], edges[pin], vdd)}")
+    for output in cell.outputs:
+        lines.append(f"cload_{output.lower()} {output.lower()} 0 {loads[output]:.6g}p")
+    if case.nets:
+        lines.append(".ic " + _node_levels(cell, case.nets, vdd))
+    step = max_step or MAX_STEP
+    stop = steps[-1]["stop"]
+    probes = [f"v({p.lower()})" for p in (*cell.inputs, *cell.outputs)]
+    probes += ["i(vvddv)", "i(vvdd)", *[f"i(vin_{p.lower()})" for p in cell.inputs]]
+    lines += spice.control([f"tran {step:.6g}n {stop + 2 * step:.6g}n",
+                            f"wrdata sequence.txt {' '.join(probes)}"])
+    return lines, steps
+
+
+def sequence_columns(cell):
+    return [*[f"v_{p}" for p in (*cell.inputs, *cell.outputs)], "vddv", "vdd",
+            *[f"i_{p}" for p in cell.inputs]]
+
+
+def measure_steps(cell, times, columns, steps, vdd):
+    """What every measured step did: the related edge, each output, energy and charge."""
+    found = []
+    for step in steps:
+        if "pin" not in step:
+            continue
+        start, stop = step["start"] * 1e-9, step["stop"] * 1e-9
+        level = THRESHOLD * vdd
+        related = columns[f"v_{step['pin']}"]
+        at = wave.crossing(times, related, level, step["rising"], start, stop)
+        outputs = {}
+        for output in cell.outputs:
+            values = columns[f"v_{output}"]
+            inside = [v for t, v in zip(times, values) if start <= t <= stop]
+            first, last = wave.value_at(times, values, start), wave.value_at(times, values, stop)
+            result = {"first": first, "last": last, "low": min(inside + [first, last]),
+                      "high": max(inside + [first, last]), "edge": None,
+                      "settled": min(abs(last), abs(vdd - last)) <= SETTLE_TOLERANCE * vdd}
+            if abs(last - first) > 0.5 * vdd:
+                rising = last > first
+                crossed = wave.crossing(times, values, level, rising, start, stop)
+                try:
+                    transition = wave.transition(times, values, vdd, rising, start, stop,
+                                                 LOWER, UPPER)
+                except wave.WaveformError:
+                    if result["settled"]:
+                        raise
+                    transition = None
+                result["edge"] = {"rising": rising, "delay": crossed - at,
+                                  "transition": transition}
+            outputs[output] = result
+        supply = wave.integral(times, columns["vddv"], start, stop) + \
+            wave.integral(times, columns["vdd"], start, stop)
+        found.append({
+            "pin": step["pin"], "rising": step["rising"], "at": at, "start": start,
+            "stop": stop, "window": stop - start,
+            "outputs": outputs, "energy": -vdd * supply,
+            "charge": abs(wave.integral(times, columns[f"i_{step['pin']}"], start, stop))})
+    return found
+
+
+def run_sequence(cell, corner, case, loads, title, folder, **placement):
+    lines, steps = sequence_deck(cell, corner, case, loads, title, **placement)
+    spice.run(lines, folder, "sequence")
+    times, columns = wave.read_wrdata(Path(folder) / "sequence.txt", sequence_columns(cell))
+    return times, columns, steps
+
+
+def default_loads(cell):
+    return {output: cell.description.loads[output][0] for output in cell.outputs}
+
+
+def output_window(description, output, load):
+    base, slope = description.windows[output]
+    return base + slope * load
+
+
+# CONSTRAINT SEARCH
+
+def judge(test, found, output, vdd, reference=None):
+    """True where the measured step of a constraint deck shows the cell working."""
+    if len(found) != 1:
+        raise CharacteriseError(f"a constraint deck measures {len(found)} steps, not one")
+    result = found[0]["outputs"][output]
+    if test == "stands":
+        moved = max(result["high"] - result["first"], result["first"] - result["low"])
+        return moved < GLITCH * vdd
+    edge = result["edge"]
+    if edge is None or not result["settled"]:
+        return False
+    return edge["delay"] <= (1 + PUSH_OUT) * reference
+
+
+def find_boundary(passes, low, high):
+    """Least passing offset: the bracket moves out by its width until low fails and high
+    passes, and a bisection of fixed length follows."""
+    width = high - low
+    for _ in range(WIDENINGS + 1):
+        if not passes(high):
+            low, high = high, high + width
+        elif passes(low):
+            low, high = low - width, low
+        else:
+            return wave.bisect(passes, high, low, BISECTION_STEPS)
+    raise CharacteriseError(f"no bracket after {WIDENINGS} moves, last {low:.4g} to "
+                            f"{high:.4g} ns")
+
+
+def follow_strictest(cases, order, bracket, width, search):
+    """Values of the table points in order. Every case is searched at the first point, each
+    from the one before, and the case with the largest (strictest) value is followed over the
+    other points, each started from its neighbour's result."""
+    a, b = order[0]
+    first = {}
+    low, high = bracket
+    for case in cases:
+        first[case.name] = search(case, a, b, low, high)
+        low, high = first[case.name] - width, first[case.name] + width
+    strictest = max(cases, key=lambda case: first[case.name])
+    values = {order[0]: first[strictest.name]}
+    for previous, point in zip(order, order[1:]):
+        values[point] = search(strictest, *point, values[previous] - width,
+                               values[previous] + width)
+    return values, strictest, first
+
+
+def search_points(points):
+    """Table points in an order where each one neighbours the one before."""
+    rows, columns = points
+    order = []
+    for a in range(len(rows)):
+        span = range(len(columns)) if a % 2 == 0 else reversed(range(len(columns)))
+        order += [(a, b) for b in span]
+    return order
+
+
+def search_constraint(cell, corner, constraint, cases, folder):
+    """Constraint table of one constrained edge by bisection, each point started from its
+    neighbour. Where several cases (side states) give the edge, each is searched at the first
+    point and the strictest one is followed over the rest of the table."""
+    related_slews, pin_slews = cell.description.slew_points(constraint)
+    vdd = corner.vdd
+    loads = default_loads(cell)
+    loads[constraint.output] = constraint.load
+    window = output_window(cell.description, constraint.output, constraint.load)
+    decks = 0
+    references = {}
+
+    def play(case, a, b, offset):
+        nonlocal decks
+        decks += 1
+        title = (f"{constraint.type} {constraint.pin} against {constraint.related}, "
+                 f"{case.name}, offset {offset:.4g} ns")
+        times, columns, steps = run_sequence(
+            cell, corner, case, loads, title, folder, slew=related_slews[a], window=window,
+            constrained_slew=pin_slews[b], offset=offset, before=constraint.before)
+        return measure_steps(cell, times, columns, steps, vdd)
+
+    def search(case, a, b, low, high):
+        reference = None
+        if constraint.test == "delay":
+            if (case.name, a) not in references:
+                found = play(case, a, b, constraint.reference)
+                edge = found[0]["outputs"][constraint.output]["edge"]
+                if edge is None or not found[0]["outputs"][constraint.output]["settled"]:
+                    raise CharacteriseError(f"{constraint.output} does not switch at the "
+                                            f"reference offset")
+                references[case.name, a] = edge["delay"]
+            reference = references[case.name, a]
+        tried = {}
+
+        def passes(offset):
+            key = round(offset, 9)
+            if key not in tried:
+                tried[key] = judge(constraint.test, play(case, a, b, offset),
+                                   constraint.output, vdd, reference)
+            return tried[key]
+
+        try:
+            return find_boundary(passes, low, high)
+        except CharacteriseError as error:
+            raise CharacteriseError(f"{constraint.type} of {constraint.pin}, {case.name}, "
+                                    f"slews {related_slews[a]} and {pin_slews[b]} ns: "
+                                    f"{error}") from None
+
+    values, strictest, first = follow_strictest(
+        cases, search_points((related_slews, pin_slews)), constraint.first, constraint.width,
+        search)
+    return {"values": values, "case": strictest.name, "first": first, "decks": decks}
 
 
 # MEASUREMENTS
@@ -207,15 +490,24 @@ def _start_worker(base):
 def _run_job(job):
     try:
         return _measure(job)
-    except (spice.SpiceError, wave.WaveformError, CharacteriseError) as error:
+    except (spice.SpiceError, wave.WaveformError, CharacteriseError,
+            timing.TimingError) as error:
         raise CharacteriseError(f"{job['cell'].name} {job['corner'].name} {job['key'][0]} "
                                 f"{job['key'][2:]}: {error}") from None
 
 
 def _measure(job):
     cell, corner, kind = job["cell"], job["corner"], job["kind"]
+    if kind == "sequence":
+        times, columns, steps = run_sequence(cell, corner, job["case"], job["loads"],
+                                             job["title"], _FOLDER, **job["placement"])
+        return job["key"], measure_steps(cell, times, columns, steps, corner.vdd)
+    if kind == "constraint":
+        return job["key"], search_constraint(cell, corner, job["constraint"], job["cases"],
+                                             _FOLDER)
     if kind == "leakage":
-        output = spice.run(leakage_deck(cell, corner, job["state"]), _FOLDER, "leakage")
+        output = spice.run(leakage_deck(cell, corner, job["state"], job.get("nets")), _FOLDER,
+                           "leakage")
         currents = spice.printed(output, [f"i({name})" for name in leakage_sources(cell)])
         return job["key"], source_power(cell, corner, job["state"], currents)
     lines, timeline = arc_deck(cell, corner, job["pin"], job["output"], job["side"],
@@ -241,6 +533,73 @@ def jobs_for(cell, corner):
                              "output": output, "side": side, "sense": sense, "slew": slew,
                              "load": load, "key": ("arc", cell.name, output, pin, i, j)})
     return jobs
+
+
+def sequential_jobs(cell, corner):
+    """Constraint searches first, as they are the longest, then every single deck."""
+    description = cell.description
+    base = {"cell": cell, "corner": corner}
+    jobs = []
+    for k, constraint in enumerate(description.constraints):
+        for edge in ("rise", "fall"):
+            cases = [case for case in constraint.cases if case.edge == edge]
+            if cases:
+                jobs.append({**base, "kind": "constraint", "constraint": constraint,
+                             "cases": cases, "key": ("constraint", cell.name, k, edge)})
+    for k, (state, nets) in enumerate(description.leakage):
+        jobs.append({**base, "kind": "leakage", "state": state, "nets": nets,
+                     "key": ("leakage", cell.name, k)})
+    for k, arc in enumerate(description.delays):
+        for c, case in enumerate(arc.cases):
+            for (i, slew), (j, load) in product(enumerate(description.slews[arc.related]),
+                                                enumerate(description.loads[arc.output])):
+                loads = {**default_loads(cell), arc.output: load}
+                jobs.append({**base, "kind": "sequence", "case": case, "loads": loads,
+                             "title": f"{arc.related} to {arc.output}, {case.name}, slew "
+                                      f"{slew} ns, load {load} pF",
+                             "placement": {"slew": slew,
+                                           "window": output_window(description, arc.output,
+                                                                   load)},
+                             "key": ("delay", cell.name, k, c, i, j)})
+    for pin, cases in description.power.items():
+        for c, case in enumerate(cases):
+            states = {_bits(levels, cell.inputs): levels
+                      for pair in measured_states(case) for levels in pair}
+            for bits, levels in states.items():
+                jobs.append({**base, "kind": "leakage", "state": levels, "nets": case.nets,
+                             "key": ("power_leakage", cell.name, pin, c, bits)})
+            for i, slew in enumerate(description.slews[pin]):
+                jobs.append({**base, "kind": "sequence", "case": case,
+                             "loads": default_loads(cell),
+                             "title": f"{pin} power, {case.name}, slew {slew} ns",
+                             "placement": {"slew": slew, "max_step": MAX_STEP_POWER,
+                                           "window": description.power_windows[pin]},
+                             "key": ("power", cell.name, pin, c, i)})
+    return jobs
+
+
+def measured_states(case):
+    """Input levels before and after each measured step of a case."""
+    levels = dict(case.start)
+    found = []
+    for step in case.steps:
+        levels.update(step.levels)
+        if step.related:
+            before = dict(levels)
+            pin, level = step.related
+            levels[pin] = level
+            found.append((before, dict(levels)))
+    return found
+
+
+def _bits(levels, inputs):
+    return tuple(levels[pin] for pin in inputs)
+
+
+def deck_count(jobs, results):
+    """Decks run, counting every step of every constraint search."""
+    return sum(results[job["key"]]["decks"] if job["kind"] == "constraint" else 1
+               for job in jobs)
 
 
 def run_jobs(jobs, base, workers):
@@ -287,6 +646,102 @@ def tables(cell, results, vdd):
     return {"leakage": leakage, "arcs": arcs, "capacitance": capacitance}
 
 
+def sequential_tables(cell, results, vdd):
+    """Liberty figures of a cell with a timing description, from the raw results of its decks."""
+    description = cell.description
+    states = [results[("leakage", cell.name, k)] for k in range(len(description.leakage))]
+    leakage = sum(states) / len(states)
+
+    pins = {}
+    for pin, cases in description.power.items():
+        energy, charges = {"rise": [], "fall": []}, {"rise": [], "fall": []}
+        for i in range(len(description.slews[pin])):
+            found = {"rise": [], "fall": []}
+            for c, case in enumerate(cases):
+                steps = results[("power", cell.name, pin, c, i)]
+                for step, (before, after) in zip(steps, measured_states(case)):
+                    moved = [o for o, r in step["outputs"].items() if r["edge"] or not r["settled"]]
+                    if moved:
+                        raise CharacteriseError(f"{cell.name}: {pin} power case {case.name} "
+                                                f"moves {', '.join(moved)}")
+                    edge = "rise" if step["rising"] else "fall"
+                    found[edge].append(step["energy"] - _state_leakage(
+                        results, (cell.name, pin, c), cell.inputs, before, after, step))
+                    if i == len(description.slews[pin]) // 2:
+                        charges[edge].append(step["charge"])
+            for edge in found:
+                if not found[edge]:
+                    raise CharacteriseError(f"{cell.name}: no {edge} of {pin} in its power cases")
+                energy[edge].append(_mean(found[edge]) * 1e12)
+        pins[pin] = {"energy": energy,
+                     "capacitance": {edge: _mean(charges[edge]) / vdd * 1e12 for edge in charges}}
+
+    arcs = []
+    for k, arc in enumerate(description.delays):
+        slews, loads = description.slews[arc.related], description.loads[arc.output]
+        found = {}
+        for (i, slew), (j, load) in product(enumerate(slews), enumerate(loads)):
+            for c, case in enumerate(arc.cases):
+                for number, step in enumerate(results[("delay", cell.name, k, c, i, j)], 1):
+                    result = step["outputs"][arc.output]
+                    label = (f"{cell.name}: {arc.related} to {arc.output}, {case.name}, "
+                             f"measured edge {number} at slew {slew} ns and load {load} pF")
+                    if result["edge"] is None:
+                        raise CharacteriseError(f"{label}: {arc.output} does not switch")
+                    if not result["settled"]:
+                        raise CharacteriseError(f"{label}: {arc.output} has not settled")
+                    if result["edge"]["delay"] <= 0:
+                        raise CharacteriseError(f"{label}: {arc.output} switches before "
+                                                f"{arc.related}")
+                    rising = result["edge"]["rising"]
+                    related_edge = "rise" if step["rising"] else "fall"
+                    internal = (step["energy"] - leakage * step["window"]
+                                - (load * 1e-12 * vdd ** 2 if rising else 0.0)) * 1e12
+                    internal -= pins[arc.related]["energy"][related_edge][i]
+                    found.setdefault("rise" if rising else "fall", {}).setdefault(
+                        (i, j), []).append((result["edge"]["delay"] * 1e9,
+                                            result["edge"]["transition"] * 1e9, internal))
+        tables = {}
+        for edge, points in found.items():
+            if len(points) != len(slews) * len(loads):
+                raise CharacteriseError(f"{cell.name}: {arc.related} to {arc.output} has a "
+                                        f"{edge} at some table points only")
+            tables[edge] = {
+                quantity: [[reduce(value[position] for value in points[i, j])
+                            for j in range(len(loads))] for i in range(len(slews))]
+                for quantity, position, reduce in (("delay", 0, max), ("transition", 1, max),
+                                                   ("energy", 2, _mean))}
+        arcs.append({"arc": arc, "slews": slews, "loads": loads, "tables": tables})
+
+    constraints = []
+    for k, constraint in enumerate(description.constraints):
+        related_slews, pin_slews = description.slew_points(constraint)
+        tables, followed = {}, {}
+        for edge in ("rise", "fall"):
+            if not any(case.edge == edge for case in constraint.cases):
+                continue
+            found = results[("constraint", cell.name, k, edge)]
+            tables[edge] = [[found["values"][a, b] for b in range(len(pin_slews))]
+                            for a in range(len(related_slews))]
+            followed[edge] = found["case"]
+        constraints.append({"constraint": constraint, "related_slews": related_slews,
+                            "pin_slews": pin_slews, "tables": tables, "cases": followed})
+    return {"leakage": leakage, "states": states, "pins": pins, "arcs": arcs,
+            "constraints": constraints}
+
+
+def _state_leakage(results, key, inputs, before, after, step):
+    """Leakage energy of a step, in the state before its edge and then in the one after."""
+    first = results[("power_leakage", *key, _bits(before, inputs))]
+    second = results[("power_leakage", *key, _bits(after, inputs))]
+    return first * (step["at"] - step["start"]) + second * (step["stop"] - step["at"])
+
+
+def _mean(values):
+    values = list(values)
+    return sum(values) / len(values)
+
+
 def _matrix(grid, edge, quantity, scale):
     return [[grid[i, j][edge][quantity] * scale for j in range(len(LOADS_X1))]
             for i in range(len(SLEWS))]
@@ -306,11 +761,11 @@ CHARACTERISED = ("logic", "tap", "fill")
 
 
 def characterised(cells):
-    """Cells of the kinds characterised so far, and the names of the rest.
+    """Cells that go into the Liberty, and the names of the rest.
 
-    Sequential cells have no characterisation yet, so they stay out of the Liberty."""
-    kept = [cell for cell in cells if cell.kind in CHARACTERISED]
-    return kept, sorted(cell.name for cell in cells if cell.kind not in CHARACTERISED)
+    A cell of another kind is characterised only when it has a timing description."""
+    kept = [cell for cell in cells if cell.kind in CHARACTERISED or cell.description]
+    return kept, sorted(cell.name for cell in cells if cell not in kept)
 
 
 def characterise(names, corner, out, cells_dir="cells", lef_dir="build/lef",
@@ -321,17 +776,27 @@ def characterise(names, corner, out, cells_dir="cells", lef_dir="build/lef",
                                      for name in names])
     if left_out:
         print(f"characterise {corner.name}: not characterised {', '.join(left_out)}")
-    jobs = [job for cell in cells if cell.kind == "logic" for job in jobs_for(cell, corner)]
+    sequential = [cell for cell in cells if cell.description]
+    jobs = [job for cell in sequential for job in sequential_jobs(cell, corner)]
+    jobs += [job for cell in cells if cell.kind == "logic" and not cell.description
+             for job in jobs_for(cell, corner)]
     results = run_jobs(jobs, Path(work) / corner.name, workers)
-    figures = {cell.name: tables(cell, results, corner.vdd)
-               for cell in cells if cell.kind == "logic"}
+    figures = {}
+    for cell in cells:
+        if cell.description:
+            figures[cell.name] = sequential_tables(cell, results, corner.vdd)
+        elif cell.kind == "logic":
+            figures[cell.name] = tables(cell, results, corner.vdd)
     text = liberty.library_text(corner, cells, figures, SLEWS, (LOWER, UPPER, THRESHOLD))
     path = Path(out) / liberty.file_name(corner)
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(text)
     elapsed = time.monotonic() - start
-    print(f"characterise {corner.name}: {len(jobs)} decks on {workers} workers, "
-          f"{elapsed:.0f} s, wrote {path}")
+    counts = ", ".join(f"{cell.name} {deck_count([j for j in jobs if j['cell'] is cell], results)}"
+                       for cell in sequential)
+    print(f"characterise {corner.name}: {deck_count(jobs, results)} decks"
+          f"{f' ({counts})' if counts else ''} on {workers} workers, {elapsed:.0f} s, "
+          f"wrote {path}")
     return path
 
 
@@ -357,7 +822,7 @@ def main(argv=None):
 
 
 ERRORS = (CharacteriseError, spice.SpiceError, wave.WaveformError, logic.FunctionError,
-          netlist.SchematicError)
+          netlist.SchematicError, timing.TimingError)
 
 if __name__ == "__main__":
     try:

@@ -82,7 +82,9 @@ def library_text(corner, cells, figures, slews, thresholds):
 
     templates = {}
     for cell in cells:
-        if cell.name in figures and cell.drive not in templates:
+        if getattr(cell, "description", None) and cell.name in figures:
+            lines += sequential_templates(cell, figures[cell.name])
+        elif cell.name in figures and cell.drive not in templates:
             loads = cell.loads()
             delay, delay_lines = _template("delay", cell.drive, slews, loads)
             power, power_lines = _template("power", cell.drive, slews, loads)
@@ -90,7 +92,10 @@ def library_text(corner, cells, figures, slews, thresholds):
             lines += delay_lines + power_lines
 
     for cell in sorted(cells, key=lambda c: c.name):
-        lines += _cell(cell, figures.get(cell.name), slews, templates.get(cell.drive))
+        if getattr(cell, "description", None):
+            lines += sequential_cell(cell, figures[cell.name])
+        else:
+            lines += _cell(cell, figures.get(cell.name), slews, templates.get(cell.drive))
     lines += ["}", ""]
     return "\n".join(lines)
 
@@ -155,6 +160,142 @@ def _cell(cell, figures, slews, templates):
         lines.append("    }")
     return lines + ["  }"]
 
+
+
+# SEQUENTIAL CELLS
+
+def _names(cell, figures):
+    """Template name, variables and indices of every table of a sequential cell."""
+    found = []
+    for pin in cell.inputs:
+        found.append((f"{cell.name}_power_{pin}", "power_lut_template",
+                      ("input_transition_time",), (cell.description.slews[pin],)))
+    for entry in figures["arcs"]:
+        arc = entry["arc"]
+        indices = (entry["slews"], entry["loads"])
+        found.append((f"{cell.name}_delay_{arc.related}_{arc.output}", "lu_table_template",
+                      ("input_net_transition", "total_output_net_capacitance"), indices))
+        found.append((f"{cell.name}_power_{arc.related}_{arc.output}", "power_lut_template",
+                      ("input_transition_time", "total_output_net_capacitance"), indices))
+    for entry in figures["constraints"]:
+        constraint = entry["constraint"]
+        name = f"{cell.name}_{constraint.type}_{constraint.related}_{constraint.pin}"
+        found.append((name, "lu_table_template",
+                      ("related_pin_transition", "constrained_pin_transition"),
+                      (entry["related_slews"], entry["pin_slews"])))
+    unique = {}
+    for name, group, variables, indices in found:
+        if name in unique and unique[name][2] != indices:
+            raise ValueError(f"template {name} is given two index grids")
+        unique[name] = (group, variables, indices)
+    return unique
+
+
+def sequential_templates(cell, figures):
+    lines = []
+    for name, (group, variables, indices) in _names(cell, figures).items():
+        lines.append(f"  {group} ({name}) {{")
+        lines += [f"    variable_{k} : {v};" for k, v in enumerate(variables, 1)]
+        lines += [f'    index_{k} ("{_list(index)}");' for k, index in enumerate(indices, 1)]
+        lines.append("  }")
+    return lines
+
+
+def _vector(group, template, index, values, indent):
+    pad = " " * indent
+    return [f"{pad}{group} ({template}) {{", f'{pad}  index_1 ("{_list(index)}");',
+            f'{pad}  values ("{_list(values)}");', f"{pad}}}"]
+
+
+def _statetable(table):
+    rows = table["rows"]
+    lines = [f'    statetable ("{" ".join(table["inputs"])}", "{" ".join(table["states"])}") {{']
+    body = [f"{row}, \\" if k < len(rows) - 1 else f'{row}";' for k, row in enumerate(rows)]
+    lines.append(f'      table : "{body[0]}')
+    lines += [f"               {line}" for line in body[1:]]
+    return lines + ["    }"]
+
+
+def sequential_cell(cell, figures):
+    description = cell.description
+    lines = [f"  cell ({cell.name}) {{", f"    area : {_number(cell.area)};",
+             f"    cell_leakage_power : {_number(figures['leakage'] * 1e12)};"]
+    for supply, kind in SUPPLY_TYPES.items():
+        lines += [f"    pg_pin ({supply}) {{", f"      voltage_name : {supply};",
+                  f"      pg_type : {kind};"]
+        if kind == "nwell":
+            lines.append("      physical_connection : device_layer;")
+        lines.append("    }")
+    if description.ff:
+        ff = description.ff
+        lines += [f"    ff ({', '.join(ff['states'])}) {{",
+                  f'      clocked_on : "{ff["clocked_on"]}";',
+                  f'      next_state : "{ff["next_state"]}";', "    }"]
+    if description.statetable:
+        lines += _statetable(description.statetable)
+
+    for pin in cell.inputs:
+        power = figures["pins"][pin]
+        capacitance = power["capacitance"]
+        lines += [f"    pin ({pin}) {{", "      direction : input;"]
+        if pin in description.clocks:
+            lines.append("      clock : true;")
+        lines += ["      related_power_pin : VDDV;", "      related_ground_pin : VSS;",
+                  f"      capacitance : {_number((capacitance['rise'] + capacitance['fall']) / 2)};",
+                  f"      rise_capacitance : {_number(capacitance['rise'])};",
+                  f"      fall_capacitance : {_number(capacitance['fall'])};",
+                  f"      max_transition : {_number(description.slews[pin][-1])};"]
+        for entry in figures["constraints"]:
+            constraint = entry["constraint"]
+            if constraint.pin != pin:
+                continue
+            template = f"{cell.name}_{constraint.type}_{constraint.related}_{pin}"
+            lines += ["      timing () {", f'        related_pin : "{constraint.related}";',
+                      f"        timing_type : {constraint.type};"]
+            for edge in ("rise", "fall"):
+                if edge in entry["tables"]:
+                    lines += _table(f"{edge}_constraint", template, entry["related_slews"],
+                                    entry["pin_slews"], entry["tables"][edge], 8)
+            lines.append("      }")
+        template = f"{cell.name}_power_{pin}"
+        lines.append("      internal_power () {")
+        for edge in ("rise", "fall"):
+            lines += _vector(f"{edge}_power", template, description.slews[pin],
+                             power["energy"][edge], 8)
+        lines += ["      }", "    }"]
+
+    for output in cell.outputs:
+        kind, text = description.functions[output]
+        lines += [f"    pin ({output}) {{", "      direction : output;",
+                  f'      {kind} : "{text}";',
+                  "      related_power_pin : VDDV;", "      related_ground_pin : VSS;",
+                  f"      max_capacitance : {_number(description.loads[output][-1])};"]
+        arcs = [entry for entry in figures["arcs"] if entry["arc"].output == output]
+        for entry in arcs:
+            arc = entry["arc"]
+            template = f"{cell.name}_delay_{arc.related}_{output}"
+            lines += ["      timing () {", f'        related_pin : "{arc.related}";',
+                      f"        timing_sense : {arc.sense};",
+                      f"        timing_type : {arc.type};"]
+            for edge in ("rise", "fall"):
+                if edge in entry["tables"]:
+                    table = entry["tables"][edge]
+                    lines += _table(f"cell_{edge}", template, entry["slews"], entry["loads"],
+                                    table["delay"], 8)
+                    lines += _table(f"{edge}_transition", template, entry["slews"],
+                                    entry["loads"], table["transition"], 8)
+            lines.append("      }")
+        for entry in arcs:
+            arc = entry["arc"]
+            template = f"{cell.name}_power_{arc.related}_{output}"
+            lines += ["      internal_power () {", f'        related_pin : "{arc.related}";']
+            for edge in ("rise", "fall"):
+                if edge in entry["tables"]:
+                    lines += _table(f"{edge}_power", template, entry["slews"], entry["loads"],
+                                    entry["tables"][edge]["energy"], 8)
+            lines.append("      }")
+        lines.append("    }")
+    return lines + ["  }"]
 
 
 # READER
