@@ -1,7 +1,7 @@
 Cells
 =====
 
-The first release has eight cells so far: seven single-height cells on rg_site (an inverter, a buffer, a strong buffer, a tie cell, a tap and two fillers) and the double-height cross-edge flop rg_xedff_1 on rg_site_dh, which is drawn and not yet characterised. Logic runs between VDDV and VSS, and every PMOS body is the NWell on VDD. Only rg_tap_1 ties the wells. The row template and the tap policy are given in the note Row template.
+The first release has eight cells so far: seven single-height cells on rg_site (an inverter, a buffer, a strong buffer, a tie cell, a tap and two fillers) and the double-height cross-edge flop rg_xedff_1 on rg_site_dh. Logic runs between VDDV and VSS, and every PMOS body is the NWell on VDD. Only rg_tap_1 ties the wells. The row template and the tap policy are given in the note Row template.
 
 Ports
 -----
@@ -470,7 +470,7 @@ rg_xedff_1 has 47 transistors: 24 in the flop, 11 in the detector, 8 in the erro
 Open items
 ----------
 
-- The characteriser leaves rg_xedff_1 out, so neither Liberty file has it, and verilog/rg_xedff_1.v is cells/rg_xedff_1.v without delays. The sign-off's logic check passed on the extracted netlist at both corners against that model.
+- signoff cannot simulate the recovery of ER against CW rising, so a second simulation in the unit tests stands in for it (the note Characterisation, section Figures of rg_xedff_1 from a second simulation).
 - Both post-edge rows fail on the extracted netlist at the slow corner at tau = 360 ps (section Testbench).
 - The area is 87.09 um2 against the goal of 65.78 um2 (section Floorplan of rg_xedff_1).
 - The routed block does not place the flop yet.

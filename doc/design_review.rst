@@ -5,7 +5,7 @@ Every change to the architecture gets a fresh review before design work on it st
 
 Rows 1 to 11 are the findings of the first review of the plan (Design review of the architecture). They were shown with pre-layout ngspice decks of stand-in circuits at tt, 1.20 V, 25 C and ss, 1.08 V, 125 C, and every fix is now in the plan (raft-guard architecture).
 
-Rows S1 to S4 are the four cases of the second review (Cases from a second review of the plan). They were found by reading the plan, and nothing has been simulated for them yet.
+Rows S1 to S4 are the four cases of the second review (Cases from a second review of the plan). They were found by reading the plan. Only S4 has been simulated since, by the removal check of rg_xedff_1.
 
 Rows T1 to T6 are the findings of the review of the row template as drawn (the note Row template) and of the design decisions taken with the first six cells. The reviewer had only the requirements, the plan and that change. T1, T2, T3, T5 and T6 were shown with OpenROAD runs of a stand-in LEF that copies the template, T4 by reasoning on an assumed rg_xedff_1 netlist with the stacked-gate pitches measured in the kit's deck. The reviewer also worked the template's rule arithmetic, abutment in both flips, the tap, the start-up of rg_tie_1 as VDDV ramps (simulated at both corners, HI always reached VDDV) and power-down, and found no fault there.
 
@@ -37,17 +37,17 @@ Rows O1 to O5 are the findings of a fresh review of the outer tracks and of rail
      - A Q-to-D path through zero to two inverters has a CLK-to-Q delay of 190 ps (tt) and 293 ps (ss), so D moves inside a post-edge window of 250 to 450 ps. STA sees only setup and hold against CLK, so a block that is clean in timing flags an error on every toggle.
      - high
      - Liberty has a hold check of D against CW falling and Verilog the matching $hold. CW is a clock pin, rg_cwdly_1 has a CLK-to-CW arc, and the block flow repairs hold with CW propagated (raft-guard architecture, section Error-detecting flip-flops).
-     - signoff arcs on rg_xedff_1, pending as plan:cell:rg_xedff_1. Block check plan:block:cw_hold_slack.
+     - signoff arcs on the hold of D against CW falling of rg_xedff_1 at both corners. Block check plan:block:cw_hold_slack.
    * - 3
      - With CLK stopped low after wake, CW stays high, so DYN is never precharged and comes up near 0 V. ER clears ERR only while it is high, so ERR is set again when ER falls. The last SLEEPOUT marks the end of the chain (about 1 ns for 20 headers), not a settled rail (about 20 ns).
      - high
      - ER is released only while CW is low, with a recovery check of ER against CW rising. RET falls only after the slow-corner wake time has passed since the last SLEEPOUT (raft-guard architecture, section Power gating and retention).
-     - wake_clean and wake_clean_q, pending as raft_guard:spec:wake_clean and raft_guard:spec:wake_clean_q. signoff arcs on the recovery check, pending as plan:cell:rg_xedff_1.
+     - wake_clean and wake_clean_q, pending as raft_guard:spec:wake_clean and raft_guard:spec:wake_clean_q. The recovery check of ER against CW rising is in the Liberty of rg_xedff_1, but signoff's arcs check cannot simulate it (tool rows raft_guard:arcs:rg_xedff_1/typ/recovery/CW-ER/fall and its slow twin), so a second simulation in the unit tests stands in.
    * - 4
      - Played through the behaviour model of signoff, the first statetable set ERR on a clean capture with CW high, because it compared D with the old stored value. ER released with DYN low left ERR at 0 where the transistors give 1.
      - high
      - The statetable and the Verilog keep the dynamic node as a state of its own. It is precharged while CW is low and discharged by a D edge with CLK low, or by D differing from the master's held value with CLK high.
-     - signoff logic on rg_xedff_1 and rg_pedff_1 at both corners, pending as plan:cell:rg_xedff_1 and plan:cell:rg_pedff_1.
+     - signoff logic on rg_xedff_1 at both corners, against its statetable and its Verilog. rg_pedff_1 pending as plan:cell:rg_pedff_1.
    * - 5
      - With the header off, the gated PMOS diffusions in the NWell at VDD leak into VDDV. 100 latch pairs behind an 8 um header parked VDDV at 0.70 V (0.65 of VDD) at ss, still there after 1 ms, so gated state survives and a retention test proves nothing.
      - high
@@ -67,7 +67,7 @@ Rows O1 to O5 are the findings of a fresh review of the outer tracks and of rail
      - Parallel copies of a cell in one deck save only the 0.36 s model load, and 64 copies took 26 to 59 s against about 32 s as separate runs. About 600 decks per flop and corner, 3,600 for three flops at two corners, take about 15 minutes on two cores before the combinational cells.
      - medium
      - Each table point is its own deck, spread over every core. Constraint tables are three by three at most, with six bisection steps started from a neighbouring point. Characterisation gets 15 minutes, counted from the number of decks and the measured time of one deck (raft-guard architecture, section Build, test and CI).
-     - Step times printed by every CI run. Pending as plan:budget:characterisation until the flops are characterised.
+     - Step times printed by every CI run, and the deck count and time of rg_xedff_1 in the note Characterisation.
    * - 9
      - pdngen draws straps before placement, so a cell placed under a VDDV Metal2 strap (tap and retention stacks, router jumpers, nets crossing the rail) shorts to VDDV. A VDDV strap group also stops pdngen from inserting any header.
      - high
@@ -101,8 +101,8 @@ Rows O1 to O5 are the findings of a fresh review of the outer tracks and of rail
    * - S4
      - After wake CLK is low, CW is high and DYN may be low. A controller flop releases ER at the first rising CLK edge and ER falls about 250 ps later, while at ss CW falls at least 470 ps after that edge. DYN is still low, so ERR is set again. Liberty has only a recovery check of ER against CW rising, which OpenSTA times against the next CW rise more than half a cycle later, so the block passes timing and wakes with a false error.
      - high
-     - Not fixed yet, because rg_xedff_1 is not built. A removal check of ER against CW falling that includes the DYN precharge time is to be characterised and checked in the block at both corners.
-     - plan:review:er_removal.
+     - The Liberty of rg_xedff_1 carries a removal check of ER against CW falling, taken with DYN discharged in the window, so it includes the precharge. The block is to be timed against it once it places the flop.
+     - signoff arcs on the removal at both corners. Block timing pending as plan:review:er_removal.
    * - T1
      - pdngen with Metal1 followpins drew VDDV Metal4 straps in every configuration that finished, one even with Metal4 limited to VDD. Each strap lands on every VDDV rail through a Metal1 to Metal4 stack whose 1.52 x 0.20 um Metal3 pad lies exactly on the Metal3 VDD rail of the cells, so VDD is shorted to VDDV in every row pair. Configurations that named VSS on Metal4 crashed.
      - high

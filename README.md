@@ -24,9 +24,10 @@ doc/cells.rst.
 | rg_fill_1, rg_fill_2 | filler | 1, 2 |
 | rg_xedff_1 | D flip-flop with a cross-edge error detector (double height) | 24 |
 
-rg_xedff_1 passes the drawn checks, extraction and the logic check, but is not
-characterised yet, is 87.09 um2 against its goal of 65.78 um2, and misses both
-post-edge rows at the slow corner with the testbench's tau (doc/cells.rst). The other
+rg_xedff_1 passes the drawn checks, extraction, the logic check and the sign-off of its
+Liberty arcs, whose recovery check of ER signoff cannot simulate (doc/characterisation.rst).
+It is 87.09 um2 against its goal of 65.78 um2, and misses both post-edge rows at the slow
+corner with the testbench's tau (doc/cells.rst). The other
 flip-flops, the window generator and the header are not built yet. All of these stand
 in signoff/pending.
 
