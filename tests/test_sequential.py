@@ -516,3 +516,32 @@ def test_recovery_of_er_in_a_second_simulation(repo_root, tmp_path, corner_name,
           "short of it")
     assert at_table <= 1.1 * reference
     assert short > 1.01 * reference
+
+
+# REFUSALS
+
+def test_a_related_edge_that_never_comes_fails():
+    times, columns, steps = waveforms([(0.35, 0.1, True)])
+    columns["v_CLK"] = [0.0] * len(times)
+    with pytest.raises(characterise.wave.WaveformError, match="no rising crossing"):
+        characterise.measure_steps(flop(), times, columns, steps, 1.2)
+
+
+def test_specify_needs_a_data_source_and_a_known_check(tmp_path):
+    text = flop_text()
+    source = tmp_path / "rg_dff_1.v"
+    source.write_text("// Flop.\nmodule rg_dff_1 (CLK, D, Q);\nendmodule\n")
+    library = liberty.read(text.replace('      function : "IQ";\n', '      function : "D";\n'))
+    with pytest.raises(verilog.VerilogError, match="no data source"):
+        verilog.generate("rg_dff_1", source, library, "test.lib")
+    library = liberty.read(text.replace("timing_type : hold_rising;", "timing_type : skew_rising;"))
+    with pytest.raises(verilog.VerilogError, match="no specify form"):
+        verilog.generate("rg_dff_1", source, library, "test.lib")
+
+
+def test_a_template_name_keeps_one_grid():
+    cell = flop()
+    figures = characterise.sequential_tables(cell, fake_results(cell), 1.2)
+    figures["arcs"].append({**figures["arcs"][0], "slews": (0.01, 0.2)})
+    with pytest.raises(ValueError, match="two index grids"):
+        liberty.sequential_templates(cell, figures)
