@@ -490,7 +490,7 @@ def recovery_deck(corner, offset):
               f"vcw cw 0 pwl(0 0 2n 0 {2 + ramp:.6g}n {vdd})",
               f"ver er 0 pwl(0 {vdd} {er:.6g}n {vdd} {er + ramp:.6g}n 0)",
               "cq q 0 0.5f", "cerr err 0 6f"]
-    lines += spice.control(["tran 2p 4n",
+    lines += spice.control(["tran 5p 4n",
                             f"meas tran delay trig v(cw) val={vdd / 2} rise=1 "
                             f"targ v(err) val={vdd / 2} rise=1",
                             "print delay"])
