@@ -25,10 +25,11 @@ doc/cells.rst.
 | rg_cwdly_1 | CW = !CLK delayed by tau, the checking window of up to eight error-detecting flops | 9 |
 | rg_xedff_1 | D flip-flop with a cross-edge error detector (double height) | 24 |
 
-rg_xedff_1 passes the drawn checks, extraction, the logic check and its testbench rows at
-both corners with CW from rg_cwdly_1, but is not characterised yet and is 87.09 um2 against
-its goal of 65.78 um2 (doc/cells.rst). The other flip-flops and the header are not built
-yet. All of these stand in signoff/pending.
+rg_xedff_1 passes the drawn checks, extraction, the logic check, the sign-off of its Liberty
+arcs (whose recovery check of ER signoff cannot simulate, doc/characterisation.rst) and its
+testbench rows at both corners with CW from rg_cwdly_1. It is 87.09 um2 against its goal of
+65.78 um2 (doc/cells.rst). The other flip-flops and the header are not built yet. All of
+these stand in signoff/pending.
 
 ## Building and checking
 
