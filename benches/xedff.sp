@@ -1,6 +1,6 @@
 rg_xedff_1 cross-edge error detection, clean cycles and late D edges, CW from rg_cwdly_1
 .param skew=50p           $ flop CLK late against the window's CLK in the clean cycles
-.param slew=1n            $ D at its max_transition, 20 to 80 %
+.param slew=0.6n          $ D at its max_transition, 20 to 80 %
 .param half=1n            $ half clock period
 .param sharp=20p          $ sharp D edge, 0 to 100 %
 .param ramp={slew/0.6}    $ D at its max_transition, 0 to 100 %

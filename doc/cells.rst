@@ -605,9 +605,8 @@ Margins
 With CW from rg_cwdly_1 we ran benches/xedff.sp with one parameter changed, by `signoff sim signoff/raft_guard.toml xedff --corner typ,slow --at ...` on commit c18155b.
 
 - The falling post-edge case is the tightest. It was flagged with the D edge 28 ps after tau/2 and missed at 31 ps at the typical corner, and flagged at 30 ps and missed at 33 ps at the slow corner. The rising case was flagged at every delay we ran, up to 70 ps.
-- The D edge at max_transition. The pre-edge cases were flagged at every 20 to 80 % slew from 300 ps to 1.4 ns at both corners. At 1.5 ns the rising case was flagged at the typical corner and missed at the slow corner, and from 1.6 ns it was missed at both. The falling case was flagged up to 3 ns and missed at 4 ns at the slow corner. We set the max_transition of D to 1.0 ns, which leaves 40 % of slew to the last flagged edge at the slow corner, and the pre-edge rows run D at that slew.
-
-A D ramp this slow spans the rising CLK edge, so part of what flags it is the post-edge mismatch. The limit above is that of the rows as the plan places them, not of the pre-edge overlap alone.
+- The D edge at max_transition. The pre-edge cases were flagged at every 20 to 80 % slew from 300 ps to 1.4 ns at both corners. At 1.5 ns the rising case was flagged at the typical corner and missed at the slow corner, and from 1.6 ns it was missed at both. The falling case was flagged up to 3 ns and missed at 4 ns at the slow corner. A D ramp this slow spans the rising CLK edge, so part of what flags it is the post-edge mismatch.
+- The pre-edge overlap alone. With CLK held low and CW high throughout, so that only the overlap of D with NM or of ND with M can discharge DYN, a rising D edge was flagged at a slew of 820 ps and missed from 850 ps at the typical corner, and both senses were flagged up to 1.0 ns at the slow corner and the falling one up to 1.0 ns at the typical corner (scratch decks on the extracted netlist of commit efe9fb3's layout, 6 fF on ERR). This is the tighter limit, and the characteriser's pre-edge side state of D to ERR meets it at every slew of its table. We set the max_transition of D to 0.6 ns, which leaves 37 % of slew to the last flagged edge, and the pre-edge rows run D at that slew.
 
 The runs below were made with the ideal window, by `signoff sim` with `--at` on commit f63f30b, at the slow corner for post (3.17 to 3.2 ns) and tau (260 to 380 ps), and at the typical corner for slew (350 to 500 ps).
 

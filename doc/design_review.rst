@@ -82,7 +82,7 @@ Rows O1 to O5 are the findings of a fresh review of the outer tracks and of rail
      - With the added delay between ND and the transfer gate, a D slew of 1.6 ns at tt left DYN at 0.55 V and the error was missed (from 2.5 ns at ss). The kit's tables run to 2.5 ns.
      - medium
      - D carries a max_transition at the largest slew detected with margin at both corners, and D-to-ERR is characterised only up to it.
-     - xedff_pre_rise and xedff_pre_fall run D at its max_transition of 1.0 ns, and pass at both corners. The rising case was flagged up to 1.4 ns at both corners and missed from 1.5 ns at ss and 1.6 ns at tt (the note Cells, section Margins). The Liberty of rg_xedff_1 is to carry the same max_transition.
+     - xedff_pre_rise and xedff_pre_fall run D at its max_transition of 0.6 ns, which the Liberty of rg_xedff_1 carries too, and a unit test holds the two equal. With CLK held low, the pre-edge overlap alone flagged a rising edge up to 820 ps at tt and missed it from 850 ps (the note Cells, section Margins).
    * - S1
      - RET and SLEEP must stay valid while VDDV is off, but rg_buf_1 and rg_buf_4 run from VDDV and the library has no always-on buffer. An rg_buf_4 on RET lets RET fall as VDDV collapses, and the slaves are then open to clock glitches at wake. An rg_buf_4 on SLEEP loses its output with VDDV, so the headers turn back on and the domain cannot stay off. DRC, LVS, STA and logic simulation accept both netlists, and the cell benches drive these pins directly.
      - high

@@ -47,11 +47,11 @@ module rg_xedff_1 (CLK, D, CW, ER, Q, ERR);
     (posedge CW => (ERR +: 1'b1)) = (0.335);
     (D => ERR) = (0.375);
     (ER => ERR) = (0.123, 0.081);
-    $hold(negedge CW, negedge D, -0.214);
-    $hold(negedge CW, posedge D, -0.165);
+    $hold(negedge CW, negedge D, -0.208);
+    $hold(negedge CW, posedge D, -0.163);
     $removal(negedge ER, negedge CW, 0.218);
-    $setuphold(posedge CLK, negedge D, 0.222, -0.127);
-    $setuphold(posedge CLK, posedge D, 0.405, -0.243);
+    $setuphold(posedge CLK, negedge D, 0.217, -0.121);
+    $setuphold(posedge CLK, posedge D, 0.399, -0.237);
     $recovery(negedge ER, posedge CW, -0.232);
   endspecify
 endmodule
