@@ -234,8 +234,12 @@ def detected(point):
 
 
 def lost(point):
-    """Q kept the old value (or hung between) and ERR stayed low."""
-    return point.captured < CAPTURED and not point.detected
+    """Q is wrong for the cycle and ERR stayed low.
+
+    An edge before the rising CLK edge belongs to this cycle, so Q must take it; one after
+    the edge belongs to the next, so Q must keep the old value."""
+    wrong = point.captured < CAPTURED if point.arrival < 0 else point.captured >= CAPTURED
+    return wrong and not point.detected
 
 
 def boundaries(points, test):
@@ -306,6 +310,18 @@ def sweep(corner, netlists, extra_load, workers, base, step=GRID_STEP):
                            for sense, points in found.items()}
 
 
+def point_at(corner, netlists, extra_load, sense, arrival, base):
+    """One point of the sweep, run alone after the window deck that places it."""
+    _start_worker(base)
+    release = FIRST_EDGE + HALF_PERIOD / 2
+    guess = Window(HALF_PERIOD, HALF_PERIOD)
+    window, clean = _simulate((corner, netlists, sense, None, release, extra_load, guess))
+    if clean >= 0.1:
+        raise WindowError(f"{corner.name}: ERR reaches {clean:.3g} of VDD with D still")
+    release = FIRST_EDGE + (window.tau_close + HALF_PERIOD + window.tau_open) / 2
+    return _simulate((corner, netlists, sense, arrival, release, extra_load, window))
+
+
 # REPORT
 
 def _ps(pairs):
@@ -323,7 +339,7 @@ def summary(corner, window, clean, points):
         lines.append(f"  D {sense}: flagged {_ps(stretches(points[sense], detected))} ps; "
                      f"narrowest overlap flagged {caught.overlap * 1e3:.0f} ps at "
                      f"{caught.arrival * 1e3:.0f} ps; missed inside the window "
-                     f"{_ps(missed_inside(points[sense], window))} ps; Q lost with no flag "
+                     f"{_ps(missed_inside(points[sense], window))} ps; Q wrong with no flag "
                      f"{_ps(stretches(points[sense], lost))} ps")
     return "\n".join(lines)
 

@@ -136,10 +136,16 @@ def test_boundaries_need_two_points():
         window.boundaries([point(0.0, 1.0)], window.detected)
 
 
-def test_lost_needs_a_lost_value_and_no_flag():
-    assert window.lost(point(0.0, 0.0, captured=window.CAPTURED - 1e-4))
-    assert not window.lost(point(0.0, 0.0, captured=window.CAPTURED))
-    assert not window.lost(point(0.0, 1.0, captured=0.0))
+def test_lost_needs_a_wrong_value_and_no_flag():
+    assert window.lost(point(-0.1, 0.0, captured=window.CAPTURED - 1e-4))
+    assert not window.lost(point(-0.1, 0.0, captured=window.CAPTURED))
+    assert not window.lost(point(-0.1, 1.0, captured=0.0))
+
+
+def test_an_edge_after_the_clock_must_leave_q():
+    assert window.lost(point(0.0, 0.0, captured=window.CAPTURED))
+    assert not window.lost(point(0.0, 0.0, captured=window.CAPTURED - 1e-4))
+    assert not window.lost(point(0.2, 1.0, captured=1.0))
     points = [point(-0.47, 0.0, 1.0), point(-0.46, 0.0, 0.0), point(-0.45, 0.0, 0.3),
               point(-0.44, 1.0, 0.0)]
     assert window.stretches(points, window.lost) == [(-0.46, -0.45)]
@@ -168,8 +174,8 @@ def test_missed_inside_holds_the_window_edges():
 def test_summary_names_every_stretch():
     frame = Window(0.5, 0.6)
     points = [point(-0.6, 0.0), point(-0.55, 0.0, captured=0.0), point(-0.5, 1.0),
-              point(0.5, 1.0), point(0.55, 0.0), point(0.6, 0.0)]
+              point(0.5, 1.0), point(0.55, 0.0, captured=0.0), point(0.6, 0.0, captured=0.0)]
     text = window.summary(TYP, frame, 0.001, {"rise": points, "fall": points})
     assert "flagged -500 to 500 ps" in text
     assert "missed inside the window 550 to 600 ps" in text
-    assert "Q lost with no flag -550 ps" in text
+    assert "Q wrong with no flag -550 ps" in text
