@@ -84,3 +84,96 @@ def test_window_that_never_closes_prints_no_tau(tmp_path):
     values, output = printed(deck, tmp_path)
     assert "tau_margin_ps" not in values
     assert re.search(r"error|failed", output, re.I)
+
+
+# POWER BENCH
+
+XEDFF_NODES = ["nd", "ndb", "ndd", "nm", "m", "s", "sb", "dyn", "dynb", "y"]
+DFRBP_NODES = ["db", "net1", "net2", "net4", "net5", "net6"]
+
+
+def power_stand_in(tau_open, tau_close, window=True, pin_leak=False):
+    """power.sp around stand-in cells that are capacitors and ideal switches.
+
+    Every rg_xedff_1 CW pin is 3 fF, with 1.2 GOhm to VSS if pin_leak is set, sg13g2_dfrbp_1
+    leaks 1 nW and the CLK pin of the window generator is 5 fF. Its CW is switched between VDDV and VSS through 1 kOhm, low from
+    tau_close after each rising CLK edge to tau_open after the falling one, or held high without
+    a window."""
+    text = (BENCHES / "power.sp").read_text()
+    edge = 20e-12
+    control = (f"VLOW low VSS PULSE(0 1 {{half+{tau_close}-{edge / 2}}} {edge} {edge} "
+               f"{{half-{tau_close}+{tau_open}-{edge}}} {{2*half}})" if window else "VLOW low VSS 0")
+    return "\n".join([
+        "power with stand-in cells",
+        f".param vdd={VDD}",
+        ".subckt rg_xedff_1 CLK D CW ER Q ERR VDD VDDV VSS",
+        "CCLK CLK VSS 2f",
+        "CD D VSS 2f",
+        "CCW CW VSS 3f",
+        "RCW CW VSS 1.2g" if pin_leak else "",
+        "RQ D Q 1k",
+        "RERR ERR VSS 1k",
+        *(f"R{node} {node} VSS 1meg" for node in XEDFF_NODES),
+        ".ends rg_xedff_1",
+        ".subckt sg13g2_dfrbp_1 Q Q_N CLK D RESET_B VDD VSS",
+        "CCLK CLK VSS 3f",
+        "CD D VSS 1f",
+        "RQ D Q 1k",
+        "RQN Q_N VSS 1k",
+        "RLEAK VDD VSS 1.44g",
+        *(f"R{node} {node} VSS 1meg" for node in DFRBP_NODES),
+        ".ends sg13g2_dfrbp_1",
+        ".subckt rg_cwdly_1 CLK CW VDD VDDV VSS",
+        "CCLK CLK VSS 5f",
+        control,
+        "EHIGH high VSS low VSS -1",
+        "SUP VDDV CW high VSS pull_up",
+        "SDOWN CW VSS low VSS pull_down",
+        "RD1 d1 VSS 1meg",
+        "RD2 d2 VSS 1meg",
+        ".ends rg_cwdly_1",
+        ".model pull_up sw vt=-0.5 ron=1k roff=1e12",
+        ".model pull_down sw vt=0.5 ron=1k roff=1e12",
+        text.split("\n", 1)[1]])
+
+
+@pytest.mark.parametrize("tau_open, tau_close", [(300e-12, 700e-12), (700e-12, 300e-12)])
+def test_power_window_share_and_cw_pin(tmp_path, tau_open, tau_close):
+    values, output = printed(power_stand_in(tau_open, tau_close), tmp_path)
+    energy = VDD ** 2 * 1e15
+
+    # eight 3 fF CW pins and 20 fF of wire from the supply, and the 5 fF CLK pin
+    assert values["supply_cwdly_fj"][0] == pytest.approx(44e-15 * energy, rel=0.01)
+    assert values["clk_cwdly_fj"][0] == pytest.approx(5e-15 * energy, rel=0.01)
+    assert values["cwdly_share_fj"][0] == pytest.approx(49e-15 * energy / 8, rel=0.01)
+    assert values["total_with_cwdly_xedff_fj"][0] == pytest.approx(
+        values["total_xedff_fj"][0] + values["cwdly_share_fj"][0], rel=1e-4)
+    assert values["cw_xedff_fj"][0] == pytest.approx(3e-15 * energy, rel=0.01)
+
+    # the switch and its 44 ps RC move each CW edge by about 30 ps
+    assert values["tau_open_ps"][0] == pytest.approx(tau_open * 1e12 + 30, abs=20)
+    assert values["tau_close_ps"][0] == pytest.approx(tau_close * 1e12 + 30, abs=20)
+
+
+@pytest.mark.parametrize("tau_close, held", [(1.30e-9, True), (1.36e-9, False)])
+def test_power_state_needs_cw_low_at_each_d_edge(tmp_path, tau_close, held):
+    # D edges start 1.433 ns after CLK rises, where CW has fallen to 0.05 and 0.18 of VDD
+    values, output = printed(power_stand_in(500e-12, tau_close), tmp_path)
+    window_states = values["state"][-2:]
+    assert all(state > 0.9 for state in window_states) == held
+
+
+def test_power_window_that_never_opens_prints_no_cw_figure(tmp_path):
+    values, output = printed(power_stand_in(500e-12, 500e-12, window=False), tmp_path)
+    assert "cw_xedff_fj" not in values
+    assert "tau_open_ps" not in values
+    assert re.search(r"error|failed", output, re.I)
+
+
+def test_power_window_leakage_leaves_out_the_cw_pins(tmp_path):
+    values, output = printed(power_stand_in(500e-12, 500e-12, pin_leak=True), tmp_path)
+
+    # 1 nA into each CW pin at 1.2 V belongs to the flop, not to the generator
+    assert values["leak_clk_low_q0_xedff_nw"][0] == pytest.approx(1.2, rel=0.01)
+    assert values["leak_clk_low_q0_ratio"][0] == pytest.approx(1.2, rel=0.01)
+    assert values["leak_clk_low_cwdly_share_nw"][0] == pytest.approx(0, abs=0.01)
