@@ -4,7 +4,7 @@ Results
 Power beside sg13g2_dfrbp_1
 ---------------------------
 
-We compare rg_xedff_1 with the kit's sg13g2_dfrbp_1 in one testbench, benches/power.sp, which runs both flops as extracted under the same stimulus. The bench instantiates sg13g2_dfrbp_1 by name, and signoff supplies the netlist that `signoff extract` writes for it, the same netlist as build/extracted/sg13g2_dfrbp_1.spice from `make extract`. Every figure is a recorded row of signoff/raft_guard.toml (stretch rows with no limit), so the sign-off report and its spec/values.csv carry it at both corners.
+We compare rg_xedff_1 with the kit's sg13g2_dfrbp_1 in one testbench, benches/power.sp, which runs both flops as extracted under the same stimulus. CW of rg_xedff_1 comes from an extracted rg_cwdly_1 at its rated load, and the window generator's own energy is shared among the eight flops it serves. The bench instantiates sg13g2_dfrbp_1 by name, and signoff supplies the netlist that `signoff extract` writes for it, the same netlist as build/extracted/sg13g2_dfrbp_1.spice from `make extract`. Every figure is a recorded row of signoff/raft_guard.toml (stretch rows with no limit), so the sign-off report and its spec/values.csv carry it at both corners.
 
 The stimulus is the same for both flops.
 
@@ -16,28 +16,34 @@ The stimulus is the same for both flops.
      - Value
    * - Clock
      - 200 MHz (5 ns period), 50 % duty cycle
-   * - Edges of CLK, CW and D
+   * - Edges of CLK and D
      - 80 ps from 20 to 80 % (a 133 ps linear ramp)
    * - Load
      - 4 fF on Q, and on ERR of rg_xedff_1. Q_N of sg13g2_dfrbp_1 is open
    * - CW of rg_xedff_1
-     - ideal !CLK delayed by tau, 360 ps at typ and 600 ps at slow
+     - rg_cwdly_1 driven by CLK and loaded by its rated load: the three rg_xedff_1 under test, five held rg_xedff_1 with D low and 20 fF. Its edges are its own (92 ps rising and 81 ps falling from 20 to 80 % at typ, in a scratch copy of the deck)
    * - ER of rg_xedff_1, RESET_B of sg13g2_dfrbp_1
      - ER high until the middle of the first CW low phase, then low. RESET_B high
    * - D toggling
-     - D moves once a cycle, in the middle of the part of the CLK high phase where CW is low, as in the clean cycles of the xedff testbench
+     - D moves once a cycle, 1.5 ns after the rising CLK edge at both corners
 
-Three instances of each flop hold D low, hold D high and toggle D. Each instance is fed through zero-volt sources of its own, so its supply and input currents are measured apart. The figures are defined as follows.
+Three instances of each flop hold D low, hold D high and toggle D. Each instance, and rg_cwdly_1, is fed through zero-volt sources of its own, so its supply and input currents are measured apart.
 
-- Leakage is an operating point with D at the stored value and ER low, once with CLK low and CW high and once with CLK high and CW low (CW as it stands in normal use at each CLK level). It is the sum of V times I over every source of the instance, the driven inputs included. Nodesets on the storage nodes pick the stored state. A transient is not used, because the stack nodes settle over microseconds: in a scratch copy of the deck with a 400 ns hold, the leakage 5 ns after a CLK edge read up to ten times the operating point and still stood above it between 200 and 400 ns.
+The D edge must fall in the part of the CLK high phase where CW is low, as in the clean cycles of the xedff testbench. In this bench CW falls 453 ps (typ) and 708 ps (slow) after CLK rises, so a D edge at 1.5 ns lies near the middle of that part at both corners, about 0.7 ns after CW has fallen at slow and 0.9 ns before CLK falls. The deck does not move the edge with tau. Instead power_state checks that CW is below 0.1 of VDD as each D edge of the energy window starts, so a window that grew into the D edge would fail the row.
+
+The figures are defined as follows.
+
+- Leakage is an operating point with D at the stored value and ER low, once with CLK low and once with CLK high, where rg_cwdly_1 holds CW high and low. It is the sum of V times I over every source of the instance, the driven inputs included. Nodesets on the storage nodes pick the stored state, and those of rg_cwdly_1 follow the CLK level. A transient is not used, because the stack nodes settle over microseconds: in a scratch copy of the deck with a 400 ns hold, the leakage 5 ns after a CLK edge read up to ten times the operating point and still stood above it between 200 and 400 ns.
 - Supply energy is the energy from VDD and VDDV (VDD alone for sg13g2_dfrbp_1) over two whole periods after two captured cycles, divided by two. It includes charging the Q load.
-- Input energy is VDD times the charge that the pin takes from the start of its rising edge to the start of its falling edge, which is what a CMOS driver draws from its own supply. CLK and CW are averaged over two periods, and D, which rises once in two cycles, is halved. CW is shown on its own, because in a block it comes from a shared rg_cwdly_1 whose share is added later.
-- The total is the supply energy with D toggling plus the CLK and D input energy, without CW.
+- Input energy is VDD times the charge that the pin takes from the start of its rising edge to the start of its falling edge, which is what a CMOS driver draws from its own supply. CLK and CW are averaged over two periods, and D, which rises once in two cycles, is halved. CW has no ideal edge to start from, so its charge is taken from halfway between each CLK edge and the CW edge that follows it, where CW has settled, with tau_open and tau_close measured in the same run.
+- The share of rg_cwdly_1 is its energy from VDD and VDDV plus its CLK input energy, per cycle as above, divided by the eight flops it serves. Its supply energy charges the whole CW net, so the CW input energy of each flop is part of the share and is not added again.
+- The leakage share of rg_cwdly_1 is its V times I over its supplies and CLK, less the power it passes into the CW pins, divided by eight. The flops' own leakage already counts that power, which at typ with CW high is about 40 pA of gate current per CW pin.
+- The total is the supply energy with D toggling plus the CLK and D input energy. The total with the share adds the share of rg_cwdly_1.
 
 Figures
 ~~~~~~~
 
-The figures were printed by `signoff run signoff/raft_guard.toml --only spec` on commit 381c162 and read from build/signoff/raft_guard/spec/values.csv. Energies are per clock cycle. The ratio is rg_xedff_1 over sg13g2_dfrbp_1.
+The figures were printed by `signoff run signoff/raft_guard.toml --only spec -v -j 3` on commit f563286 and read from build/signoff/raft_guard/spec/values.csv. Energies are per clock cycle. The ratio is rg_xedff_1 over sg13g2_dfrbp_1.
 
 .. list-table::
    :header-rows: 1
@@ -114,10 +120,10 @@ The figures were printed by `signoff run signoff/raft_guard.toml --only spec` on
      - 1.17
      - 2.22
    * - Input energy through CW (fJ)
-     - 4.65
+     - 4.69
      -
      -
-     - 3.66
+     - 3.65
      -
      -
    * - Total, D toggling (fJ)
@@ -127,15 +133,70 @@ The figures were printed by `signoff run signoff/raft_guard.toml --only spec` on
      - 64.0
      - 51.4
      - 1.24
+   * - Share of rg_cwdly_1 (fJ)
+     - 14.1
+     -
+     -
+     - 11.2
+     -
+     -
+   * - Total with the share, D toggling (fJ)
+     - 92.9
+     - 63.6
+     - 1.46
+     - 75.1
+     - 51.4
+     - 1.46
 
-With D held, both flops spend their energy on the two internal clock nets, and rg_xedff_1 draws 8 % more. With D toggling it draws about 25 % more from the supplies. A D edge in rg_xedff_1 also moves ND and the two delay inverters (NDB, NDD), and its master nets carry the long wires listed in the note Cells, section Testbench, which we take to be most of the difference. The split by net was not measured. The D pin costs 2.2 times the kit's, since D drives the detector branch XN15 besides the input inverter and couples to DYN and DYNB. The CLK pin costs 0.75 times the kit's, whose clock inverter is wider. Adding the CW pin to the total gives 83.4 fJ at typ and 67.7 fJ at slow, 1.31 and 1.32 times sg13g2_dfrbp_1, before any share of rg_cwdly_1. The leakage of the two flops is within 33 % of each other in every state at both corners. Note that sg13g2_dfrbp_1 carries an asynchronous reset and a Q_N output, which rg_xedff_1 has not.
+The window generator's own figures are given for the whole cell and for the share of one flop.
 
-For orientation only, Efficient In Situ Error Detection Enabling Diverse Path Coverage (section III, Flexible Cross-Edge Checking) reports 13 % more static power and 25 % more total power than a conventional flip-flop at a switching activity of 1, on another node and against a flop without reset.
+.. list-table::
+   :header-rows: 1
+   :widths: 52 16 16 16
+
+   * - Figure of rg_cwdly_1
+     - typ
+     - slow
+     - Row
+   * - tau_open, CLK falling to CW rising (ps)
+     - 458.1
+     - 702.7
+     - power_tau_open
+   * - tau_close, CLK rising to CW falling (ps)
+     - 453.4
+     - 708.3
+     - power_tau_close
+   * - Supply energy, whole cell (fJ)
+     - 106.3
+     - 84.3
+     - power_supply_cwdly
+   * - Input energy through CLK, whole cell (fJ)
+     - 6.32
+     - 4.93
+     - power_clk_cwdly
+   * - Share per flop (fJ)
+     - 14.07
+     - 11.16
+     - power_cwdly_share
+   * - Leakage share per flop, CLK low (nW)
+     - 0.035
+     - 0.091
+     - power_leak_clk_low_cwdly_share
+   * - Leakage share per flop, CLK high (nW)
+     - 0.039
+     - 0.173
+     - power_leak_clk_high_cwdly_share
+
+tau is 25 to 35 ps longer here than in the cwdly testbench at the same load (the note Cells, section tau of rg_cwdly_1), which we take to come from the slower CLK edges, 133 ps here against 40 ps there from 0 to 100 %.
+
+With D held, both flops spend their energy on the two internal clock nets, and rg_xedff_1 draws 8 % more. With D toggling it draws about 25 % more from the supplies. A D edge in rg_xedff_1 also moves ND and the two delay inverters (NDB, NDD), and its master nets carry the long wires listed in the note Cells, section Testbench, which we take to be most of the difference. The split by net was not measured. The D pin costs 2.2 times the kit's, since D drives the detector branch XN15 besides the input inverter and couples to DYN and DYNB. The CLK pin costs 0.75 times the kit's, whose clock inverter is wider. The window generator adds 14.1 fJ per flop at typ and 11.2 fJ at slow, which brings rg_xedff_1 to 1.46 times sg13g2_dfrbp_1 at both corners, against 1.24 without it. Of the 106 fJ that rg_cwdly_1 draws from its supplies at typ, the eight CW pins take 38 fJ (eight times the CW input energy) and the 20 fF of wire about 29 fJ (20 fF times VDD squared). The rest goes to D1, D2 and the output drains of the cell (section Hand calculation). The leakage of the two flops is within 33 % of each other in every state at both corners, and the leakage share of rg_cwdly_1 adds 3.5 to 7.6 % to that of rg_xedff_1. Note that sg13g2_dfrbp_1 carries an asynchronous reset and a Q_N output, which rg_xedff_1 has not.
+
+For orientation only, Efficient In Situ Error Detection Enabling Diverse Path Coverage (section III, Flexible Cross-Edge Checking) reports 13 % more static power and 25 % more total power than a conventional flip-flop at a switching activity of 1, on another node and against a flop without reset. Our 24 % without the window generator is close to that, and 46 % with it.
 
 Against the plan
 ~~~~~~~~~~~~~~~~
 
-Area is the first figure of merit and power the second. rg_xedff_1 is 87.09 um2, 1.66 times sg13g2_dfrbp_1, against the binding goal of 1.25 (65.78 um2), and that goal stands in signoff/pending (the note Cells, section Floorplan of rg_xedff_1). The plan sets no bound on power, so the figures above are recorded and none is pending against a limit. Two items of the comparison stay open in signoff/pending: CW comes from an ideal source until rg_cwdly_1 is built, and rg_pedff_1 and rg_rdff_1 are not in the bench because they are not built.
+Area is the first figure of merit and power the second. rg_xedff_1 is 87.09 um2, 1.66 times sg13g2_dfrbp_1, against the binding goal of 1.25 (65.78 um2), and that goal stands in signoff/pending (the note Cells, section Floorplan of rg_xedff_1). The plan sets no bound on power, so the figures above are recorded and none is pending against a limit. One item of the comparison stays open in signoff/pending: rg_pedff_1 and rg_rdff_1 are not in the bench because they are not built.
 
 rg_xedff_1 has 47 transistors in cells/rg_xedff_1.spice (24 in the flop, 11 in the detector, 8 in the error latch and 4 in the delay). The cross-edge flop of Efficient In Situ Error Detection Enabling Diverse Path Coverage is claimed at 31 transistors in its Table II, on another node.
 
@@ -220,10 +281,90 @@ The same rules give the input figures, with the pin's gates and wiring alone.
      - 1.00
    * - rg_xedff_1 CW (3.63 fF)
      - 5.23
-     - 4.65
-     - 1.12
+     - 4.69
+     - 1.11
 
-Every hand figure lies within 21 % of the bench, so a factor of two would stand out. The supply figures read high because the junctions are taken at zero bias and every gate at the inverter value, although a transmission-gate device whose channel ends sit at the rail that holds it off presents little more than its overlap. A bench that counted the falling edge of a pin instead of the rising one would give a figure near zero or negative.
+The bench figures are those of the run on commit f563286. Only the CW row differs from the run on commit 381c162, where CW came from an ideal source and read 4.65 fJ. Every hand figure lies within 21 % of the bench, so a factor of two would stand out. The supply figures read high because the junctions are taken at zero bias and every gate at the inverter value, although a transmission-gate device whose channel ends sit at the rail that holds it off presents little more than its overlap. A bench that counted the falling edge of a pin instead of the rising one would give a figure near zero or negative.
+
+The share of rg_cwdly_1 is checked the same way. CLK, D1, D2 and CW each swing rail to rail once a cycle, so the generator draws about their capacitance times VDD squared from its supplies and from its CLK driver. The parts below were summed by the same scratch script from the netlists that `make layouts extract` wrote on commit ac03a2d, whose cells are those of f563286, with the rules above and these additions.
+
+- Every coupling between two of CLK, D1, D2 and CW counts twice, half on each net in the table. Their edges come at separate times, so the coupling is charged from one driver or the other in each half period, whichever way the two nets move.
+- The CW net carries the eight CW pins of rg_xedff_1 at 3.63 fF each (1.90 um of gate and 0.81 fF of wiring in the extracted flop) and the 20 fF of rated wire.
+- The inner nodes of the stacks (N1A, N1B, P1A, P1B, N2A, N2B, P2A and P2B) are left out, because they hold their level apart from charge sharing. The crowbar current of the second stage, whose input D1 moves slowly, is not counted either.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 36 16 16 16 16
+
+   * - Part (fF)
+     - CLK
+     - D1
+     - D2
+     - CW
+   * - Gates (um of width)
+     - 4.54 (3.06)
+     - 10.19 (6.87)
+     - 7.77 (5.24)
+     -
+   * - Drain junctions
+     -
+     - 0.41
+     - 0.89
+     - 1.48
+   * - Overlap of the driving stage, twice
+     -
+     - 0.61
+     - 1.38
+     - 3.13
+   * - Wiring in rg_cwdly_1
+     - 0.86
+     - 1.55
+     - 1.12
+     - 0.58
+   * - Eight CW pins of rg_xedff_1
+     -
+     -
+     -
+     - 29.03
+   * - Rated wire
+     -
+     -
+     -
+     - 20.00
+   * - Sum
+     - 5.40
+     - 12.76
+     - 11.16
+     - 54.23
+
+The CLK column is drawn through the CLK pin and the other three from the supplies, 83.54 fF in all.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure of rg_cwdly_1
+     - Hand (fJ)
+     - Bench (fJ)
+     - Hand over bench
+   * - Supply energy at typ (78.15 fF)
+     - 112.5
+     - 106.3
+     - 1.06
+   * - CLK input energy at typ (5.40 fF)
+     - 7.77
+     - 6.32
+     - 1.23
+   * - Share per flop at typ (83.54 fF over 8)
+     - 15.04
+     - 14.07
+     - 1.07
+   * - Share per flop at slow (83.54 fF over 8)
+     - 12.18
+     - 11.16
+     - 1.09
+
+The share lies 7 % (typ) and 9 % (slow) under the hand figure, and the CLK pin 23 % under it, because the inner gates of the first-stage stacks present less than the inverter value. A bench that divided by one flop instead of eight, or left out the 49 fF of CW load, would be off by a factor of more than two.
 
 Second checks
 ~~~~~~~~~~~~~
@@ -233,11 +374,11 @@ The figures of sg13g2_dfrbp_1 were also compared with the kit's own Liberty file
 - The kit's leakage in the four states with RESET_B high is 517.6, 630.5, 522.0 and 649.1 pW at typ (CLK low Q 0, CLK low Q 1, CLK high Q 0, CLK high Q 1), and the bench gives 0.89 to 0.90 of each. At slow the kit gives 2393, 2938, 2298 and 3038 pW, and the bench 0.985 to 0.986 of each.
 - The kit's CLK internal energy with D and Q low, rise plus fall at its 0.0966 ns slew point, is 20.8 fJ at typ and 16.7 fJ at slow. The bench gives a supply energy with D low of 21.4 and 17.4 fJ, 1.03 and 1.04 times the kit's.
 
-The transient is held to a 5 ps step. Against a scratch run of the deck at typ with a 2 ps step and reltol 1e-5, the supply, CLK, D and CW figures agree within 0.1 %, and a 20 ps step read the D low supply energy of sg13g2_dfrbp_1 3 % low.
+The transient is held to a 5 ps step. Against a scratch run of the deck of commit f563286 at typ with a 2 ps step and reltol 1e-5, every figure agrees within 0.1 %, and the figures of rg_cwdly_1 within 0.01 %. On the deck of commit 381c162 a 20 ps step read the D low supply energy of sg13g2_dfrbp_1 3 % low.
 
-Two bound rows of our own keep the bench honest: power_state (every stored Q and DYN within 0.1 of VDD of its intended level, in the operating points and the energy window) and power_clean_err (ERR of every rg_xedff_1 at most 0.1 of VDD). Both passed at both corners in the run above, with ERR at most 0.0058 of VDD.
+Two bound rows of our own keep the bench honest: power_state (every stored Q and DYN within 0.1 of VDD of its intended level in the operating points and the energy window, CW at its level in each operating point, and CW low as each D edge starts) and power_clean_err (ERR of every rg_xedff_1 at most 0.1 of VDD). Both passed at both corners in the run above, with every state at least 0.99999 and ERR at most 0.0058 of VDD.
 
 Run time
 ~~~~~~~~
 
-The bench is one deck for each corner on one thread. `signoff sim signoff/raft_guard.toml power --corner slow` took 35 s on commit 381c162, and the spec check of the whole configuration took 35 s with both corners run side by side.
+The bench is one deck for each corner on one thread. In the spec run above the deck took 86 s at typ and 89 s at slow, against 35 s at slow on commit 381c162 before rg_cwdly_1 and the five held flops were added. The spec check of the whole configuration, with the xedff, cwdly and cwdly_light benches beside it, took 144 s on three cores.
