@@ -280,16 +280,11 @@ def narrowest_caught(points):
 
 
 def sweep(corner, netlists, extra_load, workers, base, step=GRID_STEP):
-    """Window, clean-cycle ERR and every point of both senses, with refined edges."""
-    guess = Window(HALF_PERIOD, HALF_PERIOD)
-    release = FIRST_EDGE + HALF_PERIOD / 2
+    """Window and every point of both senses, with refined edges."""
     with ProcessPoolExecutor(max_workers=workers, initializer=_start_worker,
                              initargs=(str(base),)) as pool:
-        window, clean = pool.submit(
-            _simulate, (corner, netlists, "rise", None, release, extra_load, guess)).result()
-        if clean >= 0.1:
-            raise WindowError(f"{corner.name}: ERR reaches {clean:.3g} of VDD with D still")
-        release = FIRST_EDGE + (window.tau_close + HALF_PERIOD + window.tau_open) / 2
+        window, release = pool.submit(placed_window, corner, netlists, extra_load,
+                                      str(base)).result()
         found = {}
         arrivals = grid(window, step)
         jobs = [(corner, netlists, sense, arrival, release, extra_load, window)
@@ -306,41 +301,47 @@ def sweep(corner, netlists, extra_load, workers, base, step=GRID_STEP):
                     for sense, arrival in sorted(middles)]
             for job, point in zip(jobs, pool.map(_simulate, jobs)):
                 found[job[2]].append(point)
-    return window, clean, {sense: sorted(points, key=lambda p: p.arrival)
-                           for sense, points in found.items()}
+    return window, {sense: sorted(points, key=lambda p: p.arrival)
+                    for sense, points in found.items()}
 
 
-def point_at(corner, netlists, extra_load, sense, arrival, base):
-    """One point of the sweep, run alone after the window deck that places it."""
+def placed_window(corner, netlists, extra_load, base):
+    """The window measured with D still, and the time ER is released against it."""
     _start_worker(base)
     release = FIRST_EDGE + HALF_PERIOD / 2
     guess = Window(HALF_PERIOD, HALF_PERIOD)
-    window, clean = _simulate((corner, netlists, sense, None, release, extra_load, guess))
+    window, clean = _simulate((corner, netlists, "rise", None, release, extra_load, guess))
     if clean >= 0.1:
         raise WindowError(f"{corner.name}: ERR reaches {clean:.3g} of VDD with D still")
-    release = FIRST_EDGE + (window.tau_close + HALF_PERIOD + window.tau_open) / 2
+    return window, FIRST_EDGE + (window.tau_close + HALF_PERIOD + window.tau_open) / 2
+
+
+def point_at(corner, netlists, extra_load, sense, arrival, base, placed):
+    """One point of the sweep, run alone in a window that placed_window measured."""
+    _start_worker(base)
+    window, release = placed
     return _simulate((corner, netlists, sense, arrival, release, extra_load, window))
 
 
 # REPORT
 
 def _ps(pairs):
-    return ", ".join(f"{a * 1e3:.0f} to {b * 1e3:.0f}" if a != b else f"{a * 1e3:.0f}"
-                     for a, b in pairs) or "none"
+    text = ", ".join(f"{a * 1e3:.0f} to {b * 1e3:.0f}" if a != b else f"{a * 1e3:.0f}"
+                     for a, b in pairs)
+    return f"{text} ps" if text else "none"
 
 
-def summary(corner, window, clean, points):
+def summary(corner, window, points):
     lines = [f"{corner.name}: tau_open {window.tau_open * 1e3:.0f} ps, tau_close "
              f"{window.tau_close * 1e3:.0f} ps, window {window.opens * 1e3:.0f} to "
-             f"{window.closes * 1e3:.0f} ps from the rising CLK edge, clean cycle ERR "
-             f"{clean:.3g} of VDD"]
+             f"{window.closes * 1e3:.0f} ps from the rising CLK edge"]
     for sense in SENSES:
         caught = narrowest_caught(points[sense])
-        lines.append(f"  D {sense}: flagged {_ps(stretches(points[sense], detected))} ps; "
+        lines.append(f"  D {sense}: flagged {_ps(stretches(points[sense], detected))}; "
                      f"narrowest overlap flagged {caught.overlap * 1e3:.0f} ps at "
                      f"{caught.arrival * 1e3:.0f} ps; missed inside the window "
-                     f"{_ps(missed_inside(points[sense], window))} ps; Q wrong with no flag "
-                     f"{_ps(stretches(points[sense], lost))} ps")
+                     f"{_ps(missed_inside(points[sense], window))}; Q wrong with no flag "
+                     f"{_ps(stretches(points[sense], lost))}")
     return "\n".join(lines)
 
 
@@ -378,10 +379,10 @@ def main(argv=None):
         corner = spice.corner_named(name, args.limits)
         library = Path(args.lib_dir) / liberty.file_name(corner)
         load = rated_extra_load(cw_capacitance(library))
-        window, clean, points = sweep(corner, netlists, load, workers,
-                                      Path(args.out) / corner.name, args.step)
+        window, points = sweep(corner, netlists, load, workers, Path(args.out) / corner.name,
+                               args.step)
         write_points(Path(args.out) / f"{corner.name}.csv", corner, points)
-        print(summary(corner, window, clean, points))
+        print(summary(corner, window, points))
         count = 1 + sum(len(found) for found in points.values())
         print(f"window {corner.name}: {count} decks on {workers} workers, "
               f"{time.monotonic() - start:.0f} s")

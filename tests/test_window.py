@@ -1,6 +1,8 @@
+import tomllib
+
 import pytest
 
-from raft_guard import spice, window
+from raft_guard import liberty, spice, window
 from raft_guard import waveform as wave
 from raft_guard.window import Point, Window, WindowError
 
@@ -175,7 +177,54 @@ def test_summary_names_every_stretch():
     frame = Window(0.5, 0.6)
     points = [point(-0.6, 0.0), point(-0.55, 0.0, captured=0.0), point(-0.5, 1.0),
               point(0.5, 1.0), point(0.55, 0.0, captured=0.0), point(0.6, 0.0, captured=0.0)]
-    text = window.summary(TYP, frame, 0.001, {"rise": points, "fall": points})
+    text = window.summary(TYP, frame, {"rise": points, "fall": points})
     assert "flagged -500 to 500 ps" in text
     assert "missed inside the window 550 to 600 ps" in text
     assert "Q wrong with no flag -550 ps" in text
+
+
+# LISTED MISSES
+# These simulate the extracted cells that make views builds, with the rated CW load.
+
+def _cases(kind):
+    with (CASES / "misses.toml").open("rb") as handle:
+        return tomllib.load(handle)[kind]
+
+
+def _case_id(case):
+    return f"{case['corner']}-{case['sense']}-{case['arrival_ns']}"
+
+
+_PLACED = {}
+
+
+@pytest.fixture
+def flagged_at(repo_root, tmp_path):
+    netlists = [repo_root / "build" / "extracted" / f"{name}.spice"
+                for name in (window.FLOP, window.GENERATOR)]
+    missing = [str(path) for path in netlists if not path.is_file()]
+    if missing:
+        raise WindowError(f"no extracted netlist {missing[0]}; run make views first")
+
+    def simulate(case):
+        corner = spice.corner_named(case["corner"], repo_root / spice.LIMITS)
+        library = repo_root / "lib" / liberty.file_name(corner)
+        load = window.rated_extra_load(window.cw_capacitance(library))
+        if corner.name not in _PLACED:
+            _PLACED[corner.name] = window.placed_window(corner, netlists, load, tmp_path)
+        return window.point_at(corner, netlists, load, case["sense"], case["arrival_ns"],
+                               tmp_path, _PLACED[corner.name])
+    return simulate
+
+
+@pytest.mark.xfail(raises=AssertionError, strict=True,
+                   reason="listed miss of the detection window study (the note Results)")
+@pytest.mark.parametrize("case", _cases("miss"), ids=_case_id)
+def test_listed_miss_is_flagged(case, flagged_at):
+    found = flagged_at(case)
+    assert found.detected, f"{case['found']}: ERR {found.err:.3g} of VDD"
+
+
+@pytest.mark.parametrize("case", _cases("flagged"), ids=_case_id)
+def test_neighbour_is_flagged(case, flagged_at):
+    assert flagged_at(case).detected

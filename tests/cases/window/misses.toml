@@ -1,0 +1,47 @@
+# Points of the detection window study (python3 -m raft_guard.window) that set no flag where
+# the window is meant to catch the edge. Each is a listed miss of tests/test_window.py and
+# stays until the flop or its window catches it. arrival_ns is from the rising CLK edge.
+
+# The master loses a late rising D edge at the slow corner, and the overlap of D with NM
+# ends before CW rises far enough to pull DYN down.
+[[miss]]
+corner = "slow"
+sense = "rise"
+arrival_ns = -0.455
+found = "Q keeps the old value and ERR stays low"
+
+# Post-edge edges later than the detector's latency before CW falls.
+[[miss]]
+corner = "typ"
+sense = "rise"
+arrival_ns = 0.36
+found = "ERR stays low inside the window"
+
+[[miss]]
+corner = "typ"
+sense = "fall"
+arrival_ns = 0.33
+found = "ERR stays low inside the window"
+
+[[miss]]
+corner = "slow"
+sense = "rise"
+arrival_ns = 0.56
+found = "ERR stays low inside the window"
+
+[[miss]]
+corner = "slow"
+sense = "fall"
+arrival_ns = 0.52
+found = "ERR stays low inside the window"
+
+# Neighbours that the study flags, so the test above can pass where the flop catches an edge.
+[[flagged]]
+corner = "slow"
+sense = "rise"
+arrival_ns = -0.43
+
+[[flagged]]
+corner = "typ"
+sense = "fall"
+arrival_ns = 0.2
