@@ -382,3 +382,81 @@ Run time
 ~~~~~~~~
 
 The bench is one deck for each corner on one thread. In the spec run above the deck took 86 s at typ and 89 s at slow, against 35 s at slow on commit 381c162 before rg_cwdly_1 and the five held flops were added. The spec check of the whole configuration, with the xedff, cwdly and cwdly_light benches beside it, took 144 s on three cores.
+
+Detection window of rg_xedff_1
+------------------------------
+
+We swept a sharp D edge across the checking window of one extracted rg_xedff_1 and read ERR and Q after the window had closed. CW comes from an extracted rg_cwdly_1, driven by the same CLK as the flop and loaded by the rated load: the flop under study, seven more CW pins at the CW capacitance of the flop in the Liberty of the corner, and 20 fF. The sweep is `python3 -m raft_guard.window` (`make window-study`), with one deck for each point.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Item
+     - Value
+   * - Clock
+     - 2 ns period, 50 % duty cycle, 40 ps edges. The flop loads D's old value at a first rising edge, and the edge under study comes one period later
+   * - D edge
+     - 20 ps from rail to rail, rising or falling, at a time (arrival) measured from the rising CLK edge to the D edge, both at 50 % of VDD
+   * - ER
+     - high until the middle of the CW low phase before the window under study, then low
+   * - Loads
+     - 4 fF on Q and ERR
+   * - Flagged
+     - ERR at least 0.5 of VDD 0.5 ns after CW falls
+   * - Q wrong
+     - for an edge before the rising CLK edge, Q below half way to the new value at the same time, and for an edge after it, Q at or past half way to the new value
+   * - Grid
+     - every 25 ps from 0.5 ns before the window opens to 0.1 ns after it closes, and six bisection steps at each change of flagged or Q wrong, which places each edge within 0.4 ps
+   * - Overlap
+     - the time for which both gates of the branch of the edge's sense (D and NM for a rising edge, ND and M for a falling one) and CW stand above half of VDD
+
+A first deck with D still measures tau and places the window. In it ERR reached at most 0.0014 (typ) and 0.002 (slow) of VDD.
+
+The figures below were printed by `python3 -m raft_guard.window --corner typ --corner slow --workers 6` on commit b32a1ed, which ran 155 decks at typ and 163 at slow. Times are in ps from the rising CLK edge, and the window runs from CW rising to CW falling.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Figure (ps)
+     - typ, rising D
+     - typ, falling D
+     - slow, rising D
+     - slow, falling D
+   * - Window opens and closes
+     - -564 to 425
+     - -564 to 425
+     - -327 to 671
+     - -327 to 671
+   * - Flagged
+     - -638.7 to 293.8
+     - -699.2 to 241.8
+     - -440.2 to 448.8
+     - -535.6 to 368.0
+   * - Narrowest overlap that sets the flag
+     - 131, at 293.8
+     - 152, at 241.8
+     - 223, at 448.8
+     - 259, at 368.0
+   * - Missed inside the window
+     - 294.1 to 425
+     - 242.2 to 425
+     - 449.2 to 671
+     - 368.4 to 671
+   * - Q wrong with no flag
+     - none
+     - none
+     - -466.4 to -440.6
+     - none
+
+We read the sweep as follows.
+
+- Detection starts before the window opens, by 75 and 135 ps at typ and by 113 and 209 ps at slow (rising and falling D). An edge just before CW rises still has its branch overlap running when the footers turn on.
+- Detection ends before the window closes, by the detector's latency: 131 and 183 ps at typ and 222 and 303 ps at slow. An edge in this last part of the window is not flagged. The post-edge rows place their edge at tau/2 (213 ps at typ and 336 ps at slow), which leaves 29 ps (typ) and 32 ps (slow) before the falling case is missed, as the margin runs of the note Cells found.
+- The narrowest overlap that still sets the flag is that of a post-edge edge, where the branch conducts from the D edge until CW falls. It is 131 to 152 ps at typ and 223 to 259 ps at slow.
+- At the slow corner a rising D edge between 466.4 and 440.6 ps before the rising CLK edge is lost. The master does not take it in time (Q keeps the old value or hangs between for hundreds of picoseconds), and ERR stays low, because the window opens only 327 ps before the edge and the overlap of D with NM that runs into it is too short to pull DYN below the trip point of DYNB (DYN stayed at 0.29 to 0.50 of VDD). It is the one point of the sweep where a wrong Q goes unflagged. The band closes when the CLK low time exceeds tau_open by the rising setup time less the 113 ps by which detection starts early, about 1.03 ns at slow, so with this cell a 50 % duty-cycle clock needs a period of at least about 2.06 ns at the slow corner. The typical corner has no such band at a 2 ns period.
+
+Each missed stretch is a case of tests/cases/window/misses.toml and a listed miss of tests/test_window.py, beside two neighbours that are flagged and must pass.
+
+The hold of D against CW falling in the Liberty of rg_xedff_1 is the same boundary seen from the other side, found there with an ideal CW ramp. The CW edge of this sweep falls in 82 ps (typ) and 129 ps (slow) from 20 to 80 %, measured in its first deck. Interpolated at those slews and the sharpest D slew, the Liberty of commit 5f1e0c5 gives -125.7 and -177.1 ps at typ and -223.5 and -303.2 ps at slow (rising and falling D), against -131.2, -183.2, -222.2 and -303.0 ps in the sweep. Before its table had the middle CW slew of 80 ps, the interpolation between 10 and 450 ps gave -238 and -314 ps at slow, 16 and 11 ps earlier than the sweep allows, so the middle slew was added.
