@@ -19,6 +19,8 @@ Rows R1 to R6 are the findings of a fresh review of that generator as coded, whi
 
 Rows O1 to O5 are the findings of a fresh review of the outer tracks and of rail contacts at the rail end of the diffusion (the note Row template, section Channel tracks). The change was coded as a probe on the flop first, and the review ran while rg_xedff_1 was being drawn with it, so it too came after the code. The reviewer had only the requirements, the plan and a description of the change, and ran the kit's KLayout deck four times on rectangles of its own.
 
+Rows W1 and W2 are findings of the detection window study of rg_xedff_1 (the note Results, section Detection window of rg_xedff_1), a sweep of the D edge across the window on the extracted cells, not of a review.
+
 .. list-table::
    :header-rows: 1
    :widths: 5 38 8 29 20
@@ -273,3 +275,13 @@ Rows O1 to O5 are the findings of a fresh review of the outer tracks and of rail
      - low
      - The generator case of the outer tracks is rg_master_row, one row holding the master latch, the clock inverters and the error latch of rg_xedff_1, which does not route on tracks 3 to 6.
      - test_four_tracks_alone_do_not_route_the_outer_case and test_outer_track_routes_a_row_that_four_tracks_cannot in tests/test_generator.py. rg_master_row in the generator cases' sign-off run (make generator-signoff).
+   * - W1
+     - At the slow corner with a 2 ns clock, a rising D edge 466.4 to 440.6 ps before the rising CLK edge is lost by the master, and ERR stays low. The window opens 327 ps before the edge (tau_open 673 ps), and the overlap of D with NM that runs into it leaves DYN at 0.29 to 0.50 of VDD, above the trip point of DYNB.
+     - high
+     - Not fixed yet. The pre-edge part of the window must cover the rising setup time less the 113 ps by which detection starts early, which a CLK low time of about 1.03 ns at slow gives, or a shorter tau_open at the same tau_close. Either is a change to the plan and needs its review first.
+     - The listed miss slow-rise--0.455 and its flagged neighbour in tests/test_window.py, and plan:window:setup_band_slow.
+   * - W2
+     - An edge in the last part of the window, 131 and 183 ps (typ) and 222 and 303 ps (slow) before CW falls for rising and falling D, is not flagged, by the latency of the detector. The post-edge rows at tau/2 keep 29 ps (typ) and 32 ps (slow) before the falling case is missed.
+     - medium
+     - None beyond the plan, whose effective post-edge window is tau less the latency while the hold constraint is all of tau. The Liberty's hold of D against CW falling gives the same boundary within 6 ps.
+     - The four listed misses of the post-edge tail in tests/test_window.py, plan:window:post_edge_tail, and signoff arcs on the hold of D against CW.
