@@ -28,8 +28,11 @@ doc/cells.rst.
 rg_xedff_1 passes the drawn checks, extraction, the logic check, the sign-off of its Liberty
 arcs (whose recovery check of ER signoff cannot simulate, doc/characterisation.rst) and its
 testbench rows at both corners with CW from rg_cwdly_1. It is 87.09 um2 against its goal of
-65.78 um2 (doc/cells.rst). The other flip-flops and the header are not built yet. All of
-these stand in signoff/pending.
+65.78 um2 (doc/cells.rst). A sweep of the D edge across its window found a band of late
+rising edges at the slow corner that the master loses with no flag, and the last part of
+the window, where the detector is too slow to flag an edge (doc/results.rst, which also
+compares its power with sg13g2_dfrbp_1). The other flip-flops and the header are not built
+yet. All of these stand in signoff/pending.
 
 ## Building and checking
 
@@ -46,7 +49,8 @@ the rebuilt LEF, Liberty and Verilog into lef/, lib/ and verilog/, which are com
 compared with the rebuilt views at every sign-off run. `make block` places and routes the test
 block with OpenROAD and streams its GDS with KLayout (doc/block.rst). `make channels-update`
 writes the channel tracks and Metal2 of rg_xedff_1 to doc/rg_xedff_1_channels.txt, which a
-unit test compares with the rebuilt cell.
+unit test compares with the rebuilt cell. `make window-study` sweeps the D edge across the
+checking window of rg_xedff_1 at both corners (doc/results.rst).
 
 The project needs these tools on the machine: `signoff` (the sign-off command), KLayout,
 Magic, Netgen, ngspice and OpenROAD, the IHP SG13G2 kit under `$PDK_ROOT`, and a Python
@@ -69,5 +73,5 @@ unit tests.
 | lef/, lib/, verilog/ | committed views |
 | block/ | routed block: netlist generator, OpenROAD flow, KLayout stream and block checks |
 | signoff/ | sign-off configuration, specification limits and pending list |
-| doc/ | template, cells, characterisation, routed block, run times and design review notes |
+| doc/ | template, cells, characterisation, results (power and the detection window), routed block, run times and design review notes |
 | tests/ | unit tests, with inputs in tests/cases |
