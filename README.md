@@ -68,10 +68,11 @@ unit tests.
 
 | Folder | Contents |
 |---|---|
-| raft_guard/ | technology, template, devices, placer, router, cell generator, LEF writer, characteriser, Liberty and Verilog writers |
-| cells/ | schematics (SPICE, written as circuits), Verilog behaviour and layout recipes |
+| raft_guard/ | technology, template, devices, placer, router, cell generator, LEF writer, characteriser, Liberty and Verilog writers, detection window study |
+| cells/ | schematics (SPICE, written as circuits), Verilog behaviour, layout recipes, and the timing descriptions of sequential cells in cells/timing |
+| benches/ | ngspice testbenches that signoff runs on the extracted cells |
 | lef/, lib/, verilog/ | committed views |
 | block/ | routed block: netlist generator, OpenROAD flow, KLayout stream and block checks |
 | signoff/ | sign-off configuration, specification limits and pending list |
 | doc/ | template, cells, characterisation, results (power and the detection window), routed block, run times and design review notes |
-| tests/ | unit tests, with inputs in tests/cases |
+| tests/ | unit tests, with inputs in tests/cases and the fault patches in tests/faults |
