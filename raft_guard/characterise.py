@@ -490,8 +490,7 @@ _FOLDER = None
 
 def _start_worker(base):
     global _FOLDER
-    _FOLDER = Path(base) / f"worker{os.getpid()}"
-    _FOLDER.mkdir(parents=True, exist_ok=True)
+    _FOLDER = spice.worker_folder(base)
 
 
 def _run_job(job):

@@ -100,6 +100,17 @@ def library_text(corner, cells, figures, slews, thresholds):
     return "\n".join(lines)
 
 
+def _pg_pins():
+    lines = []
+    for supply, kind in SUPPLY_TYPES.items():
+        lines += [f"    pg_pin ({supply}) {{", f"      voltage_name : {supply};",
+                  f"      pg_type : {kind};"]
+        if kind == "nwell":
+            lines.append("      physical_connection : device_layer;")
+        lines.append("    }")
+    return lines
+
+
 def _cell(cell, figures, slews, templates):
     lines = [f"  cell ({cell.name}) {{", f"    area : {_number(cell.area)};"]
     if cell.kind == "fill":
@@ -117,12 +128,7 @@ def _cell(cell, figures, slews, templates):
             if cell.inputs:
                 lines.append(f'      when : "{logic.when(state, cell.inputs)}";')
             lines += [f"      value : {_number(value * 1e12)};", "    }"]
-    for supply, kind in SUPPLY_TYPES.items():
-        lines += [f"    pg_pin ({supply}) {{", f"      voltage_name : {supply};",
-                  f"      pg_type : {kind};"]
-        if kind == "nwell":
-            lines.append("      physical_connection : device_layer;")
-        lines.append("    }")
+    lines += _pg_pins()
     if figures is None:
         return lines + ["  }"]
 
@@ -220,12 +226,7 @@ def sequential_cell(cell, figures):
     description = cell.description
     lines = [f"  cell ({cell.name}) {{", f"    area : {_number(cell.area)};",
              f"    cell_leakage_power : {_number(figures['leakage'] * 1e12)};"]
-    for supply, kind in SUPPLY_TYPES.items():
-        lines += [f"    pg_pin ({supply}) {{", f"      voltage_name : {supply};",
-                  f"      pg_type : {kind};"]
-        if kind == "nwell":
-            lines.append("      physical_connection : device_layer;")
-        lines.append("    }")
+    lines += _pg_pins()
     if description.ff:
         ff = description.ff
         lines += [f"    ff ({', '.join(ff['states'])}) {{",

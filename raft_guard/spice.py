@@ -81,6 +81,13 @@ def control(lines, kit=technology.KIT):
             ".endc", ".end"]
 
 
+def worker_folder(base):
+    """A folder of this process's own under base, for one worker of a pool."""
+    folder = Path(base) / f"worker{os.getpid()}"
+    folder.mkdir(parents=True, exist_ok=True)
+    return folder
+
+
 def run(deck_lines, folder, name):
     """Runs one deck in folder and returns its output; any ngspice error fails."""
     if shutil.which("ngspice") is None:

@@ -191,8 +191,7 @@ _FOLDER = None
 
 def _start_worker(base):
     global _FOLDER
-    _FOLDER = Path(base) / f"worker{os.getpid()}"
-    _FOLDER.mkdir(parents=True, exist_ok=True)
+    _FOLDER = spice.worker_folder(base)
 
 
 def _simulate(job):
