@@ -46,6 +46,7 @@ class Cell:
     drive: int = 1
     netlist: Path | None = None
     settle: float = 0.0     # ns added to every arc window, from the recipe's settle_ns
+    rated_load: float | None = None   # pF, max_capacitance below the load index
     description: timing.Description | None = None
 
     @property
@@ -116,6 +117,12 @@ def describe(name, cells_dir="cells", lef_dir="build/lef", extracted_dir="build/
         if isinstance(cell.settle, bool) or not isinstance(cell.settle, (int, float)) \
                 or cell.settle < 0:
             raise CharacteriseError(f"{recipe_path}: settle_ns must be a number of ns, 0 or more")
+        if "rated_load_pf" in recipe:
+            cell.rated_load = recipe["rated_load_pf"]
+            if isinstance(cell.rated_load, bool) or not isinstance(cell.rated_load, (int, float)) \
+                    or not 0 < cell.rated_load <= cell.loads()[-1]:
+                raise CharacteriseError(f"{recipe_path}: rated_load_pf must be a load in pF above 0 "
+                                        f"and within the load index ({cell.loads()[-1]:g} pF)")
         cell.netlist = Path(extracted_dir) / f"{name}.spice"
         if not cell.netlist.is_file():
             raise CharacteriseError(f"no extracted netlist {cell.netlist}")

@@ -149,7 +149,8 @@ def _cell(cell, figures, slews, templates):
                   "      related_power_pin : VDDV;", "      related_ground_pin : VSS;"]
         arcs = [arc for arc in figures["arcs"] if arc["output"] == output]
         if arcs:
-            lines.append(f"      max_capacitance : {_number(loads[-1])};")
+            limit = loads[-1] if cell.rated_load is None else cell.rated_load
+            lines.append(f"      max_capacitance : {_number(limit)};")
         for arc in arcs:
             lines += ["      timing () {", f'        related_pin : "{arc["pin"]}";',
                       f"        timing_sense : {arc['sense']};",

@@ -21,8 +21,9 @@ COLUMNS = ["clk", "cw", "d", "err", "q", "xdut.dyn", "xdut.nm", "xdut.nd", "xdut
 HALF_PERIOD = 1.0
 FIRST_EDGE = 0.5           # CLK rises and loads the flop with D's starting value
 EDGE_UNDER_STUDY = 2.5     # the rising CLK edge that the sweep is placed around
-CLOCK_RAMP = 0.04          # CLK and D ramps, 0 to 100 %
-D_RAMP = 0.02
+CLOCK_RAMP = 0.04          # CLK and ER ramps, 0 to 100 %
+D_RAMP = 0.02              # sharp D edge, 0 to 100 %
+LOWER, UPPER = 0.2, 0.8    # thresholds of a slew
 SETTLE = 0.5               # after CW falls, before ERR is read
 TIME_STEP = 0.002
 
@@ -114,7 +115,7 @@ def stop_time(window):
     return EDGE_UNDER_STUDY + window.tau_close + SETTLE
 
 
-def deck(corner, netlists, sense, arrival, release, extra_load, window_guess):
+def deck(corner, netlists, sense, arrival, release, extra_load, window_guess, d_ramp=D_RAMP):
     """One transient: a D edge of the sense at arrival ns from the rising CLK edge.
 
     arrival None leaves D still, which measures the window and the clean cycle."""
@@ -130,7 +131,7 @@ def deck(corner, netlists, sense, arrival, release, extra_load, window_guess):
               _ramp("ver", "er", 1, (release,), vdd, CLOCK_RAMP)]
     start = 0 if sense == "rise" else 1
     edges = () if arrival is None else (EDGE_UNDER_STUDY + arrival,)
-    lines += [_ramp("vd", "d", start, edges, vdd, D_RAMP),
+    lines += [_ramp("vd", "d", start, edges, vdd, d_ramp),
               f"ccw cw 0 {extra_load:.6g}p", f"cq q 0 {Q_LOAD}p", f"cerr err 0 {Q_LOAD}p"]
     probes = " ".join(f"v({name})" for name in COLUMNS)
     lines += spice.control([f"tran {TIME_STEP}n {stop + 10 * TIME_STEP:.6g}n",
@@ -195,8 +196,8 @@ def _start_worker(base):
 
 
 def _simulate(job):
-    corner, netlists, sense, arrival, release, load, window = job
-    lines = deck(corner, netlists, sense, arrival, release, load, window)
+    corner, netlists, sense, arrival, release, load, window, d_ramp = job
+    lines = deck(corner, netlists, sense, arrival, release, load, window, d_ramp)
     try:
         spice.run(lines, _FOLDER, "window")
         times, columns = wave.read_wrdata(_FOLDER / "window.txt", COLUMNS)
@@ -278,7 +279,7 @@ def narrowest_caught(points):
     return min(caught, key=lambda point: (point.overlap, point.arrival))
 
 
-def sweep(corner, netlists, extra_load, workers, base, step=GRID_STEP):
+def sweep(corner, netlists, extra_load, workers, base, step=GRID_STEP, d_ramp=D_RAMP):
     """Window and every point of both senses, with refined edges."""
     with ProcessPoolExecutor(max_workers=workers, initializer=_start_worker,
                              initargs=(str(base),)) as pool:
@@ -286,7 +287,7 @@ def sweep(corner, netlists, extra_load, workers, base, step=GRID_STEP):
                                       str(base)).result()
         found = {}
         arrivals = grid(window, step)
-        jobs = [(corner, netlists, sense, arrival, release, extra_load, window)
+        jobs = [(corner, netlists, sense, arrival, release, extra_load, window, d_ramp)
                 for sense in SENSES for arrival in arrivals]
         for job, point in zip(jobs, pool.map(_simulate, jobs)):
             found.setdefault(job[2], []).append(point)
@@ -296,7 +297,7 @@ def sweep(corner, netlists, extra_load, workers, base, step=GRID_STEP):
             middles = {(sense, round((a.arrival + b.arrival) / 2, 6))
                        for sense in SENSES for test in (detected, lost)
                        for a, b in boundaries(found[sense], test)}
-            jobs = [(corner, netlists, sense, arrival, release, extra_load, window)
+            jobs = [(corner, netlists, sense, arrival, release, extra_load, window, d_ramp)
                     for sense, arrival in sorted(middles)]
             for job, point in zip(jobs, pool.map(_simulate, jobs)):
                 found[job[2]].append(point)
@@ -309,17 +310,18 @@ def placed_window(corner, netlists, extra_load, base):
     _start_worker(base)
     release = FIRST_EDGE + HALF_PERIOD / 2
     guess = Window(HALF_PERIOD, HALF_PERIOD)
-    window, clean = _simulate((corner, netlists, "rise", None, release, extra_load, guess))
+    window, clean = _simulate((corner, netlists, "rise", None, release, extra_load, guess,
+                               D_RAMP))
     if clean >= 0.1:
         raise WindowError(f"{corner.name}: ERR reaches {clean:.3g} of VDD with D still")
     return window, FIRST_EDGE + (window.tau_close + HALF_PERIOD + window.tau_open) / 2
 
 
-def point_at(corner, netlists, extra_load, sense, arrival, base, placed):
+def point_at(corner, netlists, extra_load, sense, arrival, base, placed, d_ramp=D_RAMP):
     """One point of the sweep, run alone in a window that placed_window measured."""
     _start_worker(base)
     window, release = placed
-    return _simulate((corner, netlists, sense, arrival, release, extra_load, window))
+    return _simulate((corner, netlists, sense, arrival, release, extra_load, window, d_ramp))
 
 
 # REPORT
@@ -365,6 +367,8 @@ def main(argv=None):
     parser.add_argument("--lib-dir", default="lib")
     parser.add_argument("--out", default="build/window")
     parser.add_argument("--step", type=float, default=GRID_STEP)
+    parser.add_argument("--slew", type=float,
+                        help="D slew from 20 to 80 %% in ns; a sharp edge when left out")
     parser.add_argument("--workers", type=int)
     parser.add_argument("--limits", default=str(spice.LIMITS))
     args = parser.parse_args(argv)
@@ -378,9 +382,11 @@ def main(argv=None):
         corner = spice.corner_named(name, args.limits)
         library = Path(args.lib_dir) / liberty.file_name(corner)
         load = rated_extra_load(cw_capacitance(library))
-        window, points = sweep(corner, netlists, load, workers, Path(args.out) / corner.name,
-                               args.step)
-        write_points(Path(args.out) / f"{corner.name}.csv", corner, points)
+        d_ramp = D_RAMP if args.slew is None else args.slew / (UPPER - LOWER)
+        label = corner.name if args.slew is None else f"{corner.name}_slew{args.slew:g}"
+        window, points = sweep(corner, netlists, load, workers, Path(args.out) / label,
+                               args.step, d_ramp)
+        write_points(Path(args.out) / f"{label}.csv", corner, points)
         print(summary(corner, window, points))
         count = 1 + sum(len(found) for found in points.values())
         print(f"window {corner.name}: {count} decks on {workers} workers, "

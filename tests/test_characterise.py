@@ -126,6 +126,22 @@ def test_settle_allowance_from_the_recipe(tmp_path, value, accepted):
             characterise.describe("rg_inv_1", tmp_path, tmp_path, tmp_path)
 
 
+@pytest.mark.parametrize("value, accepted", [("0.045", True), ("0.15", True), ("0.1501", False),
+                                             ("0", False), ('"45 fF"', False)])
+def test_rated_load_from_the_recipe(tmp_path, value, accepted):
+    (tmp_path / "rg_inv_1.toml").write_text(f'kind = "logic"\nrated_load_pf = {value}\n'
+                                            '[function]\nY = "!A"\n')
+    (tmp_path / "rg_inv_1.spice").write_text(
+        open(f"{CASES}/recipes/good/rg_inv_1.spice").read())
+    (tmp_path / "rg_inv_1.lef").write_text("  SIZE 1.44 BY 3.78 ;\n")
+    if accepted:
+        cell = characterise.describe("rg_inv_1", tmp_path, tmp_path, tmp_path)
+        assert cell.rated_load == pytest.approx(float(value))
+    else:
+        with pytest.raises(CharacteriseError, match="rated_load_pf"):
+            characterise.describe("rg_inv_1", tmp_path, tmp_path, tmp_path)
+
+
 # TABLES
 
 def fake_point(charge_rise, charge_fall):

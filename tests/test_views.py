@@ -209,3 +209,12 @@ def test_committed_verilog_delays_come_from_the_typical_liberty(repo_root):
             assert line in text
             checked += "(" in line
     assert checked >= 13
+
+
+@pytest.mark.parametrize("path", [TYPICAL, "lib/raft_guard_slow_1p08V_125C.lib"])
+def test_window_generator_is_held_to_its_rated_load(repo_root, path):
+    import tomllib
+    with open("cells/rg_cwdly_1.toml", "rb") as handle:
+        rated = tomllib.load(handle)["rated_load_pf"]
+    cell = liberty.read(open(path).read()).one("cell", "rg_cwdly_1")
+    assert float(cell.one("pin", "CW").attribute("max_capacitance")) == pytest.approx(rated)

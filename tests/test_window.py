@@ -192,7 +192,8 @@ def _cases(kind):
 
 
 def _case_id(case):
-    return f"{case['corner']}-{case['sense']}-{case['arrival_ns']}"
+    slew = f"-slew{case['slew_ns']}" if "slew_ns" in case else ""
+    return f"{case['corner']}-{case['sense']}-{case['arrival_ns']}{slew}"
 
 
 _PLACED = {}
@@ -212,8 +213,11 @@ def flagged_at(repo_root, tmp_path):
         load = window.rated_extra_load(window.cw_capacitance(library))
         if corner.name not in _PLACED:
             _PLACED[corner.name] = window.placed_window(corner, netlists, load, tmp_path)
+        d_ramp = window.D_RAMP
+        if "slew_ns" in case:
+            d_ramp = case["slew_ns"] / (window.UPPER - window.LOWER)
         return window.point_at(corner, netlists, load, case["sense"], case["arrival_ns"],
-                               tmp_path, _PLACED[corner.name])
+                               tmp_path, _PLACED[corner.name], d_ramp)
     return simulate
 
 
