@@ -459,4 +459,4 @@ We read the sweep as follows.
 
 Each missed stretch is a case of tests/cases/window/misses.toml and a listed miss of tests/test_window.py, beside two neighbours that are flagged and must pass.
 
-The hold of D against CW falling in the Liberty of rg_xedff_1 is the same boundary seen from the other side, found there with an ideal CW ramp. The CW edge of this sweep falls in 82 ps (typ) and 129 ps (slow) from 20 to 80 %, measured in its first deck. Interpolated at those slews and the sharpest D slew, the Liberty gives -128.4 and -182.1 ps at typ and -217.9 and -297.1 ps at slow (rising and falling D), against -131.2, -183.2, -222.2 and -303.0 ps in the sweep, so the Liberty keeps D 1 to 6 ps later than the sweep needs. Its first table had only CW slews of 10 and 450 ps, and the interpolation between them gave -238 and -314 ps at slow, 11 to 16 ps earlier than the sweep allows, which would let a D edge that STA passes raise ERR. The table bends near a CW slew of 130 ps, so it now also has 150 ps (commit of this note's last change).
+The hold of D against CW falling in the Liberty of rg_xedff_1 is the same boundary seen from the other side, found there with an ideal CW ramp. The CW edge of this sweep falls in 82 ps (typ) and 129 ps (slow) from 20 to 80 %, measured in its first deck. Interpolated at those slews and the sharpest D slew, the Liberty gives -128.4 and -182.1 ps at typ and -217.9 and -297.1 ps at slow (rising and falling D), against -131.2, -183.2, -222.2 and -303.0 ps in the sweep, so the Liberty keeps D 1 to 6 ps later than the sweep needs. Its first table had only CW slews of 10 and 450 ps, and the interpolation between them gave -238 and -314 ps at slow, 11 to 16 ps earlier than the sweep allows, which would let a D edge that STA passes raise ERR. The table bends near a CW slew of 130 ps, so it now also has 150 ps (commit dd55c59).
