@@ -457,6 +457,37 @@ We read the sweep as follows.
 - The narrowest overlap that still sets the flag is that of a post-edge edge, where the branch conducts from the D edge until CW falls. It is 131 to 152 ps at typ and 223 to 259 ps at slow.
 - At the slow corner a rising D edge between 466.4 and 440.6 ps before the rising CLK edge is lost. The master does not take it in time (Q keeps the old value or hangs between for hundreds of picoseconds), and ERR stays low, because the window opens only 327 ps before the edge and the overlap of D with NM that runs into it is too short to pull DYN below the trip point of DYNB (DYN stayed at 0.29 to 0.50 of VDD). It is the one point of the sweep where a wrong Q goes unflagged. The band closes when the CLK low time exceeds tau_open by the rising setup time less the 113 ps by which detection starts early, about 1.03 ns at slow, so with this cell a 50 % duty-cycle clock needs a period of at least about 2.06 ns at the slow corner. The typical corner has no such band at a 2 ns period.
 
+The same sweep with D at its max_transition of 0.6 ns (a 1 ns ramp whose middle is the arrival) was printed by `python3 -m raft_guard.window --corner typ --corner slow --workers 4 --slew 0.6` on commit 8f0a5d1.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Figure (ps), D at 0.6 ns
+     - typ, rising D
+     - typ, falling D
+     - slow, rising D
+     - slow, falling D
+   * - Flagged
+     - -737.5 to 50.0
+     - -845.3 to 86.7
+     - -645.7 to 182.4
+     - -733.6 to 164.5
+   * - Missed inside the window
+     - 50.4 to 425
+     - 87.1 to 425
+     - 182.8 to 671
+     - 164.8 to 671
+   * - Q wrong with no flag
+     - none
+     - none
+     - -682.8 to -646.1
+     - none
+
+- A slow edge is flagged earlier before the window than a sharp one, because its ramp reaches the branch long before its middle does.
+- After the rising CLK edge a slow edge is flagged only briefly: up to 50 and 87 ps at typ and 182 and 164 ps at slow. The post-edge rows place a sharp edge at tau/2, 213 ps (typ) and 336 ps (slow), where an edge at max_transition is missed at both corners. The hold of D against CW in the Liberty carries this too (-0.37 and -0.33 ns at typ and -0.48 and -0.50 ns at slow at this D slew and a sharp CW), so STA keeps short paths out of the flagged part, but a late edge this slow in the post-edge part is not flagged.
+- At slow the band that the master loses with no flag moves to 682.8 to 646.1 ps before the edge, as the Liberty setup time of D at this slew (about 0.87 ns) lies beyond it.
+
 Each missed stretch is a case of tests/cases/window/misses.toml and a listed miss of tests/test_window.py, beside two neighbours that are flagged and must pass.
 
 The hold of D against CW falling in the Liberty of rg_xedff_1 is the same boundary seen from the other side, found there with an ideal CW ramp. The CW edge of this sweep falls in 82 ps (typ) and 129 ps (slow) from 20 to 80 %, measured in its first deck. Interpolated at those slews and the sharpest D slew, the Liberty gives -128.4 and -182.1 ps at typ and -217.9 and -297.1 ps at slow (rising and falling D), against -131.2, -183.2, -222.2 and -303.0 ps in the sweep, so the Liberty keeps D 1 to 6 ps later than the sweep needs. Its first table had only CW slews of 10 and 450 ps, and the interpolation between them gave -238 and -314 ps at slow, 11 to 16 ps earlier than the sweep allows, which would let a D edge that STA passes raise ERR. The table bends near a CW slew of 130 ps, so it now also has 150 ps (commit dd55c59).

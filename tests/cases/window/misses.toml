@@ -35,6 +35,43 @@ sense = "fall"
 arrival_ns = 0.52
 found = "ERR stays low inside the window"
 
+# D at its max_transition (slew_ns, 20 to 80 %), with the edge at tau/2 after the rising CLK
+# edge as the post-edge rows place it, and in the band that the master loses at slow.
+[[miss]]
+corner = "typ"
+sense = "rise"
+arrival_ns = 0.213
+slew_ns = 0.6
+found = "ERR stays low inside the window"
+
+[[miss]]
+corner = "typ"
+sense = "fall"
+arrival_ns = 0.213
+slew_ns = 0.6
+found = "ERR stays low inside the window"
+
+[[miss]]
+corner = "slow"
+sense = "rise"
+arrival_ns = 0.336
+slew_ns = 0.6
+found = "ERR stays low inside the window"
+
+[[miss]]
+corner = "slow"
+sense = "fall"
+arrival_ns = 0.336
+slew_ns = 0.6
+found = "ERR stays low inside the window"
+
+[[miss]]
+corner = "slow"
+sense = "rise"
+arrival_ns = -0.665
+slew_ns = 0.6
+found = "Q keeps the old value and ERR stays low"
+
 # Neighbours that the study flags, so the test above can pass where the flop catches an edge.
 [[flagged]]
 corner = "slow"
@@ -45,3 +82,15 @@ arrival_ns = -0.43
 corner = "typ"
 sense = "fall"
 arrival_ns = 0.2
+
+[[flagged]]
+corner = "typ"
+sense = "rise"
+arrival_ns = 0.0
+slew_ns = 0.6
+
+[[flagged]]
+corner = "slow"
+sense = "fall"
+arrival_ns = 0.1
+slew_ns = 0.6
