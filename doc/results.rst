@@ -455,9 +455,9 @@ We read the sweep as follows.
 - Detection starts before the window opens, by 75 and 135 ps at typ and by 113 and 209 ps at slow (rising and falling D). An edge just before CW rises still has its branch overlap running when the footers turn on.
 - Detection ends before the window closes, by the detector's latency: 131 and 183 ps at typ and 222 and 303 ps at slow. An edge in this last part of the window is not flagged. The post-edge rows place their edge at tau/2 (213 ps at typ and 336 ps at slow), which leaves 29 ps (typ) and 32 ps (slow) before the falling case is missed, as the margin runs of the note Cells found.
 - The narrowest overlap that still sets the flag is that of a post-edge edge, where the branch conducts from the D edge until CW falls. It is 131 to 152 ps at typ and 223 to 259 ps at slow.
-- At the slow corner a rising D edge between 466.4 and 440.6 ps before the rising CLK edge is lost. The master does not take it in time (Q keeps the old value or hangs between for hundreds of picoseconds), and ERR stays low, because the window opens only 327 ps before the edge and the overlap of D with NM that runs into it is too short to pull DYN below the trip point of DYNB (DYN stayed at 0.29 to 0.50 of VDD). It is the one point of the sweep where a wrong Q goes unflagged. The band closes when the CLK low time exceeds tau_open by the rising setup time less the 113 ps by which detection starts early, about 1.03 ns at slow, so with this cell a 50 % duty-cycle clock needs a period of at least about 2.06 ns at the slow corner. The typical corner has no such band at a 2 ns period.
+- At the slow corner a rising D edge between 466.4 and 440.6 ps before the rising CLK edge is lost. The master does not take it in time (Q keeps the old value or hangs between for hundreds of picoseconds), and ERR stays low, because the window opens only 327 ps before the edge and the overlap of D with NM that runs into it is too short to pull DYN below the trip point of DYNB (DYN stayed at 0.29 to 0.50 of VDD). It is the one point of the sweep where a wrong Q goes unflagged. The setup time of D in the Liberty (663 ps at slow for a rising D at the sharpest slews) lies beyond the band, so a block that meets setup in STA never puts an edge there, but an edge that arrives late at run time, which is what the detector is for, can. The band closes when the CLK low time exceeds tau_open by the rising setup time less the 113 ps by which detection starts early, about 1.03 ns at slow, so with this cell a 50 % duty-cycle clock needs a period of at least about 2.06 ns at the slow corner. The typical corner has no such band at a 2 ns period.
 
-The same sweep with D at its max_transition of 0.6 ns (a 1 ns ramp whose middle is the arrival) was printed by `python3 -m raft_guard.window --corner typ --corner slow --workers 4 --slew 0.6` on commit 8f0a5d1.
+The same sweep with D at its max_transition of 0.6 ns (a 1 ns ramp whose middle is the arrival) was printed by `python3 -m raft_guard.window --corner typ --corner slow --workers 4 --slew 0.6` on commit 3158ff6.
 
 .. list-table::
    :header-rows: 1
