@@ -21,6 +21,8 @@ Rows O1 to O5 are the findings of a fresh review of the outer tracks and of rail
 
 Rows W1 and W2 are findings of the detection window study of rg_xedff_1 (the note Results, section Detection window of rg_xedff_1), a sweep of the D edge across the window on the extracted cells, not of a review.
 
+Rows K1 to K5 are the findings of a fresh review of the checking window as built: rg_cwdly_1 and its tight stacks, the Liberty and Verilog of rg_xedff_1, the benches with CW from rg_cwdly_1, the branch faults and the first detection window study. It came after the code. The reviewer had only the requirements, the plan and a description of the change, and ran `signoff sim` on copies of the benches, points of the window sweep and constraint searches of the characteriser on the extracted cells, and the unit tests of the tight stacks. It found no fault in the tau figures, the clean cycles at the lightest load, the removal table, the branch faults or the tight stacks.
+
 .. list-table::
    :header-rows: 1
    :widths: 5 38 8 29 20
@@ -285,3 +287,28 @@ Rows W1 and W2 are findings of the detection window study of rg_xedff_1 (the not
      - medium
      - None beyond the plan, whose effective post-edge window is tau less the latency while the hold constraint is all of tau. The Liberty's hold of D against CW falling gives the same boundary within 6 ps.
      - The four listed misses of the post-edge tail in tests/test_window.py, plan:window:post_edge_tail, and signoff arcs on the hold of D against CW.
+   * - K1
+     - D carries a max_transition of 0.6 ns, set by the pre-edge overlap alone, but a post-edge edge at that slew placed at tau/2 is missed at both corners (`signoff sim ... xedff --at sharp=1n` gave post_rise_err and post_fall_err near 0). The falling case is flagged at a slew of 78 ps and missed at 96 ps. The sweep at 0.6 ns flags post-edge edges only up to 50 to 87 ps (typ) and 164 to 182 ps (slow) after the CLK edge.
+     - high
+     - Not fixed. The hold of D against CW in the Liberty carries the shorter post-edge part for slow edges, so STA keeps short paths out of it. A max_transition set from the post-edge rows would be near 80 ps, which every D pin of a block would have to meet. A faster detector or a longer tau_close is the other way, and belongs to the work on the flop's timing.
+     - Four listed misses with D at 0.6 ns in tests/test_window.py, and plan:window:post_edge_slow_d.
+   * - K2
+     - The hold of D against CW falling had CW slews of 10 and 450 ps only, and the real CW edge (82 ps at tt, 129 ps at ss) lies where the table bends. The interpolation gave -239 and -315 ps at ss against -209 and -294 ps searched at 129 ps, and a D edge at the Liberty's zero-slack point against the real CW raised ERR at both corners.
+     - medium
+     - The table also takes the CW slew of 150 ps. Interpolated at the real CW edges it now lies 1 to 6 ps on the safe side of the detection window sweep at both corners (the note Results, section Detection window of rg_xedff_1).
+     - signoff arcs on the hold against CW, and the comparison with the sweep in the note Results.
+   * - K3
+     - The post-edge rows run the flop on the window's own CLK, so the 50 ps skew budget that the clean rows allow is never taken from the post-edge part. With the flop's CLK 50 ps late and the D edge at tau/2 after it, the falling case is missed at both corners; at 25 ps it is flagged. tau_close would need about 2 x (latency + skew), 710 ps at ss against 673 ps.
+     - medium
+     - Not fixed. Rows of our own, xedff_post_rise_skew and xedff_post_fall_skew (benches/xedff_skew.sp), hold the case. The rising row passes and the falling row stands in signoff/pending with its figures.
+     - xedff_post_rise_skew and xedff_post_fall_skew, and raft_guard:spec:xedff_post_fall_skew.
+   * - K4
+     - The window study swept sharp edges only. With D at 0.6 ns, rising edges 650 to 680 ps before the CLK edge are lost by the master with no flag at ss, beyond the band of the sharp sweep.
+     - low
+     - The sweep takes a D slew (`--slew`), and its run at 0.6 ns is in the note Results: the band is 682.8 to 646.1 ps at slow, inside the Liberty setup time of 0.875 ns at that slew.
+     - The listed miss slow-rise--0.665-slew0.6 in tests/test_window.py, and plan:window:setup_band_slow.
+   * - K5
+     - The Liberty of rg_cwdly_1 gave CW a max_capacitance of 0.45 pF, ten times its rated load, where the library itself puts tau_open at 1.38 ns at ss, beyond half the period of the benches' 2 ns clock, and STA would not object.
+     - low
+     - The recipe key rated_load_pf (0.045 pF, eight CW pins and 20 fF) sets the max_capacitance of CW.
+     - test_window_generator_is_held_to_its_rated_load in tests/test_views.py, and signoff liberty.
