@@ -608,6 +608,9 @@ With CW from rg_cwdly_1 we ran benches/xedff.sp with one parameter changed, by `
 - The D edge at max_transition. The pre-edge cases were flagged at every 20 to 80 % slew from 300 ps to 1.4 ns at both corners. At 1.5 ns the rising case was flagged at the typical corner and missed at the slow corner, and from 1.6 ns it was missed at both. The falling case was flagged up to 3 ns and missed at 4 ns at the slow corner. A D ramp this slow spans the rising CLK edge, so part of what flags it is the post-edge mismatch.
 - The pre-edge overlap alone. With CLK held low and CW high throughout, so that only the overlap of D with NM or of ND with M can discharge DYN, a rising D edge was flagged at a slew of 820 ps and missed from 850 ps at the typical corner, and both senses were flagged up to 1.0 ns at the slow corner and the falling one up to 1.0 ns at the typical corner (scratch decks on the extracted netlist of commit efe9fb3's layout, 6 fF on ERR). This is the tighter limit, and the characteriser's pre-edge side state of D to ERR meets it at every slew of its table. We set the max_transition of D to 0.6 ns, which leaves 37 % of slew to the last flagged edge, and the pre-edge rows run D at that slew.
 
+- The skew budget in the post-edge part. benches/xedff_skew.sp runs the post-edge cases with the flop's CLK 50 ps late and the D edge tau/2 after that CLK, as the clean cycles allow the skew. The rising case was flagged and the falling one missed at both corners (rows xedff_post_rise_skew and xedff_post_fall_skew, `signoff sim signoff/raft_guard.toml xedff_skew --corner typ,slow` on commit dd55c59), which agrees with the 28 to 33 ps of margin above.
+- The post-edge cases at max_transition. A post-edge edge at 0.6 ns placed at tau/2 is missed at both corners, because a slow edge is flagged only up to 50 to 182 ps after the CLK edge (the note Results, section Detection window of rg_xedff_1). No row holds it, and it stands in signoff/pending.
+
 The runs below were made with the ideal window, by `signoff sim` with `--at` on commit f63f30b, at the slow corner for post (3.17 to 3.2 ns) and tau (260 to 380 ps), and at the typical corner for slew (350 to 500 ps).
 
 - The falling post-edge case is the tightest, and it now fails. At the slow corner it is missed with the D edge 10 and 20 ps after tau/2, as well as at tau/2 and 5 ps before it, and flagged only 10 ps before tau/2. The detector needs between 185 and 190 ps of open window after a falling D edge, against 160 to 170 ps before the resize. With the D edge at tau/2 the case is missed at tau = 370 ps and flagged at tau = 380 ps.
@@ -633,6 +636,8 @@ Open items
 
 - signoff cannot simulate the recovery of ER against CW rising, so a second simulation in the unit tests stands in for it (the note Characterisation, section Figures of rg_xedff_1 from a second simulation).
 - At the lightest allowed CW load the falling post-edge case at tau/2 is missed at the slow corner (section tau of rg_cwdly_1).
+- With the flop's CLK 50 ps late, or with D at its max_transition, the falling post-edge case at tau/2 is missed at both corners (section Margins).
+- At the slow corner with a 2 ns clock, a band of late rising D edges before the CLK edge is lost by the master with no flag (the note Results, section Detection window of rg_xedff_1).
 - The area is 87.09 um2 against the goal of 65.78 um2 (section Floorplan of rg_xedff_1).
 - The routed block does not place the flop yet.
 

@@ -280,7 +280,7 @@ Rows K1 to K5 are the findings of a fresh review of the checking window as built
    * - W1
      - At the slow corner with a 2 ns clock, a rising D edge 466.4 to 440.6 ps before the rising CLK edge is lost by the master, and ERR stays low. The window opens 327 ps before the edge (tau_open 673 ps), and the overlap of D with NM that runs into it leaves DYN at 0.29 to 0.50 of VDD, above the trip point of DYNB.
      - high
-     - Not fixed yet. The pre-edge part of the window must cover the rising setup time less the 113 ps by which detection starts early, which a CLK low time of about 1.03 ns at slow gives, or a shorter tau_open at the same tau_close. Either is a change to the plan and needs its review first.
+     - Not fixed yet. The pre-edge part of the window must cover the rising setup time less the 113 ps by which detection starts early, which a CLK low time of about 1.03 ns at slow gives, or a shorter tau_open at the same tau_close. Either is a change to the plan and needs its review first. The Liberty setup time of D (663 ps at ss for a sharp rising edge) lies beyond the band, so a block that meets setup in STA never puts an edge there.
      - The listed miss slow-rise--0.455 and its flagged neighbour in tests/test_window.py, and plan:window:setup_band_slow.
    * - W2
      - An edge in the last part of the window, 131 and 183 ps (typ) and 222 and 303 ps (slow) before CW falls for rising and falling D, is not flagged, by the latency of the detector. The post-edge rows at tau/2 keep 29 ps (typ) and 32 ps (slow) before the falling case is missed.
