@@ -636,7 +636,7 @@ Open items
 
 - signoff cannot simulate the recovery of ER against CW rising, so a second simulation in the unit tests stands in for it (the note Characterisation, section Figures of rg_xedff_1 from a second simulation).
 - At the lightest allowed CW load the falling post-edge case at tau/2 is missed at the slow corner (section tau of rg_cwdly_1).
-- With the flop's CLK 50 ps late, or with D at its max_transition, the falling post-edge case at tau/2 is missed at both corners (section Margins).
+- With the flop's CLK 50 ps late the falling post-edge case at tau/2 is missed at both corners, and with D at its max_transition both post-edge cases are (section Margins).
 - At the slow corner with a 2 ns clock, a band of late rising D edges before the CLK edge is lost by the master with no flag (the note Results, section Detection window of rg_xedff_1).
 - The area is 87.09 um2 against the goal of 65.78 um2 (section Floorplan of rg_xedff_1).
 - The routed block does not place the flop yet.
