@@ -109,37 +109,36 @@ def test_settle_allowance_lengthens_every_window():
     assert longer["step"] == pytest.approx(plain["step"])
 
 
-@pytest.mark.parametrize("value, accepted", [("1.0", True), ("0", True), ("-0.001", False),
-                                             ('"1 ns"', False), ("true", False)])
-def test_settle_allowance_from_the_recipe(tmp_path, value, accepted):
-    (tmp_path / "rg_inv_1.toml").write_text(f'kind = "logic"\nsettle_ns = {value}\n'
+def inverter_with(tmp_path, key, value):
+    """rg_inv_1 in tmp_path, its recipe given one more key."""
+    (tmp_path / "rg_inv_1.toml").write_text(f'kind = "logic"\n{key} = {value}\n'
                                             '[function]\nY = "!A"\n')
     (tmp_path / "rg_inv_1.spice").write_text(
         open(f"{CASES}/recipes/good/rg_inv_1.spice").read())
     (tmp_path / "rg_inv_1.lef").write_text("  SIZE 1.44 BY 3.78 ;\n")
-    (tmp_path / "rg_inv_1.spice").touch()
+    return lambda: characterise.describe("rg_inv_1", tmp_path, tmp_path, tmp_path)
+
+
+@pytest.mark.parametrize("value, accepted", [("1.0", True), ("0", True), ("-0.001", False),
+                                             ('"1 ns"', False), ("true", False)])
+def test_settle_allowance_from_the_recipe(tmp_path, value, accepted):
+    describe = inverter_with(tmp_path, "settle_ns", value)
     if accepted:
-        cell = characterise.describe("rg_inv_1", tmp_path, tmp_path, tmp_path)
-        assert cell.settle == pytest.approx(float(value))
+        assert describe().settle == pytest.approx(float(value))
     else:
         with pytest.raises(CharacteriseError, match="settle_ns"):
-            characterise.describe("rg_inv_1", tmp_path, tmp_path, tmp_path)
+            describe()
 
 
 @pytest.mark.parametrize("value, accepted", [("0.045", True), ("0.15", True), ("0.1501", False),
                                              ("0", False), ('"45 fF"', False)])
 def test_rated_load_from_the_recipe(tmp_path, value, accepted):
-    (tmp_path / "rg_inv_1.toml").write_text(f'kind = "logic"\nrated_load_pf = {value}\n'
-                                            '[function]\nY = "!A"\n')
-    (tmp_path / "rg_inv_1.spice").write_text(
-        open(f"{CASES}/recipes/good/rg_inv_1.spice").read())
-    (tmp_path / "rg_inv_1.lef").write_text("  SIZE 1.44 BY 3.78 ;\n")
+    describe = inverter_with(tmp_path, "rated_load_pf", value)
     if accepted:
-        cell = characterise.describe("rg_inv_1", tmp_path, tmp_path, tmp_path)
-        assert cell.rated_load == pytest.approx(float(value))
+        assert describe().rated_load == pytest.approx(float(value))
     else:
         with pytest.raises(CharacteriseError, match="rated_load_pf"):
-            characterise.describe("rg_inv_1", tmp_path, tmp_path, tmp_path)
+            describe()
 
 
 # TABLES
