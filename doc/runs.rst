@@ -109,3 +109,45 @@ rg_cwdly_1 added its characterisation decks, three spec benches and four fault e
      - twelve cells, drc, lvs, lef and abutment passed
 
 One run of each new deck on one core took 37 s (xedff, slow corner, seven flops under test and one held flop on CW), 32 s (cwdly, eight flops) and 4 s (cwdly_light, one flop). xedff and cwdly run once to measure tau and once more with the D edges placed against it, and the first run stops at 4 ns of the 6.9 to 7.6 ns of the second. The spec rows take six such runs. Each fault entry remakes rg_xedff_1 and its extraction and runs xedff at both corners, so the faults add four remakes and eight xedff runs, which took 204 s on three cores.
+
+With the Liberty of rg_xedff_1 and the window study
+---------------------------------------------------
+
+The times below come from `.ci/run` in a fresh clone of commit 4e996f9, with an empty HOME and CI=true, held to two cores of the 8-core development machine by `taskset -c 0,1`. The whole run took 30.5 minutes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 14 40
+
+   * - Step
+     - Time
+     - Note
+   * - Python packages
+     - 30 s
+     - a new virtual environment
+   * - Layouts and LEF
+     - 8 s
+     - nine cells
+   * - Extraction (`signoff extract`)
+     - 6 s
+     - nine cells and sg13g2_dfrbp_1
+   * - Characterisation
+     - 790 s
+     - 650 decks (typ) and 652 (slow) on 2 workers, 372 s and 417 s. rg_xedff_1 takes 445 and 447 of them
+   * - Routed block
+     - 10 s
+     - OpenROAD 6.7 s on 2 threads
+   * - Unit tests
+     - 214 s
+     - 405 passed, 18 listed misses (xfail). The listed misses of the detection window simulate the extracted cells
+   * - `signoff run signoff/raft_guard.toml`
+     - 697 s
+     - ended SIGNOFF OPEN with routed, arcs, spec and goals open, every failed item in the pending list; lock is not applicable in a clone with no shared lock beside it
+   * - generator cases and their sign-off
+     - 73 s
+     - twelve cells, drc, lvs, lef and abutment passed
+   * - `make check` in all
+     - 1828 s
+     -
+
+Against the plan's budget on two cores, characterisation takes 13.2 of its 15 minutes, and the unit tests 3.6 minutes against 2. The signoff run takes 11.6 of its 20 minutes. The whole run stays within the 60 minutes that CI allows, with 29.5 to spare, but rg_pedff_1 and rg_rdff_1 cannot add what rg_xedff_1 does to the characterisation without its tables being cut or the line raised at a review.
