@@ -51,15 +51,6 @@ def _position(index, value, label):
 
 # SPECIFY
 
-def path_delays(library, cell, drives=None):
-    """(input, output, rise, fall) of every combinational arc, in ns, at the specify point."""
-    group = library.find("cell", cell)
-    if not group:
-        return None
-    return sorted(entry[1:] for entry in _delays(group[0], drives or {})
-                  if entry[0] == "combinational")
-
-
 def _delays(group, drives):
     """(timing type, input, output, rise, fall) of every delay arc; a missing edge is None."""
     found = []
@@ -107,8 +98,7 @@ def specify_block(group, drives=None):
     ff = group.find("ff")
     for kind, source, target, rise, fall in sorted(_delays(group, drives or {}),
                                                    key=lambda e: (e[1], e[2])):
-        delays = _number(rise if fall is None else fall) if rise is None or fall is None \
-            else f"{_number(rise)}, {_number(fall)}"
+        delays = ", ".join(_number(value) for value in (rise, fall) if value is not None)
         if kind == "combinational":
             path = f"({source} => {target})"
         else:
