@@ -6,7 +6,7 @@ from pathlib import Path
 
 import gdstk
 
-from . import cellgen, lef, netlist, placer, router, technology, template
+from . import assembly, cellgen, lef, netlist, placer, router, technology, template
 
 class BuildError(RuntimeError):
     pass
@@ -36,9 +36,9 @@ def draw(name, cells_dir=Path("cells")):
         tight = settings.get("tight_stacks", False)
         if not isinstance(tight, bool):
             raise cellgen.CellError(f"{name}: tight_stacks must be true or false")
-        drawing = cellgen.build_logic(name, subckt, settings.get("sites"), tight)
+        drawing = assembly.build_logic(name, subckt, settings.get("sites"), tight)
     elif kind == "floorplan":
-        drawing = cellgen.build_floorplan(name, subckt, settings.get("half"),
+        drawing = assembly.build_floorplan(name, subckt, settings.get("half"),
                                           settings.get("sites"), settings.get("home"),
                                           settings.get("align"))
     elif kind == "tap":

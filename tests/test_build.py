@@ -3,7 +3,7 @@ import math
 import gdstk
 import pytest
 
-from raft_guard import build, cellgen, lef, netlist, router, technology
+from raft_guard import assembly, build, cellgen, lef, netlist, router, technology
 from raft_guard import template as tp
 from raft_guard.technology import RULES
 
@@ -80,7 +80,7 @@ def test_inverter_sites(repo_root):
     assert sites == 3
 
     assert drawing.width == 1.44 == round(sites * tp.SITE_WIDTH, 4)
-    assert cellgen.build_logic("rg_inv_1", drawing.subckt).width == 1.44
+    assert assembly.build_logic("rg_inv_1", drawing.subckt).width == 1.44
     assert drawing.width * drawing.height == pytest.approx(5.4432)
 
 

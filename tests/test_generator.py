@@ -4,7 +4,7 @@ from pathlib import Path
 import gdstk
 import pytest
 
-from raft_guard import build, cellgen, placer
+from raft_guard import assembly, build, cellgen, placer
 from raft_guard import template as tp
 from raft_guard import technology as tech
 from raft_guard.router import Column, RoutingError, route_channel
@@ -250,7 +250,7 @@ def test_placed_aoi21_keeps_pin_access():
     subckt = build.netlist.read_subckt(CASES / "aoi" / "rg_a21oi_auto.spice", "rg_a21oi_auto")
     first = placer.place(subckt.devices, rails=cellgen.SUPPLIES)
     with pytest.raises(cellgen.CellError, match="pin A1 has 1 access points"):
-        cellgen._build_logic("rg_a21oi_auto", subckt, None, first, first.strap_runs(),
+        assembly._build_logic("rg_a21oi_auto", subckt, None, first, first.strap_runs(),
                              (0,) * len(first.strap_runs()))
 
     drawing = build.draw("rg_a21oi_auto", CASES / "aoi")
@@ -391,16 +391,16 @@ def test_via_pads_on_outer_tracks_lie_along_the_track(repo_root):
 def test_four_tracks_alone_do_not_route_the_outer_case(monkeypatch):
     subckt = build.netlist.read_subckt(CASES / "outer" / "rg_master_row.spice", "rg_master_row")
     recipe = build.recipe("rg_master_row", CASES / "outer")
-    original = cellgen._lay_out_at
+    original = assembly._lay_out_at
 
     def inner_only(*args, **options):
         if options.get("outer"):
             raise cellgen.CellError("outer tracks refused by this test")
         return original(*args, **options)
 
-    monkeypatch.setattr(cellgen, "_lay_out_at", inner_only)
+    monkeypatch.setattr(assembly, "_lay_out_at", inner_only)
     with pytest.raises(cellgen.CellError):
-        cellgen.build_floorplan("rg_master_row", subckt, recipe["half"])
+        assembly.build_floorplan("rg_master_row", subckt, recipe["half"])
 
 
 # NETS OF ONE COLUMN

@@ -1,6 +1,6 @@
 import pytest
 
-from raft_guard import cellgen
+from raft_guard import assembly
 from raft_guard.netlist import Device, Subckt
 from raft_guard.placer import PlacementError, place
 
@@ -92,7 +92,7 @@ def test_split_driver_takes_least_width():
     edge, rail, signal = 0.255, 0.255, 0.405
     extent = edge + signal + rail + rail + signal + edge
     assert extent == pytest.approx(1.83)
-    assert cellgen.build_logic("split", subckt).width == 1.92
+    assert assembly.build_logic("split", subckt).width == 1.92
 
 
 # PLACEMENTS BEYOND THE BEST

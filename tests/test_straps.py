@@ -2,7 +2,7 @@ from pathlib import Path
 
 import pytest
 
-from raft_guard import build, cellgen, devices, placer, technology
+from raft_guard import assembly, build, cellgen, devices, placer, technology
 from raft_guard import template as tp
 from raft_guard.netlist import Device
 from raft_guard.technology import RULES
@@ -208,7 +208,7 @@ def test_split_input_buffer_builds_with_its_first_contact_choice():
     subckt = build.netlist.read_subckt(CASES / "rg_buf_split_input.spice")
     placement = placer.place(subckt.devices, rails=cellgen.SUPPLIES, straps=True)
     runs = placement.strap_runs()
-    first = cellgen._build_logic("rg_buf_split_input", subckt, None, placement, runs,
+    first = assembly._build_logic("rg_buf_split_input", subckt, None, placement, runs,
                                  (0,) * len(runs))
 
     drawing = build.draw("rg_buf_split_input", CASES)
@@ -225,15 +225,15 @@ def test_split_input_buffer_builds_with_its_first_contact_choice():
     ([3, 2], [(0, 0), (1, 0), (0, 1), (2, 0), (1, 1), (2, 1)]),
 ])
 def test_contact_choices_in_order(sizes, expected):
-    assert cellgen.contact_choices(sizes, 100) == expected
+    assert assembly.contact_choices(sizes, 100) == expected
 
 
 def test_contact_choices_stop_at_the_limit():
-    choices = cellgen.contact_choices([4, 4, 4], cellgen.STRAP_CHOICES)
-    assert len(choices) == cellgen.STRAP_CHOICES == 32
+    choices = assembly.contact_choices([4, 4, 4], assembly.STRAP_CHOICES)
+    assert len(choices) == assembly.STRAP_CHOICES == 32
     assert choices[0] == (0, 0, 0)
-    assert len(cellgen.contact_choices([4, 4, 4], 64)) == 64
-    assert len(cellgen.contact_choices([4, 4, 4], 65)) == 64
+    assert len(assembly.contact_choices([4, 4, 4], 64)) == 64
+    assert len(assembly.contact_choices([4, 4, 4], 65)) == 64
 
 
 def test_failure_names_both_attempts():
