@@ -37,12 +37,16 @@ class Subckt:
         return names
 
 
-def _value_um(text, where):
+def read_value(text, where):
+    """A SPICE number in SI units, its scale suffix applied."""
     match = re.fullmatch(r"([0-9]*\.?[0-9]+(?:e[-+]?[0-9]+)?)([fpnum]?)", text.strip().lower())
     if not match:
         raise SchematicError(f"{where}: cannot read value {text!r}")
-    number = float(match.group(1)) * SCALE.get(match.group(2), 1.0)
-    return round(number * 1e6, 6)
+    return float(match.group(1)) * SCALE.get(match.group(2), 1.0)
+
+
+def _value_um(text, where):
+    return round(read_value(text, where) * 1e6, 6)
 
 
 def _lines(text):
@@ -60,10 +64,11 @@ def _lines(text):
     return joined
 
 
-def read_subckt(path, name=None):
+def subckt_statements(path, name=None, kind="schematic"):
+    """The name, ports and statements of one subcircuit, between its .subckt and .ends."""
     path = Path(path)
     if not path.is_file():
-        raise SchematicError(f"schematic {path} not found")
+        raise SchematicError(f"{kind} {path} not found")
     lines = _lines(path.read_text())
     start = None
     for index, line in enumerate(lines):
@@ -78,19 +83,24 @@ def read_subckt(path, name=None):
     if not ports:
         raise SchematicError(f"{path}: .subckt {cell} has no ports")
 
-    devices = []
-    for line in lines[start + 1:]:
-        words = line.split()
-        keyword = words[0].lower()
-        if keyword == ".ends":
-            return Subckt(cell, ports, tuple(devices))
-        if keyword[0] not in "xm":
-            raise SchematicError(f"{path}: unexpected line in {cell}: {line!r}")
-        devices.append(_device(words, f"{path}: {words[0]}"))
+    for end in range(start + 1, len(lines)):
+        if lines[end].split()[0].lower() == ".ends":
+            return cell, ports, lines[start + 1:end]
     raise SchematicError(f"{path}: .subckt {cell} has no .ends")
 
 
-def _device(words, where):
+def read_subckt(path, name=None):
+    cell, ports, statements = subckt_statements(path, name)
+    devices = []
+    for line in statements:
+        words = line.split()
+        if words[0][0].lower() not in "xm":
+            raise SchematicError(f"{path}: unexpected line in {cell}: {line!r}")
+        devices.append(read_device(words, f"{path}: {words[0]}"))
+    return Subckt(cell, ports, tuple(devices))
+
+
+def read_device(words, where):
     positional = [w for w in words[1:] if "=" not in w]
     params = dict(w.lower().split("=", 1) for w in words[1:] if "=" in w)
     if len(positional) != 5:

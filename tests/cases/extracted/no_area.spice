@@ -1,0 +1,3 @@
+.subckt no_area A Y VDD VDDV VSS
+X0 Y A VSS VSS sg13_lv_nmos ad=0.1428p pd=1.52u w=0.42u l=0.13u
+.ends no_area
