@@ -28,25 +28,90 @@ def cell_names(cells_dir=Path("cells")):
     return sorted(p.stem for p in Path(cells_dir).glob("*.toml"))
 
 
+# RECIPE CHECKS
+
+KINDS = ("logic", "floorplan", "tap", "fill")
+SIDES = ("lower", "upper")
+
+
+def _shown(value):
+    if isinstance(value, bool):
+        return "true" if value else "false"
+    return repr(value)
+
+
+def check_recipe(name, settings):
+    """Rejects a recipe value of the wrong type before the generator sees it.
+
+    Only the keys the generator reads are checked. Others, such as function and
+    settle_ns, belong to the characteriser and pass untouched."""
+    def fail(subject, wanted, value):
+        raise cellgen.CellError(f"{name}: {subject} must be {wanted}, not {_shown(value)}")
+
+    if "kind" not in settings:
+        raise cellgen.CellError(f"{name}: the recipe gives no kind ({', '.join(KINDS)})")
+    kind = settings["kind"]
+    if kind not in KINDS:
+        fail("kind", f"one of {', '.join(KINDS)}", kind)
+
+    # bool is a subclass of int, so true would pass as 1 site
+    if "sites" in settings:
+        sites = settings["sites"]
+        if isinstance(sites, bool) or not isinstance(sites, int) or sites < 1:
+            fail("sites", "a whole number of sites, 1 or more", sites)
+    elif kind in ("tap", "fill"):
+        raise cellgen.CellError(f"{name}: a {kind} cell needs sites")
+
+    if "tight_stacks" in settings and not isinstance(settings["tight_stacks"], bool):
+        fail("tight_stacks", "true or false", settings["tight_stacks"])
+
+    if "half" in settings:
+        halves = settings["half"]
+        if not isinstance(halves, list) or not all(isinstance(half, dict) for half in halves):
+            fail("half", "a list of [[half]] tables", halves)
+        for number, half in enumerate(halves, 1):
+            for key in ("nmos", "pmos"):
+                if key not in half:
+                    raise cellgen.CellError(f"{name}: half {number} gives no {key}")
+                if not isinstance(half[key], str):
+                    fail(f"{key} of half {number}", "a string of device names", half[key])
+
+    if "home" in settings:
+        homes = settings["home"]
+        if not isinstance(homes, dict):
+            fail("home", "a table of nets, each lower or upper", homes)
+        for net, side in homes.items():
+            if not isinstance(side, str) or side not in SIDES:
+                fail(f"home of {net}", '"lower" or "upper"', side)
+
+    if "align" in settings:
+        pairs = settings["align"]
+        if not isinstance(pairs, list):
+            fail("align", "a list of pairs of PMOS device names", pairs)
+        for pair in pairs:
+            if not isinstance(pair, list) or len(pair) != 2 \
+                    or not all(isinstance(device, str) for device in pair):
+                fail("each pair in align", "two PMOS device names", pair)
+
+
+# DRAWING
+
 def draw(name, cells_dir=Path("cells")):
     settings = recipe(name, cells_dir)
+    check_recipe(name, settings)
     subckt = netlist.read_subckt(Path(cells_dir) / f"{name}.spice", name)
-    kind = settings.get("kind")
+    kind = settings["kind"]
     if kind == "logic":
-        tight = settings.get("tight_stacks", False)
-        if not isinstance(tight, bool):
-            raise cellgen.CellError(f"{name}: tight_stacks must be true or false")
-        drawing = assembly.build_logic(name, subckt, settings.get("sites"), tight)
+        drawing = assembly.build_logic(name, subckt, settings.get("sites"),
+                                       settings.get("tight_stacks", False))
     elif kind == "floorplan":
         drawing = assembly.build_floorplan(name, subckt, settings.get("half"),
                                           settings.get("sites"), settings.get("home"),
                                           settings.get("align"))
     elif kind == "tap":
         drawing = cellgen.build_tap(name, settings["sites"])
-    elif kind == "fill":
-        drawing = cellgen.build_fill(name, settings["sites"])
     else:
-        raise cellgen.CellError(f"{name}: unknown kind {kind!r}")
+        drawing = cellgen.build_fill(name, settings["sites"])
     drawing.subckt = subckt
     return drawing
 

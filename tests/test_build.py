@@ -43,6 +43,46 @@ def test_too_few_sites(repo_root, tmp_path):
     assert not (tmp_path / "gds").exists() or not any((tmp_path / "gds").iterdir())
 
 
+@pytest.mark.parametrize("folder, message", [
+    ("sites_word", "rg_inv_1: sites must be a whole number of sites, 1 or more, not 'three'"),
+    ("sites_zero", "rg_inv_1: sites must be a whole number of sites, 1 or more, not 0"),
+    ("sites_flag", "rg_inv_1: sites must be a whole number of sites, 1 or more, not true"),
+    ("stacks_word", "rg_inv_1: tight_stacks must be true or false, not 'yes'"),
+    ("half_table", "rg_buf2_link: half must be a list of [[half]] tables, not {"),
+    ("align_triple", "rg_buf2_link: each pair in align must be two PMOS device names, "
+                     "not ['XP1', 'XP2', 'XP0']"),
+    ("home_number", "rg_buf2_link: home of A must be \"lower\" or \"upper\", not 1"),
+])
+def test_recipe_value_of_the_wrong_type(repo_root, tmp_path, folder, message):
+    with pytest.raises(build.BuildError) as failure:
+        run(tmp_path, folder)
+    assert f"\n  {message}" in str(failure.value)
+    assert not (tmp_path / "gds").exists() or not any((tmp_path / "gds").iterdir())
+
+
+def test_committed_recipes_pass_the_checks(repo_root):
+    # function, settle_ns and rated_load_pf are read by the characteriser, not checked here
+    for name in build.cell_names():
+        build.check_recipe(name, build.recipe(name))
+
+
+def test_recipe_keys_the_generator_does_not_read_pass():
+    build.check_recipe("rg_x", {"kind": "logic", "sites": 3, "settle_ns": "later",
+                                "function": {"Y": "!A"}, "owner": ["anyone"]})
+
+
+def test_kind_and_missing_values():
+    with pytest.raises(cellgen.CellError, match="rg_x: the recipe gives no kind"):
+        build.check_recipe("rg_x", {"sites": 3})
+    with pytest.raises(cellgen.CellError, match="rg_x: kind must be one of .*, not 'gate'"):
+        build.check_recipe("rg_x", {"kind": "gate"})
+    with pytest.raises(cellgen.CellError, match="rg_x: a tap cell needs sites"):
+        build.check_recipe("rg_x", {"kind": "tap"})
+    with pytest.raises(cellgen.CellError, match="rg_x: pmos of half 2 must be a string"):
+        build.check_recipe("rg_x", {"kind": "floorplan", "half": [
+            {"nmos": "XN0", "pmos": "XP0"}, {"nmos": "XN1", "pmos": ["XP1"]}]})
+
+
 def test_errors_are_listed():
     assert {technology.KitError, router.RoutingError, netlist.SchematicError,
             cellgen.CellError} <= set(build.ERRORS)

@@ -1,0 +1,2 @@
+kind = "logic"
+sites = "three"

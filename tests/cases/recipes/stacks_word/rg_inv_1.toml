@@ -1,0 +1,3 @@
+kind = "logic"
+sites = 3
+tight_stacks = "yes"
