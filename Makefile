@@ -4,7 +4,7 @@ PY := $(VENV)/bin/python
 SIGNOFF_CONFIG := signoff/raft_guard.toml
 
 .PHONY: all layouts extract liberty verilog block views check test signoff views-update lef-update clean \
-	channels-update window-study \
+	channels-update window-study floorplans floorplans-update \
 	generator-cases generator-signoff
 
 all: views
@@ -67,6 +67,27 @@ generator-signoff: generator-cases
 	signoff run signoff/generator_cases.toml --only drc,lvs,lef,abutment; status=$$?; \
 	echo "step generator cases signoff: $$(( $$(date +%s) - start )) s"; exit $$status
 
+# FLOORPLAN SEARCH
+# a recipe drawn from a floorplan is the search's output, so the search runs again and
+# any difference from the committed recipe fails
+floorplans: $(VENV)/ready
+	@start=$$(date +%s); mkdir -p build/floorplans; \
+	for brief in cells/floorplans/*.toml; do \
+		cell=$$(basename $$brief .toml); \
+		$(PY) -m raft_guard.floorplan $$cell --out build/floorplans/$$cell.toml \
+			> build/floorplans/$$cell.txt || exit 1; \
+		tail -n 1 build/floorplans/$$cell.txt; \
+		diff -u cells/$$cell.toml build/floorplans/$$cell.toml || { \
+			echo "error: cells/$$cell.toml is not the output of its search (make floorplans-update)"; \
+			exit 1; }; \
+	done; \
+	echo "step floorplan search: $$(( $$(date +%s) - start )) s"
+
+floorplans-update: $(VENV)/ready
+	for brief in cells/floorplans/*.toml; do \
+		$(PY) -m raft_guard.floorplan $$(basename $$brief .toml) || exit 1; \
+	done
+
 # committed LEF, Liberty and Verilog are generated views; refresh them after a change
 views-update: views
 	cp build/lef/*.lef lef/
@@ -99,7 +120,7 @@ signoff: views
 	signoff run $(SIGNOFF_CONFIG); status=$$?; \
 	echo "step signoff run: $$(( $$(date +%s) - start )) s"; exit $$status
 
-check: views test signoff generator-signoff
+check: views floorplans test signoff generator-signoff
 
 clean:
 	rm -rf build

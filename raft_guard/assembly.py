@@ -66,6 +66,17 @@ def build_floorplan(name, subckt, halves, sites=None, homes=None, align=()):
     by default it is the half where the net spans further. align pairs a PMOS of the lower
     half with a PMOS of the upper half on the same gate net: their gate columns share x
     and one poly runs between them under the VDDV rail."""
+    rows, pairs = floorplan_rows(name, subckt, halves, align)
+    sides = {"lower": 0, "upper": 1}
+    homes = homes or {}
+    if any(side not in sides for side in homes.values()):
+        raise CellError(f"{name}: a home is lower or upper")
+    return _lay_out(name, subckt, rows, sites, {net: sides[side] for net, side in homes.items()},
+                    pairs)
+
+
+def floorplan_rows(name, subckt, halves, align=()):
+    """The columns of each half as the recipe chains them, and the linked column pairs."""
     _check_devices(name, subckt)
     if not isinstance(halves, list) or len(halves) not in (1, 2):
         raise CellError(f"{name}: a floorplan recipe gives one or two [[half]] tables")
@@ -93,13 +104,7 @@ def build_floorplan(name, subckt, halves, sites=None, homes=None, align=()):
         runs = placement.strap_runs()
         _assign_straps(columns, runs, (0,) * len(runs))
         rows.append(columns)
-    sides = {"lower": 0, "upper": 1}
-    homes = homes or {}
-    if any(side not in sides for side in homes.values()):
-        raise CellError(f"{name}: a home is lower or upper")
-    pairs = _link_columns(name, rows, align or ())
-    return _lay_out(name, subckt, rows, sites, {net: sides[side] for net, side in homes.items()},
-                    pairs)
+    return rows, _link_columns(name, rows, align or ())
 
 
 def _link_columns(name, rows, align):
@@ -345,6 +350,19 @@ class Crossing:
     x: float
     aliases: tuple    # the net's name in the lower and in the upper half's router
     members: tuple    # column indices of the far half that this crossing serves
+    far: int = 1      # the half without the net's trunk
+
+
+def visible(column):
+    """The nets of a column that the router sees: a strap gate without a contact is served
+    by its strap's contact, and a stack's middle node has no branch."""
+    if column.kind == "G":
+        if not column.contact:
+            return set()
+        if column.fed and column.pmos:
+            return {column.nmos.device.gate} if column.nmos else set()
+        return _nets(column)
+    return _nets(column) - column.lone
 
 
 def _rail_crossings(name, halves, width, homes=None):
@@ -354,17 +372,6 @@ def _rail_crossings(name, halves, width, homes=None):
     they stand close together, and each group gets its own trunk and its own crossing,
     so a net that the home half carries anyway takes no long trunk in the far half.
     Tracks under a diffusion column are left to the channels' own Metal2 branches."""
-    # only the columns the router sees: a strap gate without a contact is served by its
-    # strap's contact, and a stack's middle node has no branch
-    def visible(column):
-        if column.kind == "G":
-            if not column.contact:
-                return set()
-            if column.fed and column.pmos:
-                return {column.nmos.device.gate} if column.nmos else set()
-            return _nets(column)
-        return _nets(column) - column.lone
-
     nets = [{net for column in columns for net in visible(column)} for columns in halves]
     shared = sorted((nets[0] & nets[1]) - set(SUPPLIES))
     busy = {column.x for columns in halves for column in columns if column.kind == "D"}
@@ -402,7 +409,7 @@ def _rail_crossings(name, halves, width, homes=None):
             taken.add(x)
             alias = net if len(groups) == 1 else f"{net}~{number}"
             aliases = (net, alias) if home == 0 else (alias, net)
-            crossings.append(Crossing(net, x, aliases, tuple(index for _, index in group)))
+            crossings.append(Crossing(net, x, aliases, tuple(index for _, index in group), far))
     return crossings
 
 
