@@ -689,6 +689,67 @@ The width is set as follows. The lower half at its own pitches is 10.59 um: 25 g
 
 On each of the 17 tracks the Metal2 covers between 0.86 and 5.33 um of the 7.56 um height, 57.5 um of track in all. At the 0.20 um Metal2 width that is 11.49 um2, the area that the build prints for the union of the shapes. The area of the cell is 24 x 0.48 x 7.56 = 87.09 um2, as the sign-off measured. The routed block does not place the flop yet, so what the Metal2 costs the block router is not known.
 
+Floorplan search
+----------------
+
+The recipe of rg_xedff_1 is written by the floorplan search, ``python3 -m raft_guard.floorplan rg_xedff_1``, from the brief cells/floorplans/rg_xedff_1.toml. The brief cuts the schematic into blocks, each a few gate columns with their NMOS and PMOS rows as a recipe gives them (the clock inverters, the master with the second delay stage, the slave with the output inverter, the detector and so on), and some blocks have more than one form. It also names the link candidates (the slave's clock PMOS over the master's), the start arrangement, and the nets of the settle and CLK to Q paths: ND, NDB, NDD, NM, M, CLKB, CLKI, S, SB, DYN and DYNB.
+
+A state of the search places every block in a half, in an order, in one of its forms and mirrored or not, and uses each link or not. Neighbouring blocks share a diffusion wherever their facing devices can be turned to share a net, and break there otherwise. The search anneals the states with a fixed seed over a fixed count of moves (move, swap, mirror, next form, toggle a link) on an estimate made without routing. The estimate places both halves at their own pitches with the linked columns lined up and the rail crossings chosen, and then scores the wider half, the nets in vertical constraint cycles, the depth of the constraint graph beyond 4 tracks, the channel density beyond 4 trunks, and the trunk length of the timing nets with 3.78 um for each crossing of the VDDV rail. The best estimates are then drawn by the generator, two at a time, up to the brief's count of routes, with the start drawn last, and the narrowest that builds is written with a first line naming the command. The search iterates in a fixed order, so the same brief gives the same recipe in any process (test_same_seed_same_recipe_in_two_processes).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 40
+
+   * - Figure
+     - Value
+     - Source
+   * - Seed, moves, floorplans scored
+     - 1, 10,000, 969
+     - ``python3 -m raft_guard.floorplan rg_xedff_1 --jobs 2``, run twice (PYTHONHASHSEED unset and 7) on the working tree of this change, identical recipes
+   * - Search time
+     - 23.2 s and 20.4 s
+     - the same two runs, on eight cores with two jobs
+   * - Best estimates drawn
+     - 7, none builds
+     - the same runs; each is 9.72 um (21 sites) wide at its own pitches, and M needs 6 tracks at x = 2.09 um in the lower channel where it has 4, and 7 where tracks 2 and 7 give it 6
+   * - Floorplan written
+     - the start, 24 sites
+     - the same runs; it builds at 11.52 um with 11.49 um2 of Metal2 on 17 of 24 vertical tracks, and its layout, LEF and Liberty are those of the floorplan drawn before the search (`make views-update` left lef/ and lib/ unchanged)
+   * - Generator time
+     - 4.9 s
+     - ``python3 -m raft_guard.build rg_xedff_1`` (process time) on the same tree
+
+So the search does not yet find a narrower floorplan that routes. Its estimate does not predict the router: with a generator that slides islands instead of stretching a diffusion, none of 503 floorplans sampled across the ranked lists of eight seeds (3,000 moves each) routed at their own pitches, and with the present generator only the start did among 508. Both are open in the pending list (plan:floorplan:estimate, plan:generator:diffusion_wire).
+
+The present layout still carries two nets on diffusion. In its extracted netlist (``python3 -m raft_guard.extracted build/extracted/rg_xedff_1.spice``) the largest drain and source areas per um of width are:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 20 25 25
+
+   * - Device and terminal
+     - Net
+     - Area
+     - Per width (limit 0.68 um)
+   * - XN4 drain, XN5 source
+     - NDD
+     - 0.8655 um2
+     - 2.06 and 1.66 um
+   * - XP7 drain, XP8 source
+     - MFP
+     - 0.7035 um2
+     - 1.68 um each
+   * - XN15 drain
+     - DYN
+     - 0.4292 um2
+     - 0.58 um
+   * - XP8 drain, XP2 drain, XP1 drain
+     - NM, ND, CLKI
+     - 0.2058, 0.3528, 0.2548 um2
+     - 0.49 um
+
+Magic gives the whole area of a shared diffusion to each device on it, so a contacted column between two gates at the wired pitch reads 0.68 um per width on each. The same run gives the wire load of the timing nets (every capacitor on the net, supplies included; the gate and junction capacitance is in the device models): ND 2.18 fF, NDB 5.08, NDD 2.39, NM 5.14, M 6.21, CLKB 3.71, CLKI 3.37, S 1.99, SB 2.82, DYN 3.13 and DYNB 3.63 fF. The sum of every capacitor of the netlist is 32.557 fF, which is the figure rg_xedff_1.wiring_fF of signoff's report. A contacted end column of 0.42 um width reads 0.1428 um2, which is 0.34 um (Cnt.f, the contact and Cnt.c) times the width (test_contacted_end_column in tests/test_extracted.py).
+
 Earlier floorplans
 ------------------
 

@@ -23,6 +23,8 @@ Rows W1 and W2 are findings of the detection window study of rg_xedff_1 (the not
 
 Rows K1 to K5 are the findings of a fresh review of the checking window as built: rg_cwdly_1 and its tight stacks, the Liberty and Verilog of rg_xedff_1, the benches with CW from rg_cwdly_1, the branch faults and the first detection window study. It came after the code. The reviewer had only the requirements, the plan and a description of the change, and ran `signoff sim` on copies of the benches, points of the window sweep and constraint searches of the characteriser on the extracted cells, and the unit tests of the tight stacks. It found no fault in the tau figures, the clean cycles at the lightest load, the removal table, the branch faults or the tight stacks.
 
+Rows C3 and C5 are taken from the review that added the layout rules of issue 15 to the plan (raft-guard design review, rows C3 and C5). Their fixes came with the floorplan search, before any fresh review of it, and none has been held yet.
+
 .. list-table::
    :header-rows: 1
    :widths: 5 38 8 29 20
@@ -312,3 +314,13 @@ Rows K1 to K5 are the findings of a fresh review of the checking window as built
      - low
      - The recipe key rated_load_pf (0.045 pF, eight CW pins and 20 fF) sets the max_capacitance of CW.
      - test_window_generator_is_held_to_its_rated_load in tests/test_views.py, and signoff liberty.
+   * - C3
+     - The search's timing score leaves out NDB and the pre-edge chain. Two floorplans of equal width, one with NDB inside its half and one with NDB across the rail on Metal2, score alike, and a fixed list would name DYN, which rg_rdff_1 and rg_hdr_1 lack.
+     - medium
+     - Each floorplan brief lists the nets of its own settle and CLK to Q paths (NDB included for rg_xedff_1), the recipe repeats them, and a listed net the schematic lacks stops the search.
+     - test_bad_brief in tests/test_floorplan.py (a timing net the schematic lacks, an empty list); cells/floorplans/rg_xedff_1.toml.
+   * - C5
+     - A generated recipe is never rebuilt. After a router change the search would write another floorplan, but `make` builds the old recipe and its first line still names the search. A search that iterates over a set can differ between processes.
+     - medium
+     - The recipe is a generated view of `python3 -m raft_guard.floorplan`, with a fixed seed, count of moves and count of routes. `make floorplans` (part of `make check`) runs the search again for every brief in cells/floorplans and fails on any difference from the committed recipe.
+     - `make floorplans`; test_same_seed_same_recipe_in_two_processes (PYTHONHASHSEED 1 and 99).

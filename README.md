@@ -52,6 +52,12 @@ writes the channel tracks and Metal2 of rg_xedff_1 to doc/rg_xedff_1_channels.tx
 unit test compares with the rebuilt cell. `make window-study` sweeps the D edge across the
 checking window of rg_xedff_1 at both corners (doc/results.rst).
 
+The recipe of a cell drawn from a floorplan (rg_xedff_1) is generated: `python3 -m
+raft_guard.floorplan rg_xedff_1` reads the brief in cells/floorplans (blocks of gate columns,
+the nets of the timing paths, seed and counts) and writes cells/rg_xedff_1.toml. `make check`
+runs the search again (`make floorplans`) and fails on any difference from the committed
+recipe, and `make floorplans-update` rewrites it (doc/cells.rst, section Floorplan search).
+
 The project needs these tools on the machine: `signoff` (the sign-off command), KLayout,
 Magic, Netgen, ngspice and OpenROAD, the IHP SG13G2 kit under `$PDK_ROOT`, and a Python
 with the klayout module in `$PYTHON_EXE` for the block's stream. Only a last line of
@@ -68,8 +74,8 @@ unit tests.
 
 | Folder | Contents |
 |---|---|
-| raft_guard/ | technology, template, devices, placer, router, cell generator, LEF writer, characteriser, Liberty and Verilog writers, detection window study |
-| cells/ | schematics (SPICE, written as circuits), Verilog behaviour, layout recipes, and the timing descriptions of sequential cells in cells/timing |
+| raft_guard/ | technology, template, devices, placer, router, cell generator and the assembly of its halves, floorplan search, extracted-netlist figures, LEF writer, characteriser, Liberty and Verilog writers, detection window study |
+| cells/ | schematics (SPICE, written as circuits), Verilog behaviour, layout recipes, the briefs of the floorplan search in cells/floorplans, and the timing descriptions of sequential cells in cells/timing |
 | benches/ | ngspice testbenches that signoff runs on the extracted cells |
 | lef/, lib/, verilog/ | committed views |
 | block/ | routed block: netlist generator, OpenROAD flow, KLayout stream and block checks |
