@@ -83,7 +83,7 @@ def floorplan_rows(name, subckt, halves, align=()):
     devices_ = placer.split_fingers(subckt.devices)
     named = [token for half in halves for key in ("nmos", "pmos")
              for token in str(half.get(key, "")).split()
-             if token not in (placer.BREAK, placer.EMPTY)]
+             if token not in (placer.BREAK, placer.SPLIT, placer.EMPTY)]
     twice = sorted({token for token in named if named.count(token) > 1})
     missing = sorted({device.name for device in devices_} - set(named))
     if twice:

@@ -203,7 +203,9 @@ def placements(devices, rails=(), straps=True, count=1):
     return [_placement(order, cost[0]) for cost, _, order in kept]
 
 
-def _placement(order, islands):
+def _placement(order, islands, splits=((), ())):
+    """splits gives, for each row, the gate columns before which a shared net is broken
+    into two diffusions, each contacted and wired."""
     gates = tuple(GateColumn(n, p) for n, p in order)
     diffusions = []
     for index in range(len(order) + 1):
@@ -218,7 +220,7 @@ def _placement(order, islands):
                 rows.append((b.left,))
             elif b is None:
                 rows.append((a.right,))
-            elif a.right == b.left:
+            elif a.right == b.left and index not in splits[row]:
                 rows.append((a.right,))
             else:
                 rows.append((a.right, b.left))
@@ -229,20 +231,23 @@ def _placement(order, islands):
 # RECIPE CHAINS
 
 BREAK = "|"
+SPLIT = "||"
 EMPTY = "-"
 
 
 def from_chains(devices, nmos, pmos, half="half"):
     """A placement given row by row: device names in order, '|' between islands, '-' for a
-    gate column with no device in that row.
+    gate column with no device in that row, and '||' inside a chain where its shared net
+    is drawn as two diffusions, each contacted and wired.
 
     Neighbours in a chain must share a diffusion net, so each device is turned to face
     its neighbour; a chain that would join two nets is refused."""
     by_name = {device.name: device for device in devices}
-    rows = []
+    rows, splits = [], []
     for kind, text in (("n", nmos), ("p", pmos)):
-        columns, breaks = _parse_row(text, by_name, kind, half)
+        columns, breaks, split = _parse_row(text, by_name, kind, half)
         rows.append(_orient(columns, breaks, half))
+        splits.append(split)
     if len(rows[0]) != len(rows[1]):
         raise PlacementError(f"{half}: the NMOS row has {len(rows[0])} gate columns and the "
                              f"PMOS row {len(rows[1])}")
@@ -250,14 +255,16 @@ def from_chains(devices, nmos, pmos, half="half"):
     if not order or all(n is None and p is None for n, p in order):
         raise PlacementError(f"{half}: no devices")
     islands = _row_islands(rows[0]) + _row_islands(rows[1])
-    return _placement(order, islands)
+    return _placement(order, islands, tuple(splits))
 
 
 def _parse_row(text, by_name, kind, half):
-    columns, breaks = [], set()
+    columns, breaks, split = [], set(), set()
     for token in text.split():
         if token == BREAK:
             breaks.add(len(columns))
+        elif token == SPLIT:
+            split.add(len(columns))
         elif token == EMPTY:
             columns.append(None)
         else:
@@ -267,7 +274,7 @@ def _parse_row(text, by_name, kind, half):
             if device.kind != kind:
                 raise PlacementError(f"{half}: {token} is not an {kind.upper()}MOS device")
             columns.append(device)
-    return columns, breaks
+    return columns, breaks, split
 
 
 def _orient(columns, breaks, half):

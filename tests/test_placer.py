@@ -119,3 +119,17 @@ def test_placements_come_best_first_without_mirror_images():
         for second in range(first + 1, len(found)):
             assert shape(found[second].gates, False) != shape(found[first].gates, True)
             assert shape(found[second].gates, False) != shape(found[first].gates, False)
+
+
+# RECIPE CHAINS
+
+def test_split_breaks_a_shared_net_into_two_diffusions():
+    from raft_guard.placer import from_chains
+    devices = [nmos("XN0", "A", "B", "VSS"), nmos("XN1", "Y", "A", "VSS"),
+               pmos("XP0", "A", "B", "VDDV"), pmos("XP1", "Y", "A", "VDDV")]
+    joined = from_chains(devices, "XN0 XN1", "XP0 XP1")
+    assert joined.diffusions[1].nmos == ("VSS",)
+    split = from_chains(devices, "XN0 || XN1", "XP0 || XP1")
+    assert split.diffusions[1].nmos == ("VSS", "VSS")
+    assert split.diffusions[1].pmos == ("VDDV", "VDDV")
+    assert from_chains(devices, "XN0 || XN1", "XP0 XP1").diffusions[1].pmos == ("VDDV",)
