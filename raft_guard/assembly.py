@@ -6,7 +6,7 @@ from . import technology as tech
 from . import template as tp
 from .cellgen import (BODY_NETS, NEAR, ON, SUPPLIES, CellError, _assign_straps, _close_notches,
                       _draw_half, _label_pins, _mark_lone, _mark_tight, _nets, _pin_access,
-                      _place_x, _row_columns, frame, psd_band, sites_for)
+                      _place_x, _row_columns, StretchError, frame, psd_band, sites_for)
 from .technology import snap
 
 STRAP_CHOICES = 32   # contact choices tried in one strap placement before it is given up
@@ -289,8 +289,11 @@ def _place_halves(name, halves, snapped, wide, pairs, widened=None):
     floors = [{} for _ in halves]
     widened = widened or [set() for _ in halves]
     for _ in range(ALIGN_PASSES):
-        extents = [_place_x(columns, snapped[index], wide, floors[index], widened[index])
-                   for index, columns in enumerate(halves)]
+        try:
+            extents = [_place_x(columns, snapped[index], wide, floors[index], widened[index])
+                       for index, columns in enumerate(halves)]
+        except StretchError as error:
+            raise CellError(f"{name}: {error}") from None
         moved = False
         for lower, upper in pairs:
             xs = (halves[0][lower].x, halves[1][upper].x)

@@ -183,47 +183,108 @@ def _mark_sideways(columns, wide):
             column.side = -1
 
 
+class StretchError(ValueError):
+    """A column that cannot reach its floor or track without stretching a diffusion."""
+
+
+SLIDE_PASSES = 20   # placements of one half while islands slide under moved columns
+
+
 def _place_x(columns, snapped=None, wide=False, floors=None, widened=frozenset()):
     """Column x from the left edge; a column in snapped moves right onto a vertical track
-    (ON) or to within a Metal1 jog of one (NEAR).
+    (ON) or to within a Metal1 jog of one (NEAR), and a column in floors to at least that x.
 
     A contacted gate stands at the contacted pitch beside a wired diffusion column unless
-    that column runs across the channel, or wide is set."""
+    that column runs across the channel, or wide is set. A diffusion is never a wire: a
+    moved column takes up its move in the gaps of its island, nearest first, each widened
+    to at most the wired contact pitch, and the rest slides the whole island right."""
     _mark_sideways(columns, wide)
+    slides = {}
+    for _ in range(SLIDE_PASSES):
+        extent, stretch = _place_once(columns, snapped or {}, wide, floors or {}, widened,
+                                      slides)
+        if stretch is None:
+            return extent
+        moves, index, net = stretch
+        for start, amount in moves.items():
+            slides[start] = snap(slides.get(start, 0.0) + amount)
+    raise StretchError(f"column {index} would stretch the diffusion of net {net}, and its "
+                       f"island did not settle after {SLIDE_PASSES} placements")
+
+
+def _place_once(columns, snapped, wide, floors, widened, slides):
+    """One placement; returns the extent, and the first stretch found as (gaps to widen,
+    the column, the net of its diffusion), or None."""
     x = EDGE_TO_CONTACT
     previous = None
+    start = 0
+    steps = [0.0] * len(columns)
     for index, column in enumerate(columns):
+        step = 0.0
         if previous is not None:
-            ahead = columns[index + 1] if index + 1 < len(columns) else None
-            behind = columns[index - 2] if index >= 2 else None
+            step = _step(columns, index, wide, widened)
             if previous.kind == "D" and column.kind == "D":
-                step = ISLAND_GAP
-            elif _stacked(previous) or _stacked(column):
-                step = STACK_PITCH / 2
-            elif column.kind == "G" and behind is not None and behind.side == 1:
-                step = PAD_TO_PAD if _contacted(column) else PAD_CLEARANCE
-            elif column.kind == "D" and previous.kind == "G" and ahead is not None and \
-                    ahead.side == -1:
-                step = PAD_TO_PAD if _contacted(previous) else PAD_CLEARANCE
-            elif (_through(previous) and _contacted(column) and not column.side) or \
-                    (_through(column) and _contacted(previous) and not previous.side) or \
-                    (index - 1, index) in widened or \
-                    (wide and ((_wired(previous) and _contacted(column)) or
-                               (_wired(column) and _contacted(previous)))):
-                step = CONTACT_TO_GATE_WIRED
-            else:
-                step = CONTACT_TO_GATE
+                start = index
             x += step
-        if floors and index in floors:
+        steps[index] = step
+        x += slides.get(index, 0.0)
+        natural = x
+        if index in floors:
             x = max(x, floors[index])
-        mode = (snapped or {}).get(index)
+        mode = snapped.get(index)
         if mode == ON:
             x = _next_vertical(x)
         elif mode == NEAR:
             x = _near_vertical(x)
+        moved = x - natural
+        if moved > 1e-6 and index > start:
+            remaining = moved - _slack(columns, index, steps[index] + slides.get(index, 0.0))
+            if remaining > 1e-6:
+                moves = {}
+                for gap in range(index - 1, start, -1):
+                    room = _slack(columns, gap, steps[gap] + slides.get(gap, 0.0))
+                    taken = min(room, remaining)
+                    if taken > 1e-6:
+                        moves[gap] = taken
+                        remaining -= taken
+                if remaining > 1e-6:
+                    moves[start] = remaining
+                diffusion = column if column.kind == "D" else previous
+                net = next(n for n in (diffusion.nmos, diffusion.pmos) if n is not None)
+                return None, (moves, index, net)
         column.x = snap(x)
         previous = column
-    return x + EDGE_TO_CONTACT
+    return x + EDGE_TO_CONTACT, None
+
+
+def _slack(columns, index, gap):
+    """How much further the gap before a column may open across its shared diffusion."""
+    column, previous = columns[index], columns[index - 1]
+    diffusion = previous if previous.kind == "D" else column
+    if _stacked(diffusion):
+        return 0.0
+    return max(0.0, CONTACT_TO_GATE_WIRED - gap)
+
+
+def _step(columns, index, wide, widened):
+    column, previous = columns[index], columns[index - 1]
+    ahead = columns[index + 1] if index + 1 < len(columns) else None
+    behind = columns[index - 2] if index >= 2 else None
+    if previous.kind == "D" and column.kind == "D":
+        return ISLAND_GAP
+    if _stacked(previous) or _stacked(column):
+        return STACK_PITCH / 2
+    if column.kind == "G" and behind is not None and behind.side == 1:
+        return PAD_TO_PAD if _contacted(column) else PAD_CLEARANCE
+    if column.kind == "D" and previous.kind == "G" and ahead is not None and ahead.side == -1:
+        return PAD_TO_PAD if _contacted(previous) else PAD_CLEARANCE
+    if (_through(previous) and _contacted(column) and not column.side) or \
+            (_through(column) and _contacted(previous) and not previous.side) or \
+            (index - 1, index) in widened or \
+            (wide and ((_wired(previous) and _contacted(column)) or
+                       (_wired(column) and _contacted(previous)))):
+        return CONTACT_TO_GATE_WIRED
+    return CONTACT_TO_GATE
 
 
 ON, NEAR = "on", "near"

@@ -11,11 +11,13 @@ from pathlib import Path
 
 from . import assembly, cellgen, netlist, placer, router, technology
 from . import template as tp
+from .technology import RULES
 
 HALVES = ("lower", "upper")
 RAIL_CROSSING = tp.ROW_HEIGHT   # wire counted for each Metal2 crossing of the VDDV rail
 CAPACITY = 4                    # channel tracks a net may count on before it is congested
 DEPTH = 4                       # tracks a constraint chain may take before it costs
+SHORT = 300                     # cost of a missing channel track, about six sites of width
 TEMPERATURES = (3.0, 0.05)      # of the annealing, first and last move
 MOVES = ("move", "swap", "flip", "form", "link")
 
@@ -40,7 +42,7 @@ class Brief:
     timing_nets: tuple
     blocks: tuple
     links: tuple
-    start: tuple | None = None   # block indices of each half where the search begins
+    start: object = None   # the State where the search begins
 
 
 # BRIEF
@@ -121,18 +123,42 @@ def read_brief(path, subckt):
             if token not in devices or devices[token].kind != "p":
                 raise SearchError(f"{cell}: link {token} is no PMOS device of the schematic")
     start = data.get("start")
-    names = [block.name for block in blocks]
     if start is not None:
-        if not isinstance(start, dict) or set(start) != set(HALVES) or not all(
-                isinstance(start[half], list) for half in HALVES):
-            raise SearchError(f"{cell}: start gives the blocks of the lower and upper half")
-        listed = start["lower"] + start["upper"]
-        if sorted(map(str, listed)) != sorted(names):
-            raise SearchError(f"{cell}: start must list every block once")
-        start = tuple(tuple(names.index(name) for name in start[half]) for half in HALVES)
+        start = _read_start(cell, start, blocks)
     return Brief(cell, data["seed"], data["moves"], data["candidates"], data["routes"],
                  tuple(nets),
                  tuple(blocks), tuple(tuple(pair) for pair in links), start)
+
+
+def _read_start(cell, start, blocks):
+    """The start as a State: each half lists its blocks in order, each a name or a table
+    {block = NAME, form = N (from 1), mirrored = true}."""
+    names = [block.name for block in blocks]
+    if not isinstance(start, dict) or set(start) != set(HALVES) or not all(
+            isinstance(start[half], list) for half in HALVES):
+        raise SearchError(f"{cell}: start gives the blocks of the lower and upper half")
+    halves, forms, flips = [], [0] * len(blocks), [False] * len(blocks)
+    for half in HALVES:
+        order = []
+        for entry in start[half]:
+            if isinstance(entry, str):
+                entry = {"block": entry}
+            if not isinstance(entry, dict) or set(entry) - {"block", "form", "mirrored"} or \
+                    entry.get("block") not in names:
+                raise SearchError(f"{cell}: start entry {entry!r} names no block of the brief")
+            index = names.index(entry["block"])
+            form = entry.get("form", 1)
+            if not isinstance(form, int) or isinstance(form, bool) or \
+                    not 1 <= form <= len(blocks[index].forms):
+                raise SearchError(f"{cell}: block {entry['block']} has no form {form!r}")
+            if not isinstance(entry.get("mirrored", False), bool):
+                raise SearchError(f"{cell}: mirrored of block {entry['block']} is true or false")
+            forms[index], flips[index] = form - 1, entry.get("mirrored", False)
+            order.append(index)
+        halves.append(tuple(order))
+    if sorted(halves[0] + halves[1]) != list(range(len(blocks))):
+        raise SearchError(f"{cell}: start must list every block once")
+    return halves, tuple(forms), tuple(flips)
 
 
 def _columns(row):
@@ -222,10 +248,15 @@ class Score:
     depth: int        # tracks of the longest constraint chain, the deeper channel
     congestion: float  # um x nets over CAPACITY, both channels
     wire: float       # um of the timing nets' trunks and rail crossings
+    short: int = 0    # tracks the channels lack at their most crowded points, both halves
 
     def value(self):
         return 100 * self.wider + 100 * self.cycles + 100 * max(0, self.depth - DEPTH) + \
-            30 * self.congestion + self.wire
+            30 * self.congestion + self.wire + SHORT * self.short
+
+    def routes(self):
+        """Whether the router is expected to find tracks in both channels."""
+        return self.short == 0
 
 
 def score(brief, subckt, plan):
@@ -240,8 +271,9 @@ def score(brief, subckt, plan):
         crossings = assembly._rail_crossings(brief.cell, rows, width)
     except (cellgen.CellError, placer.PlacementError):
         return None
-    congestion, wire, cycles, depth = 0.0, 0.0, 0, 0
+    congestion, wire, cycles, depth, short = 0.0, 0.0, 0, 0, 0
     for half, columns in enumerate(rows):
+        short += _shortage(*_channel(columns, half, crossings))
         spans = _spans(columns, half, crossings)
         congestion += _congestion(list(spans.values()))
         above = _constraints(columns, half, crossings)
@@ -250,7 +282,8 @@ def score(brief, subckt, plan):
         wire += sum(high - low for net, (low, high) in spans.items()
                     if net.split("~")[0] in brief.timing_nets)
     wire += RAIL_CROSSING * sum(1 for crossing in crossings if crossing.net in brief.timing_nets)
-    return Score(round(max(extents), 4), cycles, depth, round(congestion, 4), round(wire, 4))
+    return Score(round(max(extents), 4), cycles, depth, round(congestion, 4), round(wire, 4),
+                 short)
 
 
 def _spans(columns, half, crossings):
@@ -269,6 +302,68 @@ def _spans(columns, half, crossings):
                 continue
             points.setdefault(served.get((index, net), net), []).append(column.x)
     return {net: (min(xs), max(xs)) for net, xs in points.items() if len(xs) > 1}
+
+
+def _channel(columns, half, crossings):
+    """The pins that the router sees in one half as (x, NMOS net, PMOS net, gate), and
+    each net's trunk as (left, right), a far-half group under its alias.
+
+    A gate net takes a trunk even at a single column, since its contact lands on one, and
+    a net that crosses the rail reaches its crossing's track."""
+    aliases, reach = {}, {}
+    for crossing in crossings:
+        alias = crossing.aliases[half]
+        if crossing.far == half:
+            for index in crossing.members:
+                aliases[index, crossing.net] = alias
+        reach.setdefault(alias, []).append(crossing.x)
+    pins = []
+    for index, column in enumerate(columns):
+        if column.kind == "D":
+            low, high = (net if net not in cellgen.SUPPLIES | column.lone else None
+                         for net in (column.nmos, column.pmos))
+            x, gate = column.x, False
+        elif column.contact:
+            low = column.nmos.device.gate if column.nmos else None
+            high = column.pmos.device.gate if column.pmos and not column.fed else None
+            x, gate = column.cx, True
+        else:
+            continue
+        low, high = (aliases.get((index, net), net) for net in (low, high))
+        if low or high:
+            pins.append((x, low, high, gate))
+    points = {net: list(xs) for net, xs in reach.items()}
+    gates = set()
+    for x, low, high, gate in pins:
+        for net in {low, high} - {None}:
+            points.setdefault(net, []).append(x)
+            if gate:
+                gates.add(net)
+    trunks = {net: (min(xs), max(xs)) for net, xs in points.items()
+              if len(xs) > 1 or net in reach or net in gates}
+    return pins, trunks
+
+
+def _shortage(pins, trunks):
+    """Tracks the channel lacks at its most crowded point, where one track must stay spare.
+
+    Trunks of two nets on one track keep M1.b apart past their Via1 ends. Tracks 2 and 7
+    pass a diffusion contact's strap only for the contact's own net, so either counts
+    only where no other net's contact of its row comes within a trunk end and M1.b."""
+    margin = cellgen.TRUNK_END + RULES["M1.b"] / 2
+    near = cellgen.TRUNK_END + RULES["M1.b"] + tp.BRANCH_WIDTH / 2
+    spans = [(net, left - margin, right + margin) for net, (left, right) in trunks.items()]
+    straps = [(x, low, high) for x, low, high, gate in pins if not gate]
+    worst = -len(tp.OUTER_TRACKS)
+    for point in sorted({left for _, left, _ in spans} | {pin[0] for pin in pins}):
+        here = {net for net, left, right in spans if left - 1e-9 <= point <= right + 1e-9}
+        tracks = len(tp.CHANNEL_TRACKS)
+        for row in (1, 2):
+            owners = {strap[row] for strap in straps
+                      if strap[row] and abs(strap[0] - point) < near}
+            tracks += not owners or (len(owners) == 1 and owners <= here)
+        worst = max(worst, len(here) - tracks)
+    return max(0, worst + 1)
 
 
 def _constraints(columns, half, crossings):
@@ -348,7 +443,8 @@ def first_state(brief):
     half the columns."""
     count = len(brief.blocks)
     if brief.start is not None:
-        return State(brief.start, (0,) * count, (False,) * count, (True,) * len(brief.links))
+        halves, forms, flips = brief.start
+        return State(tuple(halves), forms, flips, (True,) * len(brief.links))
     sizes = [len(_columns(block.forms[0][0])) for block in brief.blocks]
     total, lower = sum(sizes), []
     for index, size in enumerate(sizes):

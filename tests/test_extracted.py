@@ -88,10 +88,6 @@ def test_bad_netlist(name, message):
 
 # THE DRAWN FLOP
 
-@pytest.mark.xfail(raises=AssertionError, strict=True,
-                   reason="the generator still lines up the linked clock columns by stretching "
-                          "the NDD and MFP diffusions of rg_xedff_1 (signoff/pending, "
-                          "plan:generator:diffusion_wire)")
 def test_flop_uses_no_diffusion_as_a_wire(repo_root):
     flop = extracted.read(Path("build/extracted/rg_xedff_1.spice"))
     assert not extracted.over_limit(flop)

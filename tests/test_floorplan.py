@@ -30,7 +30,7 @@ def test_good_brief(repo_root):
     brief = floorplan.read_brief(BRIEF, schematic())
     assert (brief.seed, brief.moves, brief.candidates, brief.routes) == (3, 200, 1, 2)
     assert [block.name for block in brief.blocks] == ["input", "first output", "second output"]
-    assert brief.start == ((0, 1), (2,))
+    assert brief.start == ([(0, 1), (2,)], (0, 0, 0), (False, False, False))
 
 
 @pytest.mark.parametrize("old, new, message", [
@@ -175,16 +175,62 @@ def test_double_cell_uses_no_diffusion_as_a_wire(repo_root):
     assert floorplan.stretched(laid_out("tests/cases/generator/double", "rg_nor2b_dh")) == []
 
 
-@pytest.mark.xfail(raises=AssertionError, strict=True,
-                   reason="the upper inverter's gate moves 0.885 um from its output column to "
-                          "line up with its linked partner (plan:generator:diffusion_wire)")
 def test_linked_buffer_uses_no_diffusion_as_a_wire(repo_root):
     assert floorplan.stretched(laid_out("tests/cases/generator/linked", "rg_buf2_link")) == []
 
 
-@pytest.mark.xfail(raises=AssertionError, strict=True,
-                   reason="the generator lines up the linked clock columns of rg_xedff_1 by "
-                          "stretching the NDD and MFP diffusions; no floorplan of the search "
-                          "routes without it (signoff/pending, plan:generator:diffusion_wire)")
 def test_flop_uses_no_diffusion_as_a_wire(repo_root):
     assert floorplan.stretched(laid_out("cells", "rg_xedff_1")) == []
+
+
+def trunk_spans(count, left=1.0, right=3.0):
+    return {f"N{index}": (left, right) for index in range(count)}
+
+
+# TRACK SHORTAGE
+
+def test_channel_keeps_one_track_spare():
+    assert floorplan._shortage([], trunk_spans(5)) == 0
+    assert floorplan._shortage([], trunk_spans(6)) == 1
+
+
+def test_gate_contact_alone_takes_a_track():
+    pins = [(2.0, "G", "G", True)]
+    trunks = dict(trunk_spans(5), G=(2.0, 2.0))
+
+    assert floorplan._shortage(pins, trunks) == 1
+
+
+def test_other_nets_contact_blocks_the_outer_track():
+    # beside the NMOS strap of A only A may take track 2, and B's strap takes it from A
+    trunks = dict(trunk_spans(3), A=(2.0, 5.0), B=(2.2, 4.0))
+    pins = [(2.0, "A", None, False), (5.0, "A", None, False), (4.0, "B", None, True)]
+
+    assert floorplan._shortage(pins + [(2.2, "B", None, True)], trunks) == 0
+    assert floorplan._shortage(pins + [(2.2, "B", None, False)], trunks) == 1
+
+
+# ESTIMATE OF THE FLOP
+
+LOWER = {"nmos": "XN17 XN18 XN24 XN14 XN16 XN15 | XN23 XN22 XN13 | XN9 XN11 XN12 XN10",
+         "pmos": "- - - XP14 XP21 XP16 | XP20 XP19 XP11 XP12 XP9 | XP13 XP10"}
+UPPER = {"nmos": "XN2 XN19 | XN3 XN20 XN21 XN4 | XN6 XN8 XN7 XN5 - | XN0 XN1",
+         "pmos": "XP2 XP15 | XP3 XP17 XP18 | - XP6 XP4 XP5 XP8 XP7 | XP0 XP1"}
+# the search's best estimate before the shortage was counted; its upper half fails on CLKB
+CROWDED = {"nmos": "XN21 XN20 XN19 | XN2 XN3 | XN0 XN1 | XN4 | - XN5 XN7 XN8 XN6",
+           "pmos": "XP18 XP17 XP15 | XP2 XP3 | XP0 XP1 | - XP7 XP8 XP5 XP4 XP6"}
+CROWDED_LOWER = {"nmos": "XN22 XN23 | XN17 XN18 XN24 XN14 XN16 XN15 | XN10 XN12 XN11 XN9 | XN13",
+                 "pmos": "XP19 XP20 | - XP16 XP21 XP14 - - | XP10 XP13 | XP9 XP12 XP11"}
+
+
+def test_estimate_tells_a_routable_flop_from_a_crowded_one(repo_root):
+    subckt = netlist.read_subckt(repo_root / "cells" / "rg_xedff_1.spice", "rg_xedff_1")
+    brief = floorplan.read_brief(repo_root / "cells" / "floorplans" / "rg_xedff_1.toml", subckt)
+    align = [["XP9", "XP8"], ["XP12", "XP5"]]
+
+    routes = floorplan.score(brief, subckt, {"half": [LOWER, UPPER], "align": align})
+    crowded = floorplan.score(brief, subckt, {"half": [CROWDED_LOWER, CROWDED], "align": align})
+
+    assert routes.routes()
+    assert not crowded.routes()
+    assert routes.value() < crowded.value()

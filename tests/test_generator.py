@@ -164,6 +164,39 @@ def test_column_moves_only_to_within_a_jog_of_a_track():
     assert cellgen._near_vertical(track - 0.11) == pytest.approx(track - 0.105)
 
 
+def island(*kinds):
+    return [cellgen.Column(kind, 0.0, "A" if kind == "D" else None,
+                           "B" if kind == "D" else None) for kind in kinds]
+
+
+def test_moved_gate_slides_its_island_instead_of_stretching():
+    columns = island("D", "G", "D", "G", "D")
+    natural = cellgen._place_x(columns)
+    start = [column.x for column in columns]
+    wider = cellgen._place_x(columns, floors={3: start[3] + 0.5})
+    gaps = [b.x - a.x for a, b in zip(columns, columns[1:])]
+    assert columns[3].x == pytest.approx(start[3] + 0.5)
+    assert max(gaps) <= cellgen.CONTACT_TO_GATE_WIRED + 1e-6
+    assert columns[0].x > start[0]
+    assert wider == pytest.approx(natural + 0.5)
+
+
+def test_move_within_the_wired_pitch_stays_in_its_gaps():
+    columns = island("D", "G", "D", "G", "D")
+    cellgen._place_x(columns)
+    start = [column.x for column in columns]
+    cellgen._place_x(columns, floors={3: start[3] + 0.15})
+    assert columns[0].x == pytest.approx(start[0])
+    assert columns[3].x - columns[2].x == pytest.approx(cellgen.CONTACT_TO_GATE_WIRED)
+
+
+def test_island_that_cannot_settle_is_refused():
+    # two contact columns of one island, both on vertical tracks, cannot stand 0.96 um apart
+    columns = island("D", "G", "D", "G", "D")
+    with pytest.raises(cellgen.StretchError, match="stretch the diffusion of net A"):
+        cellgen._place_x(columns, snapped={2: cellgen.ON, 4: cellgen.ON})
+
+
 def test_jog_keeps_a_crossed_column_off_the_track_grid():
     drawing = build.draw("rg_nor2b_dh", CASES / "double")
 

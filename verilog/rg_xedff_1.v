@@ -43,15 +43,15 @@ module rg_xedff_1 (CLK, D, CW, ER, Q, ERR);
       ERR = 1'b1;
 
   specify
-    (posedge CLK => (Q +: D)) = (0.267, 0.285);
-    (posedge CW => (ERR +: 1'b1)) = (0.335);
-    (D => ERR) = (0.375);
-    (ER => ERR) = (0.123, 0.081);
-    $hold(negedge CW, negedge D, -0.201);
-    $hold(negedge CW, posedge D, -0.157);
-    $removal(negedge ER, negedge CW, 0.218);
-    $setuphold(posedge CLK, negedge D, 0.217, -0.121);
-    $setuphold(posedge CLK, posedge D, 0.399, -0.237);
-    $recovery(negedge ER, posedge CW, -0.232);
+    (posedge CLK => (Q +: D)) = (0.268, 0.267);
+    (posedge CW => (ERR +: 1'b1)) = (0.367);
+    (D => ERR) = (0.411);
+    (ER => ERR) = (0.132, 0.084);
+    $hold(negedge CW, negedge D, -0.213);
+    $hold(negedge CW, posedge D, -0.159);
+    $removal(negedge ER, negedge CW, 0.247);
+    $setuphold(posedge CLK, negedge D, 0.185, -0.102);
+    $setuphold(posedge CLK, posedge D, 0.348, -0.194);
+    $recovery(negedge ER, posedge CW, -0.259);
   endspecify
 endmodule
