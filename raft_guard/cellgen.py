@@ -258,12 +258,21 @@ def _place_once(columns, snapped, wide, floors, widened, slides):
 
 
 def _slack(columns, index, gap):
-    """How much further the gap before a column may open across its shared diffusion."""
+    """How much further the gap before a column may open across its shared diffusion.
+
+    A diffusion with no contact opens to the wired contact pitch too, which leaves it
+    longer than it need be (design review row R15-1)."""
     column, previous = columns[index], columns[index - 1]
     diffusion = previous if previous.kind == "D" else column
     if _stacked(diffusion):
         return 0.0
     return max(0.0, CONTACT_TO_GATE_WIRED - gap)
+
+
+def _uncontacted(column):
+    """A diffusion column with no contact: every net it carries is lone or absent."""
+    return column.kind == "D" and all(
+        net is None or net in column.lone for net in (column.nmos, column.pmos))
 
 
 def _step(columns, index, wide, widened):

@@ -571,16 +571,30 @@ def search(brief, subckt, cells_dir="cells", jobs=2):
 # DIFFUSION AS A WIRE
 
 def stretched(halves):
-    """Gaps across a shared diffusion wider than the wired contact pitch, as (half, column,
-    um), where a placement used a diffusion as a wire."""
+    """Where a placement used a diffusion as a wire, as (half, column, um): a contact further
+    than the wired contact pitch from the gate beside it, or two gates further apart than
+    the contacted pitch across a diffusion with no contact."""
     found = []
     for half, columns in enumerate(halves):
         for index in range(1, len(columns)):
             previous, column = columns[index - 1], columns[index]
             if previous.kind == column.kind:
                 continue
+            diffusion = previous if previous.kind == "D" else column
+            if cellgen._uncontacted(diffusion):
+                continue
             gap = round(column.x - previous.x, 4)
             if gap > cellgen.CONTACT_TO_GATE_WIRED + 1e-6:
+                found.append((half, index, gap))
+        for index in range(1, len(columns) - 1):
+            left, column, right = columns[index - 1], columns[index], columns[index + 1]
+            if column.kind != "D" or left.kind != "G" or right.kind != "G" or \
+                    not cellgen._uncontacted(column):
+                continue
+            pitch = cellgen.STACK_PITCH if cellgen._stacked(column) else \
+                2 * cellgen.CONTACT_TO_GATE
+            gap = round(right.x - left.x, 4)
+            if gap > pitch + 1e-6:
                 found.append((half, index, gap))
     return found
 

@@ -88,6 +88,13 @@ def test_bad_netlist(name, message):
 
 # THE DRAWN FLOP
 
+# Magic halves a shared diffusion between its two devices, so a terminal reads at most 0.49 um
+# (an end column at the wired pitch) where no diffusion carries a net between gates.
+END_COLUMN = round(cellgen.CONTACT_TO_GATE_WIRED - GATE_LENGTH / 2 + RULES["Cnt.a"] / 2
+                   + RULES["Cnt.c"], 4)
+
+
 def test_flop_uses_no_diffusion_as_a_wire(repo_root):
+    assert END_COLUMN == pytest.approx(0.49)
     flop = extracted.read(Path("build/extracted/rg_xedff_1.spice"))
-    assert not extracted.over_limit(flop)
+    assert not extracted.over_limit(flop, END_COLUMN + 1e-4)

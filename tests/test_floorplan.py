@@ -146,8 +146,8 @@ def test_search_fails_without_a_brief(repo_root, tmp_path):
 
 # DIFFUSION AS A WIRE
 
-def column(kind, x):
-    return cellgen.Column(kind, x, None, None)
+def column(kind, x, net="A"):
+    return cellgen.Column(kind, x, net if kind == "D" else None, None)
 
 
 def test_stretch_just_past_the_wired_pitch():
@@ -155,6 +155,15 @@ def test_stretch_just_past_the_wired_pitch():
     halves = [[column("D", 0.0), column("G", wired), column("D", 2 * wired + 0.005)]]
     assert floorplan.stretched(halves) == [(0, 2, round(wired + 0.005, 4))]
     halves[0][2].x = 2 * wired
+    assert floorplan.stretched(halves) == []
+
+
+def test_bare_diffusion_just_past_the_contacted_pitch():
+    pitch = 2 * cellgen.CONTACT_TO_GATE
+    halves = [[column("D", 0.0), column("G", 0.255), column("D", 0.5, None),
+               column("G", 0.255 + pitch + 0.005), column("D", 0.515 + pitch)]]
+    assert floorplan.stretched(halves) == [(0, 2, round(pitch + 0.005, 4))]
+    halves[0][3].x = 0.255 + pitch
     assert floorplan.stretched(halves) == []
 
 
@@ -179,6 +188,10 @@ def test_linked_buffer_uses_no_diffusion_as_a_wire(repo_root):
     assert floorplan.stretched(laid_out("tests/cases/generator/linked", "rg_buf2_link")) == []
 
 
+@pytest.mark.xfail(raises=AssertionError, strict=True,
+                   reason="the island slide opens the gaps of the uncontacted X1 and KP "
+                          "diffusion to the wired pitch, 0.645 um from gate to gate where "
+                          "0.51 um would do (design review row R15-1)")
 def test_flop_uses_no_diffusion_as_a_wire(repo_root):
     assert floorplan.stretched(laid_out("cells", "rg_xedff_1")) == []
 

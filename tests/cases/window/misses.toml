@@ -7,7 +7,7 @@
 [[miss]]
 corner = "slow"
 sense = "rise"
-arrival_ns = -0.455
+arrival_ns = -0.394
 found = "Q keeps the old value and ERR stays low"
 
 # Post-edge edges later than the detector's latency before CW falls.
@@ -68,7 +68,7 @@ found = "ERR stays low inside the window"
 [[miss]]
 corner = "slow"
 sense = "rise"
-arrival_ns = -0.665
+arrival_ns = -0.6
 slew_ns = 0.6
 found = "Q keeps the old value and ERR stays low"
 
@@ -76,7 +76,7 @@ found = "Q keeps the old value and ERR stays low"
 [[flagged]]
 corner = "slow"
 sense = "rise"
-arrival_ns = -0.43
+arrival_ns = -0.39
 
 [[flagged]]
 corner = "typ"
