@@ -60,8 +60,8 @@ VSS and VDDV are the Metal1 rails and VDD is the Metal3 rail, each marked SHAPE 
    * - rg_xedff_1
      - CLK, D, CW, ER (inputs), Q, ERR (outputs), VDD, VDDV, VSS
      - Q takes D on the rising CLK edge. ERR is set by a D edge inside the CW window and cleared while ER is high
-     - 24, double height
-     - 87.0912
+     - 23, double height
+     - 83.4624
 
 Transistors
 -----------
@@ -457,7 +457,7 @@ Testbench
 
 benches/xedff.sp drives seven instances from ideal sources, each with 4 fF on Q and ERR. CW comes from an extracted rg_cwdly_1, driven by the CLK of the window and loaded by the rated load: the seven flops under test, one held flop and 20 fF. A first run measures tau_open and tau_close, and the control block of the deck runs it again with every event placed against them. ER is released in the middle of the first CW low phase. The pre-edge D edges sit in the middle of the pre-edge part of the second window (CW rising to CLK rising), the post-edge edges tau_close/2 after the rising CLK edge, and the clean D edges in the middle of the part of the CLK high phase where CW is low. The clean flop sees CLK 50 ps late. Every case is checked in the second window or, for the clean cycles, in the second and third. Besides the sharp edge, each pre-edge case runs D at its max_transition of 1.0 ns from 20 to 80 % (section Margins).
 
-The figures below were printed by `signoff sim signoff/raft_guard.toml xedff --corner typ,slow` on commit c18155b. Every row is met at both corners.
+The figures below were printed by `signoff sim signoff/raft_guard.toml xedff --corner typ,slow` on commit 815eef1, the 23-site layout. Every row is met at both corners. The 24-site layout's figures (commit c18155b) are given where they differ.
 
 .. list-table::
    :header-rows: 1
@@ -469,16 +469,16 @@ The figures below were printed by `signoff sim signoff/raft_guard.toml xedff --c
      - slow
    * - tau_open and tau_close of the window (ps)
      - none
-     - 432.6, 425.2
-     - 668.3, 672.5
+     - 432.9, 425.4
+     - 668.7, 673.0
    * - xedff.clean_err (fraction of VDD)
      - at most 0.1
-     - 0.0059
-     - 0.0057
+     - 0.0045
+     - 0.0055
    * - xedff.clean_q, worst (fraction of VDD)
      - at least 0.9
      - 1.000
-     - 0.996
+     - 1.000
    * - xedff.pre_rise_err and pre_fall_err, sharp and at max_transition
      - at least 0.9
      - 1.000
@@ -489,12 +489,12 @@ The figures below were printed by `signoff sim signoff/raft_guard.toml xedff --c
      - 1.000
    * - settle time, rising and falling D (ps)
      - none
-     - 214.5, 277.3
-     - 357.0, 440.4
+     - 185.7, 244.3 (24 sites: 214.5, 277.3)
+     - 299.6, 388.9 (24 sites: 357.0, 440.4)
    * - ND to NDD, rising and falling D (ps)
      - none
-     - 160.8, 129.6
-     - 269.3, 195.1
+     - 123.2, 106.2 (24 sites: 160.8, 129.6)
+     - 201.3, 165.6 (24 sites: 269.3, 195.1)
 
 Earlier runs
 ------------
@@ -604,7 +604,7 @@ Margins
 
 With CW from rg_cwdly_1 we ran benches/xedff.sp with one parameter changed, by `signoff sim signoff/raft_guard.toml xedff --corner typ,slow --at ...` on commit c18155b.
 
-- The falling post-edge case is the tightest. It was flagged with the D edge 28 ps after tau/2 and missed at 31 ps at the typical corner, and flagged at 30 ps and missed at 33 ps at the slow corner. The rising case was flagged at every delay we ran, up to 70 ps.
+- The falling post-edge case is the tightest. It was flagged with the D edge 28 ps after tau/2 and missed at 31 ps at the typical corner, and flagged at 30 ps and missed at 33 ps at the slow corner. On the 23-site layout the detection window study (the note Results) puts the last flagged falling edge 15 ps (typ) and 6 ps (slow) after tau/2, so that margin shrank with the redraw. The rising case was flagged at every delay we ran, up to 70 ps.
 - The D edge at max_transition. The pre-edge cases were flagged at every 20 to 80 % slew from 300 ps to 1.4 ns at both corners. At 1.5 ns the rising case was flagged at the typical corner and missed at the slow corner, and from 1.6 ns it was missed at both. The falling case was flagged up to 3 ns and missed at 4 ns at the slow corner. A D ramp this slow spans the rising CLK edge, so part of what flags it is the post-edge mismatch.
 - The pre-edge overlap alone. With CLK held low and CW high throughout, so that only the overlap of D with NM or of ND with M can discharge DYN, a rising D edge was flagged at a slew of 820 ps and missed from 850 ps at the typical corner, and both senses were flagged up to 1.0 ns at the slow corner and the falling one up to 1.0 ns at the typical corner (scratch decks on the extracted netlist of commit efe9fb3's layout, 6 fF on ERR). This is the tighter limit, and the characteriser's pre-edge side state of D to ERR meets it at every slew of its table. We set the max_transition of D to 0.6 ns, which leaves 37 % of slew to the last flagged edge, and the pre-edge rows run D at that slew.
 
@@ -638,13 +638,13 @@ Open items
 - At the lightest allowed CW load the falling post-edge case at tau/2 is missed at the slow corner (section tau of rg_cwdly_1).
 - With the flop's CLK 50 ps late the falling post-edge case at tau/2 is missed at both corners, and with D at its max_transition both post-edge cases are (section Margins).
 - At the slow corner with a 2 ns clock, a band of late rising D edges before the CLK edge is lost by the master with no flag (the note Results, section Detection window of rg_xedff_1).
-- The area is 87.09 um2 against the goal of 65.78 um2 (section Floorplan of rg_xedff_1).
+- The area is 83.46 um2 against the goal of 65.78 um2 (section Floorplan of rg_xedff_1).
 - The routed block does not place the flop yet.
 
 Floorplan of rg_xedff_1
 -----------------------
 
-rg_xedff_1 is drawn by the generator from cells/rg_xedff_1.toml, 24 double-height sites wide (11.52 x 7.56 um). The slave, the detector and the input stage are in the lower half, and the master, the clock inverters and the error latch in the upper half. Each transmission gate shares its clock columns with the feedback of the same latch, so that every clock column has the same net on its NMOS and PMOS gate, and the slave's two clock columns stand under the master's. The PMOS gates of each pair are one poly through the VDDV rail, so CLKB is a single poly line through XN11, XP9, XP8 and XN5, and CLKI one through XN9, XP12, XP5 and XN7. Each clock takes one contact, in the upper half beside the clock inverters, and no clock crosses the rail on Metal2.
+rg_xedff_1 is drawn by the generator from cells/rg_xedff_1.toml, which the floorplan search writes (section Floorplan search), 23 double-height sites wide (11.04 x 7.56 um). The detector, the ERR gate of the error latch and the slave with the output inverter are in the lower half. The input inverter, the DYNB inverter, the first delay stage, the Y gate of the error latch, the master with the second delay stage and the clock inverters are in the upper half. Each half has 13 gate columns. Each transmission gate shares its clock columns with the feedback of the same latch, so every clock column has the same net on its NMOS and PMOS gate, and the slave's two clock columns stand under the master's. The PMOS gates of each pair are one poly through the VDDV rail, so neither clock crosses the rail on Metal2.
 
 .. list-table::
    :header-rows: 1
@@ -652,17 +652,19 @@ rg_xedff_1 is drawn by the generator from cells/rg_xedff_1.toml, 24 double-heigh
 
    * - Half
      - Chains, left to right
-     - Shared diffusions and tracks
+     - Shared diffusions
    * - Lower
-     - the first delay stage with the input inverter, the DYNB inverter, the detector (XN17, XN18, footer XN24, footer XN14, XN16, XN15) under the keeper (XP16, XP21) and the precharge XP14, then the slave (SB inverter, slave feedback and transmission gate) and the output inverter
-     - Track 2 carries NDB over the input stage, SFN across the island gap in the slave and Q at the output. DYN, at both ends of the detector diffusion, runs on tracks 3 and 7, joined on Metal2
+     - the detector (XN17, XN18, footer XN24, footer XN14, XN16, XN15) with the precharge XP14 and the keeper (XP21, XP16) over its last three columns, the ERR gate (XN23, XN22 and XP20, XP19), then the slave (transmission gate, feedback and SB inverter) and the output inverter
+     - the ERR gate shares VSS with the output NMOS XN13, and its PMOS chain runs on through VDDV into the slave's feedback
    * - Upper
-     - the error latch (two NOR2), the clock inverters, then the second delay stage and the master (feedback, transmission gate and inverter)
-     - Track 2 carries ERR over the latch's VSS column, NDD, and NM along the master over its rail and stack columns. Track 7 carries CLKI and a piece of Y
+     - the input inverter with the DYNB inverter, the first delay stage with the Y gate, the second delay stage's NMOS XN4, the master (inverter, feedback and transmission gate) and the clock inverters
+     - XN4 ends the Y gate's island on its VSS, left of the master, so NDD runs on Metal1 to the master's transmission gate
 
-doc/rg_xedff_1_channels.txt lists every trunk by track and every Metal2 branch with its track, as `make channels-update` generates it. Four nets cross the rail on Metal2, each on a vertical track of its own: DYNB to the error latch, NDB from the first delay stage to the second, NM to the detector, and M to the detector and the slave (two crossings, one for each group of its lower-half columns). Both halves use all six tracks (2 to 7), and the cell does not route on tracks 3 to 6 alone.
+No diffusion carries a net from one gate to another. The generator places each island at its own pitches, and where a linked column or a Metal2 branch must move right, the island takes up the move in its own gaps, each opened to the wired contact pitch (0.405 um) at most, and otherwise slides right as a whole (test_moved_gate_slides_its_island_instead_of_stretching in tests/test_generator.py). The extracted netlist has no drain or source above 0.49 um of area per um of width (section Floorplan search). One diffusion is longer than it need be: the slide opens the gaps beside the uncontacted X1 and KP diffusion of the detector to the wired pitch, so its two gates stand 0.645 um apart where 0.51 um would do (design review row R15-1). Taking that room away leaves the floorplan unroutable, and the best floorplan that routes without it, in a sample of 520 across eight seeds, is 25 sites wide.
 
-The width is set as follows. The lower half at its own pitches is 10.59 um: 25 gaps at the contacted pitch (0.255 um), 2 gaps of 0.375 um beside a sideways contact pad, 1 gap of 0.405 um, 5 island gaps of 0.51 um between diffusions and 0.51 um of edge margin. The island gaps cost 1.28 um and the wider pitches 0.39 um over the contacted pitch. Lining the slave's clock columns up under the master's moves both halves, and the cell becomes 11.01 um (23 sites). The router sends the branches of 9 diffusion columns to Metal2, because another net's trunk crosses them. Seven reach a vertical track on a Metal1 jog, three of them after their column moved right by up to 0.135 um to bring a track within 0.105 um, and two columns move onto a track. That brings the cell to 11.49 um and 24 sites. The other 9 Metal2 segments are doglegs on free tracks.
+doc/rg_xedff_1_channels.txt lists every trunk by track and every Metal2 branch with its track, as `make channels-update` generates it. Eight nets cross the rail on Metal2, on nine vertical tracks: D, ND, DYN, DYNB, ERR, NM, Y and M (twice, once for each group of its upper-half columns). The lower half uses tracks 2 to 7 and the upper half tracks 3 to 7.
+
+The width is set as follows. The upper half at its own pitches is 9.75 um (21 sites): 18 gaps at the contacted pitch (0.255 um), 4 gaps of 0.375 um beside a sideways contact pad, 4 of 0.405 um, 3 island gaps of 0.51 um and 0.51 um of edge margin. The island gaps cost 1.53 um and the wider pitches 1.08 um over the contacted pitch. The lower half is 9.24 um. Lining the slave's clock columns up under the master's makes the upper half 9.90 um, and moving the diffusion columns whose branches go to Metal2 near or onto vertical tracks, with their islands, brings the cell to 11.04 um and 23 sites.
 
 .. list-table::
    :header-rows: 1
@@ -672,29 +674,35 @@ The width is set as follows. The lower half at its own pitches is 10.59 um: 25 g
      - Value
      - Source
    * - Area
-     - 87.09 um2
-     - rg_xedff_1.area_um2 of the sign-off run on commit 2c72641
+     - 83.46 um2
+     - rg_xedff_1.area_um2 of `signoff run signoff/raft_guard.toml` on the working tree of this change
    * - Against sg13g2_dfrbp_1 (52.62 um2)
-     - 1.66
+     - 1.59
      - rg_xedff_1_stretch_ratio of the same run; the binding goal is 1.25 (18 sites)
+   * - Transistors per single-height site width
+     - 1.02 (47 in 46)
+     - sg13g2_dfrbp_1 reaches 1.17 (34 in 29), sg13g2_sdfrbp_1 1.21 (46 in 38) and sg13g2_sdfbbp_1 1.37 (48 in 35); the 24-site layout had 0.98
+   * - Gate columns per half
+     - 13 and 13
+     - cells/rg_xedff_1.toml; the 24-site layout had 14 and 11
    * - Metal2
-     - 11.49 um2 on 17 of 24 vertical tracks
-     - `python3 -m raft_guard.build rg_xedff_1` on commit 2c72641
+     - 12.78 um2 on 19 of 23 vertical tracks
+     - `python3 -m raft_guard.build rg_xedff_1` on the same tree
    * - Generator time
-     - 3.0 s
-     - `python3 -m raft_guard.build rg_xedff_1` on commit 2c72641 (process time)
+     - 3.9 s
+     - the same command (process time)
    * - Transistors
      - 47
      - cells/rg_xedff_1.spice; the cross-edge flop of In Situ Error Detection Enabling Diverse Path Coverage is claimed at 31 in its Table II, on another node
 
-On each of the 17 tracks the Metal2 covers between 0.86 and 5.33 um of the 7.56 um height, 57.5 um of track in all. At the 0.20 um Metal2 width that is 11.49 um2, the area that the build prints for the union of the shapes. The area of the cell is 24 x 0.48 x 7.56 = 87.09 um2, as the sign-off measured. The routed block does not place the flop yet, so what the Metal2 costs the block router is not known.
+On each of the 19 tracks the Metal2 covers between 1.43 and 5.08 um of the 7.56 um height, 63.9 um of track in all (57.5 um on 17 tracks in the 24-site layout). At the 0.20 um Metal2 width that is 12.78 um2, the area that the build prints for the union of the shapes. The area of the cell is 23 x 0.48 x 7.56 = 83.46 um2. The routed block does not place the flop yet, so what the Metal2 costs the block router is not known.
 
 Floorplan search
 ----------------
 
 The recipe of rg_xedff_1 is written by the floorplan search, ``python3 -m raft_guard.floorplan rg_xedff_1``, from the brief cells/floorplans/rg_xedff_1.toml. The brief cuts the schematic into blocks, each a few gate columns with their NMOS and PMOS rows as a recipe gives them (the clock inverters, the master with the second delay stage, the slave with the output inverter, the detector and so on), and some blocks have more than one form. It also names the link candidates (the slave's clock PMOS over the master's), the start arrangement, and the nets of the settle and CLK to Q paths: ND, NDB, NDD, NM, M, CLKB, CLKI, S, SB, DYN and DYNB.
 
-A state of the search places every block in a half, in an order, in one of its forms and mirrored or not, and uses each link or not. Neighbouring blocks share a diffusion wherever their facing devices can be turned to share a net, and break there otherwise. The search anneals the states with a fixed seed over a fixed count of moves (move, swap, mirror, next form, toggle a link) on an estimate made without routing. The estimate places both halves at their own pitches with the linked columns lined up and the rail crossings chosen, and then scores the wider half, the nets in vertical constraint cycles, the depth of the constraint graph beyond 4 tracks, the channel density beyond 4 trunks, and the trunk length of the timing nets with 3.78 um for each crossing of the VDDV rail. The best estimates are then drawn by the generator, two at a time, up to the brief's count of routes, with the start drawn last, and the narrowest that builds is written with a first line naming the command. The search iterates in a fixed order, so the same brief gives the same recipe in any process (test_same_seed_same_recipe_in_two_processes).
+A state of the search places every block in a half, in an order, in one of its forms and mirrored or not, and uses each link or not. Neighbouring blocks share a diffusion wherever their facing devices can be turned to share a net, and break there otherwise. The search anneals the states with a fixed seed over a fixed count of moves (move, swap, mirror, next form, toggle a link) on an estimate made without routing. The estimate places both halves at their own pitches with the linked columns lined up and the rail crossings chosen. It then counts, for each channel, the tracks it lacks at its most crowded point with one track kept spare, where every gate net takes a trunk and tracks 2 and 7 count only clear of another net's diffusion contact, and it adds the wider half, the nets in vertical constraint cycles, the depth of the constraint graph beyond 4 tracks, the density beyond 4 trunks, and the trunk length of the timing nets with 3.78 um for each crossing of the VDDV rail. The best estimates are then drawn by the generator, two at a time, up to the brief's count of routes, with the start drawn last, and the narrowest that builds is written with a first line naming the command. The search iterates in a fixed order, so the same brief gives the same recipe in any process (test_same_seed_same_recipe_in_two_processes), and `make check` runs it again and compares.
 
 .. list-table::
    :header-rows: 1
@@ -704,56 +712,110 @@ A state of the search places every block in a half, in an order, in one of its f
      - Value
      - Source
    * - Seed, moves, floorplans scored
-     - 1, 10,000, 969
-     - ``python3 -m raft_guard.floorplan rg_xedff_1 --jobs 2``, run twice (PYTHONHASHSEED unset and 7) on the working tree of this change, identical recipes
+     - 1, 10,000, 897
+     - ``python3 -m raft_guard.floorplan rg_xedff_1 --jobs 2`` on the working tree of this change
    * - Search time
-     - 23.2 s and 20.4 s
-     - the same two runs, on eight cores with two jobs
+     - 21.4 s
+     - the same run, on eight cores with two jobs
    * - Best estimates drawn
      - 7, none builds
-     - the same runs; each is 9.72 um (21 sites) wide at its own pitches, and M needs 6 tracks at x = 2.09 um in the lower channel where it has 4, and 7 where tracks 2 and 7 give it 6
+     - the same run; each is 9.75 um (21 sites) wide at its own pitches, and each fails on CW or D in the lower channel
    * - Floorplan written
-     - the start, 24 sites
-     - the same runs; it builds at 11.52 um with 11.49 um2 of Metal2 on 17 of 24 vertical tracks, and its layout, LEF and Liberty are those of the floorplan drawn before the search (`make views-update` left lef/ and lib/ unchanged)
-   * - Generator time
-     - 4.9 s
-     - ``python3 -m raft_guard.build rg_xedff_1`` (process time) on the same tree
+     - the start, 23 sites
+     - the same run
 
-So the search does not yet find a narrower floorplan that routes. Its estimate does not predict the router: with a generator that slides islands instead of stretching a diffusion, none of 503 floorplans sampled across the ranked lists of eight seeds (3,000 moves each) routed at their own pitches, and with the present generator only the start did among 508. Both are open in the pending list (plan:floorplan:estimate, plan:generator:diffusion_wire).
+The search does not yet find the floorplan it writes. The 23-site floorplan was found by drawing a sample of the ranked estimates of other seeds with the generator, and it is the brief's start. The estimate's count of missing tracks was checked against the router on samples drawn in this change with scratch scripts, which are not committed: on 134 floorplans of seeds 10 to 15 it told 257 of 268 halves right (179 before the count was added), and the only floorplan of 229 from seeds 1 to 9 that builds was among those it predicts to route. It cannot see what the router does after its first attempt, where it gives up contact-pitch constraints and moves columns onto tracks, and that is where the seven best estimates of seed 1 fail (plan:floorplan:estimate in the pending list).
 
-The present layout still carries two nets on diffusion. In its extracted netlist (``python3 -m raft_guard.extracted build/extracted/rg_xedff_1.spice``) the largest drain and source areas per um of width are:
+The extracted netlist (``python3 -m raft_guard.extracted build/extracted/rg_xedff_1.spice``) has no drain or source above 0.49 um of area per um of width, against the limit of 0.68 um (a contacted column between two gates at the 0.405 um pitch). Magic splits a shared diffusion equally between the devices on it, so a contacted column between two gates at the wired pitch reads 0.34 um per width on each, and an end column at the wired pitch 0.49 um. test_flop_uses_no_diffusion_as_a_wire therefore holds the flop to 0.49 um, tighter than the 0.68 um of the specification. A contacted end column of 0.42 um width reads 0.1428 um2, which is 0.34 um (Cnt.f, the contact and Cnt.c) times the width (test_contacted_end_column). In the 24-site layout NDD read 0.8655 um2 on XN4 and XN5 (2.06 um per um of XN4's width) and MFP 0.7035 um2 on XP7 and XP8 (1.68 um).
+
+The wire load of each timing net is the sum of every capacitor on it in the extracted netlist, supplies included. The gate and junction capacitance is in the device models.
 
 .. list-table::
    :header-rows: 1
-   :widths: 30 20 25 25
+   :widths: 20 20 20 40
 
-   * - Device and terminal
-     - Net
-     - Area
-     - Per width (limit 0.68 um)
-   * - XN4 drain, XN5 source
-     - NDD
-     - 0.8655 um2
-     - 2.06 and 1.66 um
-   * - XP7 drain, XP8 source
-     - MFP
-     - 0.7035 um2
-     - 1.68 um each
-   * - XN15 drain
-     - DYN
-     - 0.4292 um2
-     - 0.58 um
-   * - XP8 drain, XP2 drain, XP1 drain
-     - NM, ND, CLKI
-     - 0.2058, 0.3528, 0.2548 um2
-     - 0.49 um
+   * - Net
+     - 24 sites (fF)
+     - 23 sites (fF)
+     - Where it runs now
+   * - ND
+     - 2.18
+     - 2.42
+     - upper half to the detector, across the rail
+   * - NDB
+     - 5.08
+     - 3.11
+     - within the upper half
+   * - NDD
+     - 2.39
+     - 2.44
+     - on Metal1, XN4 to the master
+   * - NM
+     - 5.14
+     - 4.23
+     - upper half to the detector, across the rail
+   * - M
+     - 6.21
+     - 6.03
+     - lower half, two crossings to the master
+   * - CLKB
+     - 3.71
+     - 2.45
+     - upper half, poly to the slave
+   * - CLKI
+     - 3.37
+     - 2.17
+     - upper half, poly to the slave
+   * - S
+     - 1.99
+     - 2.04
+     - within the slave
+   * - SB
+     - 2.82
+     - 2.30
+     - within the slave
+   * - DYN
+     - 3.13
+     - 3.60
+     - detector and keeper, across the rail to the DYNB inverter
+   * - DYNB
+     - 3.63
+     - 3.43
+     - upper half to the keeper, across the rail
 
-Magic gives the whole area of a shared diffusion to each device on it, so a contacted column between two gates at the wired pitch reads 0.68 um per width on each. The same run gives the wire load of the timing nets (every capacitor on the net, supplies included; the gate and junction capacitance is in the device models): ND 2.18 fF, NDB 5.08, NDD 2.39, NM 5.14, M 6.21, CLKB 3.71, CLKI 3.37, S 1.99, SB 2.82, DYN 3.13 and DYNB 3.63 fF. The sum of every capacitor of the netlist is 32.557 fF, which is the figure rg_xedff_1.wiring_fF of signoff's report. A contacted end column of 0.42 um width reads 0.1428 um2, which is 0.34 um (Cnt.f, the contact and Cnt.c) times the width (test_contacted_end_column in tests/test_extracted.py).
+The 24-site figures come from the extracted netlist of the build on commit a0f07a6, the 23-site figures from this change's build, both by ``python3 -m raft_guard.extracted``. The sum of every capacitor of the 24-site netlist, 32.557 fF, equals the figure rg_xedff_1.wiring_fF that signoff reported for that layout.
+
+The settle times of the master, NM after a rising D edge and M after a falling one, fell by 12 to 16%. They were measured on the extracted flop with CW from rg_cwdly_1 at its rated load, by ``signoff sim signoff/raft_guard.toml cwdly --corner typ,slow``, on a clone of commit a0f07a6 for the 24-site layout and on this change for the 23-site one.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Settle time (ps)
+     - 24 sites, typ
+     - 23 sites, typ
+     - 24 sites, slow
+     - 23 sites, slow
+   * - NM, rising D
+     - 214.5
+     - 185.7
+     - 357.1
+     - 299.5
+   * - M, falling D
+     - 277.3
+     - 244.3
+     - 440.4
+     - 388.9
+   * - tau less the slower settle (cwdly_tau)
+     - 155.3
+     - 188.6
+     - 227.9
+     - 279.9
 
 Earlier floorplans
 ------------------
 
-The first floorplan, tests/cases/generator/floorplan/rg_xedff_1.toml on the 46-transistor schematic of that time, split the flop by clock phase and needs 7 tracks against 4 in its lower half (8 against 6 with tracks 2 and 7). The generator test test_cross_edge_flop_floorplan_routes keeps it as a listed miss. Annealing searches of several hundred thousand recipes over four-track channels, including the linked clock columns above, found none that routes: the best were one track short in one half. The drawn floorplan came from annealing searches over the order, half and orientation of nine groups of devices and the home half of each shared net, scored by the generator itself with tracks 2 and 7 and, in the last runs, with Metal1 jogs. They went from 27 to 25 and then 24 sites. The searches are scratch scripts and not committed.
+The first floorplan, tests/cases/generator/floorplan/rg_xedff_1.toml on the 46-transistor schematic of that time, split the flop by clock phase and needs 7 tracks against 4 in its lower half (8 against 6 with tracks 2 and 7). The generator test test_cross_edge_flop_floorplan_routes keeps it as a listed miss. Annealing searches of several hundred thousand recipes over four-track channels, including the linked clock columns above, found none that routes: the best were one track short in one half. The 24-site floorplan that followed came from annealing searches over the order, half and orientation of nine groups of devices and the home half of each shared net, scored by the generator itself with tracks 2 and 7 and, in the last runs, with Metal1 jogs. They went from 27 to 25 and then 24 sites. Those searches were scratch scripts. The 24-site floorplan routed only because the generator of that time lined the master's clock columns up with the slave's by stretching the NDD diffusion over 2.1 um and the MFP diffusion over 1.7 um, which left 3.5 um of the upper half with no gate and its channel free. With the islands sliding instead, it needs 7 tracks in its upper half where it has 6.
 
 Output drain against the kit
 ----------------------------

@@ -23,7 +23,9 @@ Rows W1 and W2 are findings of the detection window study of rg_xedff_1 (the not
 
 Rows K1 to K5 are the findings of a fresh review of the checking window as built: rg_cwdly_1 and its tight stacks, the Liberty and Verilog of rg_xedff_1, the benches with CW from rg_cwdly_1, the branch faults and the first detection window study. It came after the code. The reviewer had only the requirements, the plan and a description of the change, and ran `signoff sim` on copies of the benches, points of the window sweep and constraint searches of the characteriser on the extracted cells, and the unit tests of the tight stacks. It found no fault in the tau figures, the clean cycles at the lightest load, the removal table, the branch faults or the tight stacks.
 
-Rows C3 and C5 are taken from the review that added the layout rules of issue 15 to the plan (raft-guard design review, rows C3 and C5). Their fixes came with the floorplan search, before any fresh review of it, and none has been held yet.
+Rows C3 and C5 are taken from the review that added the layout rules of issue 15 to the plan (raft-guard design review, rows C3 and C5). Their fixes came with the floorplan search.
+
+Rows R15-1 to R15-3 are the findings of a fresh review of the generator change that drew rg_xedff_1 at 23 sites: islands that slide instead of stretching a diffusion, the floorplan search, and the two branch faults moved to cuts that still route. It came after the code. The reviewer had only the requirements, the plan and a description of the change, measured every contact gap of the nine library cells and eleven generator cells on the GDS, ran both faulted copies through the xedff testbench at typ (each fails only its own two rows), and ran the search twice in different processes (identical recipes, 22 s on two cores). The plan has a chain break where lining up a column would stretch a diffusion. The generator slides the island instead and breaks a chain only where a recipe writes ``||``. The reviewer found no layout that the slide loses.
 
 .. list-table::
    :header-rows: 1
@@ -324,3 +326,18 @@ Rows C3 and C5 are taken from the review that added the layout rules of issue 15
      - medium
      - The recipe is a generated view of `python3 -m raft_guard.floorplan`, with a fixed seed, count of moves and count of routes. `make floorplans` (part of `make check`) runs the search again for every brief in cells/floorplans and fails on any difference from the committed recipe.
      - `make floorplans`; test_same_seed_same_recipe_in_two_processes (PYTHONHASHSEED 1 and 99).
+   * - R15-1
+     - The slide opens the gaps beside a diffusion with no contact to the wired contact pitch, as it does beside a contact. In rg_xedff_1 the detector's X1 and KP diffusion is 0.515 um long, its two gates 0.645 um apart where 0.51 um would do.
+     - low
+     - Not fixed. Holding such a gap to the contacted pitch leaves the 23-site floorplan unroutable, and the best floorplan that routes with it, in a sample of 520, is 25 sites. It stands in signoff/pending.
+     - test_flop_uses_no_diffusion_as_a_wire in tests/test_floorplan.py, a listed miss; plan:review:uncontacted_gap.
+   * - R15-2
+     - Neither check of a diffusion used as a wire saw a bare diffusion: the placement check compared only gate to contact gaps, and the extracted check's 0.68 um per width passed a shared strip up to 1.36 um long, because Magic halves a shared diffusion between its devices.
+     - medium
+     - The placement check also measures gate to gate across a diffusion with no contact, against the contacted pitch or the stack pitch, and the flop's extracted check holds it to 0.49 um per width, an end column at the wired pitch.
+     - test_bare_diffusion_just_past_the_contacted_pitch in tests/test_floorplan.py; test_flop_uses_no_diffusion_as_a_wire in tests/test_extracted.py.
+   * - R15-3
+     - The notes and the pending list still described the 24-site layout, and the review table had no row for sliding instead of breaking.
+     - low
+     - The note Cells, the note Results, the README and the pending list give the 23-site figures, each naming its run, and this table describes the departure.
+     - Read again after the change.

@@ -29,7 +29,7 @@ The stimulus is the same for both flops.
 
 Three instances of each flop hold D low, hold D high and toggle D. Each instance, and rg_cwdly_1, is fed through zero-volt sources of its own, so its supply and input currents are measured apart.
 
-The D edge must fall in the part of the CLK high phase where CW is low, as in the clean cycles of the xedff testbench. In this bench CW falls 453 ps (typ) and 708 ps (slow) after CLK rises, so a D edge at 1.5 ns lies near the middle of that part at both corners, about 0.7 ns after CW has fallen at slow and 0.9 ns before CLK falls. The deck does not move the edge with tau. Instead power_state checks that CW is below 0.1 of VDD as each D edge of the energy window starts, so a window that grew into the D edge would fail the row.
+The D edge must fall in the part of the CLK high phase where CW is low, as in the clean cycles of the xedff testbench. In this bench CW falls 454 ps (typ) and 709 ps (slow) after CLK rises, so a D edge at 1.5 ns lies near the middle of that part at both corners, about 0.7 ns after CW has fallen at slow and 0.9 ns before CLK falls. The deck does not move the edge with tau. Instead power_state checks that CW is below 0.1 of VDD as each D edge of the energy window starts, so a window that grew into the D edge would fail the row.
 
 The figures are defined as follows.
 
@@ -43,7 +43,7 @@ The figures are defined as follows.
 Figures
 ~~~~~~~
 
-The figures were printed by `signoff run signoff/raft_guard.toml --only spec -v -j 3` on commit f563286 and read from build/signoff/raft_guard/spec/values.csv. Energies are per clock cycle. The ratio is rg_xedff_1 over sg13g2_dfrbp_1.
+The figures were printed by `signoff run signoff/raft_guard.toml` on commit 815eef1 (the 23-site layout) and read from build/signoff/raft_guard/spec/values.csv. The 24-site layout's figures, from commit f563286, are named where they differ. Energies are per clock cycle. The ratio is rg_xedff_1 over sg13g2_dfrbp_1.
 
 .. list-table::
    :header-rows: 1
@@ -85,54 +85,54 @@ The figures were printed by `signoff run signoff/raft_guard.toml --only spec -v 
      - 3.00
      - 0.94
    * - Supply energy, D low (fJ)
-     - 23.2
+     - 19.9
      - 21.4
-     - 1.08
-     - 18.8
+     - 0.93
+     - 16.2
      - 17.4
-     - 1.08
+     - 0.93
    * - Supply energy, D high (fJ)
-     - 23.2
+     - 19.8
      - 21.5
-     - 1.08
-     - 18.8
+     - 0.92
+     - 16.2
      - 17.4
-     - 1.08
+     - 0.93
    * - Supply energy, D toggling (fJ)
-     - 72.0
+     - 63.1
      - 57.4
-     - 1.25
-     - 58.6
+     - 1.10
+     - 51.3
      - 46.5
-     - 1.26
+     - 1.10
    * - Input energy through CLK (fJ)
-     - 3.56
+     - 3.87
      - 4.78
-     - 0.75
-     - 2.79
+     - 0.81
+     - 3.04
      - 3.73
-     - 0.75
+     - 0.82
    * - Input energy through D (fJ)
-     - 3.24
+     - 3.77
      - 1.48
-     - 2.19
-     - 2.58
+     - 2.55
+     - 3.01
      - 1.17
-     - 2.22
+     - 2.58
    * - Input energy through CW (fJ)
-     - 4.69
+     - 4.71
      -
      -
-     - 3.65
+     - 3.66
      -
      -
    * - Total, D toggling (fJ)
-     - 78.8
+     - 70.8
      - 63.6
-     - 1.24
-     - 64.0
+     - 1.11
+     - 57.4
      - 51.4
-     - 1.24
+     - 1.12
    * - Share of rg_cwdly_1 (fJ)
      - 14.1
      -
@@ -141,12 +141,12 @@ The figures were printed by `signoff run signoff/raft_guard.toml --only spec -v 
      -
      -
    * - Total with the share, D toggling (fJ)
-     - 92.9
+     - 84.9
      - 63.6
-     - 1.46
-     - 75.1
+     - 1.33
+     - 68.6
      - 51.4
-     - 1.46
+     - 1.33
 
 The window generator's own figures are given for the whole cell and for the share of one flop.
 
@@ -159,24 +159,24 @@ The window generator's own figures are given for the whole cell and for the shar
      - slow
      - Row
    * - tau_open, CLK falling to CW rising (ps)
-     - 458.1
-     - 702.7
+     - 458.4
+     - 703.2
      - power_tau_open
    * - tau_close, CLK rising to CW falling (ps)
-     - 453.4
-     - 708.3
+     - 453.6
+     - 708.6
      - power_tau_close
    * - Supply energy, whole cell (fJ)
-     - 106.3
-     - 84.3
+     - 106.5
+     - 84.5
      - power_supply_cwdly
    * - Input energy through CLK, whole cell (fJ)
      - 6.32
      - 4.93
      - power_clk_cwdly
    * - Share per flop (fJ)
-     - 14.07
-     - 11.16
+     - 14.11
+     - 11.18
      - power_cwdly_share
    * - Leakage share per flop, CLK low (nW)
      - 0.035
@@ -189,14 +189,14 @@ The window generator's own figures are given for the whole cell and for the shar
 
 tau is 25 to 35 ps longer here than in the cwdly testbench at the same load (the note Cells, section tau of rg_cwdly_1), which we take to come from the slower CLK edges, 133 ps here against 40 ps there from 0 to 100 %.
 
-With D held, both flops spend their energy on the two internal clock nets, and rg_xedff_1 draws 8 % more. With D toggling it draws about 25 % more from the supplies. A D edge in rg_xedff_1 also moves ND and the two delay inverters (NDB, NDD), and its master nets carry the long wires listed in the note Cells, section Testbench, which we take to be most of the difference. The split by net was not measured. The D pin costs 2.2 times the kit's, since D drives the detector branch XN15 besides the input inverter and couples to DYN and DYNB. The CLK pin costs 0.75 times the kit's, whose clock inverter is wider. The window generator adds 14.1 fJ per flop at typ and 11.2 fJ at slow, which brings rg_xedff_1 to 1.46 times sg13g2_dfrbp_1 at both corners, against 1.24 without it. Of the 106 fJ that rg_cwdly_1 draws from its supplies at typ, the eight CW pins take 38 fJ (eight times the CW input energy) and the 20 fF of wire about 29 fJ (20 fF times VDD squared). The rest goes to D1, D2 and the output drains of the cell (section Hand calculation). The leakage of the two flops is within 33 % of each other in every state at both corners, and the leakage share of rg_cwdly_1 adds 3.5 to 7.6 % to that of rg_xedff_1. Note that sg13g2_dfrbp_1 carries an asynchronous reset and a Q_N output, which rg_xedff_1 has not.
+With D held, both flops spend their energy on the two internal clock nets, and rg_xedff_1 draws 7 % less (8 % more on the 24-site layout, whose clock nets carried about 1.2 fF more wire each). With D toggling it draws 10 % more from the supplies (25 % on the 24-site layout). A D edge in rg_xedff_1 also moves ND and the two delay inverters (NDB, NDD), which we take to be most of the difference. The split by net was not measured. The D pin costs 2.6 times the kit's (2.2 on the 24-site layout), since D drives the detector branch XN15 besides the input inverter, couples to DYN and DYNB, and now crosses the rail to reach the detector. The CLK pin costs 0.81 times the kit's, whose clock inverter is wider. The window generator adds 14.1 fJ per flop at typ and 11.2 fJ at slow, which brings rg_xedff_1 to 1.33 times sg13g2_dfrbp_1 at both corners, against 1.11 without it (1.46 and 1.24 on the 24-site layout). Of the 106 fJ that rg_cwdly_1 draws from its supplies at typ, the eight CW pins take 38 fJ (eight times the CW input energy) and the 20 fF of wire about 29 fJ (20 fF times VDD squared). The rest goes to D1, D2 and the output drains of the cell (section Hand calculation). The leakage of the two flops is within 33 % of each other in every state at both corners, and the leakage share of rg_cwdly_1 adds 3.3 to 7.6 % to that of rg_xedff_1. Note that sg13g2_dfrbp_1 carries an asynchronous reset and a Q_N output, which rg_xedff_1 has not.
 
-For orientation only, Efficient In Situ Error Detection Enabling Diverse Path Coverage (section III, Flexible Cross-Edge Checking) reports 13 % more static power and 25 % more total power than a conventional flip-flop at a switching activity of 1, on another node and against a flop without reset. Our 24 % without the window generator is close to that, and 46 % with it.
+For orientation only, Efficient In Situ Error Detection Enabling Diverse Path Coverage (section III, Flexible Cross-Edge Checking) reports 13 % more static power and 25 % more total power than a conventional flip-flop at a switching activity of 1, on another node and against a flop without reset. Our 11 % without the window generator is below that, and 33 % with it.
 
 Against the plan
 ~~~~~~~~~~~~~~~~
 
-Area is the first figure of merit and power the second. rg_xedff_1 is 87.09 um2, 1.66 times sg13g2_dfrbp_1, against the binding goal of 1.25 (65.78 um2), and that goal stands in signoff/pending (the note Cells, section Floorplan of rg_xedff_1). The plan sets no bound on power, so the figures above are recorded and none is pending against a limit. One item of the comparison stays open in signoff/pending: rg_pedff_1 and rg_rdff_1 are not in the bench because they are not built.
+Area is the first figure of merit and power the second. rg_xedff_1 is 83.46 um2, 1.59 times sg13g2_dfrbp_1, against the binding goal of 1.25 (65.78 um2), and that goal stands in signoff/pending (the note Cells, section Floorplan of rg_xedff_1). The plan sets no bound on power, so the figures above are recorded and none is pending against a limit. One item of the comparison stays open in signoff/pending: rg_pedff_1 and rg_rdff_1 are not in the bench because they are not built.
 
 rg_xedff_1 has 47 transistors in cells/rg_xedff_1.spice (24 in the flop, 11 in the detector, 8 in the error latch and 4 in the delay). The cross-edge flop of Efficient In Situ Error Detection Enabling Diverse Path Coverage is claimed at 31 transistors in its Table II, on another node.
 
@@ -413,7 +413,7 @@ We swept a sharp D edge across the checking window of one extracted rg_xedff_1 a
 
 A first deck with D still measures tau and places the window. In it ERR reached at most 0.0014 (typ) and 0.002 (slow) of VDD.
 
-The figures below were printed by `python3 -m raft_guard.window --corner typ --corner slow --workers 6` on commit b32a1ed, which ran 155 decks at typ and 163 at slow. Times are in ps from the rising CLK edge, and the window runs from CW rising to CW falling.
+The figures below were printed by `make window-study` (`python3 -m raft_guard.window --corner typ --corner slow` on eight workers) on commit 815eef1, the 23-site layout, which ran 155 decks at typ and 161 at slow. Times are in ps from the rising CLK edge, and the window runs from CW rising to CW falling. The flagged and missed boundaries are read from the points of build/window/typ.csv and slow.csv, which the bisection places within 0.4 ps.
 
 .. list-table::
    :header-rows: 1
@@ -427,37 +427,37 @@ The figures below were printed by `python3 -m raft_guard.window --corner typ --c
    * - Window opens and closes
      - -564 to 425
      - -564 to 425
-     - -327 to 671
-     - -327 to 671
+     - -327 to 672
+     - -327 to 672
    * - Flagged
-     - -638.7 to 293.8
-     - -699.2 to 241.8
-     - -440.2 to 448.8
-     - -535.6 to 368.0
+     - -609.8 to 293.0
+     - -667.6 to 228.1
+     - -392.2 to 448.4
+     - -482.4 to 342.2
    * - Narrowest overlap that sets the flag
-     - 131, at 293.8
-     - 152, at 241.8
-     - 223, at 448.8
-     - 259, at 368.0
+     - 132, at 293.0
+     - 154, at -667.6
+     - 224, at 448.4
+     - 262, at -482.4
    * - Missed inside the window
-     - 294.1 to 425
-     - 242.2 to 425
-     - 449.2 to 671
-     - 368.4 to 671
+     - 293.4 to 425
+     - 228.5 to 425
+     - 448.8 to 672
+     - 342.6 to 672
    * - Q wrong with no flag
      - none
      - none
-     - -466.4 to -440.6
+     - -395.7 to -392.6
      - none
 
 We read the sweep as follows.
 
-- Detection starts before the window opens, by 75 and 135 ps at typ and by 113 and 209 ps at slow (rising and falling D). An edge just before CW rises still has its branch overlap running when the footers turn on.
-- Detection ends before the window closes, by the detector's latency: 131 and 183 ps at typ and 222 and 303 ps at slow. An edge in this last part of the window is not flagged. The post-edge rows place their edge at tau/2 (213 ps at typ and 336 ps at slow), which leaves 29 ps (typ) and 32 ps (slow) before the falling case is missed, as the margin runs of the note Cells found.
-- The narrowest overlap that still sets the flag is that of a post-edge edge, where the branch conducts from the D edge until CW falls. It is 131 to 152 ps at typ and 223 to 259 ps at slow.
-- At the slow corner a rising D edge between 466.4 and 440.6 ps before the rising CLK edge is lost. The master does not take it in time (Q keeps the old value or hangs between for hundreds of picoseconds), and ERR stays low, because the window opens only 327 ps before the edge and the overlap of D with NM that runs into it is too short to pull DYN below the trip point of DYNB (DYN stayed at 0.29 to 0.50 of VDD). It is the one point of the sweep where a wrong Q goes unflagged. The setup time of D in the Liberty (663 ps at slow for a rising D at the sharpest slews) lies beyond the band, so a block that meets setup in STA never puts an edge there, but an edge that arrives late at run time, which is what the detector is for, can. The band closes when the CLK low time exceeds tau_open by the rising setup time less the 113 ps by which detection starts early, about 1.03 ns at slow, so with this cell a 50 % duty-cycle clock needs a period of at least about 2.06 ns at the slow corner. The typical corner has no such band at a 2 ns period.
+- Detection starts before the window opens, by 46 and 104 ps at typ and by 65 and 155 ps at slow (rising and falling D). An edge just before CW rises still has its branch overlap running when the footers turn on. On the 24-site layout (commit b32a1ed) it started 75 and 135 ps and 113 and 209 ps early, because its master followed D more slowly.
+- Detection ends before the window closes, by the detector's latency: 132 and 197 ps at typ and 224 and 330 ps at slow. An edge in this last part of the window is not flagged. The post-edge rows place their edge at tau/2 (213 ps at typ and 336 ps at slow), which leaves 15 ps (typ) and 6 ps (slow) before the falling case is missed. The 24-site layout left 29 and 32 ps, so the falling post-edge case is closer to its row's limit on the 23-site layout, where DYN carries 3.60 fF of wire against 3.13 fF.
+- The narrowest overlap that still sets the flag is 132 to 154 ps at typ and 224 to 262 ps at slow.
+- At the slow corner a rising D edge between 395.7 and 392.6 ps before the rising CLK edge is lost. The master does not take it in time and ERR stays low, because the window opens only 327 ps before the edge and the overlap of D with NM that runs into it is too short to pull DYN below the trip point of DYNB (DYN stayed at 0.36 to 0.37 of VDD). It is the one point of the sweep where a wrong Q goes unflagged. On the 24-site layout the band ran from 466.4 to 440.6 ps. The faster master of the 23-site layout takes edges up to 395.7 ps before CLK and narrows the band to about 3 ps, but does not close it. The setup time of D in the Liberty (570 ps at slow for a rising D at the sharpest slews) lies beyond the band, so a block that meets setup in STA never puts an edge there, but an edge that arrives late at run time, which is what the detector is for, can. The typical corner has no such band at a 2 ns period.
 
-The same sweep with D at its max_transition of 0.6 ns (a 1 ns ramp whose middle is the arrival) was printed by `python3 -m raft_guard.window --corner typ --corner slow --workers 4 --slew 0.6` on commit 3158ff6.
+The same sweep with D at its max_transition of 0.6 ns (a 1 ns ramp whose middle is the arrival) was printed by `python3 -m raft_guard.window --corner typ --corner slow --slew 0.6` on commit 815eef1.
 
 .. list-table::
    :header-rows: 1
@@ -469,25 +469,25 @@ The same sweep with D at its max_transition of 0.6 ns (a 1 ns ramp whose middle 
      - slow, rising D
      - slow, falling D
    * - Flagged
-     - -737.5 to 50.0
-     - -845.3 to 86.7
-     - -645.7 to 182.4
-     - -733.6 to 164.5
+     - -635.2 to 48.1
+     - -814.5 to 72.7
+     - -588.3 to 181.6
+     - -681.6 to 140.2
    * - Missed inside the window
-     - 50.4 to 425
-     - 87.1 to 425
-     - 182.8 to 671
-     - 164.8 to 671
+     - 48.4 to 425
+     - 73.0 to 425
+     - 182.0 to 672
+     - 140.6 to 672
    * - Q wrong with no flag
      - none
      - none
-     - -682.8 to -646.1
+     - -613.7 to -588.7
      - none
 
 - A slow edge is flagged earlier before the window than a sharp one, because its ramp reaches the branch long before its middle does.
-- After the rising CLK edge a slow edge is flagged only briefly: up to 50 and 87 ps at typ and 182 and 164 ps at slow. The post-edge rows place a sharp edge at tau/2, 213 ps (typ) and 336 ps (slow), where an edge at max_transition is missed at both corners. The hold of D against CW in the Liberty carries this too (-0.37 and -0.33 ns at typ and -0.48 and -0.50 ns at slow at this D slew and a sharp CW), so STA keeps short paths out of the flagged part, but a late edge this slow in the post-edge part is not flagged.
-- At slow the band that the master loses with no flag moves to 682.8 to 646.1 ps before the edge, as the Liberty setup time of D at this slew (about 0.87 ns) lies beyond it.
+- After the rising CLK edge a slow edge is flagged only briefly: up to 48 and 73 ps at typ and 182 and 140 ps at slow. The post-edge rows place a sharp edge at tau/2, 213 ps (typ) and 336 ps (slow), where an edge at max_transition is missed at both corners. The hold of D against CW in the Liberty carries this too (-0.37 and -0.34 ns at typ and -0.48 and -0.52 ns at slow at this D slew and a sharp CW), so STA keeps short paths out of the flagged part, but a late edge this slow in the post-edge part is not flagged.
+- At slow the band that the master loses with no flag moves to 613.7 to 588.7 ps before the edge.
 
-Each missed stretch is a case of tests/cases/window/misses.toml and a listed miss of tests/test_window.py, beside two neighbours that are flagged and must pass.
+Each missed stretch is a case of tests/cases/window/misses.toml and a listed miss of tests/test_window.py, beside neighbours that are flagged and must pass.
 
-The hold of D against CW falling in the Liberty of rg_xedff_1 is the same boundary seen from the other side, found there with an ideal CW ramp. The CW edge of this sweep falls in 82 ps (typ) and 129 ps (slow) from 20 to 80 %, measured in its first deck. Interpolated at those slews and the sharpest D slew, the Liberty gives -128.4 and -182.1 ps at typ and -217.9 and -297.1 ps at slow (rising and falling D), against -131.2, -183.2, -222.2 and -303.0 ps in the sweep, so the Liberty keeps D 1 to 6 ps later than the sweep needs. Its first table had only CW slews of 10 and 450 ps, and the interpolation between them gave -238 and -314 ps at slow, 11 to 16 ps earlier than the sweep allows, which would let a D edge that STA passes raise ERR. The table bends near a CW slew of 130 ps, so it now also has 150 ps (commit dd55c59).
+The hold of D against CW falling in the Liberty of rg_xedff_1 is the same boundary seen from the other side, found there with an ideal CW ramp. The CW edge of the sweep on the 24-site layout fell in 82 ps (typ) and 129 ps (slow) from 20 to 80 %, measured in its first deck; it was not measured again. Interpolated at those slews and the sharpest D slew, the Liberty of the 23-site layout gives -129.8 and -194.1 ps at typ and -217.0 and -323.1 ps at slow (rising and falling D), against -132.0, -196.9, -223.6 and -329.8 ps in the sweep, so the Liberty keeps D 2 to 7 ps later than the sweep needs. Its first table had only CW slews of 10 and 450 ps, and the interpolation between them let a D edge that STA passes raise ERR on the 24-site layout. The table bends near a CW slew of 130 ps, so it now also has 150 ps (commit dd55c59).

@@ -140,7 +140,7 @@ Each half of a cell is one channel. Gate columns branch on poly, which passes un
 Double height
 -------------
 
-A double-height cell is 7.56 um tall on rg_site_dh. It has VSS rails at y = 0 and 7.56 um, the VDDV rail at 3.78 um with the VDD Metal3 line over it, and one NWell and one pSD band from 1.75 to 5.81 um. Each half is placed, drawn and routed as a single row in its own coordinates, and the upper half is mirrored about y = 3.78 um, so the straps and channel of each half are computed for that half. A net found in both halves has a home half, which keeps one trunk for it (the half where it spans further, unless the recipe names the home). In the other half its columns are grouped where they stand within 1.0 um of each other, and each group gets its own trunk. Each group crosses the rail on its own vertical track, chosen to need the least trunk extension and not under any diffusion column, as a Metal2 segment with a Via1 on the two trunks it joins. The recipe of a double-height cell gives each half's chains (the note Cells, section Floorplan of rg_xedff_1).
+A double-height cell is 7.56 um tall on rg_site_dh. It has VSS rails at y = 0 and 7.56 um, the VDDV rail at 3.78 um with the VDD Metal3 line over it, and one NWell and one pSD band from 1.75 to 5.81 um. Each half is placed, drawn and routed as a single row in its own coordinates, and the upper half is mirrored about y = 3.78 um, so the straps and channel of each half are computed for that half. A net found in both halves has a home half, which keeps one trunk for it (the half where it spans further, unless the recipe names the home). In the other half its columns are grouped where they stand within 1.0 um of each other, and each group gets its own trunk. Each group crosses the rail on its own vertical track, chosen to need the least trunk extension and not under any diffusion column, as a Metal2 segment with a Via1 on the two trunks it joins. The recipe of a double-height cell gives each half's chains (the note Cells, section Floorplan of rg_xedff_1). A chain lists one device a gate column for the NMOS row and for the PMOS row, with ``-`` for a column with no device in that row, ``|`` between islands, and ``||`` inside a chain where its shared net is drawn as two diffusions, each contacted and wired. No diffusion is a wire: where a linked column lines up with its partner, or a diffusion column moves onto a vertical track for its Metal2 branch, the island takes up the move in its own gaps, each opened to the wired contact pitch (0.405 um) at most, and otherwise slides right as a whole. An island that does not settle in 20 placements is refused.
 
 A PMOS gate of the lower half and one of the upper half on the same net can share one poly column, which runs under the VDDV rail from one PMOS band to the other (the recipe's align pairs). Their columns stand at the same x, and the gate in the half with fewer other columns of the net takes no contact, because the poly serves it.
 

@@ -23,11 +23,11 @@ doc/cells.rst.
 | rg_tap_1 | NWell tie to VDD, substrate tie to VSS | 2 |
 | rg_fill_1, rg_fill_2 | filler | 1, 2 |
 | rg_cwdly_1 | CW = !CLK delayed by tau, the checking window of up to eight error-detecting flops | 9 |
-| rg_xedff_1 | D flip-flop with a cross-edge error detector (double height) | 24 |
+| rg_xedff_1 | D flip-flop with a cross-edge error detector (double height) | 23 |
 
 rg_xedff_1 passes the drawn checks, extraction, the logic check, the sign-off of its Liberty
 arcs (whose recovery check of ER signoff cannot simulate, doc/characterisation.rst) and its
-testbench rows at both corners with CW from rg_cwdly_1. It is 87.09 um2 against its goal of
+testbench rows at both corners with CW from rg_cwdly_1. It is 83.46 um2 against its goal of
 65.78 um2 (doc/cells.rst). A sweep of the D edge across its window found a band of late
 rising edges at the slow corner that the master loses with no flag, and the last part of
 the window, where the detector is too slow to flag an edge (doc/results.rst, which also
