@@ -689,8 +689,8 @@ The width is set as follows. The upper half at its own pitches is 9.75 um (21 si
      - 12.78 um2 on 19 of 23 vertical tracks
      - `python3 -m raft_guard.build rg_xedff_1` on the same tree
    * - Generator time
-     - 3.9 s
-     - the same command (process time)
+     - 2.0 to 3.9 s
+     - the same command (process time), in three runs on this change; rg_cwdly_1 takes 4.0 s, rg_buf_4 0.5 s and each other cell under 0.05 s
    * - Transistors
      - 47
      - cells/rg_xedff_1.spice; the cross-edge flop of In Situ Error Detection Enabling Diverse Path Coverage is claimed at 31 in its Table II, on another node
@@ -726,7 +726,7 @@ A state of the search places every block in a half, in an order, in one of its f
 
 The search does not yet find the floorplan it writes. The 23-site floorplan was found by drawing a sample of the ranked estimates of other seeds with the generator, and it is the brief's start. The estimate's count of missing tracks was checked against the router on samples drawn in this change with scratch scripts, which are not committed: on 134 floorplans of seeds 10 to 15 it told 257 of 268 halves right (179 before the count was added), and the only floorplan of 229 from seeds 1 to 9 that builds was among those it predicts to route. It cannot see what the router does after its first attempt, where it gives up contact-pitch constraints and moves columns onto tracks, and that is where the seven best estimates of seed 1 fail (plan:floorplan:estimate in the pending list).
 
-The extracted netlist (``python3 -m raft_guard.extracted build/extracted/rg_xedff_1.spice``) has no drain or source above 0.49 um of area per um of width, against the limit of 0.68 um (a contacted column between two gates at the 0.405 um pitch). Magic splits a shared diffusion equally between the devices on it, so a contacted column between two gates at the wired pitch reads 0.34 um per width on each, and an end column at the wired pitch 0.49 um. test_flop_uses_no_diffusion_as_a_wire therefore holds the flop to 0.49 um, tighter than the 0.68 um of the specification. A contacted end column of 0.42 um width reads 0.1428 um2, which is 0.34 um (Cnt.f, the contact and Cnt.c) times the width (test_contacted_end_column). In the 24-site layout NDD read 0.8655 um2 on XN4 and XN5 (2.06 um per um of XN4's width) and MFP 0.7035 um2 on XP7 and XP8 (1.68 um).
+The extracted netlist (``python3 -m raft_guard.extracted build/extracted/rg_xedff_1.spice``) has no drain or source above 0.49 um of area per um of width, against the limit of 0.68 um (a contacted column between two gates at the 0.405 um pitch). The largest, at 0.49 um each, are end columns at the wired pitch: the drains of XN15 and XP16 (DYN), XP15 and XN19 (DYNB), XN4 (NDD), XN1 and XP1 (CLKI), and the sources of XP8 (NM), XP20 (ERR) and XN23 (VSS). The next is the source of XP10 on VDDV, at 0.41 um. Magic splits a shared diffusion equally between the devices on it, so a contacted column between two gates at the wired pitch reads 0.34 um per width on each, and an end column at the wired pitch 0.49 um. test_flop_uses_no_diffusion_as_a_wire therefore holds the flop to 0.49 um, tighter than the 0.68 um of the specification. A contacted end column of 0.42 um width reads 0.1428 um2, which is 0.34 um (Cnt.f, the contact and Cnt.c) times the width (test_contacted_end_column). In the 24-site layout NDD read 0.8655 um2 on XN4 and XN5 (2.06 um per um of XN4's width) and MFP 0.7035 um2 on XP7 and XP8 (1.68 um).
 
 The wire load of each timing net is the sum of every capacitor on it in the extracted netlist, supplies included. The gate and junction capacitance is in the device models.
 

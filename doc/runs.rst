@@ -151,3 +151,45 @@ The times below come from `.ci/run` in a fresh clone of commit 4e996f9, with an 
      -
 
 Against the plan's budget on two cores, characterisation takes 13.2 of its 15 minutes, and the unit tests 3.6 minutes against 2. The signoff run takes 11.6 of its 20 minutes. The whole run stays within the 60 minutes that CI allows, with 29.5 to spare, but rg_pedff_1 and rg_rdff_1 cannot add what rg_xedff_1 does to the characterisation without its tables being cut or the line raised at a review.
+
+With the floorplan search and the 23-site rg_xedff_1
+----------------------------------------------------
+
+The times below come from `.ci/run` in a fresh clone of commit bb637d5, with an empty HOME and CI=true, held to two cores of the 8-core development machine by `taskset -c 0,1`. The whole run took 32.2 minutes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 14 40
+
+   * - Step
+     - Time
+     - Note
+   * - Python packages
+     - 33 s
+     - a new virtual environment
+   * - Layouts and LEF
+     - 10 s
+     - nine cells
+   * - Extraction (`signoff extract`)
+     - 6 s
+     - nine cells and sg13g2_dfrbp_1
+   * - Characterisation
+     - 765 s
+     - 650 decks (typ) and 652 (slow) on 2 workers, 365 s and 399 s
+   * - Routed block
+     - 10 s
+     - OpenROAD 6.3 s on 2 threads
+   * - Floorplan search, run again and compared
+     - 24 s
+     - rg_xedff_1: 10,000 moves and 8 floorplans drawn, two at a time
+   * - Unit tests
+     - 217 s
+     - 470 passed, 19 listed misses (xfail)
+   * - `signoff run signoff/raft_guard.toml`
+     - 787 s
+     - ended SIGNOFF OPEN with routed, arcs, spec and goals open, every failed item in the pending list; faults took 277 s; lock is not applicable in a clone with no shared lock beside it
+   * - generator cases and their sign-off
+     - 81 s
+     - twelve cells, drc, lvs, lef and abutment passed
+
+Against the plan's budget on two cores, the floorplan search takes 24 s of its 3 minutes, characterisation 12.8 of its 15 minutes, the unit tests 3.6 minutes against 2, and the signoff run 13.1 of its 20 minutes. The whole run stays within the 60 minutes that CI allows, with 27.8 to spare.
