@@ -286,16 +286,18 @@ def score(brief, subckt, plan):
                  short)
 
 
+def _served(crossings, half):
+    """The alias of each (column, net) of the far half that a rail crossing serves."""
+    return {(index, crossing.net): crossing.aliases[half] for crossing in crossings
+            if crossing.far == half for index in crossing.members}
+
+
 def _spans(columns, half, crossings):
     """Each net's trunk in one half as (left, right), a far-half group under its alias."""
+    served = _served(crossings, half)
     points = {}
-    served = {}
     for crossing in crossings:
-        alias = crossing.aliases[half]
-        points.setdefault(alias, []).append(crossing.x)
-        if crossing.far == half:
-            for index in crossing.members:
-                served[index, crossing.net] = alias
+        points.setdefault(crossing.aliases[half], []).append(crossing.x)
     for index, column in enumerate(columns):
         for net in sorted(assembly.visible(column)):
             if net in cellgen.SUPPLIES:
@@ -310,13 +312,9 @@ def _channel(columns, half, crossings):
 
     A gate net takes a trunk even at a single column, since its contact lands on one, and
     a net that crosses the rail reaches its crossing's track."""
-    aliases, reach = {}, {}
+    aliases, reach = _served(crossings, half), {}
     for crossing in crossings:
-        alias = crossing.aliases[half]
-        if crossing.far == half:
-            for index in crossing.members:
-                aliases[index, crossing.net] = alias
-        reach.setdefault(alias, []).append(crossing.x)
+        reach.setdefault(crossing.aliases[half], []).append(crossing.x)
     pins = []
     for index, column in enumerate(columns):
         if column.kind == "D":
@@ -370,11 +368,7 @@ def _constraints(columns, half, crossings):
     """The channel's vertical constraints as net to nets above it, with the tracks between
     them: a column whose NMOS and PMOS sides reach the channel on two nets holds the first
     below the second, two tracks apart at split poly."""
-    served = {}
-    for crossing in crossings:
-        if crossing.far == half:
-            for index in crossing.members:
-                served[index, crossing.net] = crossing.aliases[half]
+    served = _served(crossings, half)
     above = {}
     for index, column in enumerate(columns):
         if column.kind == "D":
