@@ -7,13 +7,16 @@ XN1 CLKI CLKB VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1
 XP1 CLKI CLKB VDDV VDD sg13_lv_pmos w=0.52u l=0.13u ng=1
 
 * INPUT INVERTER
+* The wide PMOS puts the trip point high, so on a slow rising D the D-with-NM branch has its
+* gate well up before NM starts to fall.
 XN2 ND D VSS VSS sg13_lv_nmos w=0.42u l=0.13u ng=1
-XP2 ND D VDDV VDD sg13_lv_pmos w=0.72u l=0.13u ng=1
+XP2 ND D VDDV VDD sg13_lv_pmos w=1.12u l=0.13u ng=1
 
 * DELAY
 * Two inverters hold NM back from ND, so a late D edge keeps a detector branch on long enough to
-* pull DYN past the keeper. The wide PMOS of the second stage keeps the master's settle short.
-XN3 NDB ND VSS VSS sg13_lv_nmos w=0.42u l=0.13u ng=1
+* pull DYN past the keeper. The wide NMOS of the first stage loads ND for the same reason, and
+* the wide PMOS of the second stage keeps the master's settle short.
+XN3 NDB ND VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1
 XP3 NDB ND VDDV VDD sg13_lv_pmos w=0.42u l=0.13u ng=1
 XN4 NDD NDB VSS VSS sg13_lv_nmos w=0.42u l=0.13u ng=1
 XP4 NDD NDB VDDV VDD sg13_lv_pmos w=0.72u l=0.13u ng=1
@@ -53,7 +56,8 @@ XN24 F2 CW VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1
 XN17 DYN ND X2 VSS sg13_lv_nmos w=0.74u l=0.13u ng=1
 XN18 X2 M F2 VSS sg13_lv_nmos w=0.74u l=0.13u ng=1
 XN19 DYNB DYN VSS VSS sg13_lv_nmos w=0.42u l=0.13u ng=1
-XP15 DYNB DYN VDDV VDD sg13_lv_pmos w=0.72u l=0.13u ng=1
+* The wide PMOS of the DYNB inverter raises its trip point, so a shallow dip of DYN is flagged.
+XP15 DYNB DYN VDDV VDD sg13_lv_pmos w=1.12u l=0.13u ng=1
 * Two keeper devices in series, because a single one at the smallest contacted width is
 * strong enough to hold DYN against a branch in the slow pre-edge cases.
 XP16 DYN DYNB KP VDD sg13_lv_pmos w=0.42u l=0.13u ng=1

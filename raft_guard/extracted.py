@@ -75,6 +75,21 @@ def widest(extracted, count=TOP):
     return ranked[:count]
 
 
+def shared_length(extracted, terminal):
+    """Diffusion per width of a terminal, over its partner's width too where Magic split one
+    region equally between two devices of unequal width.
+
+    A partner is a terminal of another device on the same net with exactly the same area. Of
+    several, the narrowest counts, which gives the largest figure."""
+    partners = [other for other in extracted.terminals
+                if other.device != terminal.device and other.net == terminal.net
+                and other.area == terminal.area]
+    if not partners:
+        return terminal.length
+    narrowest = min(other.width for other in partners)
+    return round(2 * terminal.area / (terminal.width + narrowest), 6)
+
+
 def over_limit(extracted, limit=LIMIT):
     return [t for t in widest(extracted, None) if t.length > limit]
 

@@ -48,6 +48,42 @@ def test_widest_does_not_follow_the_file(name):
     assert not extracted.over_limit(extracted.read(CASES / f"{name}.spice"))
 
 
+# A REGION SPLIT BETWEEN UNEQUAL WIDTHS
+# X1 (0.42 um) has the VSS source area of X0 (0.74 um) and X2 (0.52 um), and X3's drain the
+# same area alone on its net.
+
+@pytest.mark.parametrize("name", ["shared_first", "shared_last"])
+def test_shared_region_takes_the_narrowest_partner(name):
+    netlist = extracted.read(CASES / f"{name}.spice")
+    source = next(t for t in netlist.terminals if (t.device, t.side) == ("X1", "source"))
+
+    assert source.length == pytest.approx(0.5)
+    assert extracted.shared_length(netlist, source) == pytest.approx(0.42 / (0.42 + 0.52), abs=1e-6)
+
+
+@pytest.mark.parametrize("name", ["shared_first", "shared_last"])
+def test_wide_terminal_takes_the_narrowest_partner_too(name):
+    netlist = extracted.read(CASES / f"{name}.spice")
+    source = next(t for t in netlist.terminals if (t.device, t.side) == ("X0", "source"))
+
+    assert extracted.shared_length(netlist, source) == pytest.approx(0.42 / (0.74 + 0.42), abs=1e-6)
+
+
+def test_terminal_with_no_partner_keeps_its_length():
+    netlist = extracted.read(CASES / "shared_first.spice")
+    drain = next(t for t in netlist.terminals if (t.device, t.side) == ("X3", "drain"))
+
+    assert extracted.shared_length(netlist, drain) == pytest.approx(0.5)
+
+
+def test_equal_partner_does_not_hide_a_strip_just_past_the_limit():
+    netlist = extracted.read(CASES / "strip_pair.spice")
+    drain = next(t for t in netlist.terminals if (t.device, t.side) == ("X0", "drain"))
+
+    assert extracted.shared_length(netlist, drain) == pytest.approx(0.286 / 0.42, abs=1e-6)
+    assert extracted.shared_length(netlist, drain) > extracted.LIMIT
+
+
 # WIRE LOAD
 
 @pytest.mark.parametrize("name", ["first", "last"])
@@ -89,7 +125,8 @@ def test_bad_netlist(name, message):
 # THE DRAWN FLOP
 
 # Magic halves a shared diffusion between its two devices, so a terminal reads at most 0.49 um
-# (an end column at the wired pitch) where no diffusion carries a net between gates.
+# (an end column at the wired pitch) where no diffusion carries a net between gates. A region
+# halved between unequal widths is taken over both, or the narrower device would read more.
 END_COLUMN = round(cellgen.CONTACT_TO_GATE_WIRED - GATE_LENGTH / 2 + RULES["Cnt.a"] / 2
                    + RULES["Cnt.c"], 4)
 
@@ -97,4 +134,5 @@ END_COLUMN = round(cellgen.CONTACT_TO_GATE_WIRED - GATE_LENGTH / 2 + RULES["Cnt.
 def test_flop_uses_no_diffusion_as_a_wire(repo_root):
     assert END_COLUMN == pytest.approx(0.49)
     flop = extracted.read(Path("build/extracted/rg_xedff_1.spice"))
-    assert not extracted.over_limit(flop, END_COLUMN + 1e-4)
+    assert not [t for t in flop.terminals
+                if extracted.shared_length(flop, t) > END_COLUMN + 1e-4]

@@ -469,10 +469,10 @@ def test_committed_flop_liberty_has_every_check(repo_root):
                      ("D", "CLK", "setup_rising"), ("D", "CLK", "hold_rising"),
                      ("D", "CW", "hold_falling"), ("ER", "CW", "recovery_rising"),
                      ("ER", "CW", "removal_falling")}
-    bench = re.search(r"^\.param slew=(\d+(?:\.\d+)?)n\b", open("benches/xedff.sp").read(),
-                      re.MULTILINE)
-    assert bench, "benches/xedff.sp states no slew of D in ns"
-    assert float(group.one("pin", "D").attribute("max_transition")) == float(bench[1])
+    for deck in ("benches/xedff.sp", "benches/xedff_driven.sp"):
+        bench = re.search(r"^\.param slew=(\d+(?:\.\d+)?)n\b", open(deck).read(), re.MULTILINE)
+        assert bench, f"{deck} states no slew of D in ns"
+        assert float(group.one("pin", "D").attribute("max_transition")) == float(bench[1])
 
 
 # RECOVERY, A SECOND SIMULATION

@@ -44,14 +44,14 @@ module rg_xedff_1 (CLK, D, CW, ER, Q, ERR);
 
   specify
     (posedge CLK => (Q +: D)) = (0.268, 0.267);
-    (posedge CW => (ERR +: 1'b1)) = (0.367);
-    (D => ERR) = (0.411);
+    (posedge CW => (ERR +: 1'b1)) = (0.344);
+    (D => ERR) = (0.373);
     (ER => ERR) = (0.132, 0.084);
-    $hold(negedge CW, negedge D, -0.213);
-    $hold(negedge CW, posedge D, -0.159);
-    $removal(negedge ER, negedge CW, 0.247);
-    $setuphold(posedge CLK, negedge D, 0.185, -0.102);
-    $setuphold(posedge CLK, posedge D, 0.348, -0.194);
-    $recovery(negedge ER, posedge CW, -0.259);
+    $hold(negedge CW, negedge D, -0.181);
+    $hold(negedge CW, posedge D, -0.150);
+    $removal(negedge ER, negedge CW, 0.249);
+    $setuphold(posedge CLK, negedge D, 0.152, -0.071);
+    $setuphold(posedge CLK, posedge D, 0.361, -0.205);
+    $recovery(negedge ER, posedge CW, -0.231);
   endspecify
 endmodule

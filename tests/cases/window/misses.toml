@@ -2,14 +2,6 @@
 # the window is meant to catch the edge. Each is a listed miss of tests/test_window.py and
 # stays until the flop or its window catches it. arrival_ns is from the rising CLK edge.
 
-# The master loses a late rising D edge at the slow corner, and the overlap of D with NM
-# ends before CW rises far enough to pull DYN down.
-[[miss]]
-corner = "slow"
-sense = "rise"
-arrival_ns = -0.394
-found = "Q keeps the old value and ERR stays low"
-
 # Post-edge edges later than the detector's latency before CW falls.
 [[miss]]
 corner = "typ"
@@ -68,7 +60,7 @@ found = "ERR stays low inside the window"
 [[miss]]
 corner = "slow"
 sense = "rise"
-arrival_ns = -0.6
+arrival_ns = -0.635
 slew_ns = 0.6
 found = "Q keeps the old value and ERR stays low"
 
@@ -76,7 +68,13 @@ found = "Q keeps the old value and ERR stays low"
 [[flagged]]
 corner = "slow"
 sense = "rise"
-arrival_ns = -0.39
+arrival_ns = -0.394
+
+[[flagged]]
+corner = "slow"
+sense = "rise"
+arrival_ns = -0.6
+slew_ns = 0.6
 
 [[flagged]]
 corner = "typ"
