@@ -350,7 +350,7 @@ rg_xedff_1 is a rising-edge transmission-gate master-slave flop with a footed dy
 
 Each branch has a footer of its own, XN14 under D with NM and XN24 under ND with M, both gated by CW. With one footer shared by both branches, FOOT would have to be contacted at both ends of the detector's diffusion. With two, the diffusion runs from one DYN drain through the branches and footers to the other DYN drain with VSS in its middle, and only DYN needs a wire. The testbench on the schematic gave the same results with one footer and with two.
 
-The widths follow the row template of the generator. Every device is at least 0.42 um wide, so that a signal contact fits clear of the rail (section Floorplan of rg_xedff_1). NMOS devices are at most 0.74 um and PMOS devices at most 0.72 um, except the Q output PMOS XP13 at 1.12 um.
+The widths follow the row template of the generator. Every device is at least 0.42 um wide, so that a signal contact fits clear of the rail (section Floorplan of rg_xedff_1). NMOS devices are at most 0.74 um and PMOS devices at most 0.72 um, except XP2, XP13 (the Q output) and XP15 at 1.12 um.
 
 .. list-table::
    :header-rows: 1
@@ -364,9 +364,9 @@ The widths follow the row template of the generator. Every device is at least 0.
      - XP0: 0.72. XP1: 0.52
    * - Input inverter (ND)
      - XN2: 0.42
-     - XP2: 0.72
+     - XP2: 1.12
    * - Delay (NDB, NDD)
-     - XN3, XN4: 0.42
+     - XN3: 0.74. XN4: 0.42
      - XP3: 0.42. XP4: 0.72
    * - Master transmission gate
      - XN5: 0.52
@@ -388,7 +388,7 @@ The widths follow the row template of the generator. Every device is at least 0.
      - XP13: 1.12
    * - Detector
      - footers XN14 and XN24, branches XN15 to XN18: 0.74. DYNB inverter XN19: 0.42
-     - precharge XP14: 0.42. DYNB inverter XP15: 0.72. keeper XP16, XP21 in series: 0.42 each
+     - precharge XP14: 0.42. DYNB inverter XP15: 1.12. keeper XP16, XP21 in series: 0.42 each
    * - Error latch
      - XN20 to XN23: 0.42
      - XP17, XP18: 0.42. XP19, XP20: 0.72
@@ -421,6 +421,8 @@ The keeper is two PMOS devices in series (VDDV, XP21, KP, XP16, DYN), both gated
      - 55.0
 
 A scratch copy of the schematic with one 0.42 um keeper in place of the pair, and the other widths of the table above, was run through the testbench below. It missed both slow pre-edge cases at both corners, and at the slow corner also the sharp falling pre-edge case and both post-edge cases. The DYNB inverter is skewed towards a high trip point, with XP15 at the largest and XN19 at the smallest width allowed. The Y half of the latch is at the smallest width so that DYNB sees little load.
+
+The input inverter is skewed the same way (XP2 at 1.12 um against XN2 at 0.42 um), and XN3 at 0.74 um adds load on ND. A real driver's edge comes up more slowly in its upper part than a straight ramp of the same 20 to 80 % slew, so on a slow rising D the D-with-NM branch would otherwise see its gate low while NM is still high. With the high trip point and the slower ND, NM starts to fall only once D is well up (section Late D edges from a driver). The cost is setup time of a rising D, which the Liberty carries.
 
 The master widths keep the settle time short now that the master feedback is wider. XP5 is at the largest PMOS width to pass a rising NDD to NM quickly, and the narrow XP6 lowers the trip point of the master inverter, so M starts to fall earlier after CLK falls. XP1 is narrow and XN1 wide to take load off CLKB and pull CLKI down sooner.
 
@@ -457,7 +459,7 @@ Testbench
 
 benches/xedff.sp drives seven instances from ideal sources, each with 4 fF on Q and ERR. CW comes from an extracted rg_cwdly_1, driven by the CLK of the window and loaded by the rated load: the seven flops under test, one held flop and 20 fF. A first run measures tau_open and tau_close, and the control block of the deck runs it again with every event placed against them. ER is released in the middle of the first CW low phase. The pre-edge D edges sit in the middle of the pre-edge part of the second window (CW rising to CLK rising), the post-edge edges tau_close/2 after the rising CLK edge, and the clean D edges in the middle of the part of the CLK high phase where CW is low. The clean flop sees CLK 50 ps late. Every case is checked in the second window or, for the clean cycles, in the second and third. Besides the sharp edge, each pre-edge case runs D at its max_transition of 1.0 ns from 20 to 80 % (section Margins).
 
-The figures below were printed by `signoff sim signoff/raft_guard.toml xedff --corner typ,slow` on commit 815eef1, the 23-site layout. Every row is met at both corners. The 24-site layout's figures (commit c18155b) are given where they differ.
+The figures below were printed by `signoff run signoff/raft_guard.toml` on commit 5c15288, the 23-site layout with the widths of section rg_xedff_1 schematic. Every row is met at both corners. The 24-site layout's figures (commit c18155b) are given where they differ.
 
 .. list-table::
    :header-rows: 1
@@ -469,11 +471,11 @@ The figures below were printed by `signoff sim signoff/raft_guard.toml xedff --c
      - slow
    * - tau_open and tau_close of the window (ps)
      - none
-     - 432.9, 425.4
-     - 668.7, 673.0
+     - 432.9, 425.3
+     - 668.7, 672.9
    * - xedff.clean_err (fraction of VDD)
      - at most 0.1
-     - 0.0045
+     - 0.0043
      - 0.0055
    * - xedff.clean_q, worst (fraction of VDD)
      - at least 0.9
@@ -489,12 +491,70 @@ The figures below were printed by `signoff sim signoff/raft_guard.toml xedff --c
      - 1.000
    * - settle time, rising and falling D (ps)
      - none
-     - 185.7, 244.3 (24 sites: 214.5, 277.3)
-     - 299.6, 388.9 (24 sites: 357.0, 440.4)
+     - 185.5, 243.9 (24 sites: 214.5, 277.3)
+     - 303.0, 388.7 (24 sites: 357.0, 440.4)
    * - ND to NDD, rising and falling D (ps)
      - none
-     - 123.2, 106.2 (24 sites: 160.8, 129.6)
-     - 201.3, 165.6 (24 sites: 269.3, 195.1)
+     - 125.5, 83.1 (24 sites: 160.8, 129.6)
+     - 206.1, 133.8 (24 sites: 269.3, 195.1)
+
+Late D edges from a driver
+--------------------------
+
+benches/xedff_driven.sp drives D as a block does. Each of the eight flops on one window takes D from rg_buf_1 into a capacitor, and the flops and rg_cwdly_1 take CLK from one rg_buf_4 with 20 fF of wire on its output, as the clock tree of the plan places them. CW carries the rated load. A first run measures the window and, for each sense, the 20 to 80 % slew and the delay of rg_buf_1 into loads of 60, 110, 160 and 210 fF. The control block then sets the load for a slew of 0.997 times the max_transition of D, linear between the two loads around it, and places every edge by its 50 % crossing on D.
+
+- The pre-edge cases put a rising and a falling edge 10 and 20 % into the pre-edge part (CW rising to CLK rising).
+- A search across the master's setup boundary places rising edges from 900 ps before the CLK edge up to it, five and then eight to a run, and keeps the span between the last edge that Q takes and the first that it loses, down to 0.25 ps. A last run places edges 0 to 3 ps past that span and checks that an edge 1 ps before it is taken and one 1.5 ps after it is lost (search_found).
+- Every searched edge counts in setup_sweep, Q towards the new D or ERR, whichever is higher, and every one that arrives inside the pre-edge part also counts in pre_rise_err.
+
+The rising edge of rg_buf_1 reaches the aimed slew with 138.5 fF at typ, inside its max_capacitance of 0.15 pF with the D pin. Its falling edge is faster and needs 193.2 fF, beyond that max_capacitance, so the falling cases at typ stand for a weaker driver. The figures below were printed by the same run on commit 5c15288.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure, extracted, D from rg_buf_1
+     - Limit
+     - typ
+     - slow
+   * - Window opens before the CLK edge at the flop (ps)
+     - none
+     - 539.6
+     - 285.9
+   * - Load on D, rising and falling edge (fF)
+     - none
+     - 138.5, 193.2
+     - 86.4, 112.2
+   * - xedff_driven.d_slew_ps, every edge
+     - 585 to 600
+     - 596.3 to 598.6
+     - 590.3 to 599.3
+   * - xedff_driven.pre_rise_err, worst of 36 (typ) and 3 (slow) edges
+     - at least 0.9
+     - 1.000
+     - 0.997
+   * - Lowest DYN, rising edge 10 and 20 % in (fraction of VDD)
+     - none
+     - 0.26
+     - 0.00
+   * - xedff_driven.pre_fall_err, worst
+     - at least 0.9
+     - 1.000
+     - 1.005
+   * - Setup boundary, before the CLK edge (ps)
+     - none
+     - 405.5
+     - 619.2
+   * - xedff_driven.setup_sweep, worst of 36 edges
+     - at least 0.9
+     - 1.000
+     - 0.0002 (pending)
+   * - xedff_driven.search_found
+     - at least 0.9
+     - 1
+     - 1
+
+At the slow corner the window opens only 285.9 ps before the CLK edge, and rising edges from 619.5 to 602.4 ps before it are lost by the master with no flag. This is the band of section Open items, seen here with a real driver and a buffered CLK, and the row stands in signoff/pending. At typ the setup boundary lies inside the pre-edge part, every searched edge inside that part is flagged, whether Q takes it or not, and the two searched edges before the window opens are taken.
 
 Earlier runs
 ------------
@@ -604,12 +664,12 @@ Margins
 
 With CW from rg_cwdly_1 we ran benches/xedff.sp with one parameter changed, by `signoff sim signoff/raft_guard.toml xedff --corner typ,slow --at ...` on commit c18155b.
 
-- The falling post-edge case is the tightest. It was flagged with the D edge 28 ps after tau/2 and missed at 31 ps at the typical corner, and flagged at 30 ps and missed at 33 ps at the slow corner. On the 23-site layout the detection window study (the note Results) puts the last flagged falling edge 15 ps (typ) and 6 ps (slow) after tau/2, so that margin shrank with the redraw. The rising case was flagged at every delay we ran, up to 70 ps.
+- The falling post-edge case is the tightest. It was flagged with the D edge 28 ps after tau/2 and missed at 31 ps at the typical corner, and flagged at 30 ps and missed at 33 ps at the slow corner. With the widths of section rg_xedff_1 schematic, the detection window study (the note Results) puts the last flagged falling edge 44 ps (typ) and 54 ps (slow) after tau/2. The rising case was flagged at every delay we ran, up to 70 ps.
 - The D edge at max_transition. The pre-edge cases were flagged at every 20 to 80 % slew from 300 ps to 1.4 ns at both corners. At 1.5 ns the rising case was flagged at the typical corner and missed at the slow corner, and from 1.6 ns it was missed at both. The falling case was flagged up to 3 ns and missed at 4 ns at the slow corner. A D ramp this slow spans the rising CLK edge, so part of what flags it is the post-edge mismatch.
-- The pre-edge overlap alone. With CLK held low and CW high throughout, so that only the overlap of D with NM or of ND with M can discharge DYN, a rising D edge was flagged at a slew of 820 ps and missed from 850 ps at the typical corner, and both senses were flagged up to 1.0 ns at the slow corner and the falling one up to 1.0 ns at the typical corner (scratch decks on the extracted netlist of commit efe9fb3's layout, 6 fF on ERR). This is the tighter limit, and the characteriser's pre-edge side state of D to ERR meets it at every slew of its table. We set the max_transition of D to 0.6 ns, which leaves 37 % of slew to the last flagged edge, and the pre-edge rows run D at that slew.
+- The pre-edge overlap alone. With CLK held low and CW high throughout, so that only the overlap of D with NM or of ND with M can discharge DYN, a rising D edge was flagged at a slew of 820 ps and missed from 850 ps at the typical corner, and both senses were flagged up to 1.0 ns at the slow corner and the falling one up to 1.0 ns at the typical corner (scratch decks on the extracted netlist of commit efe9fb3's layout, 6 fF on ERR). This is the tighter limit, and the characteriser's pre-edge side state of D to ERR meets it at every slew of its table. We set the max_transition of D to 0.6 ns. With D from rg_buf_1 (section Late D edges from a driver) every pre-edge edge of that bench was flagged at an aimed slew of 0.82 ns at both corners, and the rising edge 10 % into the pre-edge part was missed at 0.85 ns at typ and flagged at slow (`signoff sim signoff/raft_guard.toml xedff_driven --corner typ,slow --at slew=0.82n,0.85n` on commit 5c15288). The max_transition therefore leaves 36 % of slew to the last flagged driven edge, and the pre-edge rows of both benches run D at 0.6 ns.
 
-- The skew budget in the post-edge part. benches/xedff_skew.sp runs the post-edge cases with the flop's CLK 50 ps late and the D edge tau/2 after that CLK, as the clean cycles allow the skew. The rising case was flagged and the falling one missed at both corners (rows xedff_post_rise_skew and xedff_post_fall_skew, `signoff sim signoff/raft_guard.toml xedff_skew --corner typ,slow` on commit dd55c59), which agrees with the 28 to 33 ps of margin above.
-- The post-edge cases at max_transition. A post-edge edge at 0.6 ns placed at tau/2 is missed at both corners, because a slow edge is flagged only up to 50 to 182 ps after the CLK edge (the note Results, section Detection window of rg_xedff_1). No row holds it, and it stands in signoff/pending.
+- The skew budget in the post-edge part. benches/xedff_skew.sp runs the post-edge cases with the flop's CLK 50 ps late and the D edge tau/2 after that CLK, as the clean cycles allow the skew. The rising case is flagged at both corners, and the falling one is missed at typ and flagged at slow (rows xedff_post_rise_skew and xedff_post_fall_skew, `signoff run signoff/raft_guard.toml` on commit 5c15288).
+- The post-edge cases at max_transition. A post-edge edge at 0.6 ns placed at tau/2 is missed at both corners, because a slow edge is flagged only up to 62 to 213 ps after the CLK edge (the note Results, section Detection window of rg_xedff_1). No row holds it, and it stands in signoff/pending.
 
 The runs below were made with the ideal window, by `signoff sim` with `--at` on commit f63f30b, at the slow corner for post (3.17 to 3.2 ns) and tau (260 to 380 ps), and at the typical corner for slew (350 to 500 ps).
 
@@ -636,8 +696,8 @@ Open items
 
 - signoff cannot simulate the recovery of ER against CW rising, so a second simulation in the unit tests stands in for it (the note Characterisation, section Figures of rg_xedff_1 from a second simulation).
 - At the lightest allowed CW load the falling post-edge case at tau/2 is missed at the slow corner (section tau of rg_cwdly_1).
-- With the flop's CLK 50 ps late the falling post-edge case at tau/2 is missed at both corners, and with D at its max_transition both post-edge cases are (section Margins).
-- At the slow corner with a 2 ns clock, a band of late rising D edges before the CLK edge is lost by the master with no flag (the note Results, section Detection window of rg_xedff_1).
+- With the flop's CLK 50 ps late the falling post-edge case at tau/2 is missed at typ, and with D at its max_transition both post-edge cases are missed at both corners (section Margins).
+- At the slow corner with a 2 ns clock and D at its max_transition, a band of rising D edges before the window opens is lost by the master with no flag (the note Results, section Detection window of rg_xedff_1, and section Late D edges from a driver).
 - The area is 83.46 um2 against the goal of 65.78 um2 (section Floorplan of rg_xedff_1).
 - The routed block does not place the flop yet.
 
@@ -660,7 +720,7 @@ rg_xedff_1 is drawn by the generator from cells/rg_xedff_1.toml, which the floor
      - the input inverter with the DYNB inverter, the first delay stage with the Y gate, the second delay stage's NMOS XN4, the master (inverter, feedback and transmission gate) and the clock inverters
      - XN4 ends the Y gate's island on its VSS, left of the master, so NDD runs on Metal1 to the master's transmission gate
 
-No diffusion carries a net from one gate to another. The generator places each island at its own pitches, and where a linked column or a Metal2 branch must move right, the island takes up the move in its own gaps, each opened to the wired contact pitch (0.405 um) at most, and otherwise slides right as a whole (test_moved_gate_slides_its_island_instead_of_stretching in tests/test_generator.py). The extracted netlist has no drain or source above 0.49 um of area per um of width (section Floorplan search). One diffusion is longer than it need be: the slide opens the gaps beside the uncontacted X1 and KP diffusion of the detector to the wired pitch, so its two gates stand 0.645 um apart where 0.51 um would do (design review row R15-1). Taking that room away leaves the floorplan unroutable, and the best floorplan that routes without it, in a sample of 520 across eight seeds, is 25 sites wide.
+No diffusion carries a net from one gate to another. The generator places each island at its own pitches, and where a linked column or a Metal2 branch must move right, the island takes up the move in its own gaps, each opened to the wired contact pitch (0.405 um) at most, and otherwise slides right as a whole (test_moved_gate_slides_its_island_instead_of_stretching in tests/test_generator.py). The extracted netlist has no drain or source above 0.49 um of area per um of width, where a region that Magic halved between two unequal widths is taken over both (section Floorplan search). One diffusion is longer than it need be: the slide opens the gaps beside the uncontacted X1 and KP diffusion of the detector to the wired pitch, so its two gates stand 0.645 um apart where 0.51 um would do (design review row R15-1). Taking that room away leaves the floorplan unroutable, and the best floorplan that routes without it, in a sample of 520 across eight seeds, is 25 sites wide.
 
 doc/rg_xedff_1_channels.txt lists every trunk by track and every Metal2 branch with its track, as `make channels-update` generates it. Eight nets cross the rail on Metal2, on nine vertical tracks: D, ND, DYN, DYNB, ERR, NM, Y and M (twice, once for each group of its upper-half columns). The lower half uses tracks 2 to 7 and the upper half tracks 3 to 7.
 
@@ -686,8 +746,8 @@ The width is set as follows. The upper half at its own pitches is 9.75 um (21 si
      - 13 and 13
      - cells/rg_xedff_1.toml; the 24-site layout had 14 and 11
    * - Metal2
-     - 12.78 um2 on 19 of 23 vertical tracks
-     - `python3 -m raft_guard.build rg_xedff_1` on the same tree
+     - 12.72 um2 on 19 of 23 vertical tracks
+     - `python3 -m raft_guard.build rg_xedff_1` on commit 5c15288
    * - Generator time
      - 2.0 to 3.9 s
      - the same command (process time), in three runs on this change; rg_cwdly_1 takes 4.0 s, rg_buf_4 0.5 s and each other cell under 0.05 s
@@ -695,7 +755,7 @@ The width is set as follows. The upper half at its own pitches is 9.75 um (21 si
      - 47
      - cells/rg_xedff_1.spice; the cross-edge flop of In Situ Error Detection Enabling Diverse Path Coverage is claimed at 31 in its Table II, on another node
 
-On each of the 19 tracks the Metal2 covers between 1.43 and 5.08 um of the 7.56 um height, 63.9 um of track in all (57.5 um on 17 tracks in the 24-site layout). At the 0.20 um Metal2 width that is 12.78 um2, the area that the build prints for the union of the shapes. The area of the cell is 23 x 0.48 x 7.56 = 83.46 um2. The routed block does not place the flop yet, so what the Metal2 costs the block router is not known.
+On each of the 19 tracks the Metal2 covers between 1.43 and 5.08 um of the 7.56 um height, 63.6 um of track in all (57.5 um on 17 tracks in the 24-site layout). At the 0.20 um Metal2 width that is 12.72 um2, the area that the build prints for the union of the shapes. The area of the cell is 23 x 0.48 x 7.56 = 83.46 um2. The routed block does not place the flop yet, so what the Metal2 costs the block router is not known.
 
 Floorplan search
 ----------------
@@ -726,7 +786,7 @@ A state of the search places every block in a half, in an order, in one of its f
 
 The search does not yet find the floorplan it writes. The 23-site floorplan was found by drawing a sample of the ranked estimates of other seeds with the generator, and it is the brief's start. The estimate's count of missing tracks was checked against the router on samples drawn in this change with scratch scripts, which are not committed: on 134 floorplans of seeds 10 to 15 it told 257 of 268 halves right (179 before the count was added), and the only floorplan of 229 from seeds 1 to 9 that builds was among those it predicts to route. It cannot see what the router does after its first attempt, where it gives up contact-pitch constraints and moves columns onto tracks, and that is where the seven best estimates of seed 1 fail (plan:floorplan:estimate in the pending list).
 
-The extracted netlist (``python3 -m raft_guard.extracted build/extracted/rg_xedff_1.spice``) has no drain or source above 0.49 um of area per um of width, against the limit of 0.68 um (a contacted column between two gates at the 0.405 um pitch). The largest, at 0.49 um each, are end columns at the wired pitch: the drains of XN15 and XP16 (DYN), XP15 and XN19 (DYNB), XN4 (NDD), XN1 and XP1 (CLKI), and the sources of XP8 (NM), XP20 (ERR) and XN23 (VSS). The next is the source of XP10 on VDDV, at 0.41 um. Magic splits a shared diffusion equally between the devices on it, so a contacted column between two gates at the wired pitch reads 0.34 um per width on each, and an end column at the wired pitch 0.49 um. test_flop_uses_no_diffusion_as_a_wire therefore holds the flop to 0.49 um, tighter than the 0.68 um of the specification. A contacted end column of 0.42 um width reads 0.1428 um2, which is 0.34 um (Cnt.f, the contact and Cnt.c) times the width (test_contacted_end_column). In the 24-site layout NDD read 0.8655 um2 on XN4 and XN5 (2.06 um per um of XN4's width) and MFP 0.7035 um2 on XP7 and XP8 (1.68 um).
+The extracted netlist (``python3 -m raft_guard.extracted build/extracted/rg_xedff_1.spice`` on commit 5c15288) has no drain or source above 0.50 um of area per um of width, against the limit of 0.68 um (a contacted column between two gates at the 0.405 um pitch). Magic splits a shared diffusion equally between the devices on it, so a contacted column between two gates at the wired pitch reads 0.34 um per width on each, and an end column at the wired pitch 0.49 um. The one terminal at 0.50 um is the VSS source of XN20 (0.42 um), whose column it shares with the 0.74 um XN3. Each reads 0.21 um2, and over both widths the column is 0.36 um. The next, at 0.49 um each, are end columns at the wired pitch: the drains of XN15 and XP16 (DYN), XP15 and XN19 (DYNB), XN4 (NDD), XN1 and XP1 (CLKI), and the sources of XP8 (NM), XP20 (ERR) and XN23 (VSS). The next is the source of XP10 on VDDV, at 0.41 um. test_flop_uses_no_diffusion_as_a_wire holds the flop to 0.49 um, tighter than the 0.68 um of the specification, and takes a region that Magic halved between two devices of unequal width over both widths (raft_guard.extracted.shared_length). A contacted end column of 0.42 um width reads 0.1428 um2, which is 0.34 um (Cnt.f, the contact and Cnt.c) times the width (test_contacted_end_column). In the 24-site layout NDD read 0.8655 um2 on XN4 and XN5 (2.06 um per um of XN4's width) and MFP 0.7035 um2 on XP7 and XP8 (1.68 um).
 
 The wire load of each timing net is the sum of every capacitor on it in the extracted netlist, supplies included. The gate and junction capacitance is in the device models.
 
@@ -783,9 +843,9 @@ The wire load of each timing net is the sum of every capacitor on it in the extr
      - 3.43
      - upper half to the keeper, across the rail
 
-The 24-site figures come from the extracted netlist of the build on commit a0f07a6, the 23-site figures from this change's build, both by ``python3 -m raft_guard.extracted``. The sum of every capacitor of the 24-site netlist, 32.557 fF, equals the figure rg_xedff_1.wiring_fF that signoff reported for that layout.
+The 24-site figures come from the extracted netlist of the build on commit a0f07a6, the 23-site figures from the build on commit 1d2ea11, before XP2, XN3 and XP15 were widened, both by ``python3 -m raft_guard.extracted``. The sum of every capacitor of the 24-site netlist, 32.557 fF, equals the figure rg_xedff_1.wiring_fF that signoff reported for that layout.
 
-The settle times of the master, NM after a rising D edge and M after a falling one, fell by 12 to 16%. They were measured on the extracted flop with CW from rg_cwdly_1 at its rated load, by ``signoff sim signoff/raft_guard.toml cwdly --corner typ,slow``, on a clone of commit a0f07a6 for the 24-site layout and on this change for the 23-site one.
+The settle times of the master, NM after a rising D edge and M after a falling one, fell by 12 to 16%. They were measured on the extracted flop with CW from rg_cwdly_1 at its rated load, by ``signoff sim signoff/raft_guard.toml cwdly --corner typ,slow``, on a clone of commit a0f07a6 for the 24-site layout and on commit 1d2ea11 for the 23-site one. The figures of the current widths are in section Testbench.
 
 .. list-table::
    :header-rows: 1

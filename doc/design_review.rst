@@ -284,8 +284,8 @@ Rows R15-1 to R15-3 are the findings of a fresh review of the generator change t
    * - W1
      - At the slow corner with a 2 ns clock, a rising D edge 466.4 to 440.6 ps before the rising CLK edge is lost by the master, and ERR stays low. The window opens 327 ps before the edge (tau_open 673 ps), and the overlap of D with NM that runs into it leaves DYN at 0.29 to 0.50 of VDD, above the trip point of DYNB.
      - high
-     - Not fixed yet. The pre-edge part of the window must cover the rising setup time less the 113 ps by which detection starts early, which a CLK low time of about 1.03 ns at slow gives, or a shorter tau_open at the same tau_close. Either is a change to the plan and needs its review first. The Liberty setup time of D (663 ps at ss for a sharp rising edge) lies beyond the band, so a block that meets setup in STA never puts an edge there.
-     - The listed miss slow-rise--0.455 and its flagged neighbour in tests/test_window.py, and plan:window:setup_band_slow.
+     - For a sharp edge the widths of row D1 close it: at slow detection starts 415.2 ps before the CLK edge, about 3 ps before the master loses an edge (the note Results). The band stays for D at 0.6 ns (row K4).
+     - The flagged case slow-rise--0.394 in tests/test_window.py, and for D at 0.6 ns row K4.
    * - W2
      - An edge in the last part of the window, 131 and 183 ps (typ) and 222 and 303 ps (slow) before CW falls for rising and falling D, is not flagged, by the latency of the detector. The post-edge rows at tau/2 keep 29 ps (typ) and 32 ps (slow) before the falling case is missed.
      - medium
@@ -309,8 +309,8 @@ Rows R15-1 to R15-3 are the findings of a fresh review of the generator change t
    * - K4
      - The window study swept sharp edges only. With D at 0.6 ns, rising edges 650 to 680 ps before the CLK edge are lost by the master with no flag at ss, beyond the band of the sharp sweep.
      - low
-     - The sweep takes a D slew (`--slew`), and its run at 0.6 ns is in the note Results: the band is 682.8 to 646.1 ps at slow, inside the Liberty setup time of 0.875 ns at that slew.
-     - The listed miss slow-rise--0.665-slew0.6 in tests/test_window.py, and plan:window:setup_band_slow.
+     - Not fixed. The sweep takes a D slew (`--slew`), and its run at 0.6 ns is in the note Results: the band is 642.2 to 628.5 ps at slow, inside the Liberty setup time of 815 ps at that slew. Closing it needs a longer CLK low time or a shorter tau_open, a change to the plan.
+     - The listed miss slow-rise--0.635-slew0.6 in tests/test_window.py, plan:window:setup_band_slow, and raft_guard:spec:xedff_driven_setup.
    * - K5
      - The Liberty of rg_cwdly_1 gave CW a max_capacitance of 0.45 pF, ten times its rated load, where the library itself puts tau_open at 1.38 ns at ss, beyond half the period of the benches' 2 ns clock, and STA would not object.
      - low
@@ -341,3 +341,8 @@ Rows R15-1 to R15-3 are the findings of a fresh review of the generator change t
      - low
      - The note Cells, the note Results, the README and the pending list give the 23-site figures, each naming its run, and this table describes the departure.
      - Read again after the change.
+   * - D1
+     - At typ, a rising D at 0.6 ns from rg_buf_1 went unflagged in the pre-edge part, and so did edges lost at the setup boundary.
+     - high
+     - XP2 and XP15 at 1.12 um, XN3 at 0.74 um.
+     - The xedff_driven rows.

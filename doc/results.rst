@@ -43,7 +43,7 @@ The figures are defined as follows.
 Figures
 ~~~~~~~
 
-The figures were printed by `signoff run signoff/raft_guard.toml` on commit 815eef1 (the 23-site layout) and read from build/signoff/raft_guard/spec/values.csv. The 24-site layout's figures, from commit f563286, are named where they differ. Energies are per clock cycle. The ratio is rg_xedff_1 over sg13g2_dfrbp_1.
+The figures were printed by `signoff run signoff/raft_guard.toml` on commit 5c15288 (the 23-site layout with XP2, XN3 and XP15 widened) and read from build/signoff/raft_guard/spec/values.csv. The 24-site layout's figures, from commit f563286, are named where they differ. Energies are per clock cycle. The ratio is rg_xedff_1 over sg13g2_dfrbp_1.
 
 .. list-table::
    :header-rows: 1
@@ -57,33 +57,33 @@ The figures were printed by `signoff run signoff/raft_guard.toml` on commit 815e
      - slow, kit
      - ratio
    * - Leakage, CLK low, Q 0 (nW)
-     - 0.615
+     - 0.652
      - 0.462
-     - 1.33
-     - 2.62
+     - 1.41
+     - 2.79
      - 2.36
-     - 1.11
+     - 1.18
    * - Leakage, CLK low, Q 1 (nW)
-     - 0.607
+     - 0.650
      - 0.568
-     - 1.07
-     - 2.78
+     - 1.14
+     - 3.18
      - 2.90
-     - 0.96
+     - 1.10
    * - Leakage, CLK high, Q 0 (nW)
-     - 0.516
+     - 0.553
      - 0.467
-     - 1.11
-     - 2.47
+     - 1.18
+     - 2.64
      - 2.26
-     - 1.09
+     - 1.17
    * - Leakage, CLK high, Q 1 (nW)
-     - 0.524
+     - 0.567
      - 0.585
-     - 0.90
-     - 2.82
+     - 0.97
+     - 3.23
      - 3.00
-     - 0.94
+     - 1.08
    * - Supply energy, D low (fJ)
      - 19.9
      - 21.4
@@ -99,12 +99,12 @@ The figures were printed by `signoff run signoff/raft_guard.toml` on commit 815e
      - 17.4
      - 0.93
    * - Supply energy, D toggling (fJ)
-     - 63.1
+     - 64.0
      - 57.4
-     - 1.10
-     - 51.3
+     - 1.12
+     - 52.0
      - 46.5
-     - 1.10
+     - 1.12
    * - Input energy through CLK (fJ)
      - 3.87
      - 4.78
@@ -113,12 +113,12 @@ The figures were printed by `signoff run signoff/raft_guard.toml` on commit 815e
      - 3.73
      - 0.82
    * - Input energy through D (fJ)
-     - 3.77
+     - 4.31
      - 1.48
-     - 2.55
-     - 3.01
+     - 2.91
+     - 3.44
      - 1.17
-     - 2.58
+     - 2.95
    * - Input energy through CW (fJ)
      - 4.71
      -
@@ -127,12 +127,12 @@ The figures were printed by `signoff run signoff/raft_guard.toml` on commit 815e
      -
      -
    * - Total, D toggling (fJ)
-     - 70.8
+     - 72.2
      - 63.6
-     - 1.11
-     - 57.4
+     - 1.13
+     - 58.5
      - 51.4
-     - 1.12
+     - 1.14
    * - Share of rg_cwdly_1 (fJ)
      - 14.1
      -
@@ -141,12 +141,12 @@ The figures were printed by `signoff run signoff/raft_guard.toml` on commit 815e
      -
      -
    * - Total with the share, D toggling (fJ)
-     - 84.9
+     - 86.3
      - 63.6
-     - 1.33
-     - 68.6
+     - 1.36
+     - 69.7
      - 51.4
-     - 1.33
+     - 1.36
 
 The window generator's own figures are given for the whole cell and for the share of one flop.
 
@@ -189,9 +189,9 @@ The window generator's own figures are given for the whole cell and for the shar
 
 tau is 25 to 35 ps longer here than in the cwdly testbench at the same load (the note Cells, section tau of rg_cwdly_1), which we take to come from the slower CLK edges, 133 ps here against 40 ps there from 0 to 100 %.
 
-With D held, both flops spend their energy on the two internal clock nets, and rg_xedff_1 draws 7 % less (8 % more on the 24-site layout, whose clock nets carried about 1.2 fF more wire each). With D toggling it draws 10 % more from the supplies (25 % on the 24-site layout). A D edge in rg_xedff_1 also moves ND and the two delay inverters (NDB, NDD), which we take to be most of the difference. The split by net was not measured. The D pin costs 2.6 times the kit's (2.2 on the 24-site layout), since D drives the detector branch XN15 besides the input inverter, couples to DYN and DYNB, and now crosses the rail to reach the detector. The CLK pin costs 0.81 times the kit's, whose clock inverter is wider. The window generator adds 14.1 fJ per flop at typ and 11.2 fJ at slow, which brings rg_xedff_1 to 1.33 times sg13g2_dfrbp_1 at both corners, against 1.11 without it (1.46 and 1.24 on the 24-site layout). Of the 106 fJ that rg_cwdly_1 draws from its supplies at typ, the eight CW pins take 38 fJ (eight times the CW input energy) and the 20 fF of wire about 29 fJ (20 fF times VDD squared). The rest goes to D1, D2 and the output drains of the cell (section Hand calculation). The leakage of the two flops is within 33 % of each other in every state at both corners, and the leakage share of rg_cwdly_1 adds 3.3 to 7.6 % to that of rg_xedff_1. Note that sg13g2_dfrbp_1 carries an asynchronous reset and a Q_N output, which rg_xedff_1 has not.
+With D held, both flops spend their energy on the two internal clock nets, and rg_xedff_1 draws 7 % less (8 % more on the 24-site layout, whose clock nets carried about 1.2 fF more wire each). With D toggling it draws 12 % more from the supplies (25 % on the 24-site layout). A D edge in rg_xedff_1 also moves ND and the two delay inverters (NDB, NDD), which we take to be most of the difference. The split by net was not measured. The D pin costs 2.9 times the kit's (2.2 on the 24-site layout), since D drives the detector branch XN15 besides the input inverter, whose PMOS is 1.12 um wide, couples to DYN and DYNB, and now crosses the rail to reach the detector. The CLK pin costs 0.81 times the kit's, whose clock inverter is wider. The window generator adds 14.1 fJ per flop at typ and 11.2 fJ at slow, which brings rg_xedff_1 to 1.36 times sg13g2_dfrbp_1 at both corners, against 1.13 and 1.14 without it (1.46 and 1.24 on the 24-site layout). Of the 106 fJ that rg_cwdly_1 draws from its supplies at typ, the eight CW pins take 38 fJ (eight times the CW input energy) and the 20 fF of wire about 29 fJ (20 fF times VDD squared). The rest goes to D1, D2 and the output drains of the cell (section Hand calculation). The leakage of the two flops is within 41 % of each other in every state at both corners, and the leakage share of rg_cwdly_1 adds 2.9 to 7.1 % to that of rg_xedff_1. Note that sg13g2_dfrbp_1 carries an asynchronous reset and a Q_N output, which rg_xedff_1 has not.
 
-For orientation only, Efficient In Situ Error Detection Enabling Diverse Path Coverage (section III, Flexible Cross-Edge Checking) reports 13 % more static power and 25 % more total power than a conventional flip-flop at a switching activity of 1, on another node and against a flop without reset. Our 11 % without the window generator is below that, and 33 % with it.
+For orientation only, Efficient In Situ Error Detection Enabling Diverse Path Coverage (section III, Flexible Cross-Edge Checking) reports 13 % more static power and 25 % more total power than a conventional flip-flop at a switching activity of 1, on another node and against a flop without reset. Our 13 % without the window generator is below that, and 36 % with it.
 
 Against the plan
 ~~~~~~~~~~~~~~~~
@@ -413,7 +413,7 @@ We swept a sharp D edge across the checking window of one extracted rg_xedff_1 a
 
 A first deck with D still measures tau and places the window. In it ERR reached at most 0.0014 (typ) and 0.002 (slow) of VDD.
 
-The figures below were printed by `make window-study` (`python3 -m raft_guard.window --corner typ --corner slow` on eight workers) on commit 815eef1, the 23-site layout, which ran 155 decks at typ and 161 at slow. Times are in ps from the rising CLK edge, and the window runs from CW rising to CW falling. The flagged and missed boundaries are read from the points of build/window/typ.csv and slow.csv, which the bisection places within 0.4 ps.
+The figures below were printed by `python3 -m raft_guard.window --corner typ --corner slow --workers 3`, the command of `make window-study`, on commit 5c15288, which ran 155 decks at typ and 157 at slow. Times are in ps from the rising CLK edge, and the window runs from CW rising to CW falling. The flagged and missed boundaries are read from the points of build/window/typ.csv and slow.csv, which the bisection places within 0.4 ps.
 
 .. list-table::
    :header-rows: 1
@@ -430,34 +430,34 @@ The figures below were printed by `make window-study` (`python3 -m raft_guard.wi
      - -327 to 672
      - -327 to 672
    * - Flagged
-     - -609.8 to 293.0
-     - -667.6 to 228.1
-     - -392.2 to 448.4
-     - -482.4 to 342.2
+     - -624.2 to 300.0
+     - -648.0 to 256.6
+     - -415.2 to 459.4
+     - -449.6 to 390.2
    * - Narrowest overlap that sets the flag
-     - 132, at 293.0
-     - 154, at -667.6
-     - 224, at 448.4
-     - 262, at -482.4
+     - 125, at 300.0
+     - 141, at 256.6
+     - 213, at 459.4
+     - 242, at 390.2
    * - Missed inside the window
-     - 293.4 to 425
-     - 228.5 to 425
-     - 448.8 to 672
-     - 342.6 to 672
+     - 300.4 to 425
+     - 257.0 to 425
+     - 459.8 to 672
+     - 390.6 to 672
    * - Q wrong with no flag
      - none
      - none
-     - -395.7 to -392.6
+     - none
      - none
 
 We read the sweep as follows.
 
-- Detection starts before the window opens, by 46 and 104 ps at typ and by 65 and 155 ps at slow (rising and falling D). An edge just before CW rises still has its branch overlap running when the footers turn on. On the 24-site layout (commit b32a1ed) it started 75 and 135 ps and 113 and 209 ps early, because its master followed D more slowly.
-- Detection ends before the window closes, by the detector's latency: 132 and 197 ps at typ and 224 and 330 ps at slow. An edge in this last part of the window is not flagged. The post-edge rows place their edge at tau/2 (213 ps at typ and 336 ps at slow), which leaves 15 ps (typ) and 6 ps (slow) before the falling case is missed. The 24-site layout left 29 and 32 ps, so the falling post-edge case is closer to its row's limit on the 23-site layout, where DYN carries 3.60 fF of wire against 3.13 fF.
-- The narrowest overlap that still sets the flag is 132 to 154 ps at typ and 224 to 262 ps at slow.
-- At the slow corner a rising D edge between 395.7 and 392.6 ps before the rising CLK edge is lost. The master does not take it in time and ERR stays low, because the window opens only 327 ps before the edge and the overlap of D with NM that runs into it is too short to pull DYN below the trip point of DYNB (DYN stayed at 0.36 to 0.37 of VDD). It is the one point of the sweep where a wrong Q goes unflagged. On the 24-site layout the band ran from 466.4 to 440.6 ps. The faster master of the 23-site layout takes edges up to 395.7 ps before CLK and narrows the band to about 3 ps, but does not close it. The setup time of D in the Liberty (570 ps at slow for a rising D at the sharpest slews) lies beyond the band, so a block that meets setup in STA never puts an edge there, but an edge that arrives late at run time, which is what the detector is for, can. The typical corner has no such band at a 2 ns period.
+- Detection starts before the window opens, by 60 and 84 ps at typ and by 88 and 123 ps at slow (rising and falling D). An edge just before CW rises still has its branch overlap running when the footers turn on.
+- Detection ends before the window closes, by the detector's latency: 125 and 168 ps at typ and 213 and 282 ps at slow. An edge in this last part of the window is not flagged. The post-edge rows place their edge at tau/2 (213 ps at typ and 336 ps at slow), which leaves 44 ps (typ) and 54 ps (slow) before the falling case is missed.
+- The narrowest overlap that still sets the flag is 125 to 141 ps at typ and 213 to 242 ps at slow.
+- No sharp edge of the sweep leaves a wrong Q with no flag. At the slow corner the master loses a rising edge from about 412.5 ps before the CLK edge (Q 0.56 of the way to D there), before the window opens, and detection starts 415.2 ps before it, so the lost edges are flagged with about 3 ps to spare. The setup time of D in the Liberty (592 ps at slow for a rising D at the sharpest slews) lies well before both.
 
-The same sweep with D at its max_transition of 0.6 ns (a 1 ns ramp whose middle is the arrival) was printed by `python3 -m raft_guard.window --corner typ --corner slow --slew 0.6` on commit 815eef1.
+The same sweep with D at its max_transition of 0.6 ns (a 1 ns ramp whose middle is the arrival) was printed by `python3 -m raft_guard.window --corner typ --corner slow --slew 0.6` on commit 5c15288.
 
 .. list-table::
    :header-rows: 1
@@ -469,25 +469,25 @@ The same sweep with D at its max_transition of 0.6 ns (a 1 ns ramp whose middle 
      - slow, rising D
      - slow, falling D
    * - Flagged
-     - -635.2 to 48.1
-     - -814.5 to 72.7
-     - -588.3 to 181.6
-     - -681.6 to 140.2
+     - -736.3 to 62.1
+     - -766.0 to 125.8
+     - -628.1 to 195.3
+     - -621.5 to 212.5
    * - Missed inside the window
-     - 48.4 to 425
-     - 73.0 to 425
-     - 182.0 to 672
-     - 140.6 to 672
+     - 62.5 to 425
+     - 126.2 to 425
+     - 195.7 to 672
+     - 212.9 to 672
    * - Q wrong with no flag
      - none
      - none
-     - -613.7 to -588.7
+     - -642.2 to -628.5
      - none
 
 - A slow edge is flagged earlier before the window than a sharp one, because its ramp reaches the branch long before its middle does.
-- After the rising CLK edge a slow edge is flagged only briefly: up to 48 and 73 ps at typ and 182 and 140 ps at slow. The post-edge rows place a sharp edge at tau/2, 213 ps (typ) and 336 ps (slow), where an edge at max_transition is missed at both corners. The hold of D against CW in the Liberty carries this too (-0.37 and -0.34 ns at typ and -0.48 and -0.52 ns at slow at this D slew and a sharp CW), so STA keeps short paths out of the flagged part, but a late edge this slow in the post-edge part is not flagged.
-- At slow the band that the master loses with no flag moves to 613.7 to 588.7 ps before the edge.
+- After the rising CLK edge a slow edge is flagged only briefly: up to 62 and 126 ps at typ and 195 and 213 ps at slow. The post-edge rows place a sharp edge at tau/2, 213 ps (typ) and 336 ps (slow), where an edge at max_transition is missed at both corners. The hold of D against CW in the Liberty carries this too (-0.36 and -0.30 ns at typ and -0.47 and -0.45 ns at slow at this D slew and the CW slews below), so STA keeps short paths out of the flagged part, but a late edge this slow in the post-edge part is not flagged.
+- At slow a band of 13.7 ps, 642.2 to 628.5 ps before the edge, is lost by the master with no flag. It lies before the window opens, and inside the Liberty setup time of a rising D at this slew (815 ps at slow). benches/xedff_driven.sp finds the same band with D from rg_buf_1 and CLK through rg_buf_4, at 619.5 to 602.4 ps before the buffered CLK edge (the note Cells, section Late D edges from a driver).
 
 Each missed stretch is a case of tests/cases/window/misses.toml and a listed miss of tests/test_window.py, beside neighbours that are flagged and must pass.
 
-The hold of D against CW falling in the Liberty of rg_xedff_1 is the same boundary seen from the other side, found there with an ideal CW ramp. The CW edge of the sweep on the 24-site layout fell in 82 ps (typ) and 129 ps (slow) from 20 to 80 %, measured in its first deck; it was not measured again. Interpolated at those slews and the sharpest D slew, the Liberty of the 23-site layout gives -129.8 and -194.1 ps at typ and -217.0 and -323.1 ps at slow (rising and falling D), against -132.0, -196.9, -223.6 and -329.8 ps in the sweep, so the Liberty keeps D 2 to 7 ps later than the sweep needs. Its first table had only CW slews of 10 and 450 ps, and the interpolation between them let a D edge that STA passes raise ERR on the 24-site layout. The table bends near a CW slew of 130 ps, so it now also has 150 ps (commit dd55c59).
+The hold of D against CW falling in the Liberty of rg_xedff_1 is the same boundary seen from the other side, found there with an ideal CW ramp. The CW edge of the sweep on the 24-site layout fell in 82 ps (typ) and 129 ps (slow) from 20 to 80 %, measured in its first deck; it was not measured again. Interpolated at those slews and the sharpest D slew, the Liberty of commit 5c15288 gives -121.7 and -166.0 ps at typ and -205.5 and -273.2 ps at slow (rising and falling D), against -125.0, -168.4, -212.6 and -281.8 ps in the sweep, so the Liberty keeps D 2 to 9 ps later than the sweep needs. Its first table had only CW slews of 10 and 450 ps, and the interpolation between them let a D edge that STA passes raise ERR on the 24-site layout. The table bends near a CW slew of 130 ps, so it now also has 150 ps (commit dd55c59).

@@ -27,12 +27,13 @@ doc/cells.rst.
 
 rg_xedff_1 passes the drawn checks, extraction, the logic check, the sign-off of its Liberty
 arcs (whose recovery check of ER signoff cannot simulate, doc/characterisation.rst) and its
-testbench rows at both corners with CW from rg_cwdly_1. It is 83.46 um2 against its goal of
-65.78 um2 (doc/cells.rst). A sweep of the D edge across its window found a band of late
-rising edges at the slow corner that the master loses with no flag, and the last part of
-the window, where the detector is too slow to flag an edge (doc/results.rst, which also
-compares its power with sg13g2_dfrbp_1). The other flip-flops and the header are not built
-yet. All of these stand in signoff/pending.
+testbench rows at both corners with CW from rg_cwdly_1, with D on the pin as a ramp and from
+rg_buf_1 at its max_transition, except two rows that stand in signoff/pending. It is 83.46
+um2 against its goal of 65.78 um2 (doc/cells.rst). A sweep of the D edge across its window
+found a band of slow rising edges at the slow corner that the master loses with no flag
+before the window opens, and the last part of the window, where the detector is too slow to
+flag an edge (doc/results.rst, which also compares its power with sg13g2_dfrbp_1). The other
+flip-flops and the header are not built yet. All of these stand in signoff/pending.
 
 ## Building and checking
 
