@@ -193,3 +193,42 @@ The times below come from `.ci/run` in a fresh clone of commit bb637d5, with an 
      - twelve cells, drc, lvs, lef and abutment passed
 
 Against the plan's budget on two cores, the floorplan search takes 24 s of its 3 minutes, characterisation 12.8 of its 15 minutes, the unit tests 3.6 minutes against 2, and the signoff run 13.1 of its 20 minutes. The whole run stays within the 60 minutes that CI allows, with 27.8 to spare.
+
+With the driven-D bench
+-----------------------
+
+The times below come from `.ci/run` in a fresh clone of commit 3119e62, with an empty HOME and CI=true, held to two cores of the 8-core development machine by `taskset -c 0,1` while a second clone ran on the other six. `make check` took 35.4 minutes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 14 40
+
+   * - Step
+     - Time
+     - Note
+   * - Layouts and LEF
+     - 10 s
+     - nine cells
+   * - Extraction (`signoff extract`)
+     - 7 s
+     - nine cells and sg13g2_dfrbp_1
+   * - Characterisation
+     - 793 s
+     - 650 decks (typ) and 652 (slow) on 2 workers, 390 s and 403 s
+   * - Routed block
+     - 8 s
+     - OpenROAD 4.5 s on 2 threads
+   * - Floorplan search, run again and compared
+     - 22 s
+     - rg_xedff_1: 10,000 moves and 8 floorplans drawn, two at a time
+   * - Unit tests
+     - 249 s
+     - 496 passed, 18 listed misses (xfail)
+   * - `signoff run signoff/raft_guard.toml`
+     - 960 s
+     - ended SIGNOFF OPEN with routed, arcs, spec and goals open, every failed item in the pending list; spec took 693 s with the xedff_driven bench, faults 265 s
+   * - generator cases and their sign-off
+     - 71 s
+     - twelve cells, drc, lvs, lef and abutment passed
+
+Against the plan's budget on two cores, characterisation takes 13.2 of its 15 minutes, the unit tests 4.2 minutes against 2, and the signoff run 16.0 of its 20 minutes. The whole run stays within the 60 minutes that CI allows, with 24.6 to spare. The same commit in a fresh clone on six cores (`taskset -c 2-7`) passed in 18.6 minutes.
