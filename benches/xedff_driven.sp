@@ -180,50 +180,32 @@ alterparam c8 = $c_rise
 reset
 tran 1p $t_stop 0 5p
 
-unlet d_slew_ps pre_rise_err pre_rise_dyn pre_rise_at_ps pre_fall_err pre_fall_dyn pre_fall_at_ps
-meas tran err_1 find v(err1) at=$t_end
-meas tran dyn_1 min v(x1.xflop.dyn) from=$t_open to=$t_end
-meas tran at_1 when v(d1)=$&supply/2 cross=1
-meas tran low_1 when v(d1)=$&supply*0.2 cross=1
-meas tran high_1 when v(d1)=$&supply*0.8 cross=1
-let d_slew_ps = abs(high_1 - low_1)*1e12
-let pre_rise_err = err_1/supply
-let pre_rise_dyn = dyn_1/supply
-let pre_rise_at_ps = (at_1 - $t_clk)*1e12
-print d_slew_ps pre_rise_err pre_rise_dyn pre_rise_at_ps
-unlet d_slew_ps pre_rise_err pre_rise_dyn pre_rise_at_ps pre_fall_err pre_fall_dyn pre_fall_at_ps
-meas tran err_2 find v(err2) at=$t_end
-meas tran dyn_2 min v(x2.xflop.dyn) from=$t_open to=$t_end
-meas tran at_2 when v(d2)=$&supply/2 cross=1
-meas tran low_2 when v(d2)=$&supply*0.2 cross=1
-meas tran high_2 when v(d2)=$&supply*0.8 cross=1
-let d_slew_ps = abs(high_2 - low_2)*1e12
-let pre_rise_err = err_2/supply
-let pre_rise_dyn = dyn_2/supply
-let pre_rise_at_ps = (at_2 - $t_clk)*1e12
-print d_slew_ps pre_rise_err pre_rise_dyn pre_rise_at_ps
-unlet d_slew_ps pre_rise_err pre_rise_dyn pre_rise_at_ps pre_fall_err pre_fall_dyn pre_fall_at_ps
-meas tran err_3 find v(err3) at=$t_end
-meas tran dyn_3 min v(x3.xflop.dyn) from=$t_open to=$t_end
-meas tran at_3 when v(d3)=$&supply/2 cross=1
-meas tran low_3 when v(d3)=$&supply*0.2 cross=1
-meas tran high_3 when v(d3)=$&supply*0.8 cross=1
-let d_slew_ps = abs(high_3 - low_3)*1e12
-let pre_fall_err = err_3/supply
-let pre_fall_dyn = dyn_3/supply
-let pre_fall_at_ps = (at_3 - $t_clk)*1e12
-print d_slew_ps pre_fall_err pre_fall_dyn pre_fall_at_ps
-unlet d_slew_ps pre_rise_err pre_rise_dyn pre_rise_at_ps pre_fall_err pre_fall_dyn pre_fall_at_ps
-meas tran err_4 find v(err4) at=$t_end
-meas tran dyn_4 min v(x4.xflop.dyn) from=$t_open to=$t_end
-meas tran at_4 when v(d4)=$&supply/2 cross=1
-meas tran low_4 when v(d4)=$&supply*0.2 cross=1
-meas tran high_4 when v(d4)=$&supply*0.8 cross=1
-let d_slew_ps = abs(high_4 - low_4)*1e12
-let pre_fall_err = err_4/supply
-let pre_fall_dyn = dyn_4/supply
-let pre_fall_at_ps = (at_4 - $t_clk)*1e12
-print d_slew_ps pre_fall_err pre_fall_dyn pre_fall_at_ps
+foreach k 1 2
+  unlet d_slew_ps pre_rise_err pre_rise_dyn pre_rise_at_ps
+  meas tran err_$k find v(err$k) at=$t_end
+  meas tran dyn_$k min v(x{$k}.xflop.dyn) from=$t_open to=$t_end
+  meas tran at_$k when v(d$k)=$&supply/2 cross=1
+  meas tran low_$k when v(d$k)=$&supply*0.2 cross=1
+  meas tran high_$k when v(d$k)=$&supply*0.8 cross=1
+  let d_slew_ps = abs(high_$k - low_$k)*1e12
+  let pre_rise_err = err_$k/supply
+  let pre_rise_dyn = dyn_$k/supply
+  let pre_rise_at_ps = (at_$k - $t_clk)*1e12
+  print d_slew_ps pre_rise_err pre_rise_dyn pre_rise_at_ps
+end
+foreach k 3 4
+  unlet d_slew_ps pre_fall_err pre_fall_dyn pre_fall_at_ps
+  meas tran err_$k find v(err$k) at=$t_end
+  meas tran dyn_$k min v(x{$k}.xflop.dyn) from=$t_open to=$t_end
+  meas tran at_$k when v(d$k)=$&supply/2 cross=1
+  meas tran low_$k when v(d$k)=$&supply*0.2 cross=1
+  meas tran high_$k when v(d$k)=$&supply*0.8 cross=1
+  let d_slew_ps = abs(high_$k - low_$k)*1e12
+  let pre_fall_err = err_$k/supply
+  let pre_fall_dyn = dyn_$k/supply
+  let pre_fall_at_ps = (at_$k - $t_clk)*1e12
+  print d_slew_ps pre_fall_err pre_fall_dyn pre_fall_at_ps
+end
 set taken = 0
 foreach k 5 6 7 8
   unlet d_slew_ps setup_sweep setup_sweep_at_ps pre_rise_err
