@@ -339,9 +339,9 @@ The figures below were printed by `signoff sim signoff/raft_guard.toml xedff cwd
 
 tau_open moves by 13.2 % (typ) and 13.1 % (slow) between the two loads, and tau_close by 13.8 % at both corners, all under the 15 % that the output stage must hold. tau_margin_ps keeps the 50 ps we design for over its limit everywhere but at the lightest load and the typical corner, where it keeps 48 ps. The clean cycles raised at most 0.0059 of VDD on ERR at both loads and both corners, and Q reached at least 0.996 of its level.
 
-The post-edge rows were run with the D edge later than tau/2 by `--at late=...` at the rated load on the same commit. The falling case is the tighter one. It was flagged at 28 ps and missed at 31 ps at the typical corner, and flagged at 30 ps and missed at 33 ps at the slow corner, while the rising case was flagged at every delay we ran. tau_close therefore lies 56 to 62 ps (typ) and 60 to 66 ps (slow) above its floor, against the 50 ps we design for.
+The post-edge rows were run with the D edge later than tau/2 by `signoff sim signoff/raft_guard.toml xedff --corner typ,slow --at late=35p,40p,45p,50p,55p,60p` on commit a1aa218, the 23-site layout, at the rated load. The falling case is the tighter one. It was flagged at 40 ps and missed at 45 ps at the typical corner, and flagged at 55 ps and missed at 60 ps at the slow corner, while the rising case was flagged at every delay we ran. tau_close therefore lies 80 to 90 ps (typ) and 110 to 120 ps (slow) above its floor, against the 50 ps we design for. A scratch configuration that adds rows of xedff_post_rise and xedff_post_fall with samples = 20 at the slow corner flagged both cases at tau/2 in every sample on the same commit, with tau_close from 651.9 to 702.2 ps across the samples. At ss, 1.08 V, -40 C, outside the two corners, the detector is slower and tau_close is not: the falling case was flagged at 30 ps and missed at 32 ps after tau/2 (`--corner slow --at temp=-40`), so tau_close lies 60 to 64 ps above its floor there, and the same scratch rows with 20 mismatch samples flagged both cases at tau/2 there (the note Characterisation, the table of corners).
 
-At the lightest load the window closes earlier, but the detector latency stays the same. A scratch copy of benches/xedff.sp with one flop and no wire on CW, on the same commit, missed the falling post-edge case with the D edge at tau/2 at the slow corner and flagged it 10 ps earlier, and at the typical corner it flagged it at tau/2 and missed it 10 ps later. The rising case was flagged at both corners. No row holds the post-edge cases at the lightest load, and the miss stands in signoff/pending.
+At the lightest load the window closes earlier, but the detector latency stays the same. A scratch copy of benches/xedff.sp with one flop and no wire on CW, on commit c18155b (the 24-site layout, not run again since), missed the falling post-edge case with the D edge at tau/2 at the slow corner and flagged it 10 ps earlier, and at the typical corner it flagged it at tau/2 and missed it 10 ps later. The rising case was flagged at both corners. No row holds the post-edge cases at the lightest load, and the miss stands in signoff/pending.
 
 rg_xedff_1 schematic
 --------------------
@@ -457,7 +457,7 @@ On the schematic, before the layout, the settle time was 203 ps (rising D) and 2
 Testbench
 ---------
 
-benches/xedff.sp drives seven instances from ideal sources, each with 4 fF on Q and ERR. CW comes from an extracted rg_cwdly_1, driven by the CLK of the window and loaded by the rated load: the seven flops under test, one held flop and 20 fF. A first run measures tau_open and tau_close, and the control block of the deck runs it again with every event placed against them. ER is released in the middle of the first CW low phase. The pre-edge D edges sit in the middle of the pre-edge part of the second window (CW rising to CLK rising), the post-edge edges tau_close/2 after the rising CLK edge, and the clean D edges in the middle of the part of the CLK high phase where CW is low. The clean flop sees CLK 50 ps late. Every case is checked in the second window or, for the clean cycles, in the second and third. Besides the sharp edge, each pre-edge case runs D at its max_transition of 1.0 ns from 20 to 80 % (section Margins).
+benches/xedff.sp drives seven instances from ideal sources, each with 4 fF on Q and ERR. CW comes from an extracted rg_cwdly_1, driven by the CLK of the window and loaded by the rated load: the seven flops under test, one held flop and 20 fF. A first run measures tau_open and tau_close, and the control block of the deck runs it again with every event placed against them. ER is released in the middle of the first CW low phase. The pre-edge D edges sit in the middle of the pre-edge part of the second window (CW rising to CLK rising), the post-edge edges tau_close/2 after the rising CLK edge, and the clean D edges in the middle of the part of the CLK high phase where CW is low. The clean flop sees CLK 50 ps late. Every case is checked in the second window or, for the clean cycles, in the second and third. Besides the sharp edge, each pre-edge case runs D at its max_transition of 0.6 ns from 20 to 80 %, a straight ramp of 1.0 ns from rail to rail whose middle is the edge's time (section Margins).
 
 The figures below were printed by `signoff run signoff/raft_guard.toml` on commit 5c15288, the 23-site layout with the widths of section rg_xedff_1 schematic. Every row is met at both corners. The 24-site layout's figures (commit c18155b) are given where they differ.
 
@@ -554,7 +554,7 @@ The rising edge of rg_buf_1 reaches the aimed slew with 138.5 fF at typ, inside 
      - 1
      - 1
 
-At the slow corner the window opens only 285.9 ps before the CLK edge, and rising edges from 619.5 to 602.4 ps before it are lost by the master with no flag. This is the band of section Open items, seen here with a real driver and a buffered CLK, and the row stands in signoff/pending. At typ the setup boundary lies inside the pre-edge part, every searched edge inside that part is flagged, whether Q takes it or not, and the two searched edges before the window opens are taken.
+At the slow corner the window opens only 285.9 ps before the CLK edge, and rising edges from 619.5 to 602.4 ps before it are lost by the master with no flag. This is the band of section Open items, seen here with a real driver and a buffered CLK, and the row stands in signoff/pending. The same bench with a sharp D from rg_buf_1 (`--at slew=0.06n` with loads of 2 to 24 fF) loses a narrower band of rising edges with no flag at slow, where the window study with its ideal CLK finds none, and none at typ (the note Results, section Detection window of rg_xedff_1). At typ the setup boundary lies inside the pre-edge part, every searched edge inside that part is flagged, whether Q takes it or not, and the two searched edges before the window opens are taken.
 
 Earlier runs
 ------------

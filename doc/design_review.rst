@@ -19,7 +19,7 @@ Rows R1 to R6 are the findings of a fresh review of that generator as coded, whi
 
 Rows O1 to O5 are the findings of a fresh review of the outer tracks and of rail contacts at the rail end of the diffusion (the note Row template, section Channel tracks). The change was coded as a probe on the flop first, and the review ran while rg_xedff_1 was being drawn with it, so it too came after the code. The reviewer had only the requirements, the plan and a description of the change, and ran the kit's KLayout deck four times on rectangles of its own.
 
-Rows W1 and W2 are findings of the detection window study of rg_xedff_1 (the note Results, section Detection window of rg_xedff_1), a sweep of the D edge across the window on the extracted cells, not of a review.
+Rows W1 and W2 are findings of the detection window study of rg_xedff_1 (the note Results, section Detection window of rg_xedff_1), a sweep of the D edge across the window on the extracted cells, not of a review. Rows W3 and W4 are findings of runs of benches/xedff_driven.sp and benches/xedff.sp with parameters of the command line (`--at`) on commit a1aa218, also not of a review.
 
 Rows K1 to K5 are the findings of a fresh review of the checking window as built: rg_cwdly_1 and its tight stacks, the Liberty and Verilog of rg_xedff_1, the benches with CW from rg_cwdly_1, the branch faults and the first detection window study. It came after the code. The reviewer had only the requirements, the plan and a description of the change, and ran `signoff sim` on copies of the benches, points of the window sweep and constraint searches of the characteriser on the extracted cells, and the unit tests of the tight stacks. It found no fault in the tau figures, the clean cycles at the lightest load, the removal table, the branch faults or the tight stacks.
 
@@ -284,13 +284,23 @@ Rows R15-1 to R15-3 are the findings of a fresh review of the generator change t
    * - W1
      - At the slow corner with a 2 ns clock, a rising D edge 466.4 to 440.6 ps before the rising CLK edge is lost by the master, and ERR stays low. The window opens 327 ps before the edge (tau_open 673 ps), and the overlap of D with NM that runs into it leaves DYN at 0.29 to 0.50 of VDD, above the trip point of DYNB.
      - high
-     - For a sharp edge the widths of row D1 close it: at slow detection starts 415.2 ps before the CLK edge, about 3 ps before the master loses an edge (the note Results). The band stays for D at 0.6 ns (row K4).
+     - For a sharp edge and the study's ideal CLK the widths of row D1 close it: at slow detection starts 415.2 ps before the CLK edge, about 3 ps before the master loses an edge (the note Results). The band stays for D at 0.6 ns (row K4) and opens again with a buffered CLK (row W3).
      - The flagged case slow-rise--0.394 in tests/test_window.py, and for D at 0.6 ns row K4.
    * - W2
      - An edge in the last part of the window, 131 and 183 ps (typ) and 222 and 303 ps (slow) before CW falls for rising and falling D, is not flagged, by the latency of the detector. The post-edge rows at tau/2 keep 29 ps (typ) and 32 ps (slow) before the falling case is missed.
      - medium
      - None beyond the plan, whose effective post-edge window is tau less the latency while the hold constraint is all of tau. The Liberty's hold of D against CW falling gives the same boundary within 6 ps.
      - The four listed misses of the post-edge tail in tests/test_window.py, plan:window:post_edge_tail, and signoff arcs on the hold of D against CW.
+   * - W3
+     - With CLK through rg_buf_4 and a sharp D from rg_buf_1 (58 to 60 ps), rising edges from 414.7 ps to between 411.2 and 409.0 ps before the buffered CLK edge are lost by the master with no flag at slow. The window opens 284.9 ps before that edge, against 327 ps with the study's ideal CLK.
+     - low
+     - Not fixed. The band lies inside the Liberty setup time (592 ps at slow for a rising D at the sharpest slews), and closing it needs a longer CLK low time or a shorter tau_open, as in row K4.
+     - plan:window:setup_band_slow. No row or listed case holds it yet.
+   * - W4
+     - The rows run at tt, 1.20 V, 25 C and ss, 1.08 V, 125 C only. At ss, 1.08 V, -40 C the detector is slower while tau_close is not: the falling post-edge case is flagged only up to 30 ps after tau/2, against 55 ps at 125 C, and the band of W3 is wider.
+     - medium
+     - Not fixed. The note Characterisation and the README state that the rows hold at the two corners only.
+     - The runs with `--corner slow --at temp=-40` named in the note Cells, section tau of rg_cwdly_1. No row runs at that corner.
    * - K1
      - D carries a max_transition of 0.6 ns, set by the pre-edge overlap alone, but a post-edge edge at that slew placed at tau/2 is missed at both corners (`signoff sim ... xedff --at sharp=1n` gave post_rise_err and post_fall_err near 0). The falling case is flagged at a slew of 78 ps and missed at 96 ps. The sweep at 0.6 ns flags post-edge edges only up to 50 to 87 ps (typ) and 164 to 182 ps (slow) after the CLK edge.
      - high

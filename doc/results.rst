@@ -455,7 +455,7 @@ We read the sweep as follows.
 - Detection starts before the window opens, by 60 and 84 ps at typ and by 88 and 123 ps at slow (rising and falling D). An edge just before CW rises still has its branch overlap running when the footers turn on.
 - Detection ends before the window closes, by the detector's latency: 125 and 168 ps at typ and 213 and 282 ps at slow. An edge in this last part of the window is not flagged. The post-edge rows place their edge at tau/2 (213 ps at typ and 336 ps at slow), which leaves 44 ps (typ) and 54 ps (slow) before the falling case is missed.
 - The narrowest overlap that still sets the flag is 125 to 141 ps at typ and 213 to 242 ps at slow.
-- No sharp edge of the sweep leaves a wrong Q with no flag. At the slow corner the master loses a rising edge from about 412.5 ps before the CLK edge (Q 0.56 of the way to D there), before the window opens, and detection starts 415.2 ps before it, so the lost edges are flagged with about 3 ps to spare. The setup time of D in the Liberty (592 ps at slow for a rising D at the sharpest slews) lies well before both.
+- No sharp edge of the sweep leaves a wrong Q with no flag. At the slow corner the master loses a rising edge from about 412.5 ps before the CLK edge (Q 0.56 of the way to D there), before the window opens, and detection starts 415.2 ps before it, so the lost edges are flagged with about 3 ps to spare. The setup time of D in the Liberty (592 ps at slow for a rising D at the sharpest slews) lies well before both. These 3 ps hold for the ideal 40 ps CLK edge of this study, on the flop and on rg_cwdly_1 alike. With CLK through rg_buf_4, as the plan has it, the window opens later against the CLK edge that the flop sees (284.9 ps before it at slow, against 327 ps here), and the spare is gone: benches/xedff_driven.sp with D from rg_buf_1 into 2 to 24 fF, which gives a 58 to 60 ps slew (`signoff sim signoff/raft_guard.toml xedff_driven --corner slow --at slew=0.06n --at cal_a=2f --at cal_b=6f --at cal_c=12f --at cal_d=24f` on commit a1aa218), loses rising edges with no flag from 414.7 ps to between 411.2 and 409.0 ps before the buffered CLK edge. The same run at the typical corner took or flagged every searched edge. No row or test case holds this band yet; it stands in signoff/pending with plan:window:setup_band_slow.
 
 The same sweep with D at its max_transition of 0.6 ns (a 1 ns ramp whose middle is the arrival) was printed by `python3 -m raft_guard.window --corner typ --corner slow --slew 0.6` on commit 5c15288.
 
@@ -486,7 +486,7 @@ The same sweep with D at its max_transition of 0.6 ns (a 1 ns ramp whose middle 
 
 - A slow edge is flagged earlier before the window than a sharp one, because its ramp reaches the branch long before its middle does.
 - After the rising CLK edge a slow edge is flagged only briefly: up to 62 and 126 ps at typ and 195 and 213 ps at slow. The post-edge rows place a sharp edge at tau/2, 213 ps (typ) and 336 ps (slow), where an edge at max_transition is missed at both corners. The hold of D against CW in the Liberty carries this too (-0.36 and -0.30 ns at typ and -0.47 and -0.45 ns at slow at this D slew and the CW slews below), so STA keeps short paths out of the flagged part, but a late edge this slow in the post-edge part is not flagged.
-- At slow a band of 13.7 ps, 642.2 to 628.5 ps before the edge, is lost by the master with no flag. It lies before the window opens, and inside the Liberty setup time of a rising D at this slew (815 ps at slow). benches/xedff_driven.sp finds the same band with D from rg_buf_1 and CLK through rg_buf_4, at 619.5 to 602.4 ps before the buffered CLK edge (the note Cells, section Late D edges from a driver).
+- At slow a band of 13.7 ps, 642.2 to 628.5 ps before the edge, is lost by the master with no flag. This width is for the ideal 40 ps CLK edge of the study; a buffered CLK opens the window later against the flop's CLK edge and widens the band. It lies before the window opens, and inside the Liberty setup time of a rising D at this slew (815 ps at slow). benches/xedff_driven.sp finds the same band with D from rg_buf_1 and CLK through rg_buf_4, at 619.5 to 602.4 ps before the buffered CLK edge (the note Cells, section Late D edges from a driver).
 
 Each missed stretch is a case of tests/cases/window/misses.toml and a listed miss of tests/test_window.py, beside neighbours that are flagged and must pass.
 

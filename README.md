@@ -28,12 +28,16 @@ doc/cells.rst.
 rg_xedff_1 passes the drawn checks, extraction, the logic check, the sign-off of its Liberty
 arcs (whose recovery check of ER signoff cannot simulate, doc/characterisation.rst) and its
 testbench rows at both corners with CW from rg_cwdly_1, with D on the pin as a ramp and from
-rg_buf_1 at its max_transition, except two rows that stand in signoff/pending. It is 83.46
-um2 against its goal of 65.78 um2 (doc/cells.rst). A sweep of the D edge across its window
-found a band of slow rising edges at the slow corner that the master loses with no flag
-before the window opens, and the last part of the window, where the detector is too slow to
-flag an edge (doc/results.rst, which also compares its power with sg13g2_dfrbp_1). The other
-flip-flops and the header are not built yet. All of these stand in signoff/pending.
+rg_buf_1 at its max_transition, except two rows that stand in signoff/pending. The rows run
+at tt, 1.2 V, 25 C and ss, 1.08 V, 125 C only: at ss, 1.08 V, -40 C the detector is slower,
+with less margin after the CLK edge and a wider band of lost edges before the window (the
+note Characterisation). It is 83.46 um2 against its goal of 65.78 um2 (doc/cells.rst). A
+sweep of the D edge across its window found a band of slow rising edges at the slow corner
+that the master loses with no flag before the window opens, which a CLK through rg_buf_4
+widens and opens for sharp edges too, and the last part of the window, where the detector is
+too slow to flag an edge (doc/results.rst, which also compares its power with
+sg13g2_dfrbp_1). The other flip-flops and the header are not built yet. All of these stand
+in signoff/pending.
 
 ## Building and checking
 
